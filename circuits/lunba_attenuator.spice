@@ -1,0 +1,38 @@
+* lunba_attenuator
+
+.subckt lunba_attenuator gp gn outp outn gain_lo vss
+
+* pull gain_lo low so that a floating pin selects high gain
+* 160 kohm, 7.5 uA when the pin is driven to 1.2 V.
+XRpull gain_lo vss vss rhigh w=0.5u l=50u
+
+* feed both switch gates
+* 9.8 kohm to isolate the gates from the pin at RF.
+XRgate gain_lo sw vss rppd w=0.5u l=19u
+
+* shunt the gates, 3.8 dB at tt with S11 still below -12 dB
+* 3 pF couplers (22 ohm at 2.45 GHz), 2 x 50 ohm and a 60 um switch (10 ohm).
+XCip gp ip cap_cmim w=45u l=45u
+XRip ip id vss rppd w=4u l=0.5u
+XMi id sw is vss sg13_lv_nmos w=60u l=0.13u ng=12
+XRin is in vss rppd w=4u l=0.5u
+XCin in gn cap_cmim w=45u l=45u
+
+* shunt the tank for the rest of the step
+* Same sizes as the input arm, 10.8 dB alone at tt. The step is smallest at
+* ff_cold (12.8 dB), where the tank peaks above the band.
+XCop outp op cap_cmim w=45u l=45u
+XRop op od vss rppd w=4u l=0.5u
+XMo od sw os vss sg13_lv_nmos w=60u l=0.13u ng=12
+XRon os on vss rppd w=4u l=0.5u
+XCon on outn cap_cmim w=45u l=45u
+
+* hold the switch channels at vss
+* 33 kohm each. The couplers block DC, so a closed switch sees the full supply
+* as Vgs.
+XRhid id vss vss rhigh w=0.5u l=10u
+XRhis is vss vss rhigh w=0.5u l=10u
+XRhod od vss vss rhigh w=0.5u l=10u
+XRhos os vss vss rhigh w=0.5u l=10u
+
+.ends lunba_attenuator

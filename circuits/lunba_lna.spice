@@ -1,0 +1,27 @@
+* lunba_lna
+
+.subckt lunba_lna rfin outp outn ibias gain_lo vdd vss
+
+* convert the port to differential
+Xmatch rfin prim gp gn sp sn vss lunba_match
+Xbalun prim vss gp gn ct vss lunba_balun
+Xbias ibias ct vdd vss lunba_bias
+
+* amplify and tune
+Xcore gp gn sp sn outp outn ibias vdd vss lunba_core
+Xldeg sp sn vss vss lunba_ldeg
+Xlload outp outn vdd vss lunba_lload
+Xtank outp outn vss lunba_tank
+Xatten gp gn outp outn gain_lo vss lunba_attenuator
+
+* add estimated wire loads
+Cw_rfin rfin vss 30f
+Cw_prim prim vss 20f
+Cw_gp gp vss 15f
+Cw_gn gn vss 15f
+Cw_sp sp vss 10f
+Cw_sn sn vss 10f
+Cw_outp outp vss 20f
+Cw_outn outn vss 20f
+
+.ends lunba_lna

@@ -1,0 +1,15 @@
+* lunba_tank
+
+.subckt lunba_tank outp outn vss
+
+* tune the load to 2.49 GHz at tt
+* 1.18 pF. The capacitor corners move the peak by about 5 %, so tt sits high
+* in the band and ss lands near 2.38 GHz.
+XCt outp outn cap_cmim w=28.1u l=28.1u
+
+* set the load resistance
+* 2 x 280 ohm in series, bodies on the substrate
+XRloadp outp mid vss rppd w=4u l=4u
+XRloadn mid outn vss rppd w=4u l=4u
+
+.ends lunba_tank

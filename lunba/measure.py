@@ -1,0 +1,342 @@
+# Lunba bench measurements
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from lunba import mixedmode
+
+SAMPLES_PER_PERIOD = 64
+
+# tran windows
+GAIN_PERIODS = 10
+GAIN_SETTLED_DB = 0.05
+RING_EARLY_S = (1e-9, 3e-9)
+RING_LATE_S = (5e-9, 7e-9)
+MODE_TOLERANCE = 0.10
+MODE_HOLD_S = 1e-9
+MODE_LEAD_S = 1e-9
+ENVELOPE_STEPS_PER_PERIOD = 8
+
+# power windows
+POWER_WINDOW_S = 100e-9
+BIAS_TOLERANCE = 0.01
+
+# sp band and ports (rfin, differential out; gp, gn, outp, outn)
+BAND_HZ = (2.40e9, 2.50e9)
+TWO_PORT = (1, 2)
+FOUR_PORT = (3, 4, 5, 6)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} header columns")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: {names[0]} is not increasing")
+
+    # pair repeated names into complex columns
+    table = {names[0]: data[:, 0]}
+    index = 1
+    while index < len(names):
+        name = names[index]
+        if name in table:
+            raise MeasureError(f"{path}: column {name} is repeated")
+        if index + 1 < len(names) and names[index + 1] == name:
+            table[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            table[name] = data[:, index]
+            index += 1
+    return table
+
+
+def column(table, name, path):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    return table[name]
+
+
+def read_setup(path, keys):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    setup = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, _, value = line.partition("=")
+        try:
+            setup[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: expected 'name = number', got {line!r}") from None
+    missing = [key for key in keys if key not in setup]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return setup
+
+
+def spline(time, values):
+    # Drop repeated time points, which ngspice leaves at breakpoints after rounding.
+    time = np.asarray(time, dtype=float)
+    keep = np.append(np.diff(time) > 0, True)
+    if keep.sum() < 4:
+        raise MeasureError("too few time points to interpolate")
+    return CubicSpline(time[keep], np.asarray(values)[keep])
+
+
+def phasor(curve, frequency, start, periods):
+    count = SAMPLES_PER_PERIOD * periods
+    times = start + np.arange(count) / (SAMPLES_PER_PERIOD * frequency)
+    return 2.0 / count * np.sum(curve(times) * np.exp(-2j * np.pi * frequency * times))
+
+
+def check_window(time, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(
+            f"window {start:.4g} to {stop:.4g} s lies outside the data ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+
+def fundamental(time, values, frequency, start, periods):
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("the window must hold a whole number of periods")
+    check_window(time, start, start + periods / frequency)
+    return phasor(spline(time, values), frequency, start, int(periods))
+
+
+def fundamental_before(time, values, frequency, stop, periods):
+    return fundamental(time, values, frequency, stop - periods / frequency, periods)
+
+
+def envelope(time, values, frequency, start, stop):
+    period = 1.0 / frequency
+    check_window(time, start, stop)
+    curve = spline(time, values)
+    starts = np.arange(start, stop - period * (1 + 1e-9), period / ENVELOPE_STEPS_PER_PERIOD)
+    if len(starts) < 2:
+        raise MeasureError("envelope window shorter than two steps")
+    amplitudes = np.array([abs(phasor(curve, frequency, first, 1)) for first in starts])
+    return starts + period / 2, amplitudes
+
+
+def settle_time(time, values, start, tolerance, hold):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time[-1] - hold <= start:
+        raise MeasureError("no data after the event to judge settling")
+
+    # take the final value from the hold window
+    tail = time >= time[-1] - hold
+    final = values[tail].mean()
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasureError("final value is zero, so a relative band is undefined")
+    if np.any(abs(values[tail] - final) > band / 2):
+        raise MeasureError(f"not settled: the last {hold:.3g} s move by more than half the band")
+
+    # find the last excursion after the event
+    after = np.nonzero(time >= start)[0]
+    outside = after[abs(values[after] - final) > band]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    t0, t1 = time[last], time[last + 1]
+    e0 = abs(values[last] - final) - band
+    e1 = abs(values[last + 1] - final) - band
+    return t0 + (t1 - t0) * e0 / (e0 - e1) - start
+
+
+def ring_ratio(time, values, baseline, early, late):
+    time = np.asarray(time, dtype=float)
+    deviation = abs(np.asarray(values, dtype=float) - baseline)
+    amplitudes = []
+    for start, stop in (early, late):
+        check_window(time, start, stop)
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds too few points")
+        amplitudes.append(deviation[inside].max())
+    if amplitudes[0] < 1e-9:
+        raise MeasureError("no ring seen in the early window")
+    return amplitudes[1] / amplitudes[0]
+
+
+def mean_over(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    check_window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return np.trapezoid(samples, points) / (stop - start)
+
+
+def db(ratio):
+    return 20 * np.log10(np.abs(ratio))
+
+
+def highest_in_band(sweeps, low, high):
+    peaks = []
+    for frequency, values in sweeps:
+        inside = (frequency >= low) & (frequency <= high)
+        if not inside.any():
+            raise MeasureError(f"no points from {low:.4g} to {high:.4g} Hz")
+        peaks.append(np.max(values[inside]))
+    return worst(peaks, max)
+
+
+def worst(values, pick):
+    values = [float(np.min(value)) if pick is min else float(np.max(value)) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"values to compare are missing or not finite: {values}")
+    return pick(values)
+
+
+def tran_figures(folder):
+    folder = Path(folder)
+    setup = read_setup(folder / "tran_setup.txt", ["tone_hz", "kick_s", "tone_s", "step_s", "toggle_s"])
+    path = folder / "tran.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    source = column(table, "v(src)", path)
+    outp = column(table, "v(outp)", path)
+    outn = column(table, "v(outn)", path)
+    frequency = setup["tone_hz"]
+    differential = outp - outn
+    common = (outp + outn) / 2
+
+    # gain at both levels, incident voltage is half the EMF
+    figures = {}
+    for name, stop in (("gain_ss_db", setup["step_s"]), ("gain_22_db", setup["toggle_s"])):
+        gains = []
+        for end in (stop - GAIN_PERIODS / frequency, stop):
+            output = fundamental_before(time, differential, frequency, end, GAIN_PERIODS)
+            incident = fundamental_before(time, source, frequency, end, GAIN_PERIODS) / 2
+            gains.append(float(db(output / incident)))
+
+        # Refuse a gain that still moves between the last two windows.
+        if abs(gains[1] - gains[0]) > GAIN_SETTLED_DB:
+            raise MeasureError(f"{name}: tone not settled ({gains[0]:.3f} then {gains[1]:.3f} dB)")
+        figures[name] = gains[1]
+    figures["compression_db"] = figures["gain_ss_db"] - figures["gain_22_db"]
+
+    # common-mode ring after the kick
+    kick = setup["kick_s"]
+    if kick + RING_LATE_S[1] > setup["tone_s"]:
+        raise MeasureError("the ring windows overlap the tone")
+    baseline = mean_over(time, common, 0.0, kick)
+    figures["cm_ring_decay"] = ring_ratio(
+        time, common, baseline,
+        (kick + RING_EARLY_S[0], kick + RING_EARLY_S[1]),
+        (kick + RING_LATE_S[0], kick + RING_LATE_S[1]))
+
+    # envelope after the gain_lo edge
+    toggle = setup["toggle_s"]
+    centres, amplitudes = envelope(time, differential, frequency, toggle - MODE_LEAD_S, time[-1])
+    figures["mode_settle_ns"] = 1e9 * settle_time(centres, amplitudes, toggle, MODE_TOLERANCE, MODE_HOLD_S)
+    return figures
+
+
+def power_figures(folder):
+    folder = Path(folder)
+    setup = read_setup(folder / "power_setup.txt", ["vdd_v", "reference_a", "ramp_s"])
+    path = folder / "power.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    current = -column(table, "i(vsupply)", path)
+    bias = column(table, "v(xfix.ibias)", path)
+    stop = time[-1]
+    if stop - POWER_WINDOW_S <= setup["ramp_s"]:
+        raise MeasureError("the run ends before the late window")
+
+    # mean current and bias settling
+    idle = mean_over(time, current, stop - POWER_WINDOW_S, stop)
+    settle = settle_time(time, bias, setup["ramp_s"], BIAS_TOLERANCE, POWER_WINDOW_S)
+    supply_settle = settle_time(time, current, setup["ramp_s"], BIAS_TOLERANCE, POWER_WINDOW_S)
+    return {
+        "power_mw": 1e3 * setup["vdd_v"] * (idle + setup["reference_a"]),
+        "idle_ma": 1e3 * idle,
+        "nb_v": mean_over(time, bias, stop - POWER_WINDOW_S, stop),
+        "bias_settle_ns": 1e9 * settle,
+        "supply_settle_ns": 1e9 * supply_settle,
+    }
+
+
+def load_sweep(folder, stem, ports):
+    path = Path(folder) / f"{stem}.txt"
+    try:
+        frequency, s = mixedmode.read_wrdata(path)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    if s.shape[1] < max(ports):
+        raise MeasureError(f"{path}: {s.shape[1]} ports, expected at least {max(ports)}")
+    index = np.array(ports) - 1
+    return frequency, s[:, index][:, :, index]
+
+
+def sp_figures(folder):
+    band, wide, four = [], [], []
+    for mode in ("hg", "lg"):
+        frequency, s = load_sweep(folder, f"s11_{mode}", TWO_PORT)
+        band.append((frequency, db(s[:, 0, 0])))
+        wide.append(mixedmode.rollett(load_sweep(folder, f"sp2_{mode}", TWO_PORT)[1]))
+        four.append(mixedmode.common_mode_stability(load_sweep(folder, f"sp4_{mode}", FOUR_PORT)[1]))
+
+    # worst over frequency and mode
+    return {
+        "s11_max_db": highest_in_band(band, *BAND_HZ),
+        "k_min": worst([k for k, mu in wide], min),
+        "mu_min": worst([mu for k, mu in wide], min),
+        "k_cm_min": worst([k for k, mu in four], min),
+    }
+
+
+BENCHES = {"tran": tran_figures, "sp": sp_figures, "power": power_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lunba.measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder of the deck (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("give --folder or set SIGNOFF_DIR")
+
+    print(f"measuring {arguments.bench} in {arguments.folder}", file=sys.stderr)
+    try:
+        figures = BENCHES[arguments.bench](arguments.folder)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+# Lumped 2-pi passive model
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from lunba import geometry, inductance, process
+
+# Mesh factor of the lateral proximity model, set for GHz operation
+MESH_Q = 0.5
+
+FREQUENCY = 2.45e9
+TNOM = 27.0
+
+NODES = {
+    "p": ("prim", "pm", "ref"),
+    "s": ("sp", "ct", "sn"),
+    "l": ("a", "ct", "b"),
+}
+
+
+@dataclass
+class Branch:
+    """One half-winding: series L, Rdc on each metal, and the Rf || Lf ladder."""
+
+    name: str
+    start: str
+    end: str
+    rdc_top: float
+    rdc_crossing: float
+    rf: float
+    f0: float
+
+    @property
+    def lf(self):
+        return self.rf / (2 * math.pi * self.f0)
+
+    @property
+    def rdc(self):
+        return self.rdc_top + self.rdc_crossing
+
+
+@dataclass
+class Model:
+    name: str
+    layout: geometry.Layout
+    branches: list
+    inductance: np.ndarray
+    capacitors: list
+    ports: tuple
+
+    def resistance_scale(self, metal_rsh, temperature, metal):
+        return metal_rsh * (1 + metal.tc1 * (temperature - TNOM))
+
+    def branch_impedance(self, frequency, metal_rsh=1.0, temperature=TNOM):
+        """Series impedance matrix of the branches at one frequency."""
+        omega = 2 * math.pi * frequency
+        top = self.resistance_scale(metal_rsh, temperature, self.layout.metal)
+        crossing = self.resistance_scale(metal_rsh, temperature, self.layout.crossing)
+        z = 1j * omega * self.inductance.astype(complex)
+        for k, branch in enumerate(self.branches):
+            rf = branch.rf * top
+            ladder = rf * 1j * omega * branch.lf / (rf + 1j * omega * branch.lf)
+            z[k, k] += branch.rdc_top * top + branch.rdc_crossing * crossing + ladder
+        return z
+
+    def winding(self, names, frequency=FREQUENCY, metal_rsh=1.0, temperature=TNOM):
+        """Inductance (H) and series resistance (ohm) of branches in series."""
+        index = [k for k, b in enumerate(self.branches) if b.name in names]
+        z = self.branch_impedance(frequency, metal_rsh, temperature)
+        total = z[np.ix_(index, index)].sum()
+        return total.imag / (2 * math.pi * frequency), total.real
+
+    def q(self, names, frequency=FREQUENCY, metal_rsh=1.0, temperature=TNOM):
+        l, r = self.winding(names, frequency, metal_rsh, temperature)
+        return 2 * math.pi * frequency * l / r
+
+    def s_parameters(self, frequencies, grounded, metal_rsh=1.0, temperature=TNOM,
+                     cap_cpara=1.0, z0=50.0):
+        """S matrices of the model with the named nodes tied to ground."""
+        nodes = sorted({n for b in self.branches for n in (b.start, b.end)}
+                       | {n for a, b, _ in self.capacitors for n in (a, b)})
+        free = [n for n in nodes if n not in grounded]
+        index = {n: k for k, n in enumerate(free)}
+        incidence = np.zeros((len(free), len(self.branches)))
+        for k, branch in enumerate(self.branches):
+            if branch.start in index:
+                incidence[index[branch.start], k] += 1
+            if branch.end in index:
+                incidence[index[branch.end], k] -= 1
+        ports = [index[p] for p in self.ports]
+        others = [k for k in range(len(free)) if k not in ports]
+
+        result = []
+        for frequency in np.atleast_1d(frequencies):
+            omega = 2 * math.pi * frequency
+            y = incidence @ np.linalg.inv(self.branch_impedance(frequency, metal_rsh, temperature)) @ incidence.T
+            for a, b, c in self.capacitors:
+                admittance = 1j * omega * c * cap_cpara
+                for n, m in ((a, b), (b, a)):
+                    if n in index:
+                        y[index[n], index[n]] += admittance
+                        if m in index:
+                            y[index[n], index[m]] -= admittance
+
+            # Fold the inner nodes into the ports
+            ypp = y[np.ix_(ports, ports)]
+            if others:
+                ypo = y[np.ix_(ports, others)]
+                yop = y[np.ix_(others, ports)]
+                yoo = y[np.ix_(others, others)]
+                ypp = ypp - ypo @ np.linalg.solve(yoo, yop)
+            eye = np.eye(len(ports))
+            result.append((eye - z0 * ypp) @ np.linalg.inv(eye + z0 * ypp))
+        return np.array(result)
+
+
+def _proximity(layout, conductors):
+    """Length-weighted r_rf of a group of conductors (thesis Appendix A)."""
+    q = MESH_Q
+    rings = len(layout.rings)
+    middle = rings / 4
+    total = 0.0
+    weighted = 0.0
+    for conductor in conductors:
+        for piece in conductor.pieces:
+            # Kuhn's field rises from the outer to the innermost ring
+            n = piece.ring + 1
+            field = 0.65 * process.MU_0 / (layout.pitch * 1e-6) * (n - middle) / max(rings - middle, 1e-9)
+            c1 = 4 * (1 - q) * ((1 + 3 * q) * field * layout.width * 1e-6 * math.pi
+                                / (4 * process.MU_0 * (1 + q))) ** 2
+            c2 = q / (4 * (1 + q) ** 2)
+            weighted += piece.length * (c1 + c2)
+            total += piece.length
+    return weighted / total
+
+
+def _f0(layout):
+    # Eq. 2.17 of the thesis with the mesh factor q
+    q = MESH_Q
+    metal = layout.metal
+    return 2 * metal.sheet_ohm * (1 + 3 * q) / (process.MU_0 * layout.width * 1e-6 * (1 - q * q))
+
+
+def _branch(layout, winding, half, nodes):
+    conductors = layout.group(winding, half)
+    top = layout.metal
+    crossing = layout.crossing
+    conductance_top = sum(layout.width / (top.sheet_ohm * c.length) for c in conductors)
+    rdc_top = 1 / conductance_top
+    crossing_um = [c.crossings_um for c in conductors]
+    rdc_crossing = 0.0
+    if any(crossing_um):
+        rdc_crossing = 1 / sum(layout.width / (crossing.sheet_ohm * length)
+                               for length in crossing_um if length > 0)
+    rf = _proximity(layout, conductors) * rdc_top
+    name = f"{winding}{half}"
+    start, end = (nodes[0], nodes[1]) if half == 1 else (nodes[1], nodes[2])
+    return Branch(name, start, end, rdc_top, rdc_crossing, rf, _f0(layout))
+
+
+def _key(ring, start, end):
+    return (ring, *(round(float(v), 6) for v in (*start, *end)))
+
+
+def _capacitors(layout, nodes):
+    """Substrate and inter-ring capacitance split onto the branch end nodes."""
+    metal = layout.metal
+    epsilon = process.EPSILON_0 * process.EPSILON_R
+    height = metal.height_um
+    pitch = layout.pitch
+    rings = len(layout.rings)
+
+    # Per unit length (F/um): plate over the pitch, fringe at the two open edges
+    plate = epsilon * pitch / height * 1e-6
+    edge = epsilon * 1.4 * (metal.thickness_um / height) ** 0.222 * 1e-6
+    w, s, t, h = layout.width, layout.spacing, metal.thickness_um, height
+    lateral = epsilon * (0.03 * w / h + 0.83 * t / h - 0.07 * (t / h) ** 0.222) * (s / h) ** -1.34 * 1e-6
+
+    # Locate every piece along its branch
+    where = {}
+    for conductor in layout.conductors:
+        length = conductor.length
+        run = 0.0
+        start, end = (nodes[conductor.winding][0], nodes[conductor.winding][1]) if conductor.half == 1 \
+            else (nodes[conductor.winding][1], nodes[conductor.winding][2])
+        for piece in conductor.pieces:
+            u = (run + 0.5 * piece.length) / length
+            run += piece.length
+            where[_key(piece.ring, piece.start, piece.end)] = (start, end, u, piece)
+
+    totals = {}
+
+    def add(a, b, value):
+        if a == b or value == 0:
+            return
+        key = tuple(sorted((a, b)))
+        totals[key] = totals.get(key, 0.0) + value
+
+    for start, end, u, piece in where.values():
+        c = plate * piece.length
+        if piece.ring in (0, rings - 1):
+            c += edge * piece.length * (2 if rings == 1 else 1)
+        add(start, "sub", (1 - u) * c)
+        add(end, "sub", u * c)
+
+    # Couple each piece to the matching piece of the next ring inward
+    for start, end, u, piece in where.values():
+        if piece.ring + 1 >= rings:
+            continue
+        inner_start = tuple(np.sign(v) * (abs(v) - pitch) for v in piece.start)
+        inner_end = tuple(np.sign(v) * (abs(v) - pitch) for v in piece.end)
+        partner = where.get(_key(piece.ring + 1, inner_start, inner_end))
+        if partner is None:
+            continue
+        other_start, other_end, v, other = partner
+        c = lateral * 0.5 * (piece.length + other.length)
+        add(start, other_start, (1 - u) * (1 - v) * c)
+        add(start, other_end, (1 - u) * v * c)
+        add(end, other_start, u * (1 - v) * c)
+        add(end, other_end, u * v * c)
+    return [(a, b, value) for (a, b), value in sorted(totals.items())]
+
+
+def build(name, layout, kind):
+    """Return the Model of a balun ("balun") or a centre-tapped inductor ("inductor")."""
+    if kind == "balun":
+        windings = ("p", "s")
+        ports = ("prim", "sp", "sn")
+    elif kind == "inductor":
+        windings = ("l",)
+        ports = ("a", "b")
+    else:
+        raise ValueError(f"unknown kind {kind!r}")
+    if set(layout.turns) != set(windings):
+        raise ValueError(f"{name}: turns {layout.turns} do not fit a {kind}")
+
+    groups = [(w, h) for w in windings for h in (1, 2)]
+    branches = [_branch(layout, w, h, NODES[w]) for w, h in groups]
+    matrix = inductance.group_matrix(layout, groups)
+    capacitors = _capacitors(layout, NODES)
+    return Model(name, layout, branches, matrix, capacitors, ports)

@@ -1,0 +1,353 @@
+# Bench measurement tests
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lunba import measure
+from lunba.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "measure"
+TONE = 2.45e9
+PERIOD = 1 / TONE
+
+
+def jittered_time(stop, step, seed=1):
+    rng = np.random.default_rng(seed)
+    time = np.arange(0, stop, step)
+    time[1:-1] += rng.uniform(-0.3, 0.3, len(time) - 2) * step
+    return np.append(time, stop)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_setup(path, setup):
+    path.write_text("".join(f"{name} = {value!r}\n" for name, value in setup.items()))
+
+
+# synthetic tran run
+GAIN_SMALL_DB = 20.0
+COMPRESSION_DB = 0.5
+LOW_GAIN_STEP = 4.0
+MODE_TAU = 1e-9
+RING_TAU = 2e-9
+
+
+def tran_case(folder, ring_tau=RING_TAU):
+    kick, tone, step, toggle = 0.3e-9, 20 * PERIOD, 50 * PERIOD, 80 * PERIOD
+    stop = toggle + 12e-9
+    time = jittered_time(stop, PERIOD / 40)
+
+    # source EMF at -40 dBm, then -22 dBm
+    small, large = 6.32e-3, 50.2e-3
+    amplitude = np.where(time < tone, 0, np.where(time < step, small, large))
+    source = amplitude * np.sin(2 * np.pi * TONE * (time - tone))
+
+    # gain, compressed after the step, falling after the toggle
+    gain_small = 10 ** (GAIN_SMALL_DB / 20)
+    gain_large = gain_small * 10 ** (-COMPRESSION_DB / 20)
+    gain_low = gain_large / LOW_GAIN_STEP
+    after = np.clip(time - toggle, 0, None)
+    gain = np.where(time < step, gain_small,
+                    np.where(time < toggle, gain_large,
+                             gain_low + (gain_large - gain_low) * np.exp(-after / MODE_TAU)))
+    differential = gain * source / 2
+
+    # common-mode ring at 1 GHz after the kick
+    since = np.clip(time - kick, 0, None)
+    common = 1.19 + 0.05 * np.exp(-since / ring_tau) * np.sin(2 * np.pi * 1e9 * since)
+
+    write_table(folder / "tran.txt", {
+        "time": time, "v(src)": source,
+        "v(outp)": common + differential / 2, "v(outn)": common - differential / 2})
+    write_setup(folder / "tran_setup.txt", {
+        "tone_hz": TONE, "kick_s": kick, "tone_s": tone, "step_s": step, "toggle_s": toggle})
+
+
+def power_case(folder, tau=50e-9):
+    ramp, stop = 100e-9, 1100e-9
+    time = jittered_time(stop, 1e-9)
+    after = np.clip(time - ramp, 0, None)
+    current = np.where(time < ramp, -4e-3 * time / ramp, -8e-3 + 4e-3 * np.exp(-after / 20e-9))
+    bias = np.where(time < ramp, 0.31 * time / ramp, 0.62 - 0.31 * np.exp(-after / tau))
+    write_table(folder / "power.txt", {"time": time, "i(vsupply)": current, "v(xfix.ibias)": bias})
+    write_setup(folder / "power_setup.txt", {"vdd_v": 1.2, "reference_a": 100e-6, "ramp_s": ramp})
+
+
+def write_sweep(path, frequency, s):
+    names = ["frequency"]
+    values = [frequency]
+    for i in range(s.shape[1]):
+        for j in range(s.shape[2]):
+            names += [f"S_{i + 1}_{j + 1}"] * 2
+            values += [s[:, i, j].real, s[:, i, j].imag]
+    rows = np.column_stack(values)
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def six_port(frequency, two_port, common):
+    # ports 3 to 6 from a mixed-mode matrix with the differential terms left at zero
+    s = np.zeros((len(frequency), 6, 6), dtype=complex)
+    s[:, :2, :2] = two_port
+    mixed = np.zeros((4, 4), dtype=complex)
+    mixed[2:, 2:] = common
+    half = 1 / math.sqrt(2)
+    modes = half * np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]])
+    s[:, 2:, 2:] = modes.T @ mixed @ modes
+    return s
+
+
+def sp_case(folder, reverse_feedback, common_feedback, s11_db):
+    # K = (1 + |S12 S21|^2) / (2 |S12 S21|) and mu = 1 / |S12 S21| with S11 = S22 = 0
+    wide = np.geomspace(0.1e9, 10e9, 41)
+    for mode in ("hg", "lg"):
+        two = np.array([[0, reverse_feedback[mode]], [2, 0]])
+        common = np.array([[0, common_feedback[mode]], [3, 0]])
+        write_sweep(folder / f"sp2_{mode}.txt", wide, six_port(wide, two, np.zeros((2, 2))))
+        write_sweep(folder / f"sp4_{mode}.txt", wide, six_port(wide, np.zeros((2, 2)), common))
+
+        # S11 worst inside the band, higher just outside it
+        band = np.array([2.35e9, 2.40e9, 2.45e9, 2.50e9, 2.55e9])
+        level = 10 ** (np.array([-3, -20, s11_db[mode], -20, -3]) / 20)
+        s = np.zeros((len(band), 6, 6), dtype=complex)
+        s[:, 0, 0] = level
+        write_sweep(folder / f"s11_{mode}.txt", band, s)
+
+
+# sp bench
+@pytest.mark.parametrize("order", ["worse low gain", "worse high gain"])
+def test_sp_figures(tmp_path, order):
+    print(f"known two-port and common-mode pair, {order}")
+    better, worse = "hg", "lg"
+    if order == "worse high gain":
+        better, worse = worse, better
+    sp_case(tmp_path, {better: 0.1, worse: 0.2}, {better: 0.1, worse: 0.25}, {better: -12.0, worse: -9.0})
+    figures = measure.sp_figures(tmp_path)
+    print(figures)
+    assert figures["s11_max_db"] == pytest.approx(-9.0, abs=1e-6)
+    assert figures["k_min"] == pytest.approx((1 + 0.4 ** 2) / 0.8, rel=1e-6)
+    assert figures["mu_min"] == pytest.approx(1 / 0.4, rel=1e-6)
+    assert figures["k_cm_min"] == pytest.approx((1 + 0.75 ** 2) / 1.5, rel=1e-6)
+
+
+def test_sp_figures_missing_vector(tmp_path):
+    print("sweep without S_6_6")
+    sp_case(tmp_path, {"hg": 0.1, "lg": 0.1}, {"hg": 0.1, "lg": 0.1}, {"hg": -12.0, "lg": -12.0})
+    path = tmp_path / "sp4_lg.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.sp_figures(tmp_path)
+
+
+# fundamental by Fourier
+def test_fundamental_amplitude_and_phase():
+    print("sine of 0.3 V with offset and third harmonic on a jittered grid")
+    time = jittered_time(20 * PERIOD, PERIOD / 30)
+    omega = 2 * np.pi * TONE
+    values = 0.5 + 0.3 * np.sin(omega * time) + 0.05 * np.sin(3 * omega * time)
+    result = measure.fundamental(time, values, TONE, 5 * PERIOD, 10)
+    assert abs(result) == pytest.approx(0.3, rel=1e-4)
+    assert math.degrees(np.angle(result)) == pytest.approx(-90, abs=0.05)
+
+    print("inverted sine flips the phase")
+    result = measure.fundamental(time, -0.3 * np.sin(omega * time), TONE, 5 * PERIOD, 10)
+    assert math.degrees(np.angle(result)) == pytest.approx(90, abs=0.05)
+
+
+def test_fundamental_rejects_bad_windows():
+    time = jittered_time(20 * PERIOD, PERIOD / 30)
+    values = np.sin(2 * np.pi * TONE * time)
+    print("window past the data")
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, values, TONE, 15 * PERIOD, 10)
+    print("fraction of a period")
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, values, TONE, 0, 2.5)
+
+
+# settling
+def test_settle_time_of_exponential():
+    print("rise with a 50 ns time constant settles to 1% in 50 ns * ln(100)")
+    time = np.linspace(0, 1e-6, 5001)
+    values = 0.6 * (1 - np.exp(-time / 50e-9))
+    settle = measure.settle_time(time, values, 0.0, 0.01, 100e-9)
+    assert settle == pytest.approx(50e-9 * math.log(100), rel=2e-3)
+
+
+def test_settle_time_takes_last_excursion():
+    print("glitch out of the band ends the settling at its trailing edge")
+    time = np.linspace(0, 10e-9, 10001)
+    values = np.where((time > 4e-9) & (time < 5e-9), 1.5, 1.0)
+    assert measure.settle_time(time, values, 1e-9, 0.1, 1e-9) == pytest.approx(4e-9, abs=2e-12)
+
+
+def test_settle_time_refuses_unsettled_run():
+    print("a ramp still moving at the end is not settled")
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, 1 + time / 1e-9, 0.0, 0.01, 1e-9)
+
+
+# common-mode ring
+@pytest.mark.parametrize("tau, ratio", [(2e-9, math.exp(-2)), (-4e-9, math.exp(1))])
+def test_ring_ratio(tau, ratio):
+    print(f"ring with time constant {tau:g} s gives a ratio of {ratio:.4f}")
+    time = np.linspace(0, 8e-9, 16001)
+    values = 0.7 + 0.02 * np.exp(-time / tau) * np.sin(2 * np.pi * 1e9 * time)
+    result = measure.ring_ratio(time, values, 0.7, (1e-9, 3e-9), (5e-9, 7e-9))
+    assert result == pytest.approx(ratio, rel=1e-3)
+
+
+def test_ring_ratio_needs_a_ring():
+    print("a flat trace has no ring to compare")
+    time = np.linspace(0, 8e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(time, np.full_like(time, 0.7), 0.7, (1e-9, 3e-9), (5e-9, 7e-9))
+
+
+# worst of several sweeps
+def test_highest_in_band_both_orders():
+    frequency = np.array([1.0e9, 2.40e9, 2.45e9, 2.50e9, 3.0e9])
+    first = np.array([-2.0, -12.0, -9.0, -11.0, -1.0])
+    second = np.array([-3.0, -14.0, -15.0, -13.0, -0.5])
+    for sweeps in ([(frequency, first), (frequency, second)], [(frequency, second), (frequency, first)]):
+        print("highest in band, sweeps in", "given" if sweeps[0][1] is first else "swapped", "order")
+        assert measure.highest_in_band(sweeps, 2.40e9, 2.50e9) == -9.0
+
+
+def test_worst_both_orders():
+    low, high = np.array([1.4, 1.1, 1.6]), np.array([1.3, 1.2, 2.0])
+    print("lowest and highest of two sweeps, both orders")
+    assert measure.worst([low, high], min) == 1.1
+    assert measure.worst([high, low], min) == 1.1
+    assert measure.worst([low, high], max) == 2.0
+    assert measure.worst([high, low], max) == 2.0
+    with pytest.raises(MeasureError):
+        measure.worst([low, np.array([np.nan])], min)
+
+
+# tran bench
+def test_tran_figures(tmp_path):
+    print("synthetic tran run with known gain, compression, ring and settling")
+    tran_case(tmp_path)
+    figures = measure.tran_figures(tmp_path)
+    print(figures)
+    assert figures["gain_ss_db"] == pytest.approx(GAIN_SMALL_DB, abs=0.01)
+    assert figures["gain_22_db"] == pytest.approx(GAIN_SMALL_DB - COMPRESSION_DB, abs=0.01)
+    assert figures["compression_db"] == pytest.approx(COMPRESSION_DB, abs=0.01)
+    assert figures["cm_ring_decay"] == pytest.approx(math.exp(-4e-9 / RING_TAU), rel=0.01)
+    expected = MODE_TAU * math.log((LOW_GAIN_STEP - 1) / 0.1)
+    assert figures["mode_settle_ns"] == pytest.approx(1e9 * expected, abs=0.1)
+
+
+def test_tran_refuses_unsettled_tone(tmp_path):
+    print("output still growing in the last windows before the step")
+    tran_case(tmp_path)
+    table = measure.read_table(tmp_path / "tran.txt")
+    time = table["time"]
+    growth = 1 + 0.05 * np.clip(time - 10 * PERIOD, 0, None) / (40 * PERIOD)
+    columns = dict(table)
+    columns["v(outp)"] = 1.19 + (table["v(outp)"] - 1.19) * growth
+    columns["v(outn)"] = 1.19 + (table["v(outn)"] - 1.19) * growth
+    write_table(tmp_path / "tran.txt", columns)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.tran_figures(tmp_path)
+
+
+def test_tran_growing_ring(tmp_path):
+    print("a growing common-mode ring gives a ratio above 1")
+    tran_case(tmp_path, ring_tau=-8e-9)
+    assert measure.tran_figures(tmp_path)["cm_ring_decay"] == pytest.approx(math.exp(0.5), rel=0.01)
+
+
+# power bench
+def test_power_figures(tmp_path):
+    print("8 mA at 1.2 V plus the 100 uA reference, bias and current settling to 1%")
+    power_case(tmp_path)
+    figures = measure.power_figures(tmp_path)
+    print(figures)
+    assert figures["power_mw"] == pytest.approx(1.2 * 8.1, rel=1e-4)
+    assert figures["idle_ma"] == pytest.approx(8.0, rel=1e-4)
+    assert figures["nb_v"] == pytest.approx(0.62, rel=1e-4)
+    assert figures["bias_settle_ns"] == pytest.approx(50 * math.log(50), abs=1.0)
+    assert figures["supply_settle_ns"] == pytest.approx(20 * math.log(50), abs=1.0)
+
+
+# missing and garbled inputs
+@pytest.mark.parametrize("name", [
+    "tran_garbled.txt", "tran_ragged.txt", "tran_truncated.txt", "tran_backwards.txt", "tran_nan.txt"])
+def test_garbled_table_fails(name):
+    print(f"reading {name}")
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / name)
+
+
+def test_garbled_setup_fails():
+    print("setup line without '='")
+    with pytest.raises(MeasureError):
+        measure.read_setup(CASES / "setup_garbled.txt", ["tone_hz"])
+
+
+def test_missing_files_fail(tmp_path):
+    print("empty run folder")
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "tran.txt")
+    with pytest.raises(MeasureError):
+        measure.tran_figures(tmp_path)
+    with pytest.raises(MeasureError):
+        measure.power_figures(tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    print("power table without the supply current")
+    power_case(tmp_path)
+    table = (tmp_path / "power.txt").read_text().replace("i(vsupply)", "i(vother)")
+    (tmp_path / "power.txt").write_text(table)
+    with pytest.raises(MeasureError):
+        measure.power_figures(tmp_path)
+
+
+# command line
+def run_command(arguments, folder=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "lunba.measure", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_command_prints_figures(tmp_path):
+    print("power bench through the command line, folder from SIGNOFF_DIR")
+    power_case(tmp_path)
+    result = run_command(["power"], tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "power_mw = 9.72" in result.stdout
+
+
+def test_command_fails_on_bad_input(tmp_path):
+    print("empty folder, garbled table and no folder at all")
+    assert run_command(["tran"], tmp_path).returncode != 0
+    (tmp_path / "tran.txt").write_text((CASES / "tran_garbled.txt").read_text())
+    write_setup(tmp_path / "tran_setup.txt", {
+        "tone_hz": TONE, "kick_s": 0.3e-9, "tone_s": 1e-8, "step_s": 2e-8, "toggle_s": 3e-8})
+    result = run_command(["tran", "--folder", str(tmp_path)])
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert run_command(["power"]).returncode != 0
