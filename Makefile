@@ -19,10 +19,10 @@ passives: setup
 
 # run every bench once at one corner and print its figures
 results: passives
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 sim-%: passives
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # generator and measurement tests
 test: passives

@@ -55,3 +55,33 @@ First review
      - Common-mode stability could not be seen with an ideal vss and a differential K alone.
      - vss bond wire in every bench, common-mode K from a four-port mixed-mode run, and a common-mode kick in the transient.
      - sp bench ``k_cm_min`` and tran bench ``cm_ring_decay`` at every corner.
+
+Second review
+-------------
+
+A second reading of the plan found three cases. Each was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - The low-gain step and common-mode stability had no limit. A top level that never drives the attenuator's switches, a common-mode K below 1 or a growing common-mode ring would all pass.
+     - Project rows for the gain step (at least 12 dB), common-mode K (at least 1), the common-mode ring ratio, gain-switch settling and bias settling, at every corner. The first common-mode K was 0.06, and the decoupling was redesigned (see the design notes).
+     - rows gain_step, stability_cm, cm_ring, mode_settle and bias_settle in ``signoff/lunba.toml``.
+   * - S2
+     - high
+     - No configuration holds the extracted core to the acceptance rows, so drawn wiring that costs noise figure would not be seen.
+     - A configuration of kind analog must run the tran, ac, noise, sp and power benches on the extracted lunba_core inside lunba_lna at the same corners and limits. The core is not drawn yet.
+     - open item ``core_analog`` in ``signoff/pending``.
+   * - S3
+     - medium
+     - The attenuator arms load only the differential signal, so common mode at the outputs grows relative to it in low gain and the phase imbalance grows by the step ratio.
+     - The mechanism holds in simulation (0.11 deg in high gain and 0.68 deg in low gain at tt), but the common mode is small. The gates' common mode is tied to vss by 38 pF, and the mixer load is referred to the chip's vss. An inductor from the centre tap of lunba_ldeg to vss was tried and did not help.
+     - ac bench ``phase_imbalance_lg_deg`` and the phase_imbalance row, both modes, 30 mismatch samples at every corner.

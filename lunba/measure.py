@@ -273,13 +273,10 @@ def power_figures(folder):
     # mean current and bias settling
     idle = mean_over(time, current, stop - POWER_WINDOW_S, stop)
     settle = settle_time(time, bias, setup["ramp_s"], BIAS_TOLERANCE, POWER_WINDOW_S)
-    supply_settle = settle_time(time, current, setup["ramp_s"], BIAS_TOLERANCE, POWER_WINDOW_S)
     return {
         "power_mw": 1e3 * setup["vdd_v"] * (idle + setup["reference_a"]),
-        "idle_ma": 1e3 * idle,
         "nb_v": mean_over(time, bias, stop - POWER_WINDOW_S, stop),
         "bias_settle_ns": 1e9 * settle,
-        "supply_settle_ns": 1e9 * supply_settle,
     }
 
 

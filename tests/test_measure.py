@@ -277,15 +277,13 @@ def test_tran_growing_ring(tmp_path):
 
 # power bench
 def test_power_figures(tmp_path):
-    print("8 mA at 1.2 V plus the 100 uA reference, bias and current settling to 1%")
+    print("8 mA at 1.2 V plus the 100 uA reference, bias settling to 1%")
     power_case(tmp_path)
     figures = measure.power_figures(tmp_path)
     print(figures)
     assert figures["power_mw"] == pytest.approx(1.2 * 8.1, rel=1e-4)
-    assert figures["idle_ma"] == pytest.approx(8.0, rel=1e-4)
     assert figures["nb_v"] == pytest.approx(0.62, rel=1e-4)
     assert figures["bias_settle_ns"] == pytest.approx(50 * math.log(50), abs=1.0)
-    assert figures["supply_settle_ns"] == pytest.approx(20 * math.log(50), abs=1.0)
 
 
 # missing and garbled inputs
