@@ -15,6 +15,8 @@ Xtank outp outn vss lunba_tank
 Xatten gp gn outp outn gain_lo vss lunba_attenuator
 
 * add estimated wire loads
+* About 0.1 fF per um of route, for 300 um to rfin, 200 um to the primary,
+* 150 um to each gate, 100 um to each source and 200 um to each output.
 Cw_rfin rfin vss 30f
 Cw_prim prim vss 20f
 Cw_gp gp vss 15f

@@ -14,6 +14,33 @@ The balun primary is driven directly through a 9.6 pF DC block. With k near 0.9 
 
 The gates' common mode is tied to vss by 38 pF on the balun centre tap, and the supply is decoupled by 29 pF direct and 38 pF through about 14 ohm. The reasons are given under the common-mode failure below.
 
+Against the budgets
+-------------------
+
+Every binding row that has a bench is met at every corner (see the README). Three figures run past the plan's budgets while staying inside their limits, from ``signoff run``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Achieved
+     - Limit
+   * - noise figure at ss_hot
+     - 3.8 dB
+     - 4.37 dB
+     - 5.0 dB
+   * - S11 at tt
+     - -14 dB
+     - -10.55 dB
+     - -8 dB
+   * - supply power at tt
+     - 9.7 mW
+     - 10.98 mW
+     - 12 mW
+
+The noise and match overruns come from the balun's leakage inductance, which forced the larger Cex (see the input match failure below). The power overrun comes from the mirror ratio of 50 (ten input instances of five fingers), chosen because eight instances gave only 3.6 mA a side with M1 at a lower drain voltage than the replica.
+
 Passive generator figures
 -------------------------
 
