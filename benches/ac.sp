@@ -22,12 +22,17 @@ Xfix rfin outp outn gain_lo supply lunba_fixture
 set num_threads=1
 save outp outn xfix.vss
 
+* define the gain and the imbalance of each output against the chip's vss
+* The mixer's switches share that vss, so the bench ground's bounce is left out.
+define gain_of(p, n) db(p - n) - db(0.5)
+define phase_error_of(p, n, g) abs(180/pi*ph(-(p - g)/(n - g)))
+define amplitude_error_of(p, n, g) abs(db((p - g)/(n - g)))
+
 * measure high gain
-* The outputs are taken against the chip's vss, which the mixer's switches share.
 run
-let gain = db(v(outp) - v(outn)) - db(0.5)
-let phase_error = abs(180/pi*ph(-(v(outp) - v(xfix.vss))/(v(outn) - v(xfix.vss))))
-let amplitude_error = abs(db((v(outp) - v(xfix.vss))/(v(outn) - v(xfix.vss))))
+let gain = gain_of(v(outp), v(outn))
+let phase_error = phase_error_of(v(outp), v(outn), v(xfix.vss))
+let amplitude_error = amplitude_error_of(v(outp), v(outn), v(xfix.vss))
 let gain_min_db = vecmin(gain[100,200])
 let gain_2g45_db = gain[150]
 let gain_peak_ghz = vecmax(real(frequency)*(gain ge vecmax(gain)))/1e9
@@ -38,9 +43,9 @@ let amplitude_hg = vecmax(amplitude_error[100,200])
 alterparam gain_lo_level = 1
 reset
 run
-let gain = db(v(outp) - v(outn)) - db(0.5)
-let phase_error = abs(180/pi*ph(-(v(outp) - v(xfix.vss))/(v(outn) - v(xfix.vss))))
-let amplitude_error = abs(db((v(outp) - v(xfix.vss))/(v(outn) - v(xfix.vss))))
+let gain = gain_of(v(outp), v(outn))
+let phase_error = phase_error_of(v(outp), v(outn), v(xfix.vss))
+let amplitude_error = amplitude_error_of(v(outp), v(outn), v(xfix.vss))
 let gain_lg_db = gain[150]
 let phase_imbalance_lg_deg = vecmax(phase_error[100,200])
 let amplitude_lg = vecmax(amplitude_error[100,200])
