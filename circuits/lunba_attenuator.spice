@@ -19,12 +19,14 @@ XRin is in vss rppd w=4u l=0.5u
 XCin in gn cap_cmim w=45u l=45u
 
 * shunt the tank for the rest of the step
-* Same sizes as the input arm, 10.8 dB alone at tt. The step is smallest at
-* ff_cold (12.8 dB), where the tank peaks above the band.
+* 3 pF couplers, 2 x 33 ohm and the same 60 um switch, 12.5 dB alone at tt.
+* The step is smallest with slow devices hot and fast resistors and
+* capacitors (13.3 dB), where the tank peaks above the band. 2 x 50 ohm
+* left 11.95 dB there.
 XCop outp op cap_cmim w=45u l=45u
-XRop op od vss rppd w=4u l=0.5u
+XRop op od vss rppd w=6u l=0.5u
 XMo od sw os vss sg13_lv_nmos w=60u l=0.13u ng=12
-XRon os on vss rppd w=4u l=0.5u
+XRon os on vss rppd w=6u l=0.5u
 XCon on outn cap_cmim w=45u l=45u
 
 * hold the switch channels at vss

@@ -1,6 +1,6 @@
 * lunba_bias
 
-.subckt lunba_bias nb ct vdd vss
+.subckt lunba_bias nb nr ct tail vdd vss
 
 * feed the gate bias to the balun centre tap
 * About 2 kohm. Its noise and the replica's reach only the common mode, which
@@ -8,14 +8,33 @@
 * time constant.
 XRfeed nb ct vss rppd w=0.5u l=3.5u
 
-* decouple the centre tap
-* 4 x 9.6 pF. The gates' common mode must sit firmly on the core's own vss
-* below the band, or the vss bond wire turns into negative common-mode
-* resistance at the gates near 0.6 GHz.
-XCct1 ct vss cap_cmim w=80u l=80u
-XCct2 ct vss cap_cmim w=80u l=80u
-XCct3 ct vss cap_cmim w=80u l=80u
-XCct4 ct vss cap_cmim w=80u l=80u
+* degenerate the sources' common mode
+* About 7.3 ohm from the centre tap of lunba_ldeg, 66 mV at 9 mA. With the
+* extracted core's low gate resistance, the sources' common mode resonated
+* near 19 GHz (K_cm 0.85 with rfin open at ff_cold), and 5 ohm was the
+* least that held K_cm above 1 there.
+XRtail tail vss vss rppd w=45u l=1u
+
+* lift the replica's source as much
+* The same length at 1/90 of the width carries 1/90 of the current, so M3
+* keeps the input devices' Vgs and the mirror ratio holds.
+XRrep nr vss vss rppd w=0.5u l=1u
+
+* decouple the centre tap through damping resistors
+* 4 x 9.6 pF, each behind about 110 ohm, so about 27 ohm against 38 pF. The
+* gates' common mode must sit on the core's own vss below the band, or the
+* vss bond wire turns into negative common-mode resistance near 0.6 GHz.
+* The resistors damp the resonance of the half-secondaries with the gate
+* capacitance (3.8 GHz), which a bare capacitor left at K_cm 0.73 with rfin
+* open and 0.93 with 0.5 nH wires.
+XRct1 ct ct1 vss rppd w=3u l=1u
+XCct1 ct1 vss cap_cmim w=80u l=80u
+XRct2 ct ct2 vss rppd w=3u l=1u
+XCct2 ct2 vss cap_cmim w=80u l=80u
+XRct3 ct ct3 vss rppd w=3u l=1u
+XCct3 ct3 vss cap_cmim w=80u l=80u
+XRct4 ct ct4 vss rppd w=3u l=1u
+XCct4 ct4 vss cap_cmim w=80u l=80u
 
 * decouple the supply
 * 3 x 9.6 pF direct, for a low-impedance return of the core's common-mode

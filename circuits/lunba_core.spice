@@ -1,6 +1,6 @@
 * lunba_core
 
-.subckt lunba_core gp gn sp sn outp outn nb vdd vss
+.subckt lunba_core gp gn sp sn outp outn nb nr vdd vss
 
 * split each input device into ten 25 um instances
 * 250 um a side in 5 um fingers, 4.5 mA a side at tt. Every rfmode=1 instance
@@ -34,6 +34,6 @@ XM2n outn vdd dn vss sg13_lv_nmos w=100u l=0.13u ng=20
 
 * mirror the reference into the pair
 * One 5 um finger of M1 against 50 a side, so 100 uA sets 4.5 mA a side at tt.
-XM3 nb nb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
+XM3 nb nb nr vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 
 .ends lunba_core

@@ -3,22 +3,23 @@
 .subckt lunba_lna rfin outp outn ibias gain_lo vdd vss
 
 * convert the port to differential
-Xmatch rfin prim gp gn sp sn vss lunba_match
-Xbalun prim vss gp gn ct vss lunba_balun
-Xbias ibias ct vdd vss lunba_bias
+* The primary takes rfin directly, with no series capacitor, so the pad has a
+* DC path of about 1 ohm to vss through the winding.
+Xbalun rfin vss gp gn ct vss lunba_balun
+Xmatch gp gn sp sn lunba_match
+Xbias ibias nr ct tail vdd vss lunba_bias
 
 * amplify and tune
-Xcore gp gn sp sn outp outn ibias vdd vss lunba_core
-Xldeg sp sn vss vss lunba_ldeg
+Xcore gp gn sp sn outp outn ibias nr vdd vss lunba_core
+Xldeg sp sn tail vss lunba_ldeg
 Xlload outp outn vdd vss lunba_lload
 Xtank outp outn vss lunba_tank
 Xatten gp gn outp outn gain_lo vss lunba_attenuator
 
 * add estimated wire loads
-* About 0.1 fF per um of route, for 300 um to rfin, 200 um to the primary,
+* About 0.1 fF per um of route, for 500 um from rfin to the primary,
 * 150 um to each gate, 100 um to each source and 200 um to each output.
-Cw_rfin rfin vss 30f
-Cw_prim prim vss 20f
+Cw_rfin rfin vss 50f
 Cw_gp gp vss 15f
 Cw_gn gn vss 15f
 Cw_sp sp vss 10f

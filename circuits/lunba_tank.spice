@@ -12,4 +12,10 @@ XCt outp outn cap_cmim w=28.1u l=28.1u
 XRloadp outp mid vss rppd w=4u l=4u
 XRloadn mid outn vss rppd w=4u l=4u
 
+* load the output common mode
+* 9.6 pF from the resistors' midpoint, a virtual ground for the signal,
+* puts 140 ohm on the outputs' common mode. Without it K_cm fell to 0.09
+* near 20 GHz with rfin open.
+XCmid mid vss cap_cmim w=80u l=80u
+
 .ends lunba_tank

@@ -23,6 +23,33 @@ MODE_HOLD_S = 1e-9
 MODE_LEAD_S = 1e-9
 ENVELOPE_STEPS_PER_PERIOD = 8
 
+# tran_wire and tran_stress source and windows
+SOURCE_OHMS = 50
+STRESS_POINTS_PER_PERIOD = 20
+STOP_TOLERANCE_S = 1e-12
+
+# tran_stress nodes by short name
+STRESS_NODES = {
+    "src": "v(src)", "vdd": "v(xfix.vdd)", "vss": "v(xfix.vss)",
+    "nb": "v(xfix.ibias)", "mid": "v(xfix.xload.mid)",
+    "outp": "v(outp)", "outn": "v(outn)",
+    "gp": "v(xfix.xdut.gp)", "gn": "v(xfix.xdut.gn)",
+    "sp": "v(xfix.xdut.sp)", "sn": "v(xfix.xdut.sn)",
+    "dp": "v(xfix.xdut.xcore.dp)", "dn": "v(xfix.xdut.xcore.dn)",
+    "sw": "v(xfix.xdut.xatten.sw)", "id": "v(xfix.xdut.xatten.id)",
+    "is": "v(xfix.xdut.xatten.is)", "od": "v(xfix.xdut.xatten.od)",
+    "os": "v(xfix.xdut.xatten.os)",
+}
+
+# drain, gate and source of every sg13_lv device, bulk on vss
+STRESS_DEVICES = {
+    "m1p": ("dp", "gp", "sp"), "m1n": ("dn", "gn", "sn"),
+    "m2p": ("outp", "vdd", "dp"), "m2n": ("outn", "vdd", "dn"),
+    "m3": ("nb", "nb", "vss"),
+    "switch_in": ("id", "sw", "is"), "switch_out": ("od", "sw", "os"),
+    "mixer_p": ("mid", "outp", "mid"), "mixer_n": ("mid", "outn", "mid"),
+}
+
 # power windows
 POWER_WINDOW_S = 100e-9
 BIAS_TOLERANCE = 0.01
@@ -31,6 +58,10 @@ BIAS_TOLERANCE = 0.01
 BAND_HZ = (2.40e9, 2.50e9)
 TWO_PORT = (1, 2)
 FOUR_PORT = (3, 4, 5, 6)
+
+# common-mode cases of the sp bench: supply and ground wire pairs, then the input port
+WIRE_CASES = 8
+INPUT_CASES = ("open", "short", "wire", "r300")
 
 
 class MeasureError(ValueError):
@@ -213,6 +244,65 @@ def worst(values, pick):
     return pick(values)
 
 
+def settled_gain(name, time, source, differential, frequency, stop):
+    # Refuse a gain that still moves between the last two windows.
+    gains = []
+    for end in (stop - GAIN_PERIODS / frequency, stop):
+        output = fundamental_before(time, differential, frequency, end, GAIN_PERIODS)
+        incident = fundamental_before(time, source, frequency, end, GAIN_PERIODS) / 2
+        gains.append(float(db(output / incident)))
+    if abs(gains[1] - gains[0]) > GAIN_SETTLED_DB:
+        raise MeasureError(f"{name}: tone not settled ({gains[0]:.3f} then {gains[1]:.3f} dB)")
+    return gains[1]
+
+
+def available_dbm(time, source, frequency, stop):
+    # Round to 0.01 dB, so that 0 dBm does not print as -4e-07 or -0.
+    emf = abs(fundamental_before(time, source, frequency, stop, GAIN_PERIODS))
+    level = round(float(10 * np.log10(emf ** 2 / (8 * SOURCE_OHMS) / 1e-3)), 2)
+    return level if level != 0 else 0.0
+
+
+def stress_figures(mode, time, nodes, frequency, start, stop):
+    # Refuse a sparse window, where the peaks could fall between points.
+    check_window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < STRESS_POINTS_PER_PERIOD * (stop - start) * frequency:
+        raise MeasureError(f"{mode}: window {start:.4g} to {stop:.4g} s holds too few points")
+    node = {name: values[inside] for name, values in nodes.items()}
+
+    # peak magnitudes over every device
+    oxide, channel, junctions = [], [], set()
+    for drain, gate, source in STRESS_DEVICES.values():
+        oxide += [peak(node[gate] - node[source]), peak(node[gate] - node[drain])]
+        channel.append(peak(node[drain] - node[source]))
+        junctions.update((drain, source))
+
+    # lowest source or drain against the bulk
+    def lowest(names):
+        return float(min((node[name] - node["vss"]).min() for name in names))
+
+    return {
+        f"{mode}_out_peak_v": float((np.maximum(node["outp"], node["outn"]) - node["vss"]).max()),
+        f"{mode}_m2_vds_peak_v": max(peak(node["outp"] - node["dp"]), peak(node["outn"] - node["dn"])),
+        f"{mode}_mixer_vgs_peak_v": max(peak(node["outp"] - node["mid"]), peak(node["outn"] - node["mid"])),
+        f"{mode}_switch_low_v": lowest(("id", "is", "od", "os")),
+        f"{mode}_junction_low_v": lowest(sorted(junctions)),
+        f"{mode}_oxide_peak_v": max(oxide),
+        f"{mode}_vds_peak_v": max(channel),
+    }
+
+
+def peak(values):
+    return float(np.max(np.abs(values)))
+
+
+def check_complete(time, stop):
+    # An aborted tran still writes its vectors up to the abort.
+    if abs(time[-1] - stop) > STOP_TOLERANCE_S:
+        raise MeasureError(f"the run ends at {time[-1]:.6g} s, not at its stop time {stop:.6g} s")
+
+
 def tran_figures(folder):
     folder = Path(folder)
     setup = read_setup(folder / "tran_setup.txt", ["tone_hz", "kick_s", "tone_s", "step_s", "toggle_s"])
@@ -229,16 +319,7 @@ def tran_figures(folder):
     # gain at both levels, incident voltage is half the EMF
     figures = {}
     for name, stop in (("gain_ss_db", setup["step_s"]), ("gain_22_db", setup["toggle_s"])):
-        gains = []
-        for end in (stop - GAIN_PERIODS / frequency, stop):
-            output = fundamental_before(time, differential, frequency, end, GAIN_PERIODS)
-            incident = fundamental_before(time, source, frequency, end, GAIN_PERIODS) / 2
-            gains.append(float(db(output / incident)))
-
-        # Refuse a gain that still moves between the last two windows.
-        if abs(gains[1] - gains[0]) > GAIN_SETTLED_DB:
-            raise MeasureError(f"{name}: tone not settled ({gains[0]:.3f} then {gains[1]:.3f} dB)")
-        figures[name] = gains[1]
+        figures[name] = settled_gain(name, time, source, differential, frequency, stop)
     figures["compression_db"] = figures["gain_ss_db"] - figures["gain_22_db"]
 
     # common-mode ring after the kick
@@ -255,6 +336,46 @@ def tran_figures(folder):
     toggle = setup["toggle_s"]
     centres, amplitudes = envelope(time, differential, frequency, toggle - MODE_LEAD_S, time[-1])
     figures["mode_settle_ns"] = 1e9 * settle_time(centres, amplitudes, toggle, MODE_TOLERANCE, MODE_HOLD_S)
+    return figures
+
+
+def tran_wire_figures(folder):
+    folder = Path(folder)
+    setup = read_setup(folder / "tran_wire_setup.txt", ["tone_hz", "stop_s"])
+    path = folder / "tran_wire.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    check_complete(time, setup["stop_s"])
+    output = column(table, "v(outp)", path) - column(table, "v(outn)", path)
+    return {"gain_wire_db": settled_gain(
+        "gain_wire_db", time, column(table, "v(src)", path), output, setup["tone_hz"], time[-1])}
+
+
+def tran_stress_figures(folder):
+    folder = Path(folder)
+    setup = read_setup(folder / "tran_stress_setup.txt", ["tone_hz", "toggle_s", "stress_s", "stop_s"])
+    frequency, toggle, stress, stop = (setup[key] for key in ("tone_hz", "toggle_s", "stress_s", "stop_s"))
+    path = folder / "tran_stress.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    check_complete(time, stop)
+    stop = time[-1]
+    nodes = {name: column(table, vector, path) for name, vector in STRESS_NODES.items()}
+    if not toggle < stress < stop:
+        raise MeasureError("the low-gain level starts outside the run")
+
+    # levels, then device voltages in high gain up to the toggle and low gain from its level on
+    figures = {
+        "hg_in_dbm": available_dbm(time, nodes["src"], frequency, toggle),
+        "lg_in_dbm": available_dbm(time, nodes["src"], frequency, stop),
+    }
+    figures.update(stress_figures("hg", time, nodes, frequency, time[0], toggle))
+    figures.update(stress_figures("lg", time, nodes, frequency, stress, stop))
+
+    # worst of both modes against the ratings
+    figures["oxide_peak_v"] = max(figures["hg_oxide_peak_v"], figures["lg_oxide_peak_v"])
+    figures["vds_peak_v"] = max(figures["hg_vds_peak_v"], figures["lg_vds_peak_v"])
+    figures["junction_low_v"] = min(figures["hg_junction_low_v"], figures["lg_junction_low_v"])
     return figures
 
 
@@ -293,23 +414,36 @@ def load_sweep(folder, stem, ports):
 
 
 def sp_figures(folder):
-    band, wide, four = [], [], []
+    band, wide = [], []
+    wires, inputs = [], {name: [] for name in INPUT_CASES}
     for mode in ("hg", "lg"):
         frequency, s = load_sweep(folder, f"s11_{mode}", TWO_PORT)
         band.append((frequency, db(s[:, 0, 0])))
         wide.append(mixedmode.rollett(load_sweep(folder, f"sp2_{mode}", TWO_PORT)[1]))
-        four.append(mixedmode.common_mode_stability(load_sweep(folder, f"sp4_{mode}", FOUR_PORT)[1]))
+        for case in range(WIRE_CASES):
+            wires.append(mixedmode.common_mode_stability(
+                load_sweep(folder, f"sp4_{mode}_wires_{case}", FOUR_PORT)[1]))
+        for name in INPUT_CASES:
+            inputs[name].append(mixedmode.common_mode_stability(
+                load_sweep(folder, f"sp4_{mode}_input_{name}", FOUR_PORT)[1]))
 
-    # worst over frequency and mode
-    return {
+    # worst over frequency, mode and case
+    common = wires + [pair for pairs in inputs.values() for pair in pairs]
+    figures = {
         "s11_max_db": highest_in_band(band, *BAND_HZ),
         "k_min": worst([k for k, mu in wide], min),
         "mu_min": worst([mu for k, mu in wide], min),
-        "k_cm_min": worst([k for k, mu in four], min),
+        "k_cm_min": worst([k for k, mu in common], min),
+        "mu_cm_min": worst([mu for k, mu in common], min),
+        "k_cm_wires_min": worst([k for k, mu in wires], min),
     }
+    for name, pairs in inputs.items():
+        figures[f"k_cm_input_{name}"] = worst([k for k, mu in pairs], min)
+    return figures
 
 
-BENCHES = {"tran": tran_figures, "sp": sp_figures, "power": power_figures}
+BENCHES = {"tran": tran_figures, "tran_wire": tran_wire_figures, "tran_stress": tran_stress_figures,
+           "sp": sp_figures, "power": power_figures}
 
 
 def main(argv=None):

@@ -41,6 +41,52 @@ class Branch:
         return self.rdc_top + self.rdc_crossing
 
 
+# Metal1 patterned ground shield. Its strips run across the windings and end
+# on a collector ring just outside the footprint. The ring is cut opposite its
+# vss tie, so no loop current flows in it.
+SHIELD_STRIP_UM = 4.0
+SHIELD_SLOT_UM = 1.0
+SHIELD_RING_UM = 10.0
+
+SUBSTRATES = ("shield", "bare")
+
+
+@dataclass
+class Underlay:
+    """Path from the substrate capacitors to the sub node.
+
+    Every capacitor to sub takes a share of the shield and silicon elements in
+    proportion to its capacitance, so all shares have one time constant.
+    """
+
+    kind: str
+    capacitance: float
+    resistivity: float = 0.0
+    shield_ohm: float = 0.0
+    shield_tc1: float = 0.0
+    strip_capacitance: float = 0.0
+    silicon_ohm: float = 0.0
+    silicon_capacitance: float = 0.0
+
+    def share(self, c):
+        """Shield resistance, strip capacitance, silicon R and C behind capacitor c."""
+        fraction = c / self.capacitance
+        return (self.shield_ohm / fraction, self.strip_capacitance * fraction,
+                self.silicon_ohm / fraction, self.silicon_capacitance * fraction)
+
+    def admittance(self, c, omega, temperature=TNOM, cap_cpara=1.0):
+        """Admittance of capacitor c in series with its share of the path."""
+        shield, strip, silicon, bulk = self.share(c)
+        silicon_z = silicon / (1 + 1j * omega * silicon * bulk * cap_cpara)
+        if self.kind == "bare":
+            below = silicon_z
+        else:
+            shield *= 1 + self.shield_tc1 * (temperature - TNOM)
+            strip_y = 1j * omega * strip * cap_cpara / (1 + 1j * omega * strip * cap_cpara * silicon_z)
+            below = 0.0 if shield == 0 else 1 / (1 / shield + strip_y)
+        return 1 / (1 / (1j * omega * c * cap_cpara) + below)
+
+
 @dataclass
 class Model:
     name: str
@@ -49,6 +95,7 @@ class Model:
     inductance: np.ndarray
     capacitors: list
     ports: tuple
+    under: Underlay = None
 
     def resistance_scale(self, metal_rsh, temperature, metal):
         return metal_rsh * (1 + metal.tc1 * (temperature - TNOM))
@@ -76,9 +123,13 @@ class Model:
         l, r = self.winding(names, frequency, metal_rsh, temperature)
         return 2 * math.pi * frequency * l / r
 
-    def s_parameters(self, frequencies, grounded, metal_rsh=1.0, temperature=TNOM,
-                     cap_cpara=1.0, z0=50.0):
-        """S matrices of the model with the named nodes tied to ground."""
+    def capacitor_admittance(self, a, b, c, omega, temperature=TNOM, cap_cpara=1.0):
+        if self.under is not None and "sub" in (a, b):
+            return self.under.admittance(c, omega, temperature, cap_cpara)
+        return 1j * omega * c * cap_cpara
+
+    def admittance(self, frequency, grounded, metal_rsh=1.0, temperature=TNOM, cap_cpara=1.0):
+        """Nodal admittance matrix of the nodes not tied to ground, and their names."""
         nodes = sorted({n for b in self.branches for n in (b.start, b.end)}
                        | {n for a, b, _ in self.capacitors for n in (a, b)})
         free = [n for n in nodes if n not in grounded]
@@ -89,20 +140,26 @@ class Model:
                 incidence[index[branch.start], k] += 1
             if branch.end in index:
                 incidence[index[branch.end], k] -= 1
-        ports = [index[p] for p in self.ports]
-        others = [k for k in range(len(free)) if k not in ports]
 
+        omega = 2 * math.pi * frequency
+        y = incidence @ np.linalg.inv(self.branch_impedance(frequency, metal_rsh, temperature)) @ incidence.T
+        for a, b, c in self.capacitors:
+            admittance = self.capacitor_admittance(a, b, c, omega, temperature, cap_cpara)
+            for n, m in ((a, b), (b, a)):
+                if n in index:
+                    y[index[n], index[n]] += admittance
+                    if m in index:
+                        y[index[n], index[m]] -= admittance
+        return free, y
+
+    def s_parameters(self, frequencies, grounded, metal_rsh=1.0, temperature=TNOM,
+                     cap_cpara=1.0, z0=50.0):
+        """S matrices of the model with the named nodes tied to ground."""
         result = []
         for frequency in np.atleast_1d(frequencies):
-            omega = 2 * math.pi * frequency
-            y = incidence @ np.linalg.inv(self.branch_impedance(frequency, metal_rsh, temperature)) @ incidence.T
-            for a, b, c in self.capacitors:
-                admittance = 1j * omega * c * cap_cpara
-                for n, m in ((a, b), (b, a)):
-                    if n in index:
-                        y[index[n], index[n]] += admittance
-                        if m in index:
-                            y[index[n], index[m]] -= admittance
+            free, y = self.admittance(frequency, grounded, metal_rsh, temperature, cap_cpara)
+            ports = [free.index(p) for p in self.ports]
+            others = [k for k in range(len(free)) if k not in ports]
 
             # Fold the inner nodes into the ports
             ypp = y[np.ix_(ports, ports)]
@@ -114,6 +171,24 @@ class Model:
             eye = np.eye(len(ports))
             result.append((eye - z0 * ypp) @ np.linalg.inv(eye + z0 * ypp))
         return np.array(result)
+
+    def impedance(self, plus, minus, grounded, frequency=FREQUENCY, metal_rsh=1.0,
+                  temperature=TNOM, cap_cpara=1.0):
+        """Impedance between two nodes, every other node not grounded left open."""
+        free, y = self.admittance(frequency, grounded, metal_rsh, temperature, cap_cpara)
+        current = np.zeros(len(free), dtype=complex)
+        if plus in free:
+            current[free.index(plus)] += 1
+        if minus in free:
+            current[free.index(minus)] -= 1
+        voltage = np.linalg.solve(y, current)
+        return ((voltage[free.index(plus)] if plus in free else 0)
+                - (voltage[free.index(minus)] if minus in free else 0))
+
+    def port_q(self, plus, minus, grounded, frequency=FREQUENCY, metal_rsh=1.0, temperature=TNOM):
+        """Q of a one-port, Im Z / Re Z, with series and shunt loss."""
+        z = self.impedance(plus, minus, grounded, frequency, metal_rsh, temperature)
+        return z.imag / z.real
 
 
 def _proximity(layout, conductors):
@@ -164,11 +239,15 @@ def _key(ring, start, end):
     return (ring, *(round(float(v), 6) for v in (*start, *end)))
 
 
-def _capacitors(layout, nodes):
-    """Substrate and inter-ring capacitance split onto the branch end nodes."""
+def _capacitors(layout, nodes, floor_um=0.0):
+    """Substrate and inter-ring capacitance split onto the branch end nodes.
+
+    floor_um is the height of the grounded plane under the winding (the top of
+    a shield), 0 for the silicon under the field oxide.
+    """
     metal = layout.metal
     epsilon = process.EPSILON_0 * process.EPSILON_R
-    height = metal.height_um
+    height = metal.height_um - floor_um
     pitch = layout.pitch
     rings = len(layout.rings)
 
@@ -223,8 +302,64 @@ def _capacitors(layout, nodes):
     return [(a, b, value) for (a, b), value in sorted(totals.items())]
 
 
-def build(name, layout, kind):
-    """Return the Model of a balun ("balun") or a centre-tapped inductor ("inductor")."""
+def _silicon(layout, resistivity):
+    """Spreading resistance and capacitance of the silicon under the footprint.
+
+    The die is far thicker than the passive is wide and its back is not tied,
+    so the footprint is taken as a disc of equal area on a half-space, with
+    R = rho / (4 a). The capacitance follows from the same field, R C = rho eps.
+    """
+    radius = layout.outer * 1e-6 / math.sqrt(math.pi)
+    resistance = resistivity / (4 * radius)
+    epsilon = process.EPSILON_0 * process.EPSILON_SI
+    capacitance = resistivity * epsilon / resistance if resistance > 0 else 0.0
+    return resistance, capacitance
+
+
+def _shield_ohm(layout):
+    """Resistance of the shield from under the windings to its vss tie."""
+    metal = process.METAL1
+    pitch = SHIELD_STRIP_UM + SHIELD_SLOT_UM
+
+    # Each half of the collector ring gathers current evenly and is tied at
+    # one end, so the ring acts as a twelfth of its end-to-end resistance
+    # (the strap term of the thesis, Eq. 2.9)
+    perimeter = 4 * (layout.outer + SHIELD_RING_UM)
+    ring = metal.sheet_ohm * perimeter / SHIELD_RING_UM / 12
+
+    # Add the strips, where current from ring k of the winding runs out to
+    # the collector, weighted by the square of the ring's share
+    lengths = [4 * layout.ring_side(k) for k in range(len(layout.rings))]
+    runs = [(layout.outer - layout.ring_side(k)) / 2 for k in range(len(layout.rings))]
+    total = sum(lengths)
+    strips = metal.sheet_ohm * pitch / (SHIELD_STRIP_UM * total**2) * sum(
+        length * run for length, run in zip(lengths, runs))
+    return ring + strips
+
+
+def _underlay(layout, capacitors, substrate, resistivity, shield_scale):
+    capacitance = sum(c for a, b, c in capacitors if "sub" in (a, b))
+    silicon_ohm, silicon_capacitance = _silicon(layout, resistivity)
+    if substrate == "bare":
+        return Underlay("bare", capacitance, resistivity, silicon_ohm=silicon_ohm,
+                        silicon_capacitance=silicon_capacitance)
+
+    # Strips over the footprint and the collector ring, all over field oxide
+    cover = SHIELD_STRIP_UM / (SHIELD_STRIP_UM + SHIELD_SLOT_UM)
+    area = cover * layout.outer**2 + 4 * (layout.outer + SHIELD_RING_UM) * SHIELD_RING_UM
+    return Underlay("shield", capacitance, resistivity, shield_ohm=shield_scale * _shield_ohm(layout),
+                    shield_tc1=process.METAL1.tc1,
+                    strip_capacitance=area * process.METAL1_SUBSTRATE_F_UM2,
+                    silicon_ohm=silicon_ohm, silicon_capacitance=silicon_capacitance)
+
+
+def build(name, layout, kind, substrate="shield", resistivity=process.SUBSTRATE_OHM_M,
+          shield_scale=1.0):
+    """Return the Model of a balun ("balun") or a centre-tapped inductor ("inductor").
+
+    substrate is "shield" (a Metal1 patterned ground shield), "bare" (field
+    oxide over the substrate) or None (capacitors tied straight to sub).
+    """
     if kind == "balun":
         windings = ("p", "s")
         ports = ("prim", "sp", "sn")
@@ -239,5 +374,13 @@ def build(name, layout, kind):
     groups = [(w, h) for w in windings for h in (1, 2)]
     branches = [_branch(layout, w, h, NODES[w]) for w, h in groups]
     matrix = inductance.group_matrix(layout, groups)
-    capacitors = _capacitors(layout, NODES)
-    return Model(name, layout, branches, matrix, capacitors, ports)
+    if substrate not in (*SUBSTRATES, None):
+        raise ValueError(f"{name}: substrate must be one of {', '.join(SUBSTRATES)}, got {substrate!r}")
+
+    # Measure the oxide to the top of the shield (thesis, Eq. 2.8)
+    floor = process.METAL1.height_um + process.METAL1.thickness_um if substrate == "shield" else 0.0
+    capacitors = _capacitors(layout, NODES, floor)
+    under = None
+    if substrate is not None:
+        under = _underlay(layout, capacitors, substrate, resistivity, shield_scale)
+    return Model(name, layout, branches, matrix, capacitors, ports, under)

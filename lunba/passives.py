@@ -18,6 +18,9 @@ PORTS = {
 }
 HOT = {"metal_rsh": 1.32, "temperature": 85.0}
 
+# Nodes tied to ground for the one-port Q; the other winding floats
+OPEN = ("ref", "sub")
+
 
 def parse_turns(text):
     parts = str(text).split(":")
@@ -33,11 +36,11 @@ def parse_turns(text):
 
 
 def make(name, style, outer, width, spacing, turns, segments,
-         metal="TopMetal2", crossing="TopMetal1"):
+         metal="TopMetal2", crossing="TopMetal1", substrate="shield"):
     counts = parse_turns(turns)
     layout = geometry.build(style, outer, width, spacing, counts, segments, metal, crossing)
     kind = "balun" if "p" in counts else "inductor"
-    return model.build(name, layout, kind)
+    return model.build(name, layout, kind, substrate)
 
 
 def load_geometry(path):
@@ -46,13 +49,14 @@ def load_geometry(path):
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{path}: {error}") from error
-    keys = ("name", "kind", "style", "outer_um", "width_um", "spacing_um", "turns", "segments")
+    keys = ("name", "kind", "style", "outer_um", "width_um", "spacing_um", "turns", "segments", "substrate")
     missing = [key for key in keys if key not in data]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     result = make(data["name"], data["style"], data["outer_um"], data["width_um"],
                   data["spacing_um"], data["turns"], data["segments"],
-                  data.get("metal", "TopMetal2"), data.get("crossing", "TopMetal1"))
+                  data.get("metal", "TopMetal2"), data.get("crossing", "TopMetal1"),
+                  data["substrate"])
     kind = "balun" if "p" in result.layout.turns else "inductor"
     if kind != data["kind"]:
         raise ValueError(f"{path}: kind {data['kind']} does not match turns {data['turns']}")
@@ -91,6 +95,10 @@ def figures(passive):
         result["k"] = k
         result["q_p_2g45"] = passive.q(("p1", "p2"))
         result["q_s_2g45"] = passive.q(("s1", "s2"))
+        result["q_p_port_2g45"] = passive.port_q("prim", "ref", OPEN)
+        result["q_s_port_2g45"] = passive.port_q("sp", "sn", OPEN)
+        result["q_p_port_2g45_85c"] = passive.port_q("prim", "ref", OPEN, **HOT)
+        result["q_s_port_2g45_85c"] = passive.port_q("sp", "sn", OPEN, **HOT)
         result["il_min_db_27c"] = float(mixedmode.il_min_db(cold)[0])
         result["il_min_db_85c"] = float(mixedmode.il_min_db(hot)[0])
     else:
@@ -100,7 +108,32 @@ def figures(passive):
         result["k_halves"] = k
         result["q_2g45"] = passive.q(("l1", "l2"))
         result["q_2g45_85c"] = passive.q(("l1", "l2"), **HOT)
+        result["q_port_2g45"] = passive.port_q("a", "b", OPEN)
+        result["q_port_2g45_85c"] = passive.port_q("a", "b", OPEN, **HOT)
+    if passive.under is not None:
+        under = passive.under
+        result["floor_pf"] = under.capacitance * 1e12
+        result["shield_ohm"] = under.shield_ohm
+        result["silicon_ohm"] = under.silicon_ohm
     return result
+
+
+def _under_lines(passive):
+    """Header lines that describe the path under the windings."""
+    under = passive.under
+    if under is None:
+        return ["* substrate capacitors tied straight to sub"]
+    silicon = (f"the silicon below is {under.silicon_ohm:.0f} ohm || {under.silicon_capacitance * 1e12:.3f} pF "
+               f"at {under.resistivity * 100:g} ohm cm")
+    if under.kind == "bare":
+        return [f"* drawn over bare substrate: {under.capacitance * 1e12:.3f} pF of oxide to the silicon, {silicon}"]
+    return [
+        f"* drawn over a Metal1 patterned ground shield: strips {model.SHIELD_STRIP_UM:g} um, "
+        f"slots {model.SHIELD_SLOT_UM:g} um, collector ring {model.SHIELD_RING_UM:g} um cut opposite its vss tie",
+        f"* {under.capacitance * 1e12:.3f} pF to the shield, shield {under.shield_ohm:.3f} ohm to vss "
+        f"(tc1 {under.shield_tc1:g}) and {under.strip_capacitance * 1e12:.2f} pF to the silicon, {silicon}",
+        "* each capacitor to sub takes a share of the shield and silicon in proportion to its capacitance",
+    ]
 
 
 def _number(value):
@@ -123,14 +156,21 @@ def netlist(passive, source):
     if kind == "balun":
         lines.append(f"* Lp {numbers['lp_nh']:.3f} nH, Ls {numbers['ls_nh']:.3f} nH, "
                      f"M {numbers['m_nh']:.3f} nH, k {numbers['k']:.3f}")
-        lines.append(f"* Q at 2.45 GHz: primary {numbers['q_p_2g45']:.1f}, "
+        lines.append(f"* Q at 2.45 GHz, each winding alone with the other open, Im Z / Re Z: "
+                     f"primary {numbers['q_p_port_2g45']:.1f}, secondary {numbers['q_s_port_2g45']:.1f} "
+                     f"at 27 C, {numbers['q_p_port_2g45_85c']:.1f} and {numbers['q_s_port_2g45_85c']:.1f} "
+                     f"at 85 C with metal_rsh 1.32")
+        lines.append(f"* Q of the series branches alone at 2.45 GHz: primary {numbers['q_p_2g45']:.1f}, "
                      f"secondary {numbers['q_s_2g45']:.1f} (27 C, metal_rsh 1)")
         lines.append(f"* minimum insertion loss at 2.45 GHz: {numbers['il_min_db_27c']:.2f} dB at 27 C, "
                      f"{numbers['il_min_db_85c']:.2f} dB at 85 C with metal_rsh 1.32")
     else:
         lines.append(f"* L {numbers['l_nh']:.3f} nH differential, k between halves {numbers['k_halves']:.3f}")
-        lines.append(f"* Q at 2.45 GHz: {numbers['q_2g45']:.1f} at 27 C, "
+        lines.append(f"* Q at 2.45 GHz, a to b with ct open, Im Z / Re Z: {numbers['q_port_2g45']:.1f} at 27 C, "
+                     f"{numbers['q_port_2g45_85c']:.1f} at 85 C with metal_rsh 1.32")
+        lines.append(f"* Q of the series branches alone at 2.45 GHz: {numbers['q_2g45']:.1f} at 27 C, "
                      f"{numbers['q_2g45_85c']:.1f} at 85 C with metal_rsh 1.32")
+    lines += _under_lines(passive)
     lines.append("* half   L (nH)   Rdc (ohm)   Rf (ohm)   f0 (GHz)")
     for k, branch in enumerate(passive.branches):
         lines.append(f"* {branch.name:<6} {passive.inductance[k, k] * 1e9:7.3f}   {branch.rdc:8.3f}   "
@@ -162,8 +202,23 @@ def netlist(passive, source):
             lines.append(f"K{first}{second} L{first} L{second} {k:.6f}")
 
     # Substrate and inter-winding capacitance
+    under = passive.under
     for number, (a, b, value) in enumerate(passive.capacitors, start=1):
-        lines.append(f"C{number} {a} {b} {{{_number(value)}*cap_cpara}}")
+        if under is None or "sub" not in (a, b):
+            lines.append(f"C{number} {a} {b} {{{_number(value)}*cap_cpara}}")
+            continue
+        node = a if b == "sub" else b
+        shield, strip, silicon, bulk = under.share(value)
+        below = f"si{number}"
+        if under.kind == "shield":
+            below = f"sh{number}"
+            lines.append(f"C{number} {node} {below} {{{_number(value)}*cap_cpara}}")
+            lines.append(f"Rsh{number} {below} sub {_number(shield)} tc1={under.shield_tc1:g}")
+            lines.append(f"Csh{number} {below} si{number} {{{_number(strip)}*cap_cpara}}")
+        else:
+            lines.append(f"C{number} {node} {below} {{{_number(value)}*cap_cpara}}")
+        lines.append(f"Rsi{number} si{number} sub {_number(silicon)}")
+        lines.append(f"Csi{number} si{number} sub {{{_number(bulk)}*cap_cpara}}")
     lines.append(f".ends {passive.name}")
     return "\n".join(lines) + "\n"
 
@@ -195,6 +250,8 @@ def main(argv=None):
     describe.add_argument("--spacing", type=float, required=True, help="spacing (um)")
     describe.add_argument("--turns", required=True, help="P:S for a balun, N for an inductor")
     describe.add_argument("--segments", type=int, default=1)
+    describe.add_argument("--substrate", choices=model.SUBSTRATES, default="shield",
+                          help="what the windings are drawn over")
     emit = commands.add_parser("build", help="emit the subcircuits from passives/*.toml")
     emit.add_argument("--out", default=str(ROOT / "build" / "passives"))
     emit.add_argument("--geometry", default=None, help="folder of the geometry files")
@@ -203,7 +260,8 @@ def main(argv=None):
     try:
         if arguments.command == "describe":
             passive = make("describe", arguments.style, arguments.outer, arguments.width,
-                           arguments.spacing, arguments.turns, arguments.segments)
+                           arguments.spacing, arguments.turns, arguments.segments,
+                           substrate=arguments.substrate)
             for key, value in figures(passive).items():
                 print(f"{key} = {value:.4f}")
         else:

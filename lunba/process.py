@@ -26,6 +26,18 @@ METAL5 = Metal("Metal5", 88e-3, 0.49, 3.5e-3, 5.09)
 
 METALS = {metal.name: metal for metal in (TOPMETAL2, TOPMETAL1, METAL5)}
 
+# Metal1 of the patterned ground shield, same sections. Its height is the
+# shallow trench plus the isolator below Metal1, its top 0.42 um higher.
+METAL1 = Metal("Metal1", 110e-3, 0.42, 3.4e-3, 1.04)
+
+# Metal1 to substrate area capacitance (section 2.17)
+METAL1_SUBSTRATE_F_UM2 = 37e-18
+
+# Substrate resistivity RSBLK, 50 ohm cm (section 2.13), and the relative
+# permittivity of silicon (section 1.1, Fig. 1.1.2)
+SUBSTRATE_OHM_M = 0.50
+EPSILON_SI = 11.9
+
 # Relative permittivity of the back-end oxide, from the TopMetal2 to
 # TopMetal1 area capacitance (13 aF/um2 across 2.8 um, section 2.17).
 EPSILON_R = 4.1

@@ -43,6 +43,7 @@ COMPRESSION_DB = 0.5
 LOW_GAIN_STEP = 4.0
 MODE_TAU = 1e-9
 RING_TAU = 2e-9
+GAIN_WIRE_DB = 18.5
 
 
 def tran_case(folder, ring_tau=RING_TAU):
@@ -74,6 +75,71 @@ def tran_case(folder, ring_tau=RING_TAU):
         "v(outp)": common + differential / 2, "v(outn)": common - differential / 2})
     write_setup(folder / "tran_setup.txt", {
         "tone_hz": TONE, "kick_s": kick, "tone_s": tone, "step_s": step, "toggle_s": toggle})
+
+
+def wire_case(folder):
+    # -40 dBm through the input wire, lower gain
+    time = jittered_time(30 * PERIOD, PERIOD / 40)
+    source = 6.32e-3 * np.sin(2 * np.pi * TONE * time)
+    output = 10 ** (GAIN_WIRE_DB / 20) * source / 2
+    write_table(folder / "tran_wire.txt", {
+        "time": time, "v(src)": source, "v(outp)": 1.19 + output / 2, "v(outn)": 1.19 - output / 2})
+    write_setup(folder / "tran_wire_setup.txt", {"tone_hz": TONE, "stop_s": 30 * PERIOD})
+
+
+def stress_case(folder):
+    toggle, stress, stop = 16 * PERIOD, 24 * PERIOD, 40 * PERIOD
+    time = jittered_time(stop, PERIOD / 40)
+    write_table(folder / "tran_stress.txt", stress_columns(time, toggle, stress))
+    write_setup(folder / "tran_stress_setup.txt", {
+        "tone_hz": TONE, "toggle_s": toggle, "stress_s": stress, "stop_s": stop})
+
+
+# Stress case: ground bounce on vss, and each node's level over vss and share of
+# the tone in either gain mode. High gain is worst at the mixer gates and the
+# cascodes, low gain at the closed output switch's drain and at M1.
+VSS = 0.05
+STRESS_WAVES = {
+    "vdd": (1.2, None, 0), "mid": (0.6, None, 0), "nb": (0.5, None, 0),
+    "outp": (1.2, "out", 1), "outn": (1.2, "out", -1), "gp": (0.55, "gate", 1), "gn": (0.55, "gate", -1),
+    "sp": (0.0, "source", 1), "sn": (0.0, "source", -1), "dp": (0.45, "drain", 1), "dn": (0.45, "drain", -1),
+    "id": (0.0, "switch_in", 1), "is": (0.0, "switch_in", -1),
+    "od": (0.0, "switch_drain", 1), "os": (0.0, "switch_source", -1),
+}
+STRESS_AMPLITUDE = {
+    "hg": {"out": 0.5, "drain": 0.1, "gate": 0.2, "source": 0.05, "switch_in": 0.3,
+           "switch_drain": 0.2, "switch_source": 0.2},
+    "lg": {"out": 0.3, "drain": 0.3, "gate": 0.1, "source": -0.45, "switch_in": 0.1,
+           "switch_drain": 0.35, "switch_source": 0.1},
+}
+STRESS_SWITCH_GATE = {"hg": 0.0, "lg": 1.2}
+STRESS_EXPECTED = {
+    "hg": {"out_peak_v": 1.7, "m2_vds_peak_v": 1.15, "mixer_vgs_peak_v": 1.1, "switch_low_v": -0.3,
+           "junction_low_v": -0.3, "oxide_peak_v": 1.1, "vds_peak_v": 1.15},
+    "lg": {"out_peak_v": 1.5, "m2_vds_peak_v": 0.75, "mixer_vgs_peak_v": 0.9, "switch_low_v": -0.35,
+           "junction_low_v": -0.45, "oxide_peak_v": 1.55, "vds_peak_v": 1.2},
+}
+STRESS_DBM = {"hg": -10.0, "lg": 0.0}
+
+
+def stress_columns(time, toggle, stress):
+    # Switch modes a hair after the toggle, where the tone crosses zero.
+    sine = np.sin(2 * np.pi * TONE * time)
+    low_gain = time > toggle + 1e-15
+
+    def by_mode(values):
+        return np.where(low_gain, values["lg"], values["hg"])
+
+    columns = {"time": time, measure.STRESS_NODES["vss"]: np.full_like(time, VSS)}
+    for name, (level, swing, sign) in STRESS_WAVES.items():
+        amplitude = by_mode({mode: table.get(swing, 0.0) for mode, table in STRESS_AMPLITUDE.items()})
+        columns[measure.STRESS_NODES[name]] = VSS + level + sign * amplitude * sine
+    columns[measure.STRESS_NODES["sw"]] = VSS + by_mode(STRESS_SWITCH_GATE)
+
+    # source EMF of the stated level, low gain from the stress time
+    emf = {mode: math.sqrt(0.4 * 10 ** (level / 10)) for mode, level in STRESS_DBM.items()}
+    columns[measure.STRESS_NODES["src"]] = np.where(time < stress, emf["hg"], emf["lg"]) * sine
+    return columns
 
 
 def power_case(folder, tau=50e-9):
@@ -111,14 +177,20 @@ def six_port(frequency, two_port, common):
     return s
 
 
-def sp_case(folder, reverse_feedback, common_feedback, s11_db):
+def sp_case(folder, reverse_feedback, common_feedback, s11_db, worst_case="wires_0"):
     # K = (1 + |S12 S21|^2) / (2 |S12 S21|) and mu = 1 / |S12 S21| with S11 = S22 = 0
-    wide = np.geomspace(0.1e9, 10e9, 41)
+    wide = np.geomspace(0.1e9, 40e9, 41)
+    cases = [f"wires_{case}" for case in range(measure.WIRE_CASES)]
+    cases += [f"input_{name}" for name in measure.INPUT_CASES]
     for mode in ("hg", "lg"):
         two = np.array([[0, reverse_feedback[mode]], [2, 0]])
-        common = np.array([[0, common_feedback[mode]], [3, 0]])
         write_sweep(folder / f"sp2_{mode}.txt", wide, six_port(wide, two, np.zeros((2, 2))))
-        write_sweep(folder / f"sp4_{mode}.txt", wide, six_port(wide, np.zeros((2, 2)), common))
+
+        # one common-mode case carries the feedback, the rest a smaller one
+        for case in cases:
+            feedback = common_feedback[mode] if case == worst_case else 0.05
+            common = np.array([[0, feedback], [3, 0]])
+            write_sweep(folder / f"sp4_{mode}_{case}.txt", wide, six_port(wide, np.zeros((2, 2)), common))
 
         # S11 worst inside the band, higher just outside it
         band = np.array([2.35e9, 2.40e9, 2.45e9, 2.50e9, 2.55e9])
@@ -130,26 +202,43 @@ def sp_case(folder, reverse_feedback, common_feedback, s11_db):
 
 # sp bench
 @pytest.mark.parametrize("order", ["worse low gain", "worse high gain"])
-def test_sp_figures(tmp_path, order):
-    print(f"known two-port and common-mode pair, {order}")
+@pytest.mark.parametrize("worst_case", ["wires_0", "wires_7", "input_open", "input_r300"])
+def test_sp_figures(tmp_path, order, worst_case):
+    print(f"known two-port and common-mode pair, {order}, worst case {worst_case}")
     better, worse = "hg", "lg"
     if order == "worse high gain":
         better, worse = worse, better
-    sp_case(tmp_path, {better: 0.1, worse: 0.2}, {better: 0.1, worse: 0.25}, {better: -12.0, worse: -9.0})
+    sp_case(tmp_path, {better: 0.1, worse: 0.2}, {better: 0.1, worse: 0.25},
+            {better: -12.0, worse: -9.0}, worst_case)
     figures = measure.sp_figures(tmp_path)
     print(figures)
     assert figures["s11_max_db"] == pytest.approx(-9.0, abs=1e-6)
     assert figures["k_min"] == pytest.approx((1 + 0.4 ** 2) / 0.8, rel=1e-6)
     assert figures["mu_min"] == pytest.approx(1 / 0.4, rel=1e-6)
     assert figures["k_cm_min"] == pytest.approx((1 + 0.75 ** 2) / 1.5, rel=1e-6)
+    assert figures["mu_cm_min"] == pytest.approx(1 / 0.75, rel=1e-6)
+    quiet = (1 + 0.15 ** 2) / 0.3
+    expected_wires = (1 + 0.75 ** 2) / 1.5 if worst_case.startswith("wires") else quiet
+    assert figures["k_cm_wires_min"] == pytest.approx(expected_wires, rel=1e-6)
+    for name in measure.INPUT_CASES:
+        expected = (1 + 0.75 ** 2) / 1.5 if worst_case == f"input_{name}" else quiet
+        assert figures[f"k_cm_input_{name}"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_sp_figures_missing_vector(tmp_path):
     print("sweep without S_6_6")
     sp_case(tmp_path, {"hg": 0.1, "lg": 0.1}, {"hg": 0.1, "lg": 0.1}, {"hg": -12.0, "lg": -12.0})
-    path = tmp_path / "sp4_lg.txt"
+    path = tmp_path / "sp4_lg_input_wire.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.sp_figures(tmp_path)
+
+
+def test_sp_figures_missing_case(tmp_path):
+    print("run without the last wire case")
+    sp_case(tmp_path, {"hg": 0.1, "lg": 0.1}, {"hg": 0.1, "lg": 0.1}, {"hg": -12.0, "lg": -12.0})
+    (tmp_path / f"sp4_hg_wires_{measure.WIRE_CASES - 1}.txt").unlink()
     with pytest.raises(MeasureError):
         measure.sp_figures(tmp_path)
 
@@ -255,6 +344,95 @@ def test_tran_figures(tmp_path):
     assert figures["mode_settle_ns"] == pytest.approx(1e9 * expected, abs=0.1)
 
 
+# tran_wire and tran_stress benches
+def test_tran_wire_figures(tmp_path):
+    print("synthetic wire case with an 18.5 dB gain")
+    wire_case(tmp_path)
+    figures = measure.tran_wire_figures(tmp_path)
+    print(figures)
+    assert figures["gain_wire_db"] == pytest.approx(GAIN_WIRE_DB, abs=0.01)
+
+
+def test_tran_stress_figures(tmp_path):
+    print("synthetic stress case with known peaks in each gain mode")
+    stress_case(tmp_path)
+    figures = measure.tran_stress_figures(tmp_path)
+    print(figures)
+    for mode, expected in STRESS_EXPECTED.items():
+        assert figures[f"{mode}_in_dbm"] == pytest.approx(STRESS_DBM[mode], abs=0.02)
+        for name, value in expected.items():
+            assert figures[f"{mode}_{name}"] == pytest.approx(value, abs=0.005), f"{mode}_{name}"
+
+    # worst of both modes, low gain here
+    assert figures["oxide_peak_v"] == pytest.approx(1.55, abs=0.005)
+    assert figures["vds_peak_v"] == pytest.approx(1.2, abs=0.005)
+    assert figures["junction_low_v"] == pytest.approx(-0.45, abs=0.005)
+
+
+def test_tran_stress_needs_dense_points(tmp_path):
+    print("stress case sampled at 8 points a period")
+    stress_case(tmp_path)
+    table = measure.read_table(tmp_path / "tran_stress.txt")
+    sparse = np.arange(0, len(table["time"]), 5)
+    write_table(tmp_path / "tran_stress.txt", {name: values[sparse] for name, values in table.items()})
+    with pytest.raises(MeasureError, match="too few points"):
+        measure.tran_stress_figures(tmp_path)
+
+
+@pytest.mark.parametrize("bench, name", [
+    ("tran_wire", "tran_wire_setup.txt"), ("tran_wire", "tran_wire.txt"),
+    ("tran_stress", "tran_stress_setup.txt"), ("tran_stress", "tran_stress.txt")])
+def test_tran_wire_and_stress_need_every_file(tmp_path, bench, name):
+    print(f"{bench} run without {name}")
+    wire_case(tmp_path)
+    stress_case(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.BENCHES[bench](tmp_path)
+
+
+def test_tran_stress_needs_every_node(tmp_path):
+    print("stress table without the mixer's channel node")
+    stress_case(tmp_path)
+    path = tmp_path / "tran_stress.txt"
+    path.write_text(path.read_text().replace(measure.STRESS_NODES["mid"], "v(xfix.xload.other)"))
+    with pytest.raises(MeasureError, match="no column"):
+        measure.tran_stress_figures(tmp_path)
+
+
+def test_tran_stress_garbled_row(tmp_path):
+    print("stress table with a garbled row")
+    stress_case(tmp_path)
+    path = tmp_path / "tran_stress.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.tran_stress_figures(tmp_path)
+
+
+@pytest.mark.parametrize("bench, name", [("tran_wire", "tran_wire.txt"), ("tran_stress", "tran_stress.txt")])
+def test_tran_wire_and_stress_refuse_aborted_run(tmp_path, bench, name):
+    print(f"{bench} run that stops two periods early")
+    wire_case(tmp_path)
+    stress_case(tmp_path)
+    table = measure.read_table(tmp_path / name)
+    kept = table["time"] < table["time"][-1] - 2 * PERIOD
+    write_table(tmp_path / name, {column: values[kept] for column, values in table.items()})
+    with pytest.raises(MeasureError, match="not at its stop time"):
+        measure.BENCHES[bench](tmp_path)
+
+
+def test_tran_stress_level_inside_the_run(tmp_path):
+    print("low-gain level set after the end of the run")
+    stress_case(tmp_path)
+    setup = measure.read_setup(tmp_path / "tran_stress_setup.txt", [])
+    setup["stress_s"] = 1e-6
+    write_setup(tmp_path / "tran_stress_setup.txt", setup)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.tran_stress_figures(tmp_path)
+
+
 def test_tran_refuses_unsettled_tone(tmp_path):
     print("output still growing in the last windows before the step")
     tran_case(tmp_path)
@@ -337,6 +515,17 @@ def test_command_prints_figures(tmp_path):
     print(result.stdout)
     assert result.returncode == 0
     assert "power_mw = 9.72" in result.stdout
+
+
+def test_command_prints_stress_figures(tmp_path):
+    print("tran_stress bench through the command line")
+    stress_case(tmp_path)
+    result = run_command(["tran_stress", "--folder", str(tmp_path)])
+    print(result.stdout)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["hg_mixer_vgs_peak_v"]) == pytest.approx(1.1, abs=0.005)
+    assert float(printed["lg_oxide_peak_v"]) == pytest.approx(1.55, abs=0.005)
 
 
 def test_command_fails_on_bad_input(tmp_path):

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lunba import geometry, inductance, mixedmode, model, passives
+from lunba import geometry, inductance, mixedmode, model, passives, process
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -148,7 +148,13 @@ def test_emitted_lines_scale(emitted):
         print(f"{name}: {len(resistors)} resistors, {len(capacitors)} capacitors")
         assert resistors and capacitors
         for line in resistors:
-            assert re.fullmatch(r"R\w+ \w+ \w+ \{[0-9.e+-]+\*metal_rsh\} tc1=0\.003[78]", line), line
+            # Shield (Metal1) and silicon resistors do not follow the top metals
+            if line.startswith("Rsh"):
+                assert re.fullmatch(r"Rsh\d+ sh\d+ sub [0-9.e+-]+ tc1=0\.0034", line), line
+            elif line.startswith("Rsi"):
+                assert re.fullmatch(r"Rsi\d+ si\d+ sub [0-9.e+-]+", line), line
+            else:
+                assert re.fullmatch(r"R\w+ \w+ \w+ \{[0-9.e+-]+\*metal_rsh\} tc1=0\.003[78]", line), line
         for line in capacitors:
             assert re.fullmatch(r"C\w+ \w+ \w+ \{[0-9.e+-]+\*cap_cpara\}", line), line
 
@@ -217,3 +223,134 @@ wrdata {tmp_path / 's.txt'} S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_
     print("il_min ngspice", loss_spice, "python", loss_python)
     np.testing.assert_allclose(spice, python, atol=2e-4)
     np.testing.assert_allclose(loss_spice, loss_python, atol=2e-3)
+
+
+def committed_layout():
+    return geometry.build("interleaved", 590, 8, 2, {"p": 2, "s": 3}, 2)
+
+
+def test_no_resistance_gives_hard_tie():
+    # Zero resistance under the capacitors must give back the plain capacitors
+    frequencies = [1e9, 2.45e9, 6e9]
+    grounded = ("ref", "sub", "ct")
+    hard = model.build("hard", committed_layout(), "balun", None)
+    bare = model.build("bare", committed_layout(), "balun", "bare", resistivity=0.0)
+    np.testing.assert_allclose(bare.s_parameters(frequencies, grounded),
+                               hard.s_parameters(frequencies, grounded), rtol=0, atol=1e-12)
+
+    shield = model.build("shield", committed_layout(), "balun", "shield", shield_scale=0.0)
+    tied = model.Model("tied", shield.layout, shield.branches, shield.inductance, shield.capacitors,
+                       shield.ports)
+    np.testing.assert_allclose(shield.s_parameters(frequencies, grounded),
+                               tied.s_parameters(frequencies, grounded), rtol=0, atol=1e-12)
+    print("bare at 0 ohm m and shield at 0 ohm match the hard tie")
+
+
+def shunt_model(under):
+    branch = model.Branch("x", "a", "b", rdc_top=1.0, rdc_crossing=0.0, rf=0.1, f0=5e9)
+    return model.Model("x", geometry.build("interleaved", 200, 10, 2, {"l": 2}, 1), [branch],
+                       np.array([[1e-9]]), [("b", "sub", 1e-12)], ("a", "b"), under)
+
+
+def test_shunt_branch_matches_closed_form():
+    # Drive b against sub with a open: only the shunt branch carries current
+    omega = 2 * math.pi * 2.45e9
+    c, r, csi = 1e-12, 200.0, 0.3e-12
+    bare = shunt_model(model.Underlay("bare", 1e-12, silicon_ohm=r, silicon_capacitance=csi))
+    z = bare.impedance("b", "sub", (), 2.45e9)
+    real = r / (1 + (omega * r * csi) ** 2)
+    imaginary = -1 / (omega * c) - omega * r * r * csi / (1 + (omega * r * csi) ** 2)
+    print(f"bare: Z {z:.4f}, closed form {real:.4f} {imaginary:+.4f}j ohm")
+    assert z.real == pytest.approx(real, rel=1e-9)
+    assert z.imag == pytest.approx(imaginary, rel=1e-9)
+
+    # Shield alone, then at 85 C through its tc1
+    shield = shunt_model(model.Underlay("shield", 1e-12, shield_ohm=10.0, shield_tc1=3.4e-3))
+    y = 1 / shield.impedance("b", "sub", (), 2.45e9, temperature=85.0)
+    hot = 10.0 * (1 + 3.4e-3 * 58)
+    conductance = (omega * c) ** 2 * hot / (1 + (omega * c * hot) ** 2)
+    print(f"shield at 85 C: G {y.real * 1e6:.4f} uS, closed form {conductance * 1e6:.4f} uS")
+    assert y.real == pytest.approx(conductance, rel=1e-9)
+
+    # The shield's own capacitance to the silicon adds a second path
+    strip = shunt_model(model.Underlay("shield", 1e-12, shield_ohm=10.0, strip_capacitance=5e-12,
+                                       silicon_ohm=r, silicon_capacitance=csi))
+    z = strip.impedance("b", "sub", (), 2.45e9)
+    below = 1 / (1 / 10.0 + 1 / (1 / (1j * omega * 5e-12) + r / (1 + 1j * omega * r * csi)))
+    print(f"shield and strips: Re Z {z.real:.5f}, closed form {below.real:.5f} ohm")
+    assert z == pytest.approx(1 / (1j * omega * c) + below, rel=1e-9)
+
+
+def test_loss_follows_shield_and_resistivity():
+    grounded = ("ref", "sub", "ct")
+    losses = {}
+    for label, arguments in (("shield", {"shield_scale": 1.0}), ("shield x2", {"shield_scale": 2.0}),
+                             ("bare", {"substrate": "bare"}),
+                             ("bare x2", {"substrate": "bare", "resistivity": 2 * process.SUBSTRATE_OHM_M})):
+        passive = model.build(label, committed_layout(), "balun", **arguments)
+        s = passive.s_parameters([2.45e9], grounded)
+        losses[label] = (float(mixedmode.il_min_db(s)[0]), passive.port_q("prim", "ref", ("ref", "sub")))
+        print(f"{label}: il_min {losses[label][0]:.4f} dB, primary Q {losses[label][1]:.3f}")
+
+    # The shield sits far below the capacitors' reactance, so more resistance is more loss
+    assert losses["shield x2"][0] > losses["shield"][0]
+    assert losses["shield x2"][1] < losses["shield"][1]
+
+    # The silicon sits far above the oxide's reactance, so more resistivity is less loss
+    bare = model.build("bare", committed_layout(), "balun", "bare")
+    assert bare.under.silicon_ohm * 2 * math.pi * 2.45e9 * bare.under.capacitance > 3
+    assert losses["bare x2"][0] < losses["bare"][0]
+    assert losses["bare x2"][1] > losses["bare"][1]
+
+
+def test_geometry_needs_substrate(tmp_path):
+    text = (ROOT / "passives" / "lunba_ldeg.toml").read_text()
+    missing = tmp_path / "missing.toml"
+    missing.write_text(text.replace('substrate = "shield"\n', ""))
+    wrong = tmp_path / "wrong.toml"
+    wrong.write_text(text.replace('substrate = "shield"', 'substrate = "glass"'))
+    for path, message in ((missing, "missing substrate"), (wrong, "substrate must be one of")):
+        with pytest.raises(ValueError, match=message) as error:
+            passives.load_geometry(path)
+        print(path.name, "->", error.value)
+
+
+def port_impedance_deck(folder, name, instance, plus, minus):
+    voltage = f"v({plus})" if minus == "0" else f"v({plus})-v({minus})"
+    return f"""* {name} one-port impedance
+.lib {CAP_LIB} cap_typ
+.include {folder / f'{name}.spice'}
+.param metal_rsh=1.32
+.temp 85
+{instance}
+I1 {minus} {plus} dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 2.45e9 2.45e9
+let zr = real({voltage})
+let zi = imag({voltage})
+echo "z = $&zr $&zi"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name, instance, plus, minus, grounded", [
+    ("lunba_balun", "X1 prim 0 sp sn ct 0 lunba_balun", "prim", "0", ("ref", "sub")),
+    ("lunba_balun", "X1 prim 0 sp sn ct 0 lunba_balun", "sp", "sn", ("ref", "sub")),
+    ("lunba_ldeg", "X1 a b ct 0 lunba_ldeg", "a", "b", ("sub",)),
+    ("lunba_lload", "X1 a b ct 0 lunba_lload", "a", "b", ("sub",)),
+])
+def test_emitted_port_impedance_matches_model(emitted, tmp_path, name, instance, plus, minus, grounded):
+    # The Q in the header comes from this impedance, with the shield in the path
+    output = run_ngspice(tmp_path, port_impedance_deck(emitted, name, instance, plus, minus))
+    match = re.search(r"^z = (\S+) (\S+)$", output, re.MULTILINE)
+    assert match, output
+    spice = complex(float(match.group(1)), float(match.group(2)))
+    passive = passives.load_geometry(ROOT / "passives" / f"{name}.toml")
+    python = passive.impedance(plus, "ref" if minus == "0" else minus, grounded, 2.45e9,
+                               metal_rsh=1.32, temperature=85.0)
+    print(f"{name} {plus}-{minus}: ngspice {spice:.4f}, python {python:.4f} ohm, "
+          f"Q {spice.imag / spice.real:.3f} and {python.imag / python.real:.3f}")
+    assert spice.real == pytest.approx(python.real, rel=1e-3)
+    assert spice.imag == pytest.approx(python.imag, rel=1e-3)
