@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/lunba.toml
-BENCHES := ac noise sp tran power
+BENCHES := ac noise sp tran tran_wire tran_stress power
 CORNER ?= tt
 
 .PHONY: all setup passives results test signoff layout layout-png crossings clean $(addprefix sim-,$(BENCHES))
@@ -19,10 +19,10 @@ passives: setup
 	$(PYTHON) -m lunba.passives build --out build/passives
 
 # run every bench once at one corner and print its figures
-results: passives
+results: passives layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
-sim-%: passives
+sim-%: passives layout
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # generator and measurement tests
@@ -30,15 +30,21 @@ test: passives
 	$(PYTHON) -m pytest -v tests
 
 # full sign-off at every corner, with mismatch and planted faults
-signoff: passives
+signoff: passives layout
 	signoff run $(CONFIG)
+	signoff run signoff/lunba_core.toml
 	@cat signoff/pending
 
 # every bench once at the corner crossings, outside CI
-crossings: passives
-	signoff sim $(CONFIG) $(BENCHES) --corner ff_cold --samples 0 --at temp=85 --at vdd=1.08 --out build/crossings/ff_hot_low
-	signoff sim $(CONFIG) $(BENCHES) --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/ss_cold_high
-	signoff sim crossings/lunba_crossings.toml $(BENCHES) --corner ss_metal_low,ff_metal_high,ff_rc_slow --samples 0 --out build/crossings/passives
+# Every run goes ahead when one misses a row, and the target fails at the end.
+crossings: passives layout
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner ff_cold --samples 0 --at temp=85 --at vdd=1.08 --out build/crossings/ff_hot_low || status=1; \
+	signoff sim $(CONFIG) $(BENCHES) --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/ss_cold_high || status=1; \
+	signoff sim crossings/lunba_crossings.toml $(BENCHES) --corner ss_metal_low,ff_metal_high,ff_rc_slow --samples 0 --out build/crossings/passives || status=1; \
+	signoff sim signoff/lunba_core.toml core --corner ff_cold --samples 0 --at temp=85 --at vdd=1.08 --out build/crossings/core_ff_hot_low || status=1; \
+	signoff sim signoff/lunba_core.toml core --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/core_ss_cold_high || status=1; \
+	exit $$status
 
 # draw the core with the kit's PCells
 layout:

@@ -4,7 +4,7 @@
 
 * convert the port to differential
 * The primary takes rfin directly, with no series capacitor, so the pad has a
-* DC path of about 1 ohm to vss through the winding.
+* DC path of about 3 ohm to vss through the winding.
 Xbalun rfin vss gp gn ct vss lunba_balun
 Xmatch gp gn sp sn lunba_match
 Xbias ibias nr ct tail vdd vss lunba_bias

@@ -1,23 +1,25 @@
 Lunba design notes
 ==================
 
-These notes keep the design decisions of the first cut, every failure met on the way with its cause and fix, and the runs that the design review asks for. All figures are from the schematic with estimated wire loads and the generated passives. Nothing has been drawn or extracted yet.
+These notes keep the design decisions, every failure met on the way with its cause and fix, and the runs that the design reviews ask for.
 
-Where a figure names ``signoff sim``, it was printed by ``signoff sim signoff/lunba.toml BENCH --corner CORNER --samples 0`` on the circuit as committed with these notes. Figures named ``signoff run`` come from ``signoff run signoff/lunba.toml`` on the same circuit, whose values are left in ``build/signoff/lunba/spec/values.csv``.
+Unless a figure says otherwise, it comes from ``signoff run signoff/lunba.toml`` on the commit that carries these notes, with lunba_core simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads and the generated passives. Its values are left in ``build/signoff/lunba/spec/values.csv``. A figure that names ``signoff sim`` was printed by ``signoff sim signoff/lunba.toml BENCH --corner CORNER --samples 0`` on the same circuit, and one marked schematic by the same command with ``--schematic``. The runs of the first cut (schematic core, substrate capacitors tied straight to vss, 9.6 pF input capacitor) are kept below under their own heading, with their figures as they were.
 
 Operating point and sizes
 -------------------------
 
-The reference current of 100 uA flows into M3, one 5 um finger of the input device. Each input device is ten repeated rfmode=1 instances of five 5 um fingers, so M1 has 50 fingers a side and runs at about 4.5 mA at tt. Eight instances, as first planned, gave only 3.6 mA a side, because M1 sits at a drain voltage of vdd less Vgs of M2 while the replica sits at its own Vgs. Ten instances also cut the gate resistance to 4 ohm a side.
+The reference current of 100 uA flows into M3, one 5 um finger of the input device. Each input device is ten repeated rfmode=1 instances of five 5 um fingers, so M1 has 50 fingers a side and runs at about 4.4 mA at tt. Eight instances, as first planned, gave only 3.6 mA a side, because M1 sits at a drain voltage of vdd less Vgs of M2 while the replica sits at its own Vgs.
 
-The balun primary is driven directly through a 9.6 pF DC block. With k near 0.9 the secondary does not look like its 8 nH self inductance. It shows the reflected source in series with about 1.5 nH of leakage inductance a side (45 + j23 ohm at 2.45 GHz), so Cex is 1.0 pF a side rather than the planned 0.65 pF, and no shunt capacitor at the port improved S11.
+The centre tap of lunba_ldeg reaches vss through a 7.3 ohm tail resistor, which lifts the input devices' sources by about 66 mV, and M3's source sits on a 660 ohm resistor of the same length at 1/90 of the width, so the replica keeps the input devices' Vgs. The reference input ibias therefore sits at 0.65 V at tt and 0.74 V at ss_cold, which leaves 0.34 V for the chip's reference source at 1.08 V. Both resistors are there for common-mode stability (see R10, R11 and R16 below).
 
-The gates' common mode is tied to vss by 38 pF on the balun centre tap, and the supply is decoupled by 29 pF direct and 38 pF through about 14 ohm. The reasons are given under the common-mode failure below.
+The balun primary takes rfin directly. With k near 0.9 the secondary shows the reflected source in series with about 1.5 nH of leakage inductance a side, so Cex is 1.0 pF a side and no shunt capacitor at the port improved S11.
+
+The gates' common mode reaches vss through 38 pF on the balun centre tap, each 9.6 pF capacitor behind about 110 ohm. The supply is decoupled by 29 pF direct and 38 pF through about 14 ohm. The tank's two load resistors meet at a midpoint that 9.6 pF ties to vss, which loads only the outputs' common mode.
 
 Against the budgets
 -------------------
 
-Every binding row that has a bench is met at every corner (see the README). Three figures run past the plan's budgets while staying inside their limits, from ``signoff run``:
+Every binding row that has a bench is met at every corner (see the README). These figures run past the plan's budgets while staying inside their limits:
 
 .. list-table::
    :header-rows: 1
@@ -28,23 +30,27 @@ Every binding row that has a bench is met at every corner (see the README). Thre
      - Limit
    * - noise figure at ss_hot
      - 3.8 dB
-     - 4.37 dB
+     - 4.31 dB
      - 5.0 dB
    * - S11 at tt
      - -14 dB
-     - -10.55 dB
+     - -11.83 dB
      - -8 dB
    * - supply power at tt
      - 9.7 mW
-     - 10.98 mW
+     - 10.59 mW
      - 12 mW
+   * - stability, common mode (project row)
+     - 1.2
+     - 1.0076 (ss_hot)
+     - 1
 
-The noise and match overruns come from the balun's leakage inductance, which forced the larger Cex (see the input match failure below). The power overrun comes from the mirror ratio of 50 (ten input instances of five fingers), chosen because eight instances gave only 3.6 mA a side with M1 at a lower drain voltage than the replica.
+The noise and match overruns come from the balun's leakage inductance, which forced the larger Cex. The power overrun comes from the mirror ratio of 50. The common-mode K approaches 1 near 40 GHz and between 4 and 9 GHz with the input open, where the common-mode pair is a nearly lossless passive network, so it cannot rise much above 1 there.
 
 Passive generator figures
 -------------------------
 
-The committed geometries give these figures from ``python3 -m lunba.passives describe`` and from the headers of the emitted subcircuits (27 C, metal_rsh 1 unless stated).
+Every passive is drawn over a Metal1 patterned ground shield: 4 um strips with 1 um slots across the windings, ending on a 10 um collector ring that is cut opposite its vss tie. The generator models the coil's oxide capacitance to the shield (measured to the top of the shield, 1.46 um up), the shield's resistance to vss (2.2 ohm for the balun, Metal1's 110 mohm/sq with its tc1) and the shield's 11.2 pF into the silicon below (376 ohm in parallel with 0.14 pF at 50 ohm cm). Each substrate capacitor takes a share of that path in proportion to its value. A bare substrate can be chosen instead (``substrate = "bare"`` in the geometry file), and is used for comparison only. The figures below come from ``python3 -m lunba.passives describe`` and from the headers of the emitted subcircuits (27 C, metal_rsh 1 unless stated). Q is taken from the one-port impedance of each winding with the other open, shield and inter-winding capacitance included, and the header gives the Q of the series branches alone beside it.
 
 .. list-table::
    :header-rows: 1
@@ -52,32 +58,324 @@ The committed geometries give these figures from ``python3 -m lunba.passives des
    * - Passive
      - Geometry
      - L
-     - k
-     - Q at 2.45 GHz
+     - Q at 2.45 GHz, 27 C
+     - Q at 85 C, metal_rsh 1.32
      - Minimum insertion loss
    * - lunba_balun
      - interleaved, 590 um, 2 segments of 8 um, spacing 2 um, turns 2:3
-     - Lp 4.32 nH, Ls 8.06 nH
-     - 0.898
-     - 23.1 primary, 29.2 secondary
-     - 0.46 dB at 27 C, 0.70 dB at 85 C with metal_rsh 1.32
+     - Lp 4.32 nH, Ls 8.06 nH, k 0.898
+     - 12.5 primary, 12.8 secondary (23.1 and 29.2 for the series branches)
+     - 8.4 and 8.7
+     - 0.52 dB at 27 C, 0.77 dB at 85 C with metal_rsh 1.32
    * - lunba_ldeg
      - 230 um, 12 um, spacing 2 um, 2 turns
      - 1.78 nH differential
-     - 0.61 between halves
-     - 15.9, and 10.5 at 85 C with metal_rsh 1.32
+     - 15.7
+     - 10.4
      -
    * - lunba_lload
      - 215 um, 10 um, spacing 2 um, 3 turns
      - 3.07 nH differential
-     - 0.63 between halves
-     - 17.9, and 11.6 at 85 C with metal_rsh 1.32
+     - 17.2
+     - 11.1
      -
 
-The balun Q is higher than the plan's 13 and 17 because the model has no substrate resistance (its capacitors go straight to the substrate node). Treat it as optimistic until the balun is measured or simulated by a field solver.
+The balun's minimum insertion loss moves as expected with the path below it: 0.46 and 0.70 dB with an ideal shield (the first cut's model), 0.57 and 0.83 dB with twice the shield resistance, and 0.67 and 0.93 dB over the bare substrate.
 
-Runs for the design review
---------------------------
+Repairs after the review of the first cut
+-----------------------------------------
+
+**R9, the path under the balun.** The shield model of the previous section replaced capacitors tied straight to vss. On a copy of the first cut, with only the passives changed, ``signoff sim ... noise`` moved from 2.90 to 2.95 dB at tt and from 4.37 to 4.44 dB at ss_hot, the gain at ss_hot from 16.68 to 16.59 dB and S11 at ss_hot from -10.49 to -10.44 dB. Over the bare substrate the same copy gave 4.28 dB at ss_hot, lower than with capacitors tied to vss in spite of its larger loss, because the smaller effective substrate capacitance retunes the input match. On the extracted core the noise figure at ss_hot is 4.31 dB, so 0.69 dB of margin is left and the circuit needed no change for R9.
+
+**R10 and R11, common-mode stability.** The sp bench now sweeps the four-port at the gates and outputs from 0.1 to 40 GHz over eight pairs of supply and ground wires (0.5, 1, 1.5 and 2 nH equal, and 2/1, 1/2, 2/0.5 and 0.5/2 nH unequal), and with the input port open, shorted, behind 1 nH and at 300 ohm, in both gain modes. It prints the lowest K_cm and mu_cm over all of them and the lowest K_cm of each group. Four changes were tried in this order at ff_cold, high gain, on the schematic core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - wires 2/2 nH
+     - wires 0.5/0.5 nH
+     - input open
+     - input behind 1 nH
+   * - first cut
+     - 0.903 (0.40 GHz)
+     - 0.925 (3.76 GHz)
+     - 0.085 (19.95 GHz)
+     - 0.751 (19.95 GHz)
+   * - 9.6 pF from the tank's midpoint to vss
+     - 0.919
+     - 1.057
+     - 0.731 (3.76 GHz)
+     - 1.014
+   * - and about 27 ohm in series with the centre-tap decoupling
+     - 1.109
+     - 1.127
+     - 1.001 (5.62 GHz)
+     - 1.014
+   * - and the supply decoupling all behind resistors
+     - 1.071
+     - 1.136
+     - 1.006
+     - 1.016
+
+The last change was dropped, because it took the phase imbalance at ss_hot from 2.6 to 33 deg and the noise figure from 4.35 to 4.93 dB, as it had in the first cut. About 3.3 or 6.7 ohm in series with the direct supply capacitors took the phase imbalance at ss_hot to 11 and 16 deg. Referring the gate and output ports to the chip's vss instead of the bench ground would have given K_cm above 2.3 for the first cut too, so it would have hidden the finding, and the ports stay on the bench ground.
+
+With the drawn core the open-input case fell to 0.85 at 18.8 GHz (see R16). A tail resistor under lunba_ldeg's centre tap removed it: 0.5 ohm gave 0.896 and 1 ohm 0.938, 2 ohm lifted K_cm to 1.002, and the first 2.9 ohm resistor lowered the supply current by 20% (8.65 mW at tt) until the replica got its matching resistor. With the full current back, 5 ohm gave 1.002 and 6.7 ohm 1.003. The committed 7.3 ohm gives 1.0076 to 1.0083 over the five corners, and 1.0079 at worst over 30 mismatch samples at ff_cold. The die capacitance of R12 raised the open-input case from 1.003 to about 1.008.
+
+A kick of 25 fC into each gate and output with the input open rings at about 0.8 GHz against the bench ground, where the whole die bounces on its wires (about 50 mV on vss, decaying with a time constant near 6 ns). Against the chip's vss the outputs' common mode falls to a quarter in 4 ns (row cm_ring_open, 0.239 to 0.278).
+
+**R12, a wire at rfin in the transient.** The bisection ran 10 trials of a 1 ns transient at tt with a 1 nH wire:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Result
+   * - as committed
+     - stops at 5.4e-14 s, node xfix.vdd_wire
+   * - balun ladder inductors Lf removed
+     - stops
+   * - Cin replaced by an ideal 9.6 pF
+     - stops
+   * - no tone
+     - stops
+   * - 1 pF on the board side of the wire
+     - stops
+   * - input devices at rfmode=0
+     - runs
+   * - fixture wires at 1 pH
+     - runs
+   * - no operating point (uic)
+     - runs
+   * - 1 pF from the die's vss to the bench ground
+     - runs
+   * - 400 ohm source at rfmode=0
+     - runs
+
+The die had no capacitance to the bench ground, so with a wire or a high-impedance source at rfin every path from the die to ground ran through an inductor or a current source. The kit's RF card cuts the second time step after the operating point from 20 fs to 28 as, and at such steps the die floats on its wires and the matrix becomes singular at vdd_wire. The fixture now gives the die 1 pF to the board (``cdie``), as its backside has. 0.2 nH, a 1 kohm source, 300 fF and 100 fF all run with it. The tran_wire bench feeds -40 dBm through 1 nH at every corner (row gain_wire, 16.95 dB at worst).
+
+**R13, the largest safe input.** The ratings are 1.65 V across any gate oxide or channel (SG13G2 Process Specification Rev. 1.2, section 2.1, which gives Vgs at most 1.65 V and a breakdown of at least 2.0 V, so 1.65 V is applied to Vds as well) and 0.5 V of forward bias on any junction, where the kit's model passes 0.12 uA through a 60 um switch at 85 C (3 uA at 0.6 V). The kit's model card warns at 1.6 V. A sweep outside CI, on the circuit of that time, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, high gain
+     - Lowest switch channel, tt
+     - ff_cold
+   * - -10 dBm
+     - -0.457 V
+     - -0.470 V
+   * - -9 dBm
+     - -0.483 V
+     - -0.496 V
+   * - -8.5 dBm
+     - -0.495 V
+     - -0.508 V
+   * - -8 dBm
+     - -0.507 V
+     - -0.520 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, low gain
+     - Largest gate voltage, tt
+     - ff_cold
+   * - +7 dBm
+     - 1.26 V
+     - 1.39 V
+   * - +9 dBm
+     - 1.28 V
+     - 1.43 V
+   * - +11 dBm
+     - 1.32 V
+     - 1.53 V
+   * - +13 dBm
+     - 1.48 V
+     - 1.61 V
+   * - +15 dBm
+     - 1.75 V
+     - stopped after 4 minutes
+
+In high gain the off attenuator switch's AC-coupled channel limits the input. -9 dBm held with 1 mV to spare at ss_cold, so the stated limit and the tran_stress bench level are -10 dBm. In low gain the mixer's gates limit it. +13 dBm holds at tt and ff_cold, but above about +11 dBm the RF card needs ten times the time points (69,921 against 8,555 at ff_cold, 8 minutes), so the bench holds +9 dBm. The bench prints, at every corner, the peak output over vss, M2's Vds, the mixer's Vgs, the lowest switch channel and junction, and the largest oxide and drain-source voltages in each mode. The rows gate_rating (1.43 V at worst), drain_rating (1.13 V) and junction_rating (-0.469 V) hold them.
+
+**R14, resistor and capacitor corners.** ss devices at 85 C and 1.08 V with bcs resistors and capacitors and metal_rsh 1.32 gave a gain step of 11.95 dB. The output arm's resistors went from 2 x 50 to 2 x 33 ohm, which gave 13.3 dB there on the schematic core, and the case is now the corner ss_hot_rc_fast of ``signoff/lunba.toml``. The step there is 13.63 dB at worst over 30 mismatch samples. The low-gain phase imbalance rose with it (3.1 deg at that corner).
+
+**R15, the input capacitor.** Cin is removed, so the pad has a DC path of about 3 ohm to vss through the primary. On the schematic core ``signoff sim`` gave, with and without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - with Cin
+     - without
+   * - S11 at tt
+     - -11.22 dB
+     - -12.29 dB
+   * - S11 at ss_hot
+     - -11.26 dB
+     - -13.18 dB
+   * - noise figure at tt
+     - 2.92 dB
+     - 2.82 dB
+   * - noise figure at ss_hot
+     - 4.35 dB
+     - 4.25 dB
+   * - gain at tt, band minimum
+     - 19.99 dB
+     - 20.14 dB
+
+Drawn core
+----------
+
+``layout/lunba_core.py`` draws lunba_core with the kit's PCells, one at a time, and flattens the cell. The input devices form three rows. The upper row is an end dummy, A B B A A, a centre dummy, B B A A B and another end dummy (A is the p half, B the n half), the lower row is its mirror with the halves exchanged, and the middle row holds the replica M3 at the centre between two dummies. Neighbouring devices share their guard rings, dummies are tied to vss, and a ptap1 ring surrounds the core. M2p sits above the array and M2n below it, as mirror images. Each device is strapped with Metal3 to Metal4 trunks (1.2 um for gates, 2 um for sources and drains), and Metal5 jumpers join the upper and lower trunks. The n-side jumpers are the p-side ones turned by 180 degrees, so the paired nets have equal length and crossings, and their extracted capacitances agree within 0.2% (gp and gn 130.3 fF each, sp 183.3 and sn 183.1 fF, dp and dn 218.2 fF, outp 32.9 and outn 33.0 fF). M3's source leaves on a Metal3 wire along the axis to the port nr.
+
+``signoff run signoff/lunba_core.toml`` passes with zero DRC errors, an LVS match of 23 devices and 10 ports, and 667 fF of extracted wiring. The core measures 98.06 x 45.60 um (4471.5 um2). Each extracted input instance becomes five 5 um devices with rfmode=1 and layout junction areas, so each half is 50 devices. The cascodes are 20 devices of 5 um each, and the 32 dummies, with every terminal on vss, are dropped by LVS.
+
+The core bench feeds the core alone as the front end does (100 uA into nb, 2 kohm from nb to each gate, the inductors' DC resistances, 7.3 ohm under the sources' common node and 660 ohm under nr), and its row half_ratio holds each half's current over the reference between 30 and 60:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - half_ratio
+   * - tt
+     - 43.5
+   * - ss_hot
+     - 40.4
+   * - ss_cold
+     - 39.7
+   * - ff_cold
+     - 46.3
+
+The halves' balance reads 0% at every corner, because the layout is symmetric, so it cannot serve as the row. The planted layout fault ``core_drain_crossed`` straps one p-side input device's drain to dn in the upper row, and the mirrored lower row carries the slip to the n side. The halves' currents stay equal, so LVS is the check that catches it (7 parallel device groups against 5).
+
+Schematic against extracted core
+--------------------------------
+
+``signoff sim`` with and without ``--schematic``, on the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic core
+     - Extracted core
+     - Difference
+   * - noise figure at tt
+     - 2.94 dB
+     - 2.84 dB
+     - -0.10 dB
+   * - noise figure at ss_hot
+     - 4.39 dB
+     - 4.31 dB
+     - -0.08 dB
+   * - gain at ss_hot, band minimum
+     - 16.64 dB
+     - 16.49 dB
+     - -0.15 dB
+   * - gain peak at tt
+     - 2.489 GHz
+     - 2.481 GHz
+     - -0.3%
+   * - gain peak at ss_hot
+     - 2.379 GHz
+     - 2.372 GHz
+     - -0.3%
+   * - S11 at ff_cold
+     - -11.37 dB
+     - -11.36 dB
+     - 0.01 dB
+   * - K_cm at ff_cold
+     - 1.0050
+     - 1.0027
+     - -0.0023
+
+These were run before the die capacitance of R12 entered the fixture, which raised K_cm on both by about 0.005. The noise figure difference is under 0.3 dB and the tank shift under 1%. The extracted core is quieter, because the kit simulates an extracted RF device finger by finger, with less gate resistance than the ten rfmode=1 instances of the schematic, and its input capacitance is about 36 fF a side higher (456 against 420 fF), which moves the tank and the match by the small amounts above.
+
+Corner crossings
+----------------
+
+``make crossings`` runs every bench once at the crossings that the specification's ranges allow, outside CI, into ``build/crossings/``. The supply and temperature crossings use ``signoff sim ... --at``, and the crossings of the passives and of the kit's resistors and capacitors against the MOS corner use the corners of ``crossings/lunba_crossings.toml``. The slow, hot case with fast resistors and capacitors failed gain_step before R14 and is now a corner of ``signoff/lunba.toml``.
+
+The crossings of ``crossings/lunba_crossings.toml`` are ss_metal_low (ss devices at 85 C and 1.08 V with wcs resistors and capacitors and metal_rsh 0.68), ff_metal_high (ff devices at -40 C and 1.32 V with bcs resistors and capacitors and metal_rsh 1.32) and ff_rc_slow (ff devices at -40 C and 1.32 V with wcs resistors and capacitors and metal_rsh 0.68). The phase imbalance and gain step are nominal here, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - phase (deg)
+     - step (dB)
+     - K_cm
+     - tran gain (dB)
+     - wire gain (dB)
+     - junction (V)
+     - power (mW)
+   * - ff, 85 C, 1.08 V
+     - 17.80
+     - 3.00
+     - -11.71
+     - 2.86
+     - 14.42
+     - 1.0079
+     - 18.91
+     - 19.15
+     - -0.383
+     - 9.69
+   * - ss, -40 C, 1.32 V
+     - 19.52
+     - 2.37
+     - -11.62
+     - 3.07
+     - 16.69
+     - 1.0079
+     - 20.64
+     - 20.76
+     - -0.486
+     - 11.61
+   * - ss_metal_low
+     - 18.82
+     - 3.51
+     - -10.48
+     - 3.26
+     - 16.57
+     - 1.0073
+     - 20.01
+     - 20.13
+     - -0.430
+     - 8.95
+   * - ff_metal_high
+     - 18.43
+     - 2.07
+     - -12.51
+     - 2.85
+     - 14.54
+     - 1.0085
+     - 19.48
+     - 19.69
+     - -0.435
+     - 12.29
+   * - ff_rc_slow
+     - 21.04
+     - 1.99
+     - -10.36
+     - 2.75
+     - 17.71
+     - 1.0076
+     - refused
+     - refused
+     - -0.487
+     - 12.35
+
+Every row holds at every crossing except at ff_rc_slow, where the tran and tran_wire benches refuse their gain because the tone has not settled (22.535 then 22.477 dB, and 22.656 then 22.595 dB, over the last two 10-period windows at -40 dBm). A run with 50 periods of the small tone settled it, but its -22 dBm window then moved by 0.05 dB. The centre tap and nb move by less than 0.2 mV over that run, so the bias is not the cause. The cause is not found, and the case is listed in ``signoff/pending``. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
+
+Runs of the first cut
+---------------------
+
+These runs were made on the first cut (schematic core, substrate capacitors tied to vss, Cin at the port, no tail resistor) and are kept as they were.
 
 **R1, balun size.** The generator figures above put Ls at 8.06 nH. The high-gain peak from ``signoff sim ... ac --corner tt`` is at 2.49 GHz, inside 2.40 to 2.50 GHz.
 
@@ -205,7 +503,21 @@ Design failures
 
 **Bench faults.** A 10 ps transient step read the gain 0.1 dB high, so the tran bench holds the step at 5 ps. A 5 fC common-mode kick left a ring near the simulator's tolerance, so the kick is 50 fC. The first ac bench read its high-gain results after ``reset``, which voided the run. ngspice heats the 50 ohm source to the circuit temperature in .noise, and a resistor's ``temp`` parameter did not change that (the source read 317 K at 85 C). The noise bench marks the source ``noisy=0`` and adds its noise at 290 K in the formula, which agrees with a sum of the printed contributions to 0.001 dB.
 
+**Common-mode resonance of the extracted core (R16).** The extracted core simulates its RF devices finger by finger with less gate resistance than the schematic's instances, and the sources' common mode then resonated near 18.8 GHz with the input open (K_cm 0.85 at ff_cold). A 3 ohm resistor in series with each gate only reached 0.89, a snubber at rfin, a larger midpoint capacitor, other centre-tap resistors, and 2 kohm across the primary, the gates or the outputs did nothing. A resistor under lunba_ldeg's centre tap fixed it, see R10 and R11.
+
+**Tail resistor without the replica's.** The first 2.9 ohm tail resistor lifted the sources by 26 mV while the replica stayed on vss, so the supply current fell by 20% (8.65 mW at tt) and the noise figure at ss_hot rose to 4.55 dB. M3's source moved to its own port nr, on 1/90 of the tail's conductance, which restored the current. The layout gained that port.
+
+**The core on the gate resistance of the layout.** In the first layout the two gate trunks ran side by side, with 31 fF between gp and gn. Putting each gate beside its own drain moved about 50 fF to gp to dp, where the inverted drain swing multiplies it. Each gate trunk now runs beside the other half's drain trunk, which swings with it in differential mode, and gp to gn is 1.2 fF.
+
+**Layout checks.** Via arrays larger than 3 x 3 need 0.29 um spacing (V3.b1, V4.b1), so the via helper widens it. The ptap1 ring's Metal1 starts 0.11 um in from its end, so the corners got Metal1 fills (M1.b). The PCells carry labels (S, D, G, TIE and sub!) that Magic reads as net names, so the script deletes them after flattening.
+
+**Slow transients on the extracted core.** The tran bench takes about 80 s at tt on the extracted core, while the whole sign-off of the first cut took under 30 s. Putting the wire case and the stress case in the same deck would have passed two minutes, so they are separate decks, and the time-outs of the transient and sp benches are 4 to 6 minutes.
+
+**Stalled mismatch samples.** In one run, with every row sampled at every corner and another job on the machine, 4 of 150 sp samples stalled in true gmin stepping at their operating point and timed out. Each sp run holds 28 sweeps and takes about 40 s, so K_cm is now sampled at ff_cold alone, and none has stalled since.
+
+**Low-gain stress level.** The first low-gain window of tran_stress started at the gain_lo edge and picked up the switch-over at the high-gain level. It now starts at the low-gain level. An aborted transient still writes its vectors up to the abort, so every transient measurement checks the stop time.
+
 Known warnings
 --------------
 
-The kit's rppd model warns that the feed resistor's terminals sit above its vmax against its body, because the body is on vss and both terminals are near 0.6 V. The warning has no effect on the results.
+The kit's rppd model warns that several resistors' terminals sit above its vmax against their bodies, because the bodies are on vss and the terminals are near 0.6 V or at vdd. The warning has no effect on the results.

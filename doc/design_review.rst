@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The Lunba plan was reviewed before design work by reading it against the specification and its locked limits, and again in a second review of the plan. Each finding below names its failing case, the fix taken, and the test or run that covers it. Figures come from the schematic runs listed in the design notes; no limit was eased.
+The Lunba plan was reviewed before design work by reading it against the specification and its locked limits, again in a second review of the plan, and the landed first cut was reviewed in its turn. Each finding below names its failing case, the fix taken, and the test or run that covers it. Figures come from the schematic runs listed in the design notes; no limit was eased.
 
 First review
 ------------
@@ -85,3 +85,63 @@ A second reading of the plan found three cases. Each was checked by the shortest
      - The attenuator arms load only the differential signal, so common mode at the outputs grows relative to it in low gain and the phase imbalance grows by the step ratio.
      - The mechanism holds in simulation (0.11 deg in high gain and 0.68 deg in low gain at tt), but the common mode is small. The gates' common mode is tied to vss by 38 pF, and the mixer load is referred to the chip's vss. An inductor from the centre tap of lunba_ldeg to vss was tried and did not help.
      - ac bench ``phase_imbalance_lg_deg`` and the phase_imbalance row, both modes, 30 mismatch samples at every corner.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading its netlists and benches and by short runs of its schematic. Every row held at its stated corners, and the findings below are cases that the benches did not see. The figures after each fix come from the runs named in the design notes, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - high
+     - The balun's substrate capacitors went straight to vss, so its Q and the noise figure rested on metal loss alone. With 300 ohm in series with each, the noise figure at ss_hot rose from 4.37 to 4.70 dB.
+     - Every passive is drawn over a Metal1 patterned ground shield, which the generator now models as the oxide capacitance to the shield, the shield's resistance to vss (2.2 ohm for the balun, with Metal1's tc1) and the shield's capacitance into the silicon below. The bare substrate is modelled too, for comparison. The balun's minimum insertion loss rose from 0.46 to 0.52 dB at 27 C and from 0.70 to 0.77 dB at 85 C. The noise figure at ss_hot is 4.31 dB on the extracted core, 0.69 dB inside the limit, so the circuit needed no change for it.
+     - ``tests/test_passives.py``: no resistance gives the old model, the shunt branch against its closed form, the loss against doubled resistance and resistivity, and the emitted netlist in ngspice against the model. Noise bench at ss_hot.
+   * - R10
+     - medium
+     - Common-mode stability held only for 1 nH supply and ground wires. At ff_cold K_cm was 0.90 to 0.99 with 0.5, 1.5 and 2 nH, and with unequal wires.
+     - The centre-tap decoupling now sits behind about 27 ohm, which damps the resonance of the half-secondaries with the gate capacitance, and a 7.3 ohm tail resistor from the centre tap of lunba_ldeg to vss damps the sources' common mode. The replica's source carries a matching resistor, so the mirror ratio holds.
+     - sp bench: eight pairs of supply and ground wires from 0.5 to 2 nH, equal and unequal, in both modes. Row stability_cm reads the lowest, and stability_cm_mismatch the same with 30 mismatch samples at ff_cold.
+   * - R11
+     - medium
+     - With rfin open, shorted, behind a bond wire or at 300 ohm, K_cm fell below 1 near 20 GHz (-0.18 with the port open).
+     - A 9.6 pF capacitor from the midpoint of the tank's load resistors puts 140 ohm on the outputs' common mode. The drawn core's lower gate resistance brought the mode back (K_cm 0.85 with the port open), and the tail resistor of R10 removed it.
+     - sp bench cases with the input open, shorted, behind 1 nH and at 300 ohm, to 40 GHz, with mu printed beside K. tran_wire bench: a kick with the input open, row cm_ring_open.
+   * - R12
+     - medium
+     - Any inductance in series with rfin, or a source above about 400 ohm, stopped every transient at its first step at xfix.vdd_wire.
+     - Bisection found the cause in the bench. The die had no capacitance to the bench ground, so with a wire at rfin every path from the die ran through an inductor, and the RF card's first steps after the operating point (some 30 as) left the die floating. The fixture now gives the die 1 pF to the board.
+     - tran_wire bench: -40 dBm through a 1 nH bond wire at every corner, row gain_wire.
+   * - R13
+     - low
+     - At 0 dBm in high gain the outputs reached 2.29 V over vss at ff_cold and the off switch's node -0.73 V, and no figure stated the largest safe input.
+     - Ratings of 1.65 V across any oxide or channel (SG13G2 Process Specification Rev. 1.2, section 2.1) and 0.5 V of forward junction bias. The largest safe input is -10 dBm in high gain, limited by the off attenuator switch's channel, and +9 dBm in low gain as held by the bench (+13 dBm at tt and ff_cold in a longer run).
+     - tran_stress bench at every corner, rows gate_rating, drain_rating and junction_rating.
+   * - R14
+     - low
+     - With res bcs, cap bcs and metal 1.32 against ss at 85 C and 1.08 V, gain_step was 11.91 dB.
+     - The output arm's resistors went from 2 x 50 to 2 x 33 ohm, and that crossing is the project's own corner ss_hot_rc_fast. The lowest step with mismatch is 13.6 dB there.
+     - corner ss_hot_rc_fast in ``signoff/lunba.toml``; gain_step with 30 mismatch samples at every corner; ``make crossings``.
+   * - R15
+     - low
+     - rfin's only element was a pad-facing 9.6 pF MIM capacitor, an ESD hazard.
+     - Cin is removed. The primary takes rfin directly, so the pad has a DC path of about 3 ohm to vss through the winding and must see no DC from outside. S11 improved by 1 to 2 dB and the noise figure by 0.1 dB.
+     - sp and noise benches.
+   * - R16
+     - medium
+     - Found while drawing the core. The extracted core's gate resistance is lower than the schematic's rfmode=1 instances give, so a common-mode resonance of the sources near 19 GHz returned with the input open (K_cm 0.85 at ff_cold).
+     - Tail resistor of 7.3 ohm under lunba_ldeg's centre tap, and a 660 ohm resistor under the replica's source so that M3 keeps the input devices' Vgs.
+     - sp bench, input open, at every corner; core bench row half_ratio.
+   * - R17
+     - low
+     - Found by the crossing runs. With ff devices at -40 C and 1.32 V but slow resistors and capacitors and metal_rsh 0.68, the transient gain (22.5 dB) still moves by 0.06 dB between the last two windows, so the tran bench refuses it.
+     - None yet. The centre tap and nb move by less than 0.2 mV over the run, so the bias is not the cause, and the cause is not found. The case is listed in ``signoff/pending``.
+     - ``make crossings``.

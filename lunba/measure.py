@@ -341,14 +341,31 @@ def tran_figures(folder):
 
 def tran_wire_figures(folder):
     folder = Path(folder)
-    setup = read_setup(folder / "tran_wire_setup.txt", ["tone_hz", "stop_s"])
+    setup = read_setup(folder / "tran_wire_setup.txt", ["tone_hz", "stop_s", "kick_s", "open_stop_s"])
     path = folder / "tran_wire.txt"
     table = read_table(path)
     time = column(table, "time", path)
     check_complete(time, setup["stop_s"])
     output = column(table, "v(outp)", path) - column(table, "v(outn)", path)
-    return {"gain_wire_db": settled_gain(
+    figures = {"gain_wire_db": settled_gain(
         "gain_wire_db", time, column(table, "v(src)", path), output, setup["tone_hz"], time[-1])}
+
+    # common-mode ring with the input open, against the chip's vss
+    path = folder / "tran_open.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    kick = setup["kick_s"]
+    check_complete(time, setup["open_stop_s"])
+    if kick + RING_LATE_S[1] > time[-1]:
+        raise MeasureError("the open-input run ends before the late ring window")
+    common = (column(table, "v(outp)", path) + column(table, "v(outn)", path)) / 2 \
+        - column(table, "v(xfix.vss)", path)
+    baseline = mean_over(time, common, 0.0, kick)
+    figures["cm_ring_open"] = ring_ratio(
+        time, common, baseline,
+        (kick + RING_EARLY_S[0], kick + RING_EARLY_S[1]),
+        (kick + RING_LATE_S[0], kick + RING_LATE_S[1]))
+    return figures
 
 
 def tran_stress_figures(folder):

@@ -77,14 +77,24 @@ def tran_case(folder, ring_tau=RING_TAU):
         "tone_hz": TONE, "kick_s": kick, "tone_s": tone, "step_s": step, "toggle_s": toggle})
 
 
-def wire_case(folder):
+def wire_case(folder, ring_tau=RING_TAU):
     # -40 dBm through the input wire, lower gain
     time = jittered_time(30 * PERIOD, PERIOD / 40)
     source = 6.32e-3 * np.sin(2 * np.pi * TONE * time)
     output = 10 ** (GAIN_WIRE_DB / 20) * source / 2
     write_table(folder / "tran_wire.txt", {
         "time": time, "v(src)": source, "v(outp)": 1.19 + output / 2, "v(outn)": 1.19 - output / 2})
-    write_setup(folder / "tran_wire_setup.txt", {"tone_hz": TONE, "stop_s": 30 * PERIOD})
+
+    # open input: the die bounces on its wires, the common mode rings against vss
+    kick, stop = 0.3e-9, 8e-9
+    time = jittered_time(stop, 5e-12)
+    since = np.clip(time - kick, 0, None)
+    bounce = 0.05 * np.sin(2 * np.pi * 0.8e9 * since)
+    common = 1.3 + 0.02 * np.exp(-since / ring_tau) * np.sin(2 * np.pi * 1e9 * since)
+    write_table(folder / "tran_open.txt", {
+        "time": time, "v(outp)": common + bounce, "v(outn)": common + bounce, "v(xfix.vss)": bounce})
+    write_setup(folder / "tran_wire_setup.txt", {
+        "tone_hz": TONE, "stop_s": 30 * PERIOD, "kick_s": kick, "open_stop_s": stop})
 
 
 def stress_case(folder):
@@ -351,6 +361,14 @@ def test_tran_wire_figures(tmp_path):
     figures = measure.tran_wire_figures(tmp_path)
     print(figures)
     assert figures["gain_wire_db"] == pytest.approx(GAIN_WIRE_DB, abs=0.01)
+    assert figures["cm_ring_open"] == pytest.approx(math.exp(-4e-9 / RING_TAU), rel=0.01)
+
+
+@pytest.mark.parametrize("tau, ratio", [(1e-9, math.exp(-4)), (-8e-9, math.exp(0.5))])
+def test_tran_wire_open_ring_against_vss(tmp_path, tau, ratio):
+    print(f"open-input ring with time constant {tau:g} s under a larger vss bounce")
+    wire_case(tmp_path, ring_tau=tau)
+    assert measure.tran_wire_figures(tmp_path)["cm_ring_open"] == pytest.approx(ratio, rel=0.01)
 
 
 def test_tran_stress_figures(tmp_path):
@@ -380,7 +398,7 @@ def test_tran_stress_needs_dense_points(tmp_path):
 
 
 @pytest.mark.parametrize("bench, name", [
-    ("tran_wire", "tran_wire_setup.txt"), ("tran_wire", "tran_wire.txt"),
+    ("tran_wire", "tran_wire_setup.txt"), ("tran_wire", "tran_wire.txt"), ("tran_wire", "tran_open.txt"),
     ("tran_stress", "tran_stress_setup.txt"), ("tran_stress", "tran_stress.txt")])
 def test_tran_wire_and_stress_need_every_file(tmp_path, bench, name):
     print(f"{bench} run without {name}")
