@@ -3,7 +3,7 @@
 .subckt lunba_core gp gn sp sn outp outn nb nr vdd vss
 
 * split each input device into ten 25 um instances
-* 250 um a side in 5 um fingers, 4.5 mA a side at tt. Every rfmode=1 instance
+* 250 um a side in 5 um fingers, 4.4 mA a side at tt. Every rfmode=1 instance
 * carries 40 ohm of gate resistance, so ten of them leave 4 ohm a side.
 XM1p1 dp gp sp vss sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
 XM1p2 dp gp sp vss sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
@@ -33,7 +33,7 @@ XM2p outp vdd dp vss sg13_lv_nmos w=100u l=0.13u ng=20
 XM2n outn vdd dn vss sg13_lv_nmos w=100u l=0.13u ng=20
 
 * mirror the reference into the pair
-* One 5 um finger of M1 against 50 a side, so 100 uA sets 4.5 mA a side at tt.
+* One 5 um finger of M1 against 50 a side, so 100 uA sets 4.4 mA a side at tt.
 XM3 nb nb nr vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 
 .ends lunba_core

@@ -10,7 +10,7 @@ Operating point and sizes
 
 The reference current of 100 uA flows into M3, one 5 um finger of the input device. Each input device is ten repeated rfmode=1 instances of five 5 um fingers, so M1 has 50 fingers a side and runs at about 4.4 mA at tt. Eight instances, as first planned, gave only 3.6 mA a side, because M1 sits at a drain voltage of vdd less Vgs of M2 while the replica sits at its own Vgs.
 
-The centre tap of lunba_ldeg reaches vss through a 7.3 ohm tail resistor, which lifts the input devices' sources by about 66 mV, and M3's source sits on a 660 ohm resistor of the same length at 1/90 of the width, so the replica keeps the input devices' Vgs. The reference input ibias therefore sits at 0.65 V at tt and 0.74 V at ss_cold, which leaves 0.34 V for the chip's reference source at 1.08 V. Both resistors are there for common-mode stability (see R10, R11 and R16 below).
+The centre tap of lunba_ldeg reaches vss through a 7.3 ohm tail resistor, which lifts the input devices' sources by about 66 mV, and M3's source sits on a 660 ohm resistor of the same length at 1/90 of the width, so the replica keeps the input devices' Vgs. The reference input ibias therefore sits at 0.65 V at tt and 0.74 V at ss_cold, which leaves 0.34 V for the chip's reference source at 1.08 V, 10 mV less than the plan allowed for. The check with a pMOS mirror feeding ibias (R7) was not repeated with the new level. Both resistors are there for common-mode stability (see R10, R11 and R16 below).
 
 The balun primary takes rfin directly. With k near 0.9 the secondary shows the reflected source in series with about 1.5 nH of leakage inductance a side, so Cex is 1.0 pF a side and no shunt capacitor at the port improved S11.
 

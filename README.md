@@ -73,7 +73,7 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | `make results` | emits the passives from `passives/*.toml`, draws the core and runs every bench once at tt, printing its figures |
 | `make test` | emits the passives and runs the generator and measurement tests |
 
-`make layout` draws the core into `build/layout/lunba_core.gds`, and `make layout-png` renders its picture. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and the planted tank fault) and on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. CI runs `.ci/run`, which checks its tools, runs `make test`, draws the core, runs `signoff run` on every configuration in `signoff/`, and prints the open items. A whole CI run takes about 12 minutes on 8 cores.
+`make layout` draws the core into `build/layout/lunba_core.gds`, and `make layout-png` renders its picture. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and the planted tank fault) and on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. CI runs `.ci/run`, which checks its tools, runs `make test`, draws the core, runs `signoff run` on every configuration in `signoff/`, and prints the open items. A whole CI run takes about 10 minutes on 8 cores.
 
 ## Layout of the project
 
