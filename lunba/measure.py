@@ -214,6 +214,14 @@ def ring_ratio(time, values, baseline, early, late):
     return amplitudes[1] / amplitudes[0]
 
 
+def kick_ring(time, values, kick):
+    # Compare the ring late after a kick with the ring early after it, about the level before it.
+    baseline = mean_over(time, values, 0.0, kick)
+    return ring_ratio(time, values, baseline,
+                      (kick + RING_EARLY_S[0], kick + RING_EARLY_S[1]),
+                      (kick + RING_LATE_S[0], kick + RING_LATE_S[1]))
+
+
 def mean_over(time, values, start, stop):
     time = np.asarray(time, dtype=float)
     check_window(time, start, stop)
@@ -326,11 +334,7 @@ def tran_figures(folder):
     kick = setup["kick_s"]
     if kick + RING_LATE_S[1] > setup["tone_s"]:
         raise MeasureError("the ring windows overlap the tone")
-    baseline = mean_over(time, common, 0.0, kick)
-    figures["cm_ring_decay"] = ring_ratio(
-        time, common, baseline,
-        (kick + RING_EARLY_S[0], kick + RING_EARLY_S[1]),
-        (kick + RING_LATE_S[0], kick + RING_LATE_S[1]))
+    figures["cm_ring_decay"] = kick_ring(time, common, kick)
 
     # envelope after the gain_lo edge
     toggle = setup["toggle_s"]
@@ -360,11 +364,7 @@ def tran_wire_figures(folder):
         raise MeasureError("the open-input run ends before the late ring window")
     common = (column(table, "v(outp)", path) + column(table, "v(outn)", path)) / 2 \
         - column(table, "v(xfix.vss)", path)
-    baseline = mean_over(time, common, 0.0, kick)
-    figures["cm_ring_open"] = ring_ratio(
-        time, common, baseline,
-        (kick + RING_EARLY_S[0], kick + RING_EARLY_S[1]),
-        (kick + RING_LATE_S[0], kick + RING_LATE_S[1]))
+    figures["cm_ring_open"] = kick_ring(time, common, kick)
     return figures
 
 
