@@ -3,10 +3,10 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/lunba.toml
-BENCHES := ac noise sp tran tran_wire tran_stress power
+BENCHES := ac noise sp tran tran_wire tran_stress power model
 CORNER ?= tt
 
-.PHONY: all setup passives results test signoff layout layout-png crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup passives model results test signoff layout layout-png crossings datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
 
 all: results
 
@@ -18,11 +18,18 @@ setup:
 passives: setup
 	$(PYTHON) -m lunba.passives build --out build/passives
 
+# compile the behavioural model
+model: build/model/lunba_lna.osdi
+
+build/model/lunba_lna.osdi: model/lunba_lna.va
+	mkdir -p build/model
+	openvaf model/lunba_lna.va -o $@
+
 # run every bench once at one corner and print its figures
-results: passives layout
+results: passives layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
-sim-%: passives layout
+sim-%: passives layout model
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # generator and measurement tests
@@ -30,7 +37,7 @@ test: passives
 	$(PYTHON) -m pytest -v tests
 
 # full sign-off at every corner, with mismatch and planted faults
-signoff: passives layout
+signoff: passives layout model
 	signoff run $(CONFIG)
 	signoff run signoff/lunba_core.toml
 	@cat signoff/pending
@@ -53,6 +60,14 @@ layout:
 # picture of the drawn core for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/lunba_core.py --png build/layout/lunba_core.gds doc/lunba_core_layout.png
+
+# two tones on the transistors at tt, outside CI
+iip3-transistors: passives layout
+	signoff sim longruns/lunba_long.toml iip3_transistors --corner tt --samples 0 --out build/iip3_transistors
+
+# plots and tables of the datasheet from the last sign-off run
+datasheet: passives
+	$(PYTHON) -m lunba.datasheet --run build/signoff/lunba --out doc --readme README.md
 
 clean:
 	rm -rf build

@@ -21,6 +21,8 @@ Xfix rfin outp outn gain_lo supply lunba_fixture
 .control
 set num_threads=1
 save outp outn xfix.vss
+set wr_singlescale
+set wr_vecnames
 
 * define the gain and the imbalance of each output against the chip's vss
 * The mixer's switches share that vss, so the bench ground's bounce is left out.
@@ -38,6 +40,7 @@ let gain_2g45_db = gain[150]
 let gain_peak_ghz = vecmax(real(frequency)*(gain ge vecmax(gain)))/1e9
 let phase_hg = vecmax(phase_error[100,200])
 let amplitude_hg = vecmax(amplitude_error[100,200])
+wrdata ac_hg.txt gain phase_error
 
 * switch to low gain and measure again
 alterparam gain_lo_level = 1
@@ -49,6 +52,7 @@ let amplitude_error = amplitude_error_of(v(outp), v(outn), v(xfix.vss))
 let gain_lg_db = gain[150]
 let phase_imbalance_lg_deg = vecmax(phase_error[100,200])
 let amplitude_lg = vecmax(amplitude_error[100,200])
+wrdata ac_lg.txt gain phase_error
 
 * combine both modes
 let gain_min_db = ac1.gain_min_db

@@ -27,6 +27,9 @@ let source_density = 4*1.380649e-23*290*50
 let nf = 10*log10(1 + inoise_spectrum^2/source_density)
 let nf_max = vecmax(nf)
 let nf_2g45 = nf[5]
+set wr_singlescale
+set wr_vecnames
+wrdata noise_nf.txt nf
 echo "nf_max_db = $&nf_max"
 echo "nf_2g45_db = $&nf_2g45"
 .endc

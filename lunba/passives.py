@@ -21,6 +21,12 @@ HOT = {"metal_rsh": 1.32, "temperature": 85.0}
 # Nodes tied to ground for the one-port Q; the other winding floats
 OPEN = ("ref", "sub")
 
+# Nodes tied to ground for the balun's Touchstone file, as for its figures
+GROUNDED = ("ref", "sub", "ct")
+
+# Touchstone grid, 0.1 to 10 GHz in 50 MHz steps, which holds 2.45 GHz exactly
+TOUCHSTONE_HZ = np.arange(2, 201) * 50e6
+
 
 def parse_turns(text):
     parts = str(text).split(":")
@@ -223,6 +229,18 @@ def netlist(passive, source):
     return "\n".join(lines) + "\n"
 
 
+def write_balun_touchstone(passive, out):
+    """Write the balun's three-port at 27 C and at the hot setting."""
+    written = []
+    for suffix, setting in (("", {}), ("_85c", HOT)):
+        s = passive.s_parameters(TOUCHSTONE_HZ, GROUNDED, **setting)
+        target = Path(out) / f"{passive.name}{suffix}.s3p"
+        mixedmode.write_touchstone(target, TOUCHSTONE_HZ, s)
+        print(f"wrote {target}")
+        written.append(target)
+    return written
+
+
 def build(out, geometry_folder=None):
     folder = Path(geometry_folder) if geometry_folder else ROOT / "passives"
     out = Path(out)
@@ -237,6 +255,8 @@ def build(out, geometry_folder=None):
         target.write_text(netlist(passive, f"passives/{source.name}"))
         print(f"wrote {target}")
         written.append(target)
+        if "p" in passive.layout.turns:
+            written += write_balun_touchstone(passive, out)
     return written
 
 

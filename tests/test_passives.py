@@ -225,6 +225,20 @@ wrdata {tmp_path / 's.txt'} S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_
     np.testing.assert_allclose(loss_spice, loss_python, atol=2e-3)
 
 
+def test_touchstone_reads_back(emitted):
+    # Read both three-ports back and compare the loss at 2.45 GHz with the figures
+    passive = passives.load_geometry(ROOT / "passives" / "lunba_balun.toml")
+    numbers = passives.figures(passive)
+    for name, key in (("lunba_balun.s3p", "il_min_db_27c"), ("lunba_balun_85c.s3p", "il_min_db_85c")):
+        network = mixedmode.load(emitted / name)
+        index = np.flatnonzero(network.f == model.FREQUENCY)
+        assert len(index) == 1, f"{name} has no point at exactly 2.45 GHz"
+        assert network.f[0] == pytest.approx(0.1e9) and network.f[-1] == pytest.approx(10e9)
+        loss = float(mixedmode.il_min_db(network.s[index])[0])
+        print(f"{name}: {loss:.4f} dB at 2.45 GHz, figures {numbers[key]:.4f} dB")
+        assert loss == pytest.approx(numbers[key], abs=0.01)
+
+
 def committed_layout():
     return geometry.build("interleaved", 590, 8, 2, {"p": 2, "s": 3}, 2)
 

@@ -1,0 +1,48 @@
+* Lunba model block: core transconductance
+
+* The gates are driven differentially by an ideal source through large
+* couplers and biased from the centre tap through ideal chokes, and the
+* outputs are held at vdd, so the output currents are the core's own.
+
+* supply, reference and bias
+Vdd vdd 0 {vdd}
+Iref 0 ibias 100u
+Xbias ibias nr ct tail vdd 0 lunba_bias
+Lchokep ct gp 1
+Lchoken ct gn 1
+
+* differential gate drive of 1 V
+Vdrivep drivep 0 dc 0 ac 0.5
+Vdriven driven 0 dc 0 ac 0.5 180
+Ccouplep drivep gp 1
+Ccouplen driven gn 1
+
+* core, match and degeneration as in lunba_lna
+Xmatch gp gn sp sn lunba_match
+Xcore gp gn sp sn outp outn ibias nr vdd 0 lunba_core
+Xldeg sp sn tail 0 lunba_ldeg
+Cw_sp sp 0 10f
+Cw_sn sn 0 10f
+Vop vdd outp 0
+Von vdd outn 0
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point: supply current and reference voltage
+op
+let idd = -i(vdd)
+let vbias = v(ibias)
+echo "idd = $&idd" > core_op.txt
+echo "vbias = $&vbias" >> core_op.txt
+
+* output currents at 2.45 GHz
+ac lin 3 2.44g 2.46g
+wrdata core.txt v(gp) v(gn) i(vop) i(von)
+.endc
+
+.end

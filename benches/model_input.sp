@@ -1,0 +1,51 @@
+* Lunba model block: input network
+
+* The balun and match see the core as their load, so the core, its
+* degeneration and bias and the attenuator's input arm are placed as in
+* lunba_lna, with the outputs held at vdd.
+
+.param gain_lo_level=0
+
+* port, supply, reference and mode pin
+Vsrc src 0 dc 0 ac 1
+Rsrc src rfin 50
+Vdd vdd 0 {vdd}
+Iref 0 ibias 100u
+Vmode mode 0 {gain_lo_level*vdd}
+Rmode mode gain_lo 1k
+
+* input network and its load, whose output currents give the imbalance
+Xbalun rfin 0 gp gn ct 0 lunba_balun
+Xmatch gp gn sp sn lunba_match
+Xbias ibias nr ct tail vdd 0 lunba_bias
+Xcore gp gn sp sn outp outn ibias nr vdd 0 lunba_core
+Xldeg sp sn tail 0 lunba_ldeg
+Xatten gp gn outp outn gain_lo 0 lunba_attenuator
+Vop vdd outp 0
+Von vdd outn 0
+
+* wire loads as estimated in lunba_lna
+Cw_rfin rfin 0 50f
+Cw_gp gp 0 15f
+Cw_gn gn 0 15f
+Cw_sp sp 0 10f
+Cw_sn sn 0 10f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save src rfin gp gn i(vop) i(von)
+
+* sweep 2.44, 2.45 and 2.46 GHz in each mode
+ac lin 3 2.44g 2.46g
+wrdata input_hg.txt v(rfin) v(gp) v(gn) i(vop) i(von)
+alterparam gain_lo_level=1
+reset
+ac lin 3 2.44g 2.46g
+wrdata input_lg.txt v(rfin) v(gp) v(gn) i(vop) i(von)
+.endc
+
+.end

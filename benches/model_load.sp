@@ -1,0 +1,48 @@
+* Lunba model block: output load
+
+* The load as the core sees it: load inductor, tank, the attenuator's output
+* arm, the mixer's gates and the wire loads, with the core biased and its
+* gates held at AC ground. A differential current of 1 A is injected.
+
+.param gain_lo_level=0
+
+* supply, reference, bias and mode pin
+Vdd vdd 0 {vdd}
+Iref 0 ibias 100u
+Xbias ibias nr ct tail vdd 0 lunba_bias
+Vmode mode 0 {gain_lo_level*vdd}
+Rmode mode gain_lo 1k
+
+* core with its gates on the centre tap
+Xmatch ct ct sp sn lunba_match
+Xcore ct ct sp sn outp outn ibias nr vdd 0 lunba_core
+Xldeg sp sn tail 0 lunba_ldeg
+
+* load
+.include benches/mixer_quad.spice
+Xlload outp outn vdd 0 lunba_lload
+Xtank outp outn 0 lunba_tank
+Xatten ct ct outp outn gain_lo 0 lunba_attenuator
+Xmixer outp outn 0 mixer_quad
+Cw_outp outp 0 20f
+Cw_outn outn 0 20f
+
+* differential test current into outp, out of outn
+Itest outn outp dc 0 ac 1
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+ac lin 3 2.44g 2.46g
+wrdata load_hg.txt v(outp) v(outn)
+alterparam gain_lo_level=1
+reset
+ac lin 3 2.44g 2.46g
+wrdata load_lg.txt v(outp) v(outn)
+.endc
+
+.end

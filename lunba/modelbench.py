@@ -1,0 +1,451 @@
+# Lunba model bench
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lunba import linearity
+from lunba.measure import (MeasureError, column, db, fundamental_before, read_setup,
+                           read_table)
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "model" / "lunba_lna.osdi"
+SOURCE = ROOT / "model" / "lunba_lna.va"
+
+FREQUENCY = 2.45e9
+SOURCE_OHMS = 50.0
+BOLTZMANN = 1.380649e-23
+REFERENCE_K = 290.0
+MODES = ("hg", "lg")
+
+# single-tone levels on the transistors and two-tone levels per tone on the model (dBm)
+SWEEP_DBM = {"hg": (-40, -20, -15, -10), "lg": (-35, -15, -10, -5)}
+TWOTONE_DBM = {"hg": (-35, -30, -25, -20, -15), "lg": (-30, -25, -20, -15, -10)}
+
+# two-tone levels per tone of the long transistor run, high gain (dBm)
+TRANSISTOR_DBM = (-30, -25, -20, -15)
+
+# gain windows of the sweep, in periods of the tone
+# After the step to -20 dBm the gain at ss_cold still moves by about 0.019 dB
+# between the last two windows, against a compression near 1 dB at -10 dBm
+# that sets the fitted slope, so a level is taken as settled within 0.03 dB.
+GAIN_PERIODS = 10
+SWEEP_SETTLED_DB = 0.03
+
+# the model's own small-signal gain against its composed equations
+COMPOSED_TOLERANCE_DB = 0.05
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def emf_of(dbm):
+    """EMF amplitude (V) of a 50 ohm source with this available power."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+# deck preparation and runs
+
+def prepare(deck, header, netlist):
+    """Deck text with the corner's header and cells, and project paths made absolute."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck}: no title line")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^(\s*(?:\.include|pre_osdi)\s+)(\S+)\s*$", line, re.IGNORECASE)
+        if match and not Path(match.group(2)).is_absolute() and (ROOT / match.group(2)).exists():
+            line = f"{match.group(1)}{ROOT / match.group(2)}"
+        body.append(line)
+    head = [lines[0]]
+    if header:
+        head.append(f".include {header}")
+    if netlist:
+        head.append(f".include {netlist}")
+    return "\n".join(head + body) + "\n"
+
+
+def run_deck(name, deck, folder, outputs, header=None, netlist=None):
+    """Run one deck in the folder with ngspice and check that it wrote its outputs."""
+    folder = Path(folder)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(prepare(deck, header, netlist))
+    print(f"modelbench: running {name}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", path.name, "-o", f"{name}.log"], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").exists() else ""
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|timestep too small|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): "
+                         + "; ".join(errors[:3]))
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")
+
+
+def read_ac(path, names):
+    table = read_table(path)
+    frequency = np.real(column(table, "frequency", path))
+    return frequency, [column(table, name, path) for name in names]
+
+
+def at_frequency(frequency, values, target=FREQUENCY):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1.0:
+        raise MeasureError(f"no point at {target / 1e9:.3f} GHz")
+    return index
+
+
+# block parameters
+
+def series_rlc(frequency, impedance):
+    """Series R, L and C that match an impedance and its slope at the middle point."""
+    if len(frequency) != 3:
+        raise MeasureError("a series fit needs three points")
+    omega = 2 * np.pi * np.asarray(frequency)
+    impedance = np.asarray(impedance)
+    reactance = impedance.imag
+    slope = (reactance[2] - reactance[0]) / (omega[2] - omega[0])
+    middle = omega[1]
+    inductance = (reactance[1] / middle + slope) / 2
+    elastance = middle ** 2 * (slope - reactance[1] / middle) / 2
+    resistance = impedance[1].real
+    if inductance <= 0 or elastance <= 0 or resistance <= 0:
+        raise MeasureError(f"no series RLC fits: R {resistance:.4g}, L {inductance:.4g}, "
+                           f"1/C {elastance:.4g}")
+    return resistance, inductance, 1 / elastance
+
+
+def parallel_rlc(frequency, impedance):
+    """Parallel R, L and C that match an impedance and its slope at the middle point."""
+    if len(frequency) != 3:
+        raise MeasureError("a parallel fit needs three points")
+    omega = 2 * np.pi * np.asarray(frequency)
+    admittance = 1 / np.asarray(impedance)
+    susceptance = admittance.imag
+    slope = (susceptance[2] - susceptance[0]) / (omega[2] - omega[0])
+    middle = omega[1]
+    capacitance = (susceptance[1] / middle + slope) / 2
+    reciprocal = middle ** 2 * (slope - susceptance[1] / middle) / 2
+    conductance = admittance[1].real
+    if capacitance <= 0 or reciprocal <= 0 or conductance <= 0:
+        raise MeasureError(f"no parallel RLC fits: G {conductance:.4g}, C {capacitance:.4g}, "
+                           f"1/L {reciprocal:.4g}")
+    return 1 / conductance, 1 / reciprocal, capacitance
+
+
+def imbalance(plus, minus):
+    """Amplitude (dB) and phase (deg) of plus against the inverted minus."""
+    ratio = plus / -minus
+    return float(20 * np.log10(abs(ratio))), float(np.degrees(np.angle(ratio)))
+
+
+def cubic_term(slope, gate_per_emf):
+    """Gate-referred c3 (1/V^2) from the compression slope k of gain = g0 (1 + k emf^2)."""
+    if gate_per_emf <= 0:
+        raise MeasureError("the gate voltage per EMF must be positive")
+    return 4.0 / 3.0 * slope / gate_per_emf ** 2
+
+
+def noise_density(nf_db):
+    """Input noise voltage density (V/rtHz) in series with a 50 ohm port for this NF."""
+    excess = 10 ** (nf_db / 10) - 1
+    if excess < 0:
+        raise MeasureError(f"noise figure {nf_db:.3f} dB is below 0")
+    return math.sqrt(excess * 4 * BOLTZMANN * REFERENCE_K * SOURCE_OHMS)
+
+
+def noise_figure(spectrum):
+    """NF (dB) from the input-referred density of a noiseless 50 ohm source, at 290 K."""
+    source = 4 * BOLTZMANN * REFERENCE_K * SOURCE_OHMS
+    return 10 * np.log10(1 + np.abs(spectrum) ** 2 / source)
+
+
+def voltage_gain_db(outp, outn):
+    """Differential output over the incident voltage, half the 1 V EMF."""
+    return db(np.abs(outp - outn) / 0.5)
+
+
+# the bench
+
+def input_parameters(folder, mode):
+    path = folder / f"input_{mode}.txt"
+    frequency, (port, gate_p, gate_n, current_p, current_n) = read_ac(
+        path, ["v(rfin)", "v(gp)", "v(gn)", "i(vop)", "i(von)"])
+    index = at_frequency(frequency, port)
+    impedance = SOURCE_OHMS * port / (1 - port)
+    rin, lin, cin = series_rlc(frequency, impedance)
+    gate = gate_p - gate_n
+    amplitude, phase = imbalance(current_p[index], current_n[index])
+    return {
+        "rin": rin, "lin": lin, "cin": cin,
+        "ain": float(abs(gate[index] / port[index])),
+        "gate_per_emf": float(abs(gate[index])),
+        "imbalance_db": amplitude, "imbalance_deg": phase,
+        "zin": impedance[index],
+    }
+
+
+def core_parameters(folder):
+    path = folder / "core.txt"
+    frequency, (gate_p, gate_n, current_p, current_n) = read_ac(
+        path, ["v(gp)", "v(gn)", "i(vop)", "i(von)"])
+    index = at_frequency(frequency, gate_p)
+    transconductance = (current_p[index] - current_n[index]) / 2 / (gate_p[index] - gate_n[index])
+    amplitude, phase = imbalance(current_p[index], current_n[index])
+    operating = read_setup(folder / "core_op.txt", ["idd", "vbias"])
+    return {"gm": float(abs(transconductance)), "core_imbalance_db": amplitude,
+            "core_imbalance_deg": phase, "idd": operating["idd"], "vbias": operating["vbias"]}
+
+
+def load_parameters(folder, mode):
+    path = folder / f"load_{mode}.txt"
+    frequency, (outp, outn) = read_ac(path, ["v(outp)", "v(outn)"])
+    index = at_frequency(frequency, outp)
+    rt, lt, ct = parallel_rlc(frequency, outp - outn)
+    return {"rt": rt, "lt": lt, "ct": ct, "zt": (outp - outn)[index]}
+
+
+def sweep_slope(folder, mode):
+    """Compression slope k of the transistors' single-tone sweep in one mode."""
+    path = folder / f"sweep_{mode}.txt"
+    setup = read_setup(folder / f"sweep_{mode}_setup.txt", ["tone_hz", "lead_s", "hold_s", "stop_s"])
+    table = read_table(path)
+    time = column(table, "time", path)
+    source = column(table, "v(src)", path)
+    differential = column(table, "v(outp)", path) - column(table, "v(outn)", path)
+    frequency, lead, hold = setup["tone_hz"], setup["lead_s"], setup["hold_s"]
+    levels = len(SWEEP_DBM[mode])
+    if abs(lead + levels * hold - setup["stop_s"]) > 1e-12 or time[-1] < setup["stop_s"] - 1e-12:
+        raise MeasureError(f"{path}: the sweep does not hold {levels} whole levels")
+
+    # settled gain of each step
+    emfs, gains = [], []
+    for level in range(levels):
+        stop = lead + (level + 1) * hold
+        pair = []
+        for end in (stop - GAIN_PERIODS / frequency, stop):
+            output = fundamental_before(time, differential, frequency, end, GAIN_PERIODS)
+            emf = fundamental_before(time, source, frequency, end, GAIN_PERIODS)
+            pair.append((abs(emf), abs(output / emf)))
+        drift = abs(float(db(pair[1][1] / pair[0][1])))
+        if drift > SWEEP_SETTLED_DB:
+            raise MeasureError(f"{path}: level {level} not settled ({drift:.4f} dB between windows)")
+        emfs.append(pair[1][0])
+        gains.append(pair[1][1])
+    g0, slope = linearity.compression_cubic(np.array(emfs), np.array(gains))
+    return slope, emfs, gains
+
+
+def corner_supply(header):
+    """The corner's vdd from the header's .param line."""
+    match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{header}: no .param vdd")
+    return float(match.group(1))
+
+
+def write_parameters(path, parameters, vdd):
+    names = sorted(parameters)
+    lines = ["* Lunba model parameters of this corner, written by lunba.modelbench",
+             f".param vdd={vdd:.6g}", ".model lunba_model lunba_lna"]
+    lines += [f"+ {name}={parameters[name]:.9g}" for name in names]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def bench(folder, header, netlist):
+    folder = Path(folder)
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing (make model)")
+    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise BenchError(f"{OSDI} is older than {SOURCE} (make model)")
+    benches = ROOT / "benches"
+
+    # block simulations
+    run_deck("input", benches / "model_input.sp", folder, ["input_hg.txt", "input_lg.txt"],
+             header, netlist)
+    run_deck("core", benches / "model_core.sp", folder, ["core.txt", "core_op.txt"],
+             header, netlist)
+    run_deck("load", benches / "model_load.sp", folder, ["load_hg.txt", "load_lg.txt"],
+             header, netlist)
+    run_deck("chain", benches / "model_chain.sp", folder,
+             ["chain_hg.txt", "chain_lg.txt", "chain_noise.txt"], header, netlist)
+    for mode in MODES:
+        levels = [f".param gain_lo_level={1 if mode == 'lg' else 0}"]
+        levels += [f".param emf{k + 1}={emf_of(dbm):.9g}" for k, dbm in enumerate(SWEEP_DBM[mode])]
+        (folder / "sweep_levels.spice").write_text("\n".join(levels) + "\n")
+        run_deck(f"sweep_{mode}", benches / "model_sweep.sp", folder,
+                 ["sweep.txt", "sweep_setup.txt"], header, netlist)
+        (folder / "sweep.txt").rename(folder / f"sweep_{mode}.txt")
+        (folder / "sweep_setup.txt").rename(folder / f"sweep_{mode}_setup.txt")
+
+    # compose the model's parameters
+    core = core_parameters(folder)
+    parameters = {"gm": core["gm"], "idd": core["idd"], "vbias": core["vbias"],
+                  "fref": FREQUENCY}
+    figures = {"gm_ms": 1e3 * core["gm"], "idd_ma": 1e3 * core["idd"]}
+    inputs = {}
+    for mode in MODES:
+        block = input_parameters(folder, mode)
+        load = load_parameters(folder, mode)
+        slope, _, _ = sweep_slope(folder, mode)
+        inputs[mode] = block
+        parameters.update({
+            f"rin_{mode}": block["rin"], f"lin_{mode}": block["lin"], f"cin_{mode}": block["cin"],
+            f"ain_{mode}": block["ain"],
+            f"c3_{mode}": cubic_term(slope, block["gate_per_emf"]),
+            f"imb_db_{mode}": block["imbalance_db"],
+            f"imb_deg_{mode}": block["imbalance_deg"],
+            f"rt_{mode}": load["rt"], f"lt_{mode}": load["lt"], f"ct_{mode}": load["ct"],
+        })
+        zin = block["zin"]
+        composed = (abs(2 * zin / (zin + SOURCE_OHMS)) * block["ain"] * core["gm"]
+                    * abs(load["zt"]))
+        figures[f"gain_composed_{mode}_db"] = float(db(composed))
+        figures[f"c3_{mode}_per_v2"] = parameters[f"c3_{mode}"]
+        figures[f"ain_{mode}"] = block["ain"]
+        figures[f"rt_{mode}_ohm"] = load["rt"]
+        figures[f"rin_{mode}_ohm"] = block["rin"]
+
+    # noise source from the transistors' figure at 2.45 GHz
+    path = folder / "chain_noise.txt"
+    table = read_table(path)
+    frequency = np.real(column(table, "frequency", path))
+    nf_chain = noise_figure(column(table, "inoise_spectrum", path))
+    index = at_frequency(frequency, nf_chain)
+    parameters["en"] = noise_density(float(nf_chain[index]))
+    write_parameters(folder / "model_parameters.spice", parameters, corner_supply(header))
+
+    # small signal of the model
+    run_deck("model_small", benches / "model_small.sp", folder,
+             ["model_hg.txt", "model_lg.txt", "model_noise.txt"])
+    for mode in MODES:
+        chain_frequency, (outp, outn) = read_ac(folder / f"chain_{mode}.txt", ["v(outp)", "v(outn)"])
+        model_frequency, (_, model_p, model_n) = read_ac(
+            folder / f"model_{mode}.txt", ["v(rfin)", "v(outp)", "v(outn)"])
+        if not np.allclose(chain_frequency, model_frequency):
+            raise MeasureError("the model and the transistors were swept at other frequencies")
+        index = at_frequency(chain_frequency, outp)
+        chain_gain = float(voltage_gain_db(outp[index], outn[index]))
+        model_gain = float(voltage_gain_db(model_p[index], model_n[index]))
+        suffix = "" if mode == "hg" else "_lg"
+        figures[f"gain_chain{suffix}_db"] = chain_gain
+        figures[f"gain_model{suffix}_db"] = model_gain
+        figures[f"gain_error{suffix}_db"] = abs(model_gain - chain_gain)
+        if abs(model_gain - figures[f"gain_composed_{mode}_db"]) > COMPOSED_TOLERANCE_DB:
+            raise BenchError(f"the model's {mode} gain {model_gain:.3f} dB differs from its "
+                             f"composed parameters {figures[f'gain_composed_{mode}_db']:.3f} dB")
+
+    # noise of the model against the transistors
+    path = folder / "model_noise.txt"
+    table = read_table(path)
+    nf_model = noise_figure(column(table, "inoise_spectrum", path))
+    if len(nf_model) != len(nf_chain):
+        raise MeasureError("the model's noise sweep differs from the transistors'")
+    figures["nf_chain_db"] = float(nf_chain[index])
+    figures["nf_model_db"] = float(nf_model[index])
+    figures["nf_difference_db"] = float(nf_model[index] - nf_chain[index])
+    figures["nf_difference_band_db"] = float(np.max(np.abs(nf_model - nf_chain)))
+
+    # two tones on the model at each level
+    for mode in MODES:
+        levels = TWOTONE_DBM[mode]
+        for level, dbm in enumerate(levels):
+            (folder / "twotone_level.spice").write_text(
+                f".param gain_lo_level={1 if mode == 'lg' else 0}\n.param emf={emf_of(dbm):.9g}\n")
+            run_deck(f"twotone_{mode}_{level}", benches / "model_twotone.sp", folder,
+                     ["twotone.txt", "twotone_setup.txt"])
+            (folder / "twotone.txt").rename(folder / f"twotone_{mode}_{level}.txt")
+        setup = (folder / "twotone_setup.txt").read_text() + f"levels = {len(levels)}\n"
+        (folder / f"twotone_{mode}_setup.txt").write_text(setup)
+        result = linearity.twotone_figures(folder, mode)
+        suffix = "" if mode == "hg" else "_lg"
+        figures[f"iip3{suffix}_dbm"] = result["iip3_dbm"]
+        c3 = parameters[f"c3_{mode}"]
+        gate = inputs[mode]["gate_per_emf"]
+        figures[f"iip3_cubic{suffix}_dbm"] = float(
+            10 * np.log10((4 / 3 / abs(c3)) / gate ** 2 / (8 * SOURCE_OHMS) / 1e-3))
+        figures[f"slope_im3{suffix}"] = result["slope_im3"]
+    return figures
+
+
+def transistors(folder, header, netlist, jobs):
+    """Two tones on the transistor front end at each level, a few runs at a time."""
+    folder = Path(folder)
+    deck = ROOT / "benches" / "iip3_transistors.sp"
+    runs = []
+    for level, dbm in enumerate(TRANSISTOR_DBM):
+        run = folder / f"level_{level}"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "twotone_level.spice").write_text(
+            f".param gain_lo_level=0\n.param emf={emf_of(dbm):.9g}\n")
+        runs.append(run)
+
+    # run the levels in groups of jobs, each ngspice on one thread
+    for first in range(0, len(runs), jobs):
+        group = runs[first:first + jobs]
+        processes = []
+        for run in group:
+            (run / "twotone.sp").write_text(prepare(deck, header, netlist))
+            print(f"modelbench: running {run.name}", file=sys.stderr)
+            processes.append(subprocess.Popen(
+                ["ngspice", "-b", "twotone.sp", "-o", "twotone.log"], cwd=run,
+                stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT))
+        for run, process in zip(group, processes):
+            if process.wait() != 0 or not (run / "twotone.txt").is_file():
+                raise BenchError(f"{run.name}: ngspice failed, see {run / 'twotone.log'}")
+
+    # gather the levels as one sweep
+    for level, run in enumerate(runs):
+        (run / "twotone.txt").replace(folder / f"twotone_hg_{level}.txt")
+    setup = (runs[0] / "twotone_setup.txt").read_text() + f"levels = {len(runs)}\n"
+    (folder / "twotone_hg_setup.txt").write_text(setup)
+    result = linearity.twotone_figures(folder, "hg")
+    return {"iip3_transistors_dbm": result["iip3_dbm"],
+            "iip3_transistors_lower_dbm": result["iip3_lower_dbm"],
+            "iip3_transistors_upper_dbm": result["iip3_upper_dbm"],
+            "slope_fundamental": result["slope_fundamental"], "slope_im3": result["slope_im3"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lunba.modelbench")
+    parser.add_argument("run", nargs="?", choices=("model", "transistors"), default="model",
+                        help="the model bench, or the long two-tone run on the transistors")
+    parser.add_argument("--jobs", type=int, default=4, help="parallel runs of the long run")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    arguments = parser.parse_args(argv)
+    for name in ("folder", "header", "netlist"):
+        if not getattr(arguments, name):
+            parser.error(f"give --{name} or set its SIGNOFF_ variable")
+
+    try:
+        if arguments.run == "transistors":
+            figures = transistors(arguments.folder, arguments.header, arguments.netlist,
+                                  max(1, arguments.jobs))
+        else:
+            figures = bench(arguments.folder, arguments.header, arguments.netlist)
+    except (BenchError, MeasureError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+// Lunba behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
+    inout rfin, outp, outn, ibias, gain_lo, vdd, vss;
+    electrical rfin, outp, outn, ibias, gain_lo, vdd, vss;
+
+    // Inductor currents, the input capacitor's voltage and the input noise
+    // are held on internal nodes at 1 V per A (gyrators) or 1 V per V.
+    electrical input_current, input_cap, input_noise;
+    electrical tank_current_p, tank_current_n;
+
+    // mode selection
+    parameter real vsel = 0.5 from (0:1);
+    parameter real wsel = 0.03 from (0:inf);
+    parameter real fref = 2.45e9 from (0:inf);
+
+    // input match
+    parameter real rin_hg = 50 from (0:inf);
+    parameter real rin_lg = 50 from (0:inf);
+    parameter real lin_hg = 2e-9 from (0:inf);
+    parameter real lin_lg = 2e-9 from (0:inf);
+    parameter real cin_hg = 1 / (4 * `M_PI * `M_PI * fref * fref * lin_hg) from (0:inf);
+    parameter real cin_lg = 1 / (4 * `M_PI * `M_PI * fref * fref * lin_lg) from (0:inf);
+    parameter real en = 0.4e-9 from [0:inf);
+
+    // gain and compression
+    parameter real ain_hg = 1.5;
+    parameter real ain_lg = 1.5;
+    parameter real gm = 0.03;
+    parameter real c3_hg = -1;
+    parameter real c3_lg = -1;
+
+    // output imbalance
+    parameter real imb_db_hg = 0;
+    parameter real imb_db_lg = 0;
+    parameter real imb_deg_hg = 0 from (-180:180);
+    parameter real imb_deg_lg = 0 from (-180:180);
+
+    // differential tank
+    parameter real rt_hg = 250 from (0:inf);
+    parameter real rt_lg = 250 from (0:inf);
+    parameter real lt_hg = 1.5e-9 from (0:inf);
+    parameter real lt_lg = 1.5e-9 from (0:inf);
+    parameter real ct_hg = 1 / (4 * `M_PI * `M_PI * fref * fref * lt_hg) from (0:inf);
+    parameter real ct_lg = 1 / (4 * `M_PI * `M_PI * fref * fref * lt_lg) from (0:inf);
+
+    // supply and reference
+    parameter real idd = 8.5e-3;
+    parameter real vbias = 0.65 from (0:inf);
+
+    real s;
+    real rin, lin, cin, ain, c3, imb_db, imb_deg, rt, lt, ct;
+    real vx, vg, i, di, rho, phi, denominator, kx, ky, ic;
+
+    analog begin
+        // blend the two modes
+        s = 1 / (1 + exp(-(V(gain_lo, vss) - vsel * V(vdd, vss)) / wsel));
+        rin = (1 - s) * rin_hg + s * rin_lg;
+        lin = (1 - s) * lin_hg + s * lin_lg;
+        cin = (1 - s) * cin_hg + s * cin_lg;
+        ain = (1 - s) * ain_hg + s * ain_lg;
+        c3 = (1 - s) * c3_hg + s * c3_lg;
+        imb_db = (1 - s) * imb_db_hg + s * imb_db_lg;
+        imb_deg = (1 - s) * imb_deg_hg + s * imb_deg_lg;
+        rt = (1 - s) * rt_hg + s * rt_lg;
+        lt = (1 - s) * lt_hg + s * lt_lg;
+        ct = (1 - s) * ct_hg + s * ct_lg;
+
+        // input noise voltage in series with rfin
+        I(input_noise) <+ V(input_noise);
+        I(input_noise) <+ white_noise(en * en, "en");
+        vx = V(rfin, vss) - V(input_noise);
+
+        // series R-L-C from the noise source to vss
+        I(rfin, vss) <+ V(input_current);
+        I(input_current) <+ vx - rin * V(input_current) - ddt(lin * V(input_current)) - V(input_cap);
+        I(input_cap) <+ ddt(cin * V(input_cap)) - V(input_current);
+
+        // core current, positive vg pulls outp down
+        vg = ain * vx;
+        i = gm * (vg + c3 * vg * vg * vg);
+        di = ddt(i) / (2 * `M_PI * fref);
+
+        // Put the imbalance into the common mode, so that the differential
+        // current stays gm times the gate voltage. With r the ratio of outp to
+        // -outn at fref, each side carries i(r-1)/(r+1) more, split into an
+        // in-phase and a quadrature part. A positive imb_deg makes outp lead -outn.
+        rho = pow(10, imb_db / 20);
+        phi = imb_deg * `M_PI / 180;
+        denominator = pow(rho * cos(phi) + 1, 2) + pow(rho * sin(phi), 2);
+        kx = (rho * rho - 1) / denominator;
+        ky = 2 * rho * sin(phi) / denominator;
+        ic = kx * i + ky * di;
+        I(outp, vss) <+ i + ic;
+        I(outn, vss) <+ -i + ic;
+
+        // tank halves from each output to vdd
+        I(outp, vdd) <+ V(outp, vdd) / (rt / 2) + ddt(2 * ct * V(outp, vdd)) + V(tank_current_p);
+        I(tank_current_p) <+ ddt(lt / 2 * V(tank_current_p)) - V(outp, vdd);
+        I(outn, vdd) <+ V(outn, vdd) / (rt / 2) + ddt(2 * ct * V(outn, vdd)) + V(tank_current_n);
+        I(tank_current_n) <+ ddt(lt / 2 * V(tank_current_n)) - V(outn, vdd);
+
+        // supply current and reference sink
+        I(vdd, vss) <+ idd;
+        I(ibias, vss) <+ 100e-6 * V(ibias, vss) / vbias;
+    end
+endmodule

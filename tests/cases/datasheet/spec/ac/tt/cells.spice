@@ -1,0 +1,2 @@
+* The cells of bench ac
+* lunba_core, extracted by Magic

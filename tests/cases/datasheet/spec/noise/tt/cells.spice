@@ -1,0 +1,2 @@
+* The cells of bench noise
+* lunba_core, extracted by Magic

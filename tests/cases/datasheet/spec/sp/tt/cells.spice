@@ -1,0 +1,2 @@
+* The cells of bench sp
+* lunba_core, extracted by Magic

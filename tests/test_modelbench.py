@@ -1,0 +1,218 @@
+# Model bench tests
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lunba import modelbench
+from lunba.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+FREQUENCIES = np.array([2.44e9, 2.45e9, 2.46e9])
+OMEGA = 2 * np.pi * FREQUENCIES
+TONE = 2.45e9
+PERIOD = 1 / TONE
+
+
+def jittered_time(stop, step, seed=3):
+    rng = np.random.default_rng(seed)
+    time = np.arange(0, stop, step)
+    time[1:-1] += rng.uniform(-0.3, 0.3, len(time) - 2) * step
+    return np.append(time, stop)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# block fits
+
+def test_series_rlc_recovers_known_values():
+    print("series R-L-C from three points")
+    resistance, inductance, capacitance = 42.0, 1.3e-9, 1.4e-12
+    impedance = resistance + 1j * (OMEGA * inductance - 1 / (OMEGA * capacitance))
+    fitted = modelbench.series_rlc(FREQUENCIES, impedance)
+    assert fitted == pytest.approx((resistance, inductance, capacitance), rel=1e-3)
+
+
+def test_parallel_rlc_recovers_known_values():
+    print("parallel R-L-C from three points")
+    resistance, inductance, capacitance = 330.0, 3.1e-9, 1.33e-12
+    admittance = 1 / resistance + 1j * (OMEGA * capacitance - 1 / (OMEGA * inductance))
+    fitted = modelbench.parallel_rlc(FREQUENCIES, 1 / admittance)
+    assert fitted == pytest.approx((resistance, inductance, capacitance), rel=1e-3)
+
+
+def test_fits_refuse_a_falling_reactance():
+    print("a reactance that falls with frequency fits no R-L-C")
+    falling = 40 + 1j * np.array([10.0, 5.0, 0.0])
+    with pytest.raises(MeasureError):
+        modelbench.series_rlc(FREQUENCIES, falling)
+    with pytest.raises(MeasureError):
+        modelbench.parallel_rlc(FREQUENCIES, 1 / (0.003 - 1j * np.array([0.0, 0.001, 0.002])))
+    with pytest.raises(MeasureError):
+        modelbench.series_rlc(FREQUENCIES[:2], falling[:2])
+
+
+def test_imbalance_sign_and_order():
+    print("imbalance of outp against -outn, both orders")
+    plus = 1.1 * np.exp(1j * np.radians(5.0))
+    amplitude, phase = modelbench.imbalance(plus, -1.0)
+    assert amplitude == pytest.approx(20 * math.log10(1.1), abs=1e-9)
+    assert phase == pytest.approx(5.0, abs=1e-9)
+    amplitude, phase = modelbench.imbalance(-1.0, plus)
+    assert amplitude == pytest.approx(-20 * math.log10(1.1), abs=1e-9)
+    assert phase == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_cubic_term_of_a_known_cubic():
+    print("c3 from the compression slope of y = a1 x + a3 x^3")
+    a1, a3, gate_per_emf = 0.02, -0.13, 0.8
+    emf = np.array([0.01, 0.05, 0.1, 0.2])
+    gain = a1 * gate_per_emf + 0.75 * a3 * gate_per_emf ** 3 * emf ** 2
+    slope = np.polyfit(emf ** 2, gain, 1)[0] / (a1 * gate_per_emf)
+    assert modelbench.cubic_term(slope, gate_per_emf) == pytest.approx(a3 / a1, rel=1e-9)
+    with pytest.raises(MeasureError):
+        modelbench.cubic_term(slope, 0.0)
+
+
+def test_noise_density_round_trip():
+    print("input noise density against the noise figure")
+    source = 4 * modelbench.BOLTZMANN * modelbench.REFERENCE_K * modelbench.SOURCE_OHMS
+    assert modelbench.noise_density(10 * math.log10(2)) == pytest.approx(math.sqrt(source), rel=1e-9)
+    for nf_db in (0.5, 2.8, 4.3):
+        density = modelbench.noise_density(nf_db)
+        assert modelbench.noise_figure(np.array([density]))[0] == pytest.approx(nf_db, abs=1e-9)
+    with pytest.raises(MeasureError):
+        modelbench.noise_density(-0.1)
+
+
+def test_voltage_gain_refers_to_the_incident_voltage():
+    print("gain over half the EMF")
+    assert modelbench.voltage_gain_db(np.array(5.0), np.array(-5.0)) == pytest.approx(20 * math.log10(20))
+
+
+def test_at_frequency_needs_the_point():
+    with pytest.raises(MeasureError):
+        modelbench.at_frequency(np.array([2.40e9, 2.46e9]), None)
+    assert modelbench.at_frequency(FREQUENCIES, None) == 1
+
+
+def test_emf_of_available_power():
+    print("EMF of 0 dBm into 50 ohm")
+    assert modelbench.emf_of(0) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+
+
+# single-tone sweep
+
+def sweep_case(folder, mode, k, drift_db=0.0):
+    """A memoryless compression gain = g0 (1 + k emf^2), one level a hold."""
+    levels = modelbench.SWEEP_DBM[mode]
+    lead, hold = 20 * PERIOD, 30 * PERIOD
+    stop = lead + len(levels) * hold
+    time = jittered_time(stop, PERIOD / 60)
+    step = np.clip(((time - lead) // hold).astype(int), 0, len(levels) - 1)
+    emf = np.array([modelbench.emf_of(dbm) for dbm in levels])[step]
+    source = emf * np.sin(2 * np.pi * TONE * time)
+
+    # The last level drifts through its hold, as an unsettled bias would.
+    gain = 5.0 * (1 + k * emf ** 2)
+    last = step == len(levels) - 1
+    gain[last] *= 10 ** (drift_db * (time[last] - lead - (len(levels) - 1) * hold) / hold / 20)
+    output = gain * source
+    write_table(folder / f"sweep_{mode}.txt", {
+        "time": time, "v(src)": source, "v(outp)": output / 2, "v(outn)": -output / 2})
+    (folder / f"sweep_{mode}_setup.txt").write_text(
+        f"tone_hz = {TONE!r}\nlead_s = {lead!r}\nhold_s = {hold!r}\nstop_s = {stop!r}\n")
+
+
+@pytest.mark.parametrize("k", [-3.2, 0.8])
+def test_sweep_slope_of_a_known_compression(tmp_path, k):
+    print(f"sweep slope k = {k}")
+    sweep_case(tmp_path, "hg", k)
+    slope, emfs, gains = modelbench.sweep_slope(tmp_path, "hg")
+    assert slope == pytest.approx(k, rel=0.02)
+    assert len(emfs) == len(modelbench.SWEEP_DBM["hg"])
+
+
+def test_sweep_refuses_an_unsettled_level(tmp_path):
+    print("a level whose gain still moves")
+    sweep_case(tmp_path, "lg", -0.2, drift_db=0.2)
+    with pytest.raises(MeasureError, match="not settled"):
+        modelbench.sweep_slope(tmp_path, "lg")
+
+
+def test_sweep_refuses_missing_and_garbled_files(tmp_path):
+    print("missing and garbled sweep files")
+    with pytest.raises(MeasureError):
+        modelbench.sweep_slope(tmp_path, "hg")
+    sweep_case(tmp_path, "hg", -1.0)
+    path = tmp_path / "sweep_hg.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        modelbench.sweep_slope(tmp_path, "hg")
+
+    # a sweep cut short
+    sweep_case(tmp_path, "hg", -1.0)
+    (tmp_path / "sweep_hg_setup.txt").write_text(
+        f"tone_hz = {TONE!r}\nlead_s = {20 * PERIOD!r}\nhold_s = {30 * PERIOD!r}\n"
+        f"stop_s = {200 * PERIOD!r}\n")
+    with pytest.raises(MeasureError):
+        modelbench.sweep_slope(tmp_path, "hg")
+
+
+# decks and the command
+
+def test_prepare_places_the_corner_and_absolute_paths(tmp_path):
+    print("deck preparation")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include circuits/lunba_lna.spice\n.include local.spice\n"
+                    ".control\npre_osdi model/lunba_lna.va\n.endc\n")
+    text = modelbench.prepare(deck, "/h/header.spice", "/h/cells.spice").splitlines()
+    assert text[0] == "* title"
+    assert text[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert f".include {ROOT / 'circuits/lunba_lna.spice'}" in text
+    assert ".include local.spice" in text
+    assert f"pre_osdi {ROOT / 'model/lunba_lna.va'}" in text
+
+    deck.write_text(".include circuits/lunba_lna.spice\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.prepare(deck, None, None)
+
+
+def test_corner_supply_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.08\n.param metal_rsh=1.32\n")
+    assert modelbench.corner_supply(header) == 1.08
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.corner_supply(header)
+
+
+def test_parameter_card(tmp_path):
+    path = tmp_path / "parameters.spice"
+    modelbench.write_parameters(path, {"gm": 0.021, "rin_hg": 41.8}, 1.2)
+    text = path.read_text()
+    assert ".param vdd=1.2" in text
+    assert ".model lunba_model lunba_lna" in text
+    assert "+ gm=0.021" in text and "+ rin_hg=41.8" in text
+
+
+def test_command_fails_without_its_inputs(tmp_path):
+    print("the command with a header that does not exist")
+    result = subprocess.run(
+        [sys.executable, "-m", "lunba.modelbench", "--folder", str(tmp_path),
+         "--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none.spice")],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "error:" in result.stderr
