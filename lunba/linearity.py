@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lunba.measure import (SAMPLES_PER_PERIOD, SOURCE_OHMS, MeasureError, check_window, column, read_setup,
-                           read_table, spline)
+from lunba.measure import (SAMPLES_PER_PERIOD, SOURCE_OHMS, MeasureError, check_window, column, print_figures,
+                           read_setup, read_table, spline)
 
 # window and sampling
 PERIOD_TOLERANCE_S = 1e-12
@@ -244,11 +244,8 @@ def main(argv=None):
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    if print_figures(figures):
+        return 1
     print(f"wrote {Path(arguments.folder) / f'twotone_{arguments.mode}.csv'}", file=sys.stderr)
     return 0
 

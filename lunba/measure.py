@@ -459,6 +459,16 @@ def sp_figures(folder):
     return figures
 
 
+def print_figures(figures):
+    """Print each figure as 'name = number'; a figure that is not finite fails."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 BENCHES = {"tran": tran_figures, "tran_wire": tran_wire_figures, "tran_stress": tran_stress_figures,
            "sp": sp_figures, "power": power_figures}
 
@@ -478,12 +488,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

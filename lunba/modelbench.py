@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from lunba import linearity
-from lunba.measure import (MeasureError, column, db, fundamental_before, read_setup,
-                           read_table)
+from lunba.measure import (MeasureError, column, db, fundamental_before, print_figures,
+                           read_setup, read_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "lunba_lna.osdi"
@@ -108,39 +108,35 @@ def at_frequency(frequency, values, target=FREQUENCY):
 
 # block parameters
 
+def resonator(frequency, immittance, kind):
+    """Resistance or conductance, and the two reactive elements, matching the
+    imaginary part and its slope at the middle of three points."""
+    if len(frequency) != 3:
+        raise MeasureError(f"a {kind} fit needs three points")
+    omega = 2 * np.pi * np.asarray(frequency)
+    immittance = np.asarray(immittance)
+    imaginary = immittance.imag
+    slope = (imaginary[2] - imaginary[0]) / (omega[2] - omega[0])
+    middle = omega[1]
+
+    # X = w L - 1/(w C) gives L and 1/C, B = w C - 1/(w L) gives C and 1/L
+    rising = (imaginary[1] / middle + slope) / 2
+    falling = middle ** 2 * (slope - imaginary[1] / middle) / 2
+    real = immittance[1].real
+    if rising <= 0 or falling <= 0 or real <= 0:
+        raise MeasureError(f"no {kind} RLC fits: {real:.4g}, {rising:.4g}, {falling:.4g}")
+    return real, rising, falling
+
+
 def series_rlc(frequency, impedance):
     """Series R, L and C that match an impedance and its slope at the middle point."""
-    if len(frequency) != 3:
-        raise MeasureError("a series fit needs three points")
-    omega = 2 * np.pi * np.asarray(frequency)
-    impedance = np.asarray(impedance)
-    reactance = impedance.imag
-    slope = (reactance[2] - reactance[0]) / (omega[2] - omega[0])
-    middle = omega[1]
-    inductance = (reactance[1] / middle + slope) / 2
-    elastance = middle ** 2 * (slope - reactance[1] / middle) / 2
-    resistance = impedance[1].real
-    if inductance <= 0 or elastance <= 0 or resistance <= 0:
-        raise MeasureError(f"no series RLC fits: R {resistance:.4g}, L {inductance:.4g}, "
-                           f"1/C {elastance:.4g}")
+    resistance, inductance, elastance = resonator(frequency, impedance, "series")
     return resistance, inductance, 1 / elastance
 
 
 def parallel_rlc(frequency, impedance):
     """Parallel R, L and C that match an impedance and its slope at the middle point."""
-    if len(frequency) != 3:
-        raise MeasureError("a parallel fit needs three points")
-    omega = 2 * np.pi * np.asarray(frequency)
-    admittance = 1 / np.asarray(impedance)
-    susceptance = admittance.imag
-    slope = (susceptance[2] - susceptance[0]) / (omega[2] - omega[0])
-    middle = omega[1]
-    capacitance = (susceptance[1] / middle + slope) / 2
-    reciprocal = middle ** 2 * (slope - susceptance[1] / middle) / 2
-    conductance = admittance[1].real
-    if capacitance <= 0 or reciprocal <= 0 or conductance <= 0:
-        raise MeasureError(f"no parallel RLC fits: G {conductance:.4g}, C {capacitance:.4g}, "
-                           f"1/L {reciprocal:.4g}")
+    conductance, capacitance, reciprocal = resonator(frequency, 1 / np.asarray(impedance), "parallel")
     return 1 / conductance, 1 / reciprocal, capacitance
 
 
@@ -439,12 +435,7 @@ def main(argv=None):
     except (BenchError, MeasureError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ import pytest
 from lunba import linearity, measure
 from lunba.measure import MeasureError
 
+import synthetic
+
 ROOT = Path(__file__).resolve().parents[1]
 F1, F2 = 2.445e9, 2.455e9
 START, PERIODS = 1e-9, 1
@@ -25,13 +27,6 @@ IIP3_DBM = -10.0
 A3 = -4 / 3 * A1 / (8 * measure.SOURCE_OHMS * 1e-3 * 10 ** (IIP3_DBM / 10))
 
 
-def jittered_time(stop, step, seed):
-    rng = np.random.default_rng(seed)
-    time = np.arange(0, stop, step)
-    time[1:-1] += rng.uniform(-0.3, 0.3, len(time) - 2) * step
-    return np.append(time, stop)
-
-
 def emf_of(level_dbm):
     return math.sqrt(8 * measure.SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
 
@@ -43,7 +38,7 @@ def dbm_of(emf):
 def two_tone_wave(level_dbm, seed, a3=A3, a5=0.0, extra_lower=0.0, extra_upper=0.0, f1=F1, f2=F2,
                   second=1.0):
     # Add each extra product as a cube of the tone amplitude, in phase with the cubic's own.
-    time = jittered_time(STOP, 1 / max(f1, f2) / 40, seed)
+    time = synthetic.jittered_time(STOP, 1 / max(f1, f2) / 40, seed)
     emf = emf_of(level_dbm)
     phase1, phase2 = PHASES
     source = emf * np.cos(2 * np.pi * f1 * time + phase1) + second * emf * np.cos(2 * np.pi * f2 * time + phase2)
@@ -100,7 +95,7 @@ def test_cubic_gives_analytic_iip3():
 
 def test_tone_phasors_amplitude_and_phase():
     print("two tones and a DC offset on a jittered grid, read back separately")
-    time = jittered_time(STOP, 1 / F2 / 40, 7)
+    time = synthetic.jittered_time(STOP, 1 / F2 / 40, 7)
     values = 0.4 + 0.3 * np.cos(2 * np.pi * F1 * time + 0.5) + 0.1 * np.sin(2 * np.pi * F2 * time)
     phasors = linearity.tone_phasors(time, values, [F1, F2, 2 * F1 - F2], START, PERIODS)
     assert phasors[0] == pytest.approx(0.3 * np.exp(0.5j), abs=1e-6)
@@ -180,7 +175,7 @@ def test_compression_cubic(a3):
     print(f"single tone into a3 = {a3:g}, k = {expected:.4g}")
     emf, gain = [0.02, 0.06, 0.10, 0.14], []
     for seed, amplitude in enumerate(emf):
-        time = jittered_time(20 / F1, 1 / F1 / 40, seed)
+        time = synthetic.jittered_time(20 / F1, 1 / F1 / 40, seed)
         source = amplitude * np.sin(2 * np.pi * F1 * time)
         output = A1 * share * source + a3 * (share * source) ** 3
         gain.append(abs(measure.fundamental(time, output, F1, 1e-9, 10)

@@ -12,6 +12,8 @@ import pytest
 from lunba import measure
 from lunba.measure import MeasureError
 
+import synthetic
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "measure"
 TONE = 2.45e9
@@ -19,18 +21,11 @@ PERIOD = 1 / TONE
 
 
 def jittered_time(stop, step, seed=1):
-    rng = np.random.default_rng(seed)
-    time = np.arange(0, stop, step)
-    time[1:-1] += rng.uniform(-0.3, 0.3, len(time) - 2) * step
-    return np.append(time, stop)
+    return synthetic.jittered_time(stop, step, seed)
 
 
 def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    synthetic.write_table(path, columns, digits=8)
 
 
 def write_setup(path, setup):
