@@ -33,7 +33,7 @@ Vtone2 tone2 0 sin(0 {emf} {f2})
 Rsource src rfin 50
 
 * Tighten the tolerance tenfold against the other benches, because the
-* products at the lowest level lie some 60 dB under the tones.
+* products at the lowest level lie some 75 dB under the tones.
 .option method=gear reltol=1e-5
 
 .control

@@ -31,7 +31,7 @@ Rmode mode gain_lo 1k
 Nlna rfin outp outn ibias gain_lo vdd 0 lunba_model
 
 * Hold the tolerance tight, because the products at the lowest level lie
-* some 70 dB under the tones.
+* some 80 dB under the tones.
 .option reltol=1e-6 vntol=1e-10
 
 .control

@@ -26,10 +26,10 @@ MODES = ("hg", "lg")
 
 # single-tone levels on the transistors and two-tone levels per tone on the model (dBm)
 SWEEP_DBM = {"hg": (-40, -20, -15, -10), "lg": (-35, -15, -10, -5)}
-TWOTONE_DBM = {"hg": (-35, -30, -25, -20, -15), "lg": (-30, -25, -20, -15, -10)}
+TWOTONE_DBM = {"hg": (-40, -35, -30, -25, -20), "lg": (-35, -30, -25, -20, -15)}
 
 # two-tone levels per tone of the long transistor run, high gain (dBm)
-TRANSISTOR_DBM = (-30, -25, -20, -15)
+TRANSISTOR_DBM = (-35, -30, -25, -20)
 
 # gain windows of the sweep, in periods of the tone
 # After the step to -20 dBm the gain at ss_cold still moves by about 0.019 dB
