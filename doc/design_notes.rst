@@ -372,6 +372,89 @@ The crossings of ``crossings/lunba_crossings.toml`` are ss_metal_low (ss devices
 
 Every row holds at every crossing except at ff_rc_slow, where the tran and tran_wire benches refuse their gain because the tone has not settled (22.535 then 22.477 dB, and 22.656 then 22.595 dB, over the last two 10-period windows at -40 dBm). A run with 50 periods of the small tone settled it, but its -22 dBm window then moved by 0.05 dB. The centre tap and nb move by less than 0.2 mV over that run, so the bias is not the cause. The cause is not found, and the case is listed in ``signoff/pending``. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
 
+Behavioural model
+-----------------
+
+The model bench (``lunba/modelbench.py``, bench model of ``signoff/lunba.toml``) runs four block decks and two sweeps of the transistors at each corner, composes the parameters of ``model/lunba_lna.va`` from them, and then runs the compiled model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - ``benches/model_input.sp``
+     - balun, match, bias, core, degeneration and the attenuator's input arm, outputs held at vdd
+     - series R-L-C of the port impedance (value and slope at 2.45 GHz), port-to-gate voltage ratio, imbalance of the output currents
+   * - ``benches/model_core.sp``
+     - core with match and degeneration, gates driven by an ideal differential source
+     - transconductance, supply current, reference voltage
+   * - ``benches/model_load.sp``
+     - load inductor, tank, output arm, mixer gates and wire loads, with the core biased and its gates at AC ground
+     - parallel R-L-C of the differential load (value and slope at 2.45 GHz)
+   * - ``benches/model_chain.sp``
+     - whole front end in the bench fixture, AC and .noise
+     - the gain the model is compared with, and the noise figure that sizes the input noise source
+   * - ``benches/model_sweep.sp``
+     - whole front end, one 2.45 GHz tone rising in four steps, in each mode
+     - cubic term on the gate voltage
+
+The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load) is checked against the model's own AC run within 0.05 dB, which catches a model that does not do what its parameters say.
+
+Figures of the model bench in ``signoff run signoff/lunba.toml`` (run3 below, on the extracted core; gain in dB at 2.45 GHz, NF difference the largest from 2.40 to 2.50 GHz):
+
+MODEL_TABLE
+
+The model's noise source is sized so that its noise figure at 2.45 GHz equals the transistors', so only the difference across the band says anything (at most 0.08 dB). The low-gain IIP3 meets the stretch row of +5 dBm at every corner.
+
+**The cubic term.** Single-tone compression of the transistors at tt in high gain is 0.024 dB at -20 dBm, 0.106 dB at -15 dBm and 1.14 dB at -10 dBm, so it grows much faster than a cubic would between -15 and -10 dBm. The cubic term is a least-squares fit over the sweep's levels (-40, -20, -15 and -10 dBm in high gain, -35, -15, -10 and -5 dBm in low gain), which the -10 dBm level dominates, so the model carries the compression near the largest stated input and its intercept lies below the one that the transistors show at low levels. The model's two-tone run uses five whole-dBm levels per tone, from 40 to 20 dB under the intercept that its cubic term gives by hand (-41 to -21 dBm in high gain and -29 to -9 dBm in low gain at tt). Its intercept lies within 0.2 dB of the one that its cubic term gives by hand, the rest being the fundamental's own compression in the two-tone run, which is three times the single-tone figure.
+
+**Against the transistors.** ``make iip3-transistors`` runs the same two-tone test on the transistor front end at tt in high gain (``longruns/lunba_long.toml``, four levels in parallel, tolerance 1e-5, a 200 ns window after 20 periods). TRANSISTOR_RESULT Against it, the model's intercept at tt (IIP3_TT dBm in run3) is conservative by about 4 dB, because of the cubic fit above.
+
+**The model fault.** ``tests/faults/ldeg_tap_on_vss.patch`` wires the degeneration inductor's centre tap to vss in ``lunba_lna`` instead of to the tail node, so the tail resistor leaves the input pair's source path while the replica keeps its own. The block decks keep the intended wiring, so the model does not see the slip, and the front end's current and gain rise. In the fault run of run2, row model_agreement fails at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - gain_error_db
+     - iip3_dbm
+     - iip3_lg_dbm
+   * - tt
+     - 22.76 (20.76 without the fault)
+     - 20.67
+     - 2.09
+     - -3.23 (-1.27)
+     - 16.19 (11.09)
+   * - ss_hot
+     - 19.23 (17.42)
+     - 17.38
+     - 1.85
+     - 2.18 (4.06)
+     - 11.41 (9.80)
+   * - ss_cold
+     - 22.22 (20.39)
+     - 20.36
+     - 1.86
+     - -0.64 (2.01)
+     - 10.24 (8.54)
+   * - ff_cold
+     - 22.41 (20.48)
+     - 20.33
+     - 2.08
+     - -2.40 (-0.53)
+     - 18.99 (11.22)
+   * - ss_hot_rc_fast
+     - 18.19 (16.66)
+     - 16.51
+     - 1.68
+     - 3.85 (4.59)
+     - 11.35 (9.80)
+
+The intercepts move too, because the cubic term comes from the sweep of the faulty front end. The figures in parentheses are those of the same run without the fault, with run2's two-tone levels (-35 to -15 dBm in high gain, -30 to -10 dBm in low gain).
+
 Runs of the first cut
 ---------------------
 
@@ -516,6 +599,14 @@ Design failures
 **Stalled mismatch samples.** In one run, with every row sampled at every corner and another job on the machine, 4 of 150 sp samples stalled in true gmin stepping at their operating point and timed out. Each sp run holds 28 sweeps and takes about 40 s, so K_cm is now sampled at ff_cold alone, and none has stalled since.
 
 **Low-gain stress level.** The first low-gain window of tran_stress started at the gain_lo edge and picked up the switch-over at the high-gain level. It now starts at the low-gain level. An aborted transient still writes its vectors up to the abort, so every transient measurement checks the stop time.
+
+**Model bench faults.** The first fits of the port and load R-L-C lacked a factor of omega in the capacitive term and returned a 47 H inductor, which the check on positive elements let through because it was positive. The composed gain against the model's own AC run now catches such a slip. The first imbalance was the gates' (1.7 dB and 15 deg from the balun) added to the core's, while the outputs show about 3 deg, because the core turns the gates' common mode into little differential current. It is now the imbalance of the output currents with the real input network. The model first scaled each output's current by the imbalance, which lowered the differential gain by cos(phi/2), 0.05 dB in low gain. The imbalance now moves only the common mode. At ss_cold the first level of the sweep still moved by 0.020 dB between its last two windows, because the tone started at the operating point, so the first level is now held 20 periods longer. A ``save`` line before .noise left no noise vectors, so the model decks save nothing by name.
+
+**Two-tone windows.** The model's two-tone window first started before the first saved point, and ngspice's default tolerance left the products 0.18 dB off on a known cubic, so the run saves two periods either side of the window and runs at reltol 1e-6.
+
+**Transistor two-tone run.** The first ``make iip3-transistors`` run stopped at its 30-minute limit while a sign-off run shared the machine, so the long-run configuration sets patience = 4. The second ran levels from -30 to -15 dBm per tone, and the measurement refused its lines: the -15 dBm level (fundamental already 0.9 dB down) bent the IM3 slope to 3.57. The levels are now -35 to -20 dBm.
+
+**Fixed two-tone levels.** The model's two-tone levels were first fixed (-40 to -20 dBm per tone in high gain, -35 to -15 dBm in low gain). With the model fault applied, the low-gain cubic term at tt fell to -0.29 per V squared, the intercept rose to +16.3 dBm, and the products at -35 dBm lay at -133 dBV, at the simulator's floor of about -130 dBV, so the IM3 slope came out at 2.54 and the bench gave no value: the CI run of commit d4ca0f0 failed because the fault then moved no row from pass to fail. The levels now sit from 40 to 20 dB under the intercept of the fitted cubic term, so the products lie 40 to 80 dB under the tones whatever the cubic term is.
 
 Known warnings
 --------------

@@ -24,9 +24,16 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0
 MODES = ("hg", "lg")
 
-# single-tone levels on the transistors and two-tone levels per tone on the model (dBm)
+# single-tone levels on the transistors (dBm)
 SWEEP_DBM = {"hg": (-40, -20, -15, -10), "lg": (-35, -15, -10, -5)}
-TWOTONE_DBM = {"hg": (-40, -35, -30, -25, -20), "lg": (-35, -30, -25, -20, -15)}
+
+# Two-tone levels per tone on the model, in dB under the intercept that its
+# cubic term gives. Fixed levels failed: a circuit whose cubic term is small
+# puts the lowest level's products at the simulator's floor, some 130 dB under
+# 1 V, and a large one bends the fundamental. 20 dB under the intercept the
+# tones compress by about 0.3 dB; 40 dB under it the products lie 80 dB under
+# the tones.
+TWOTONE_UNDER_DB = (40, 35, 30, 25, 20)
 
 # two-tone levels per tone of the long transistor run, high gain (dBm)
 TRANSISTOR_DBM = (-35, -30, -25, -20)
@@ -243,6 +250,22 @@ def sweep_slope(folder, mode):
     return slope, emfs, gains
 
 
+def cubic_intercept_dbm(c3, gate_per_emf):
+    """Input intercept (dBm available per tone) of a gate-referred cubic term c3."""
+    if not (math.isfinite(c3) and c3 != 0):
+        raise MeasureError(f"the cubic term {c3!r} places no intercept")
+    if gate_per_emf <= 0:
+        raise MeasureError("the gate voltage per EMF must be positive")
+    emf_squared = 4 / 3 / abs(c3) / gate_per_emf ** 2
+    return float(10 * np.log10(emf_squared / (8 * SOURCE_OHMS) / 1e-3))
+
+
+def twotone_levels(intercept_dbm):
+    """Whole-dBm levels per tone, spread under the intercept."""
+    top = round(intercept_dbm)
+    return tuple(top - under for under in TWOTONE_UNDER_DB)
+
+
 def corner_supply(header):
     """The corner's vdd from the header's .param line."""
     match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", Path(header).read_text(), re.MULTILINE)
@@ -355,7 +378,10 @@ def bench(folder, header, netlist):
 
     # two tones on the model at each level
     for mode in MODES:
-        levels = TWOTONE_DBM[mode]
+        suffix = "" if mode == "hg" else "_lg"
+        cubic = cubic_intercept_dbm(parameters[f"c3_{mode}"], inputs[mode]["gate_per_emf"])
+        figures[f"iip3_cubic{suffix}_dbm"] = cubic
+        levels = twotone_levels(cubic)
         for level, dbm in enumerate(levels):
             (folder / "twotone_level.spice").write_text(
                 f".param gain_lo_level={1 if mode == 'lg' else 0}\n.param emf={emf_of(dbm):.9g}\n")
@@ -365,12 +391,7 @@ def bench(folder, header, netlist):
         setup = (folder / "twotone_setup.txt").read_text() + f"levels = {len(levels)}\n"
         (folder / f"twotone_{mode}_setup.txt").write_text(setup)
         result = linearity.twotone_figures(folder, mode)
-        suffix = "" if mode == "hg" else "_lg"
         figures[f"iip3{suffix}_dbm"] = result["iip3_dbm"]
-        c3 = parameters[f"c3_{mode}"]
-        gate = inputs[mode]["gate_per_emf"]
-        figures[f"iip3_cubic{suffix}_dbm"] = float(
-            10 * np.log10((4 / 3 / abs(c3)) / gate ** 2 / (8 * SOURCE_OHMS) / 1e-3))
         figures[f"slope_im3{suffix}"] = result["slope_im3"]
     return figures
 

@@ -79,6 +79,23 @@ def test_cubic_term_of_a_known_cubic():
         modelbench.cubic_term(slope, 0.0)
 
 
+def test_cubic_intercept_of_a_known_cubic():
+    print("two tones of EMF e on y = g e + c3 (g e)^3 meet their products where e^2 = 4/3/|c3|/g^2")
+    c3, gate_per_emf = -10.0, 1.5
+    intercept = modelbench.cubic_intercept_dbm(c3, gate_per_emf)
+    assert modelbench.emf_of(intercept) == pytest.approx(math.sqrt(4 / 3 / 10.0) / 1.5, rel=1e-9)
+    assert modelbench.cubic_intercept_dbm(-c3, gate_per_emf) == pytest.approx(intercept, abs=1e-12)
+    for c3, gate_per_emf in ((0.0, 1.5), (float("nan"), 1.5), (-10.0, 0.0)):
+        with pytest.raises(MeasureError):
+            modelbench.cubic_intercept_dbm(c3, gate_per_emf)
+
+
+def test_twotone_levels_sit_under_the_intercept():
+    print("five whole-dBm levels from 40 to 20 dB under the intercept")
+    assert modelbench.twotone_levels(-1.2) == (-41, -36, -31, -26, -21)
+    assert modelbench.twotone_levels(16.4) == (-24, -19, -14, -9, -4)
+
+
 def test_noise_density_round_trip():
     print("input noise density against the noise figure")
     source = 4 * modelbench.BOLTZMANN * modelbench.REFERENCE_K * modelbench.SOURCE_OHMS

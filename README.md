@@ -36,7 +36,7 @@ The pad rfin has a DC path of about 3 ohm to vss through the balun's primary, so
 
 ## Passives
 
-The balun comes from `python3 -m lunba.passives describe --style interleaved --outer 590 --width 8 --spacing 2 --turns 2:3 --segments 2` and is drawn over a Metal1 patterned ground shield: Lp 4.32 nH, Ls 8.06 nH, k 0.898, and a Q at 2.45 GHz of 12.5 (primary) and 12.8 (secondary) with the other winding open, shield and inter-winding capacitance included (23.1 and 29.2 for the series branches alone). Its minimum insertion loss is 0.52 dB at 27 C and 0.77 dB at 85 C with the sheet resistance at 1.32 times nominal. The design notes keep the figures of each run that the design review asks for.
+The balun comes from `python3 -m lunba.passives describe --style interleaved --outer 590 --width 8 --spacing 2 --turns 2:3 --segments 2` and is drawn over a Metal1 patterned ground shield: Lp 4.32 nH, Ls 8.06 nH, k 0.898, and a Q at 2.45 GHz of 12.5 (primary) and 12.8 (secondary) with the other winding open, shield and inter-winding capacitance included (23.1 and 29.2 for the series branches alone). Its minimum insertion loss is 0.52 dB at 27 C and 0.77 dB at 85 C with the sheet resistance at 1.32 times nominal. The generator also writes the balun's three-port Touchstone files, `build/passives/lunba_balun.s3p` at 27 C and `lunba_balun_85c.s3p` at 85 C, from which the datasheet gives its mixed-mode insertion loss and imbalance. The design notes keep the figures of each run that the design review asks for.
 
 ## Getting started
 
@@ -79,4 +79,4 @@ These two commands do all the set-up on a fresh machine (they install the Python
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the behavioural model and its rows, the model fault, the datasheet, and one corner crossing (fast devices with slow resistors and capacitors) whose transient gain does not settle within the tran bench's windows. The design contains no logic, so no logic bench, flow or logic fault is owed.
+`signoff/pending` lists what is not met or not built. It holds one corner crossing, outside CI, of fast devices with slow resistors and capacitors, whose transient gain does not settle within the tran bench's windows. The design contains no logic, so no logic bench, flow or logic fault is owed.
