@@ -30,8 +30,9 @@ Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
 Nlna rfin outp outn ibias gain_lo vdd 0 lunba_model
 
-* Hold the tolerance tight, because the products at the lowest level lie
-* some 80 dB under the tones.
+* Hold the tolerance tight and the step at 2 ps, because the products at the
+* lowest level lie some 80 dB under the tones. With a 10 ps step they came
+* out up to 1.4 dB high there, against 0.04 dB with 2 ps or with reltol 1e-8.
 .option reltol=1e-6 vntol=1e-10
 
 .control
@@ -40,7 +41,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(outp) v(outn)
-tran 10p $&save_to_s $&save_from_s 10p
+tran 2p $&save_to_s $&save_from_s 2p
 wrdata twotone.txt v(src) v(outp) v(outn)
 echo "f1_hz = $&f1_hz" > twotone_setup.txt
 echo "f2_hz = $&f2_hz" >> twotone_setup.txt

@@ -407,7 +407,7 @@ MODEL_TABLE
 
 The model's noise source is sized so that its noise figure at 2.45 GHz equals the transistors', so only the difference across the band says anything (at most 0.08 dB). The low-gain IIP3 meets the stretch row of +5 dBm at every corner.
 
-**The cubic term.** Single-tone compression of the transistors at tt in high gain is 0.024 dB at -20 dBm, 0.106 dB at -15 dBm and 1.14 dB at -10 dBm, so it grows much faster than a cubic would between -15 and -10 dBm. The cubic term is a least-squares fit over the sweep's levels (-40, -20, -15 and -10 dBm in high gain, -35, -15, -10 and -5 dBm in low gain), which the -10 dBm level dominates, so the model carries the compression near the largest stated input and its intercept lies below the one that the transistors show at low levels. The model's two-tone run uses five whole-dBm levels per tone, from 40 to 20 dB under the intercept that its cubic term gives by hand (-41 to -21 dBm in high gain and -29 to -9 dBm in low gain at tt). Its intercept lies within 0.2 dB of the one that its cubic term gives by hand, the rest being the fundamental's own compression in the two-tone run, which is three times the single-tone figure.
+**The cubic term.** Single-tone compression of the transistors at tt in high gain is 0.024 dB at -20 dBm, 0.106 dB at -15 dBm and 1.14 dB at -10 dBm, so it grows much faster than a cubic would between -15 and -10 dBm. The cubic term is a least-squares fit over the sweep's levels (-40, -20, -15 and -10 dBm in high gain, -35, -15, -10 and -5 dBm in low gain), which the -10 dBm level dominates, so the model carries the compression near the largest stated input and its intercept lies below the one that the transistors show at low levels. The model's two-tone run uses five whole-dBm levels per tone, from 40 to 20 dB under the intercept that its cubic term gives by hand (-41 to -21 dBm in high gain and -29 to -9 dBm in low gain at tt). Its intercept lies within 0.3 dB of the one that its cubic term gives by hand, the rest being the fundamental's own compression in the two-tone run, which is three times the single-tone figure.
 
 **Against the transistors.** ``make iip3-transistors`` runs the same two-tone test on the transistor front end at tt in high gain (``longruns/lunba_long.toml``, four levels in parallel, tolerance 1e-5, a 200 ns window after 20 periods). TRANSISTOR_RESULT Against it, the model's intercept at tt (IIP3_TT dBm in run3) is conservative by about 4 dB, because of the cubic fit above.
 
@@ -602,7 +602,7 @@ Design failures
 
 **Model bench faults.** The first fits of the port and load R-L-C lacked a factor of omega in the capacitive term and returned a 47 H inductor, which the check on positive elements let through because it was positive. The composed gain against the model's own AC run now catches such a slip. The first imbalance was the gates' (1.7 dB and 15 deg from the balun) added to the core's, while the outputs show about 3 deg, because the core turns the gates' common mode into little differential current. It is now the imbalance of the output currents with the real input network. The model first scaled each output's current by the imbalance, which lowered the differential gain by cos(phi/2), 0.05 dB in low gain. The imbalance now moves only the common mode. At ss_cold the first level of the sweep still moved by 0.020 dB between its last two windows, because the tone started at the operating point, so the first level is now held 20 periods longer. A ``save`` line before .noise left no noise vectors, so the model decks save nothing by name.
 
-**Two-tone windows.** The model's two-tone window first started before the first saved point, and ngspice's default tolerance left the products 0.18 dB off on a known cubic, so the run saves two periods either side of the window and runs at reltol 1e-6.
+**Two-tone windows.** The model's two-tone window first started before the first saved point, and ngspice's default tolerance left the products 0.18 dB off on a known cubic, so the run saves two periods either side of the window and runs at reltol 1e-6. In the sign-off run of commit ed393ca the lowest level's products still came out up to 1.4 dB high against a run at reltol 1e-8 (IM3 slope 2.88 at ff_cold, and an intercept 0.59 dB under the one its cubic term gives), because the 10 ps step set the floor; with a 2 ps step they lie within 0.04 dB of it and the slopes are 3.00.
 
 **Transistor two-tone run.** The first ``make iip3-transistors`` run stopped at its 30-minute limit while a sign-off run shared the machine, so the long-run configuration sets patience = 4. The second ran levels from -30 to -15 dBm per tone, and the measurement refused its lines: the -15 dBm level (fundamental already 0.9 dB down) bent the IM3 slope to 3.57. The levels are now -35 to -20 dBm.
 
