@@ -32,16 +32,19 @@ Vtone1 src tone2 sin(0 {emf} {f1})
 Vtone2 tone2 0 sin(0 {emf} {f2})
 Rsource src rfin 50
 
-* Tighten the tolerance tenfold against the other benches, because the
-* products at the lowest level lie some 75 dB under the tones.
-.option method=gear reltol=1e-5
+* Tighten the tolerance a hundredfold against the other benches and hold
+* the step at 2 ps, because the products at the lowest level lie some 80 dB
+* under the tones. Gear at reltol 1e-5 and a 5 ps step put them 17 dB higher
+* at -35 dBm per tone than this setting does, and gear at 1e-6 13 dB higher.
+* A 1 ps step stops at the first time point (timestep too small).
+.option reltol=1e-6
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(outp) v(outn)
-tran 5p $&save_to_s $&save_from_s 5p
+tran 2p $&save_to_s $&save_from_s 2p
 wrdata twotone.txt v(src) v(outp) v(outn)
 echo "f1_hz = $&f1_hz" > twotone_setup.txt
 echo "f2_hz = $&f2_hz" >> twotone_setup.txt

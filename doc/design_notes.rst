@@ -401,17 +401,98 @@ The model bench (``lunba/modelbench.py``, bench model of ``signoff/lunba.toml``)
 
 The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load) is checked against the model's own AC run within 0.05 dB, which catches a model that does not do what its parameters say.
 
-Figures of the model bench in ``signoff run signoff/lunba.toml`` (run3 below, on the extracted core; gain in dB at 2.45 GHz, NF difference the largest from 2.40 to 2.50 GHz):
+Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off run of commit 8bf457e, on the extracted core; the transistors' and the model's high-gain voltage gain in dB at 2.45 GHz, intercepts in dBm per tone, and the largest NF difference in dB from 2.40 to 2.50 GHz):
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - gain_error_db
+     - gain_error_lg_db
+     - iip3_dbm (cubic term by hand)
+     - iip3_lg_dbm (by hand)
+     - NF difference
+   * - tt
+     - 20.76
+     - 20.67
+     - 0.090
+     - 0.067
+     - -1.13 (-1.03)
+     - 10.95 (11.01)
+     - 0.059
+   * - ss_hot
+     - 17.42
+     - 17.38
+     - 0.037
+     - 0.056
+     - 3.94 (4.07)
+     - 9.63 (9.70)
+     - 0.078
+   * - ss_cold
+     - 20.39
+     - 20.36
+     - 0.034
+     - 0.065
+     - 1.94 (2.06)
+     - 8.43 (8.49)
+     - 0.059
+   * - ff_cold
+     - 20.48
+     - 20.33
+     - 0.158
+     - 0.075
+     - -0.36 (-0.13)
+     - 11.13 (11.18)
+     - 0.038
+   * - ss_hot_rc_fast
+     - 16.66
+     - 16.51
+     - 0.145
+     - 0.061
+     - 4.72 (4.88)
+     - 9.74 (9.80)
+     - 0.056
 
 The model's noise source is sized so that its noise figure at 2.45 GHz equals the transistors', so only the difference across the band says anything (at most 0.08 dB). The low-gain IIP3 meets the stretch row of +5 dBm at every corner.
 
 **The cubic term.** Single-tone compression of the transistors at tt in high gain is 0.024 dB at -20 dBm, 0.106 dB at -15 dBm and 1.14 dB at -10 dBm, so it grows much faster than a cubic would between -15 and -10 dBm. The cubic term is a least-squares fit over the sweep's levels (-40, -20, -15 and -10 dBm in high gain, -35, -15, -10 and -5 dBm in low gain), which the -10 dBm level dominates, so the model carries the compression near the largest stated input and its intercept lies below the one that the transistors show at low levels. The model's two-tone run uses five whole-dBm levels per tone, from 40 to 20 dB under the intercept that its cubic term gives by hand (-41 to -21 dBm in high gain and -29 to -9 dBm in low gain at tt). Its intercept lies within 0.3 dB of the one that its cubic term gives by hand, the rest being the fundamental's own compression in the two-tone run, which is three times the single-tone figure.
 
-**Against the transistors.** ``make iip3-transistors`` runs the same two-tone test on the transistor front end at tt in high gain (``longruns/lunba_long.toml``, four levels in parallel, tolerance 1e-5, a 200 ns window after 20 periods). TRANSISTOR_RESULT Against it, the model's intercept at tt (IIP3_TT dBm in run3) is conservative by about 4 dB, because of the cubic fit above.
+**Against the transistors.** ``make iip3-transistors`` runs the same two-tone test on the transistor front end at tt in high gain (``longruns/lunba_long.toml``, four levels in parallel, trapezoidal integration at reltol 1e-6 with a 2 ps step, a 200 ns window after 20 periods). Its run with the deck as committed with these notes, on the extracted core as in the sign-off run, gave:
 
-**The model fault.** ``tests/faults/ldeg_tap_on_vss.patch`` wires the degeneration inductor's centre tap to vss in ``lunba_lna`` instead of to the tail node, so the tail resistor leaves the input pair's source path while the replica keeps its own. The block decks keep the intended wiring, so the model does not see the slip, and the front end's current and gain rise. In the fault run of run2, row model_agreement fails at every corner:
+.. list-table::
+   :header-rows: 1
+
+   * - Level per tone (dBm)
+     - Fundamental (dBV)
+     - IM3 lower (dBV)
+     - IM3 upper (dBV)
+     - Intercept of this level alone (dBm)
+   * - -35
+     - -24.24
+     - -102.78
+     - -102.83
+     - +4.3
+   * - -30
+     - -19.25
+     - -88.68
+     - -88.77
+     - +4.7
+   * - -25
+     - -14.26
+     - -74.94
+     - -74.87
+     - +5.3
+   * - -20
+     - -9.35
+     - -54.32
+     - -53.92
+     - +2.5
+
+The lines of slope 1 and 3 give an IIP3 of +4.16 dBm (+4.20 and +4.16 dBm from the lower and upper products), with free slopes of 0.99 and 3.21. The products grow faster than a cubic between -25 and -20 dBm, as the single-tone compression does. Against it, the model's intercept at tt (-1.13 dBm in the same sign-off run as the table above) is conservative by 5.3 dB, because of the cubic fit above; the row iip3 (at least -12 dBm) holds on either figure. A run at a 1 ps step, or at reltol 1e-7, stopped at its first time point (timestep too small), so the transistor figures were not checked against a finer step.
+
+**The model fault.** ``tests/faults/ldeg_tap_on_vss.patch`` wires the degeneration inductor's centre tap to vss in ``lunba_lna`` instead of to the tail node, so the tail resistor leaves the input pair's source path while the replica keeps its own. The block decks keep the intended wiring, so the model does not see the slip, and the front end's current and gain rise. In the fault run of the same sign-off run, row model_agreement fails at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -426,34 +507,34 @@ The model's noise source is sized so that its noise figure at 2.45 GHz equals th
      - 22.76 (20.76 without the fault)
      - 20.67
      - 2.09
-     - -3.23 (-1.27)
-     - 16.19 (11.09)
+     - -3.01 (-1.13)
+     - 16.25 (10.95)
    * - ss_hot
      - 19.23 (17.42)
      - 17.38
      - 1.85
-     - 2.18 (4.06)
-     - 11.41 (9.80)
+     - 2.10 (3.94)
+     - 11.21 (9.63)
    * - ss_cold
      - 22.22 (20.39)
      - 20.36
      - 1.86
-     - -0.64 (2.01)
-     - 10.24 (8.54)
+     - -0.62 (1.94)
+     - 10.07 (8.43)
    * - ff_cold
      - 22.41 (20.48)
      - 20.33
      - 2.08
-     - -2.40 (-0.53)
-     - 18.99 (11.22)
+     - -2.18 (-0.36)
+     - 19.55 (11.13)
    * - ss_hot_rc_fast
      - 18.19 (16.66)
      - 16.51
      - 1.68
-     - 3.85 (4.59)
-     - 11.35 (9.80)
+     - 3.96 (4.72)
+     - 11.27 (9.74)
 
-The intercepts move too, because the cubic term comes from the sweep of the faulty front end. The figures in parentheses are those of the same run without the fault, with run2's two-tone levels (-35 to -15 dBm in high gain, -30 to -10 dBm in low gain).
+The intercepts move too, because the cubic term comes from the sweep of the faulty front end. The figures in parentheses are those of the same run without the fault. The low-gain intercept rises by up to 8.4 dB (ff_cold), which the levels placed under the fitted intercept follow.
 
 Runs of the first cut
 ---------------------
@@ -604,7 +685,7 @@ Design failures
 
 **Two-tone windows.** The model's two-tone window first started before the first saved point, and ngspice's default tolerance left the products 0.18 dB off on a known cubic, so the run saves two periods either side of the window and runs at reltol 1e-6. In the sign-off run of commit ed393ca the lowest level's products still came out up to 1.4 dB high against a run at reltol 1e-8 (IM3 slope 2.88 at ff_cold, and an intercept 0.59 dB under the one its cubic term gives), because the 10 ps step set the floor; with a 2 ps step they lie within 0.04 dB of it and the slopes are 3.00.
 
-**Transistor two-tone run.** The first ``make iip3-transistors`` run stopped at its 30-minute limit while a sign-off run shared the machine, so the long-run configuration sets patience = 4. The second ran levels from -30 to -15 dBm per tone, and the measurement refused its lines: the -15 dBm level (fundamental already 0.9 dB down) bent the IM3 slope to 3.57. The levels are now -35 to -20 dBm.
+**Transistor two-tone run.** The first ``make iip3-transistors`` run stopped at its 30-minute limit while a sign-off run shared the machine, so the long-run configuration sets patience = 4. The second ran levels from -30 to -15 dBm per tone, and the measurement refused its lines: the -15 dBm level (fundamental already 0.9 dB down) bent the IM3 slope to 3.57. The third ran levels from -35 to -20 dBm with gear integration at reltol 1e-5 and a 5 ps step, and the measurement refused its lines again (IM3 slope 2.17): the products at -35 dBm came out at -85.9 dBV, only 1.6 dB under those at -30 dBm. A longer settling (100 periods) left them unchanged, so the start-up was not the cause; reltol 1e-6 lowered them to -90.2 dBV, and trapezoidal integration at reltol 1e-6 with a 2 ps step to -102.8 dBV, on the line of slope 3. The deck now runs that way, and the products of the gear runs at -30 and -25 dBm were 2 dB high as well.
 
 **Fixed two-tone levels.** The model's two-tone levels were first fixed (-40 to -20 dBm per tone in high gain, -35 to -15 dBm in low gain). With the model fault applied, the low-gain cubic term at tt fell to -0.29 per V squared, the intercept rose to +16.3 dBm, and the products at -35 dBm lay at -133 dBV, at the simulator's floor of about -130 dBV, so the IM3 slope came out at 2.54 and the bench gave no value: the CI run of commit d4ca0f0 failed because the fault then moved no row from pass to fail. The levels now sit from 40 to 20 dB under the intercept of the fitted cubic term, so the products lie 40 to 80 dB under the tones whatever the cubic term is.
 

@@ -49,7 +49,7 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | `make results` | emits the passives from `passives/*.toml`, draws the core, compiles the behavioural model and runs every bench once at tt, printing its figures |
 | `make test` | emits the passives and runs the generator and measurement tests |
 
-`make layout` draws the core into `build/layout/lunba_core.gds`, and `make layout-png` renders its picture. `make model` compiles `model/lunba_lna.va` with OpenVAF into `build/model/lunba_lna.osdi`. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and both planted circuit faults) and on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. `make iip3-transistors` runs the two-tone test on the transistors at tt, outside CI, into `build/iip3_transistors/` (about 20 minutes with four runs in parallel). `make datasheet` redraws the datasheet's plots and tables in `doc/` and the results table of this README from the last `make signoff` run. CI runs `.ci/run`, which checks its tools, runs `make test`, draws the core, compiles the model, runs `signoff run` on every configuration in `signoff/`, rebuilds the datasheet from that run, and prints the open items.
+`make layout` draws the core into `build/layout/lunba_core.gds`, and `make layout-png` renders its picture. `make model` compiles `model/lunba_lna.va` with OpenVAF into `build/model/lunba_lna.osdi`. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and both planted circuit faults) and on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. `make iip3-transistors` runs the two-tone test on the transistors at tt, outside CI, into `build/iip3_transistors/` (about 35 minutes with four runs in parallel). `make datasheet` redraws the datasheet's plots and tables in `doc/` and the results table of this README from the last `make signoff` run. CI runs `.ci/run`, which checks its tools, runs `make test`, draws the core, compiles the model, runs `signoff run` on every configuration in `signoff/`, rebuilds the datasheet from that run, and prints the open items.
 
 ## Layout of the project
 
