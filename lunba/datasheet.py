@@ -314,6 +314,8 @@ def judge(row, entries, report_status, source):
             low = min(entry.value for entry in typical)
             high = max(entry.value for entry in typical)
             result["tt"] = f"{number(low)} to {number(high)}{unit} ({len(typical)} samples)"
+        else:
+            result["tt"] = "not run at tt"
         picked = worst(row, entries)
         result["worst"] = number(picked.value) + unit
         result["where"] = picked.where

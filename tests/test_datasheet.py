@@ -105,6 +105,15 @@ def test_worst_with_both_limits(low, high):
     assert datasheet.worst(row, entries).value == -0.5
 
 
+def test_row_run_away_from_tt_says_so():
+    row = {"name": "stability_cm_mismatch", "min": 1.0}
+    entries = [datasheet.Entry("ff_cold", 0, 1.02), datasheet.Entry("ff_cold", 1, 1.01)]
+    result = datasheet.judge(row, entries, "pass", "extracted core")
+    print(result)
+    assert result["tt"] == "not run at tt"
+    assert (result["worst"], result["where"]) == ("1.01", "ff_cold, sample 1")
+
+
 def test_row_without_value_is_not_measured(run, balun, tmp_path):
     result = generate(run, tmp_path / "doc", balun)
     assert result.returncode == 0
