@@ -344,7 +344,11 @@ def build(path):
     top.pin("Metal1", "vss", RING[0] + 0.08, -20.0, RING[0] + 0.92, -19.0)
 
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
+    # Leave the time stamps out, so that the same script draws the same bytes
+    # and a run's record of its input files still matches a redrawn core.
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
     box = top_cell.dbbox()
     print("lunba_core: wrote %s, %.2f x %.2f um" % (path, box.width(), box.height()))
 
