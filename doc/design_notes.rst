@@ -689,6 +689,8 @@ Design failures
 
 **Fixed two-tone levels.** The model's two-tone levels were first fixed (-40 to -20 dBm per tone in high gain, -35 to -15 dBm in low gain). With the model fault applied, the low-gain cubic term at tt fell to -0.29 per V squared, the intercept rose to +16.3 dBm, and the products at -35 dBm lay at -133 dBV, at the simulator's floor of about -130 dBV, so the IM3 slope came out at 2.54 and the bench gave no value: the CI run of commit d4ca0f0 failed because the fault then moved no row from pass to fail. The levels now sit from 40 to 20 dB under the intercept of the fitted cubic term, so the products lie 40 to 80 dB under the tones whatever the cubic term is.
 
+**Time stamps in the GDS.** The first datasheet generated after ``make iip3-transistors`` found one of the sign-off run's 21 input files changed: that target redraws the core, and KLayout wrote the time of writing into the GDS, so the same drawing gave other bytes. The layout script now writes no time stamps.
+
 Known warnings
 --------------
 
