@@ -32,8 +32,8 @@ Vtone1 src tone2 sin(0 {emf} {f1})
 Vtone2 tone2 0 sin(0 {emf} {f2})
 Rsource src rfin 50
 
-* Tighten the tolerance a hundredfold against the other benches and hold
-* the step at 2 ps, because the products at the lowest level lie some 80 dB
+* Integrate by the trapezoidal rule, tighten the tolerance a hundredfold
+* against the other benches and hold the step at 2 ps, because the products at the lowest level lie some 80 dB
 * under the tones. Gear at reltol 1e-5 and a 5 ps step put them 17 dB higher
 * at -35 dBm per tone than this setting does, and gear at 1e-6 13 dB higher.
 * A 1 ps step stops at the first time point (timestep too small).

@@ -256,8 +256,7 @@ def cubic_intercept_dbm(c3, gate_per_emf):
         raise MeasureError(f"the cubic term {c3!r} places no intercept")
     if gate_per_emf <= 0:
         raise MeasureError("the gate voltage per EMF must be positive")
-    emf_squared = 4 / 3 / abs(c3) / gate_per_emf ** 2
-    return float(10 * np.log10(emf_squared / (8 * SOURCE_OHMS) / 1e-3))
+    return linearity.available_dbm(math.sqrt(4 / 3 / abs(c3)) / gate_per_emf, "the intercept")
 
 
 def twotone_levels(intercept_dbm):
