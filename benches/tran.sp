@@ -5,9 +5,12 @@
 .include benches/lunba_fixture.spice
 
 * events on whole periods of the tone, so both tone sources stay in phase
+* Each level holds 20 periods for the tank to ring down (loaded Q up to 9),
+* then the two 10-period gain windows.
 .param tone=2.45g period={1/tone}
 .param kick_t=0.3n
-.param tone_t={20*period} step_t={50*period} toggle_t={80*period} stop_t={toggle_t+12n}
+.param level_t={40*period}
+.param tone_t={20*period} step_t={tone_t+level_t} toggle_t={step_t+level_t} stop_t={toggle_t+12n}
 
 * EMF amplitude of the available power (8 x 50 ohm x P)
 .param emf_small={sqrt(0.4*pow(10, -40/10))}

@@ -5,7 +5,9 @@
 .include benches/lunba_fixture.spice
 
 .param tone=2.45g period={1/tone}
-.param stop_t={30*period}
+
+* 20 periods for the tank to ring down (loaded Q up to 9), then two 10-period gain windows
+.param stop_t={40*period}
 
 * EMF amplitude of -40 dBm available (8 x 50 ohm x P)
 .param emf_small={sqrt(0.4*pow(10, -40/10))}
@@ -48,6 +50,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata tran_wire.txt v(src) v(outp) v(outn)
 echo "tone_hz = $&tone_hz" > tran_wire_setup.txt
+echo "tone_s = 0" >> tran_wire_setup.txt
 echo "stop_s = $&stop_s" >> tran_wire_setup.txt
 echo "kick_s = $&kick_s" >> tran_wire_setup.txt
 echo "open_stop_s = $&open_stop_s" >> tran_wire_setup.txt

@@ -4,8 +4,9 @@
 
 * feed the gate bias to the balun centre tap
 * About 2 kohm. Its noise and the replica's reach only the common mode, which
-* the centre-tap capacitors short, and with them it sets a 75 ns power-up
-* time constant.
+* the centre-tap capacitors short. Power-up is set by the 100 uA reference
+* charging the centre tap's 38 pF and the gates, about 50 pF in all, which
+* settles nb 0.6 to 0.9 us after a fast supply ramp.
 XRfeed nb ct vss rppd w=0.5u l=3.5u
 
 * degenerate the sources' common mode

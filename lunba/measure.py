@@ -16,6 +16,14 @@ SAMPLES_PER_PERIOD = 64
 # tran windows
 GAIN_PERIODS = 10
 GAIN_SETTLED_DB = 0.05
+
+# Start the gain windows only once the slowest tank pole has rung down to
+# 1e-3 of the level change. The loaded tank reaches Q 8.8 with fast devices and
+# slow resistors and capacitors, where windows 10 periods after the change
+# still read the gain 0.06 dB high.
+TANK_Q = 9.0
+SETTLE_RESIDUAL = 1e-3
+SETTLE_PERIODS = math.ceil(TANK_Q / math.pi * math.log(1 / SETTLE_RESIDUAL))
 RING_EARLY_S = (1e-9, 3e-9)
 RING_LATE_S = (5e-9, 7e-9)
 MODE_TOLERANCE = 0.10
@@ -252,7 +260,17 @@ def worst(values, pick):
     return pick(values)
 
 
-def settled_gain(name, time, source, differential, frequency, stop):
+def settled_gain(name, time, source, differential, frequency, onset, stop):
+    # Refuse windows that open before the tank has settled from the level change.
+    first = stop - 2 * GAIN_PERIODS / frequency
+    periods = (first - onset) * frequency
+    if periods < SETTLE_PERIODS - 0.01:
+        raise MeasureError(f"{name}: the windows open {periods:.1f} periods after the level change, "
+                           f"before the {SETTLE_PERIODS} that the tank needs")
+    return window_gain(name, time, source, differential, frequency, stop)
+
+
+def window_gain(name, time, source, differential, frequency, stop):
     # Refuse a gain that still moves between the last two windows.
     gains = []
     for end in (stop - GAIN_PERIODS / frequency, stop):
@@ -326,8 +344,9 @@ def tran_figures(folder):
 
     # gain at both levels, incident voltage is half the EMF
     figures = {}
-    for name, stop in (("gain_ss_db", setup["step_s"]), ("gain_22_db", setup["toggle_s"])):
-        figures[name] = settled_gain(name, time, source, differential, frequency, stop)
+    for name, onset, stop in (("gain_ss_db", setup["tone_s"], setup["step_s"]),
+                              ("gain_22_db", setup["step_s"], setup["toggle_s"])):
+        figures[name] = settled_gain(name, time, source, differential, frequency, onset, stop)
     figures["compression_db"] = figures["gain_ss_db"] - figures["gain_22_db"]
 
     # common-mode ring after the kick
@@ -345,14 +364,14 @@ def tran_figures(folder):
 
 def tran_wire_figures(folder):
     folder = Path(folder)
-    setup = read_setup(folder / "tran_wire_setup.txt", ["tone_hz", "stop_s", "kick_s", "open_stop_s"])
+    setup = read_setup(folder / "tran_wire_setup.txt", ["tone_hz", "tone_s", "stop_s", "kick_s", "open_stop_s"])
     path = folder / "tran_wire.txt"
     table = read_table(path)
     time = column(table, "time", path)
     check_complete(time, setup["stop_s"])
     output = column(table, "v(outp)", path) - column(table, "v(outn)", path)
     figures = {"gain_wire_db": settled_gain(
-        "gain_wire_db", time, column(table, "v(src)", path), output, setup["tone_hz"], time[-1])}
+        "gain_wire_db", time, column(table, "v(src)", path), output, setup["tone_hz"], setup["tone_s"], time[-1])}
 
     # common-mode ring with the input open, against the chip's vss
     path = folder / "tran_open.txt"

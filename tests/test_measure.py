@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from lunba import measure
 from lunba.measure import MeasureError
@@ -42,7 +43,7 @@ GAIN_WIRE_DB = 18.5
 
 
 def tran_case(folder, ring_tau=RING_TAU):
-    kick, tone, step, toggle = 0.3e-9, 20 * PERIOD, 50 * PERIOD, 80 * PERIOD
+    kick, tone, step, toggle = 0.3e-9, 20 * PERIOD, 60 * PERIOD, 100 * PERIOD
     stop = toggle + 12e-9
     time = jittered_time(stop, PERIOD / 40)
 
@@ -74,7 +75,7 @@ def tran_case(folder, ring_tau=RING_TAU):
 
 def wire_case(folder, ring_tau=RING_TAU):
     # -40 dBm through the input wire, lower gain
-    time = jittered_time(30 * PERIOD, PERIOD / 40)
+    time = jittered_time(40 * PERIOD, PERIOD / 40)
     source = 6.32e-3 * np.sin(2 * np.pi * TONE * time)
     output = 10 ** (GAIN_WIRE_DB / 20) * source / 2
     write_table(folder / "tran_wire.txt", {
@@ -89,7 +90,7 @@ def wire_case(folder, ring_tau=RING_TAU):
     write_table(folder / "tran_open.txt", {
         "time": time, "v(outp)": common + bounce, "v(outn)": common + bounce, "v(xfix.vss)": bounce})
     write_setup(folder / "tran_wire_setup.txt", {
-        "tone_hz": TONE, "stop_s": 30 * PERIOD, "kick_s": kick, "open_stop_s": stop})
+        "tone_hz": TONE, "tone_s": 0.0, "stop_s": 40 * PERIOD, "kick_s": kick, "open_stop_s": stop})
 
 
 def stress_case(folder):
@@ -457,6 +458,42 @@ def test_tran_refuses_unsettled_tone(tmp_path):
     columns["v(outn)"] = 1.19 + (table["v(outn)"] - 1.19) * growth
     write_table(tmp_path / "tran.txt", columns)
     with pytest.raises(MeasureError, match="not settled"):
+        measure.tran_figures(tmp_path)
+
+
+def tank_onset(q, periods):
+    """Tone switched on at t = 0 into a 2.375 GHz resonator, output as a gain of 20 log |H|."""
+    centre = 2 * np.pi * 2.375e9
+    tank = signal.lti([centre / q, 0], [1, centre / q, centre ** 2])
+    time = np.arange(0, periods * PERIOD, PERIOD / 80)
+    source = np.sin(2 * np.pi * TONE * time)
+    _, response, _ = signal.lsim(tank, source, time)
+    steady_db = 20 * np.log10(abs(tank.freqresp([2 * np.pi * TONE])[1][0]))
+    return time, source, response / 2, steady_db
+
+
+def test_gain_windows_after_a_q9_onset():
+    print("tone switched on into a Q = 9 tank, windows 10 periods and then SETTLE_PERIODS after it")
+    time, source, output, steady_db = tank_onset(9, 60)
+
+    # the old windows, opening 10 periods after the onset, see the ring
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.window_gain("gain", time, source, output, TONE, 30 * PERIOD)
+
+    # the new windows accept and read the steady gain
+    stop = (measure.SETTLE_PERIODS + 2 * measure.GAIN_PERIODS) * PERIOD
+    gain = measure.settled_gain("gain", time, source, output, TONE, 0.0, stop)
+    print(f"settled gain {gain:.4f} dB against {steady_db:.4f} dB")
+    assert gain == pytest.approx(steady_db, abs=0.01)
+
+
+def test_tran_refuses_windows_before_the_tank_settles(tmp_path):
+    print("step placed 30 periods after the tone, so its windows open 10 periods in")
+    tran_case(tmp_path)
+    setup = measure.read_setup(tmp_path / "tran_setup.txt", [])
+    setup["step_s"] = setup["tone_s"] + 30 * PERIOD
+    write_setup(tmp_path / "tran_setup.txt", setup)
+    with pytest.raises(MeasureError, match="before the 20"):
         measure.tran_figures(tmp_path)
 
 
