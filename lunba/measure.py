@@ -297,25 +297,31 @@ def stress_figures(mode, time, nodes, frequency, start, stop):
         raise MeasureError(f"{mode}: window {start:.4g} to {stop:.4g} s holds too few points")
     node = {name: values[inside] for name, values in nodes.items()}
 
-    # peak magnitudes over every device
+    # lowest source or drain against the bulk
+    def lowest(names):
+        return float(min((node[name] - node["vss"]).min() for name in names))
+
+    figures = {
+        f"{mode}_out_peak_v": float((np.maximum(node["outp"], node["outn"]) - node["vss"]).max()),
+        f"{mode}_m2_vds_peak_v": max(peak(node["outp"] - node["dp"]), peak(node["outn"] - node["dn"])),
+        f"{mode}_mixer_vgs_peak_v": max(peak(node["outp"] - node["mid"]), peak(node["outn"] - node["mid"])),
+        f"{mode}_switch_low_v": lowest(("id", "is", "od", "os")),
+    }
+    figures.update({f"{mode}_{name}": value for name, value in device_extremes(node).items()})
+    return figures
+
+
+def device_extremes(node):
+    # Take peak magnitudes over every device, and the lowest junction against the bulk.
     oxide, channel, junctions = [], [], set()
     for drain, gate, source in STRESS_DEVICES.values():
         oxide += [peak(node[gate] - node[source]), peak(node[gate] - node[drain])]
         channel.append(peak(node[drain] - node[source]))
         junctions.update((drain, source))
-
-    # lowest source or drain against the bulk
-    def lowest(names):
-        return float(min((node[name] - node["vss"]).min() for name in names))
-
     return {
-        f"{mode}_out_peak_v": float((np.maximum(node["outp"], node["outn"]) - node["vss"]).max()),
-        f"{mode}_m2_vds_peak_v": max(peak(node["outp"] - node["dp"]), peak(node["outn"] - node["dn"])),
-        f"{mode}_mixer_vgs_peak_v": max(peak(node["outp"] - node["mid"]), peak(node["outn"] - node["mid"])),
-        f"{mode}_switch_low_v": lowest(("id", "is", "od", "os")),
-        f"{mode}_junction_low_v": lowest(sorted(junctions)),
-        f"{mode}_oxide_peak_v": max(oxide),
-        f"{mode}_vds_peak_v": max(channel),
+        "junction_low_v": float(min((node[name] - node["vss"]).min() for name in sorted(junctions))),
+        "oxide_peak_v": max(oxide),
+        "vds_peak_v": max(channel),
     }
 
 
@@ -415,6 +421,64 @@ def tran_stress_figures(folder):
     return figures
 
 
+def read_nodes(path, extra=()):
+    table = read_table(path)
+    time = column(table, "time", path)
+    nodes = {name: column(table, vector, path) for name, vector in STRESS_NODES.items()
+             if name != "src" or "v(src)" in table}
+    return time, nodes, {name: column(table, name, path) for name in extra}
+
+
+def ibias_figures(folder):
+    folder = Path(folder)
+    setup = read_setup(folder / "ibias_setup.txt", ["fault_s", "return_s", "stop_s", "vdd_v"])
+    fault, back, stop = setup["fault_s"], setup["return_s"], setup["stop_s"]
+    figures = {}
+    for case in ("absent", "doubled"):
+        path = folder / f"ibias_{case}.txt"
+        time, nodes, extra = read_nodes(path, ["i(vsupply)"])
+        check_complete(time, stop)
+        current = -extra["i(vsupply)"]
+
+        # supply current late in each phase
+        for phase, end in (("before", fault), ("during", back), ("after", stop)):
+            idle = mean_over(time, current, end - POWER_WINDOW_S, end)
+            figures[f"{case}_supply_{phase}_ma"] = 1e3 * idle
+
+        # device voltages over the fault and the recovery, then the bias's return
+        inside = time >= fault
+        extremes = device_extremes({name: values[inside] for name, values in nodes.items()})
+        figures.update({f"{case}_{name}": value for name, value in extremes.items()})
+        figures[f"{case}_nb_before_v"] = mean_over(time, nodes["nb"], fault - POWER_WINDOW_S, fault)
+        figures[f"{case}_nb_during_v"] = mean_over(time, nodes["nb"], back - POWER_WINDOW_S, back)
+        figures[f"{case}_recovery_ns"] = 1e9 * settle_time(time, nodes["nb"], back, BIAS_TOLERANCE,
+                                                           POWER_WINDOW_S)
+    return figures
+
+
+def gain_toggle_figures(folder):
+    folder = Path(folder)
+    setup = read_setup(folder / "gain_toggle_setup.txt", ["tone_hz", "low_s", "high_s", "stop_s"])
+    frequency, low, high, stop = (setup[key] for key in ("tone_hz", "low_s", "high_s", "stop_s"))
+    path = folder / "gain_toggle.txt"
+    time, nodes, _ = read_nodes(path)
+    check_complete(time, stop)
+    stop = time[-1]
+    source, differential = nodes["src"], nodes["outp"] - nodes["outn"]
+
+    # gain in each phase, and the envelope's settling after each edge
+    figures = {}
+    for name, onset, end in (("gain_high_db", 0.0, low), ("gain_low_db", low, high),
+                             ("gain_again_db", high, stop)):
+        figures[name] = settled_gain(name, time, source, differential, frequency, onset, end)
+    for name, edge, end in (("to_low_settle_ns", low, high), ("to_high_settle_ns", high, stop)):
+        centres, amplitudes = envelope(time, differential, frequency, edge - MODE_LEAD_S, end)
+        figures[name] = 1e9 * settle_time(centres, amplitudes, edge, MODE_TOLERANCE, MODE_HOLD_S)
+    figures["gain_return_db"] = figures["gain_again_db"] - figures["gain_high_db"]
+    figures.update(device_extremes(nodes))
+    return figures
+
+
 def power_figures(folder):
     folder = Path(folder)
     setup = read_setup(folder / "power_setup.txt", ["vdd_v", "reference_a", "ramp_s"])
@@ -489,7 +553,8 @@ def print_figures(figures):
 
 
 BENCHES = {"tran": tran_figures, "tran_wire": tran_wire_figures, "tran_stress": tran_stress_figures,
-           "sp": sp_figures, "power": power_figures}
+           "sp": sp_figures, "power": power_figures, "ibias_steps": ibias_figures,
+           "gain_toggle": gain_toggle_figures}
 
 
 def main(argv=None):

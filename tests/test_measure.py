@@ -588,3 +588,56 @@ def test_command_fails_on_bad_input(tmp_path):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert run_command(["power"]).returncode != 0
+
+
+# reference-current steps and gain toggles, run outside CI
+def static_nodes(time, skip=()):
+    return {measure.STRESS_NODES[name]: np.full_like(time, VSS + level)
+            for name, (level, _, _) in STRESS_WAVES.items() if name not in skip} | {
+        measure.STRESS_NODES["vss"]: np.full_like(time, VSS), measure.STRESS_NODES["sw"]: np.full_like(time, VSS)}
+
+
+def test_ibias_figures(tmp_path):
+    print("reference cut, then doubled, with known currents and a 50 ns recovery of nb")
+    fault, back, stop, tau = 1.5e-6, 4.5e-6, 7.5e-6, 50e-9
+    time = jittered_time(stop, 1e-9)
+    for case, scale in (("absent", 0.1), ("doubled", 2.0)):
+        # the reference returns over the bench's 10 ns edge
+        during = (time >= fault) & (time < back + 10e-9)
+        after = np.clip(time - back - 10e-9, 0, None)
+        current = np.where(during, -8e-3 * scale, -8e-3)
+        bias = np.where(during, 0.5 * scale, 0.5 + 0.5 * (scale - 1) * np.exp(-after / tau))
+        columns = {"time": time, "i(vsupply)": current} | static_nodes(time, skip=("nb",))
+        columns[measure.STRESS_NODES["nb"]] = bias
+        write_table(tmp_path / f"ibias_{case}.txt", columns)
+    write_setup(tmp_path / "ibias_setup.txt", {"fault_s": fault, "return_s": back, "stop_s": stop, "vdd_v": 1.2})
+    figures = measure.ibias_figures(tmp_path)
+    print(figures)
+    assert figures["absent_supply_during_ma"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["doubled_supply_during_ma"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["doubled_supply_after_ma"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["doubled_nb_during_v"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["doubled_recovery_ns"] == pytest.approx(10 + 50 * math.log(0.5 / 0.005), abs=2)
+    assert figures["absent_vds_peak_v"] == pytest.approx(1.2 - 0.45, abs=1e-6)
+
+
+def test_gain_toggle_figures(tmp_path):
+    print("20 dB in high gain, 4 dB in low gain, 1 ns envelope after each edge")
+    low, high, stop, tau = 40 * PERIOD, 80 * PERIOD, 120 * PERIOD, 1e-9
+    time = jittered_time(stop, PERIOD / 40)
+    source = 50e-3 * np.sin(2 * np.pi * TONE * time)
+    high_gain, low_gain = 10.0, 10 ** (4 / 20)
+    to_low = low_gain + (high_gain - low_gain) * np.exp(-np.clip(time - low, 0, None) / tau)
+    back = high_gain + (low_gain - high_gain) * np.exp(-np.clip(time - high, 0, None) / tau)
+    gain = np.where(time < low, high_gain, np.where(time < high, to_low, back))
+    columns = {"time": time, "v(src)": source} | static_nodes(time, skip=("outp", "outn"))
+    columns["v(outp)"] = 1.2 + gain * source / 4
+    columns["v(outn)"] = 1.2 - gain * source / 4
+    write_table(tmp_path / "gain_toggle.txt", columns)
+    write_setup(tmp_path / "gain_toggle_setup.txt", {"tone_hz": TONE, "low_s": low, "high_s": high, "stop_s": stop})
+    figures = measure.gain_toggle_figures(tmp_path)
+    print(figures)
+    assert figures["gain_high_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_low_db"] == pytest.approx(4.0, abs=0.01)
+    assert figures["gain_return_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["to_low_settle_ns"] == pytest.approx(math.log((high_gain - low_gain) / (0.1 * low_gain)), abs=0.2)
