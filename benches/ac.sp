@@ -15,8 +15,10 @@ Rmode mode gain_lo 1k
 
 Xfix rfin outp outn gain_lo supply lunba_fixture
 
-* 1 MHz steps, so points 100, 150 and 200 are 2.40, 2.45 and 2.50 GHz
-.ac lin 301 2.3g 2.6g
+* 5 MHz steps, so points 20, 30 and 40 are 2.40, 2.45 and 2.50 GHz
+* The loaded tank's band is some 270 MHz wide, and at tt 1 MHz steps gave the
+* same gain and imbalance figures.
+.ac lin 61 2.3g 2.6g
 
 .control
 set num_threads=1
@@ -35,11 +37,11 @@ run
 let gain = gain_of(v(outp), v(outn))
 let phase_error = phase_error_of(v(outp), v(outn), v(xfix.vss))
 let amplitude_error = amplitude_error_of(v(outp), v(outn), v(xfix.vss))
-let gain_min_db = vecmin(gain[100,200])
-let gain_2g45_db = gain[150]
+let gain_min_db = vecmin(gain[20,40])
+let gain_2g45_db = gain[30]
 let gain_peak_ghz = vecmax(real(frequency)*(gain ge vecmax(gain)))/1e9
-let phase_hg = vecmax(phase_error[100,200])
-let amplitude_hg = vecmax(amplitude_error[100,200])
+let phase_hg = vecmax(phase_error[20,40])
+let amplitude_hg = vecmax(amplitude_error[20,40])
 wrdata ac_hg.txt gain phase_error
 
 * switch to low gain and measure again
@@ -49,9 +51,9 @@ run
 let gain = gain_of(v(outp), v(outn))
 let phase_error = phase_error_of(v(outp), v(outn), v(xfix.vss))
 let amplitude_error = amplitude_error_of(v(outp), v(outn), v(xfix.vss))
-let gain_lg_db = gain[150]
-let phase_imbalance_lg_deg = vecmax(phase_error[100,200])
-let amplitude_lg = vecmax(amplitude_error[100,200])
+let gain_lg_db = gain[30]
+let phase_imbalance_lg_deg = vecmax(phase_error[20,40])
+let amplitude_lg = vecmax(amplitude_error[20,40])
 wrdata ac_lg.txt gain phase_error
 
 * combine both modes
