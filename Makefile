@@ -6,7 +6,7 @@ CONFIG := signoff/lunba.toml
 BENCHES := ac noise sp tran tran_wire tran_stress power model
 CORNER ?= tt
 
-.PHONY: all setup passives model results test signoff layout layout-png crossings datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup passives model results test signoff layout layout-png extract crossings datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
 
 all: results
 
@@ -56,6 +56,12 @@ crossings: passives layout
 # draw the core with the kit's PCells
 layout:
 	$(PYTHON_EXE) layout/lunba_core.py build/layout/lunba_core.gds
+
+# simulate one device per drawn cell: merge Magic's fingers into the drawn cells
+# An empty merged gives Magic's own netlist, which the merge reads.
+extract: layout
+	signoff extract signoff/lunba_core.toml lunba_core -D merged= --to build/extracted/magic --out build/extracted/magic_log
+	$(PYTHON) -m lunba.extracted build/extracted/magic/lunba_core.spice build/layout/lunba_core.cells.json build/extracted/lunba_core_cells.spice
 
 # picture of the drawn core for the documents
 layout-png: layout

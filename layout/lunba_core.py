@@ -1,5 +1,6 @@
 """Lunba core layout"""
 
+import json
 import os
 import sys
 
@@ -54,6 +55,15 @@ UPPER_ROW = [
     (5, "gn", "sn", "dn"),
 ]
 DUMMY_COLUMNS = (-6, 0, 6)
+
+# replica row on the axis, between two dummies
+REPLICA_COLUMN = 0
+REPLICA_DUMMY_COLUMNS = (-1, 1)
+
+# PCells and their parameters
+INPUT_DEVICE = ("rfnmos", {"w": "25u", "l": "0.13u", "ng": "5"})
+REPLICA_DEVICE = ("rfnmos", {"w": "5u", "l": "0.13u", "ng": "1"})
+CASCODE_DEVICE = ("nmos", {"w": "100u", "l": "0.13u", "ng": "20"})
 
 # Metal5 risers and jumpers that join the upper and lower trunks
 # Each n-side one is the p-side one turned by 180 degrees.
@@ -223,13 +233,13 @@ def draw_half(layout, half_cell, device, cascode):
 
 def draw_replica_row(top, replica):
     y = -1.66
-    for column in (-1, 0, 1):
+    for column in sorted((REPLICA_COLUMN,) + REPLICA_DUMMY_COLUMNS):
         top.place(replica, column_x(column), y)
-    for column in (-1, 1):
+    for column in REPLICA_DUMMY_COLUMNS:
         short_dummy(top, column_x(column), y, 3.32)
 
     # tie gate and drain of the replica
-    x = column_x(0)
+    x = column_x(REPLICA_COLUMN)
     top.box("Metal2", x + 0.71, y + 1.82, x + 1.30, y + 2.02)
     top.vias("Via1", x + 0.71, y + 1.82, x + 1.01, y + 2.02, margin=0.05, margin_y=0.005)
 
@@ -290,6 +300,53 @@ def draw_ring(top, layout):
         top.box("Metal1", x2 - 1.3, y + 0.11, x2 - 0.08, y + 0.89)
 
 
+def mirrored(net):
+    # exchange p and n, as the lower half does
+    if net[-1] in "pn":
+        return net[:-1] + {"p": "n", "n": "p"}[net[-1]]
+    return net
+
+
+def drawn_cells():
+    """Every placed device with its nets, in the order drawn."""
+    cells = []
+    counts = {}
+
+    def add(prefix, device, nets, rfmode, place, numbered=True):
+        pcell, parameters = device
+        counts[prefix] = counts.get(prefix, 0) + 1
+        cells.append({
+            "name": prefix + (str(counts[prefix]) if numbered else ""),
+            "pcell": pcell,
+            "model": "sg13_lv_nmos",
+            "nets": list(nets),
+            "w_um": float(parameters["w"].rstrip("u")),
+            "l_um": float(parameters["l"].rstrip("u")),
+            "ng": int(parameters["ng"]),
+            "rfmode": rfmode,
+            "place": place,
+        })
+
+    # list the input rows, the upper as drawn and the lower as its mirror
+    # A shorted dummy carries nothing, and its fingers come out of the
+    # extraction with no RF flag, so its rfmode is left open (None).
+    for row, rename in (("upper", str), ("lower", mirrored)):
+        for column, gate, source, drain in UPPER_ROW:
+            nets = [rename(drain), rename(gate), rename(source), "vss"]
+            add("XM1" + nets[1][-1], INPUT_DEVICE, nets, 1, "%s row, column %d" % (row, column))
+        for column in DUMMY_COLUMNS:
+            add("XD", INPUT_DEVICE, ["vss"] * 4, None, "%s row, column %d" % (row, column))
+        nets = [rename("outp"), "vdd", rename("dp"), "vss"]
+        add("XM2" + nets[0][-1], CASCODE_DEVICE, nets, 0, "%s cascode" % row, numbered=False)
+
+    # list the replica row
+    add("XM3", REPLICA_DEVICE, ["nb", "nb", "nr", "vss"], 1, "replica row, column %d" % REPLICA_COLUMN,
+        numbered=False)
+    for column in REPLICA_DUMMY_COLUMNS:
+        add("XD", REPLICA_DEVICE, ["vss"] * 4, None, "replica row, column %d" % column)
+    return cells
+
+
 def build(path):
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
@@ -300,9 +357,9 @@ def build(path):
     top = Canvas(layout, top_cell)
 
     print("lunba_core: drawing devices")
-    device = layout.create_cell("rfnmos", "SG13_dev", {"w": "25u", "l": "0.13u", "ng": "5"})
-    replica = layout.create_cell("rfnmos", "SG13_dev", {"w": "5u", "l": "0.13u", "ng": "1"})
-    cascode = layout.create_cell("nmos", "SG13_dev", {"w": "100u", "l": "0.13u", "ng": "20"})
+    device = layout.create_cell(INPUT_DEVICE[0], "SG13_dev", INPUT_DEVICE[1])
+    replica = layout.create_cell(REPLICA_DEVICE[0], "SG13_dev", REPLICA_DEVICE[1])
+    cascode = layout.create_cell(CASCODE_DEVICE[0], "SG13_dev", CASCODE_DEVICE[1])
     draw_half(layout, half_cell, device, cascode)
 
     # mirror the half about the axis
@@ -351,6 +408,13 @@ def build(path):
     layout.write(path, options)
     box = top_cell.dbbox()
     print("lunba_core: wrote %s, %.2f x %.2f um" % (path, box.width(), box.height()))
+
+    # list the drawn cells beside the GDS for the merge of Magic's fingers
+    cells_path = os.path.splitext(path)[0] + ".cells.json"
+    with open(cells_path, "w") as handle:
+        json.dump({"cell": "lunba_core", "devices": drawn_cells()}, handle, indent=1)
+        handle.write("\n")
+    print("lunba_core: wrote %s, %d drawn cells" % (cells_path, len(drawn_cells())))
 
 
 def render(gds, png):
