@@ -147,13 +147,19 @@ def merge(text, cells):
         shared[key] = dict(next(iter(flags)))
 
     # write the drawn cells in their own order
+    # A shorted dummy is left out, as LVS drops it: it carries nothing, and
+    # its PSP instance only slows every run.
     devices = []
+    dummies = 0
     for cell in cells:
         flags = shared[cell_key(cell)]
         rfmode = int(value(flags.get("rfmode", "0")))
         if cell["rfmode"] is not None and cell["rfmode"] != rfmode:
             raise MergeError("%s: drawn with rfmode=%s, extracted with rfmode=%d"
                              % (cell["name"], cell["rfmode"], rfmode))
+        if len(set(cell["nets"])) == 1:
+            dummies += 1
+            continue
         words = [cell["name"]] + cell["nets"] + [cell["model"]]
         words += ["w=" + micron(cell["w_um"] * 1e-6), "l=" + micron(cell["l_um"] * 1e-6), "ng=%d" % cell["ng"]]
         words += ["%s=%s" % item for item in sorted(flags.items())]
@@ -162,7 +168,8 @@ def merge(text, cells):
     lines = ["* %s, extracted by Magic, one device per drawn cell" % name,
              ".subckt %s %s" % (name, " ".join(ports))]
     lines += devices + capacitors + [".ends %s" % name]
-    return "\n".join(lines) + "\n", len(fingers), len(devices), len(capacitors)
+    counts = {"fingers": len(fingers), "devices": len(devices), "dummies": dummies, "capacitors": len(capacitors)}
+    return "\n".join(lines) + "\n", counts
 
 
 def wiring_farads(text):
@@ -182,14 +189,16 @@ def main(argv=None):
         cells = json.load(handle)["devices"]
     print("extracted: merging %s against %d drawn cells" % (args.magic, len(cells)))
     try:
-        merged, finger_count, device_count, capacitor_count = merge(text, cells)
+        merged, counts = merge(text, cells)
     except MergeError as error:
         print("extracted: refused: %s" % error, file=sys.stderr)
         return 1
     with open(args.out, "w") as handle:
         handle.write(merged)
-    print("extracted: %d fingers into %d devices, %d capacitors of %.1f fF kept, wrote %s"
-          % (finger_count, device_count, capacitor_count, wiring_farads(merged) * 1e15, args.out))
+    print("extracted: %d fingers into %d devices and %d shorted dummies left out, %d capacitors of %.1f fF kept"
+          % (counts["fingers"], counts["devices"], counts["dummies"], counts["capacitors"],
+             wiring_farads(merged) * 1e15))
+    print("extracted: wrote %s" % args.out)
     return 0
 
 

@@ -48,7 +48,6 @@ MERGED = """* cell, extracted by Magic, one device per drawn cell
 XA1 d g s vss sg13_lv_nmos w=6u l=0.13u ng=3 pre_layout=0 rfmode=1
 XA2 d g s vss sg13_lv_nmos w=6u l=0.13u ng=3 pre_layout=0 rfmode=1
 XB out vdd d vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=0
-XD1 vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 pre_layout=0
 Cw0 d g 1.5e-15
 Cw1 d out 2.25f
 Cw2 s vss 0.5e-15
@@ -61,10 +60,10 @@ def drop_finger(text, name):
 
 
 def test_merge_gives_one_device_per_cell():
-    print("merging 9 synthetic fingers into 4 drawn cells")
-    text, fingers, devices, capacitors = extracted.merge(MAGIC, CELLS)
+    print("merging 9 synthetic fingers into 3 drawn cells and a dummy")
+    text, counts = extracted.merge(MAGIC, CELLS)
     assert text == MERGED
-    assert (fingers, devices, capacitors) == (9, 4, 3)
+    assert counts == {"fingers": 9, "devices": 3, "dummies": 1, "capacitors": 3}
     assert extracted.wiring_farads(text) == pytest.approx(4.25e-15)
 
 
