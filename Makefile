@@ -6,7 +6,7 @@ CONFIG := signoff/lunba.toml
 BENCHES := ac noise sp tran tran_wire tran_stress power model
 CORNER ?= tt
 
-.PHONY: all setup passives model results test signoff layout layout-png crossings checks datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup passives model results test signoff layout layout-png extract crossings checks datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
 
 all: results
 
@@ -26,10 +26,10 @@ build/model/lunba_lna.osdi: model/lunba_lna.va
 	openvaf model/lunba_lna.va -o $@
 
 # run every bench once at one corner and print its figures
-results: passives layout model
+results: passives extract model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
-sim-%: passives layout model
+sim-%: passives extract model
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # generator and measurement tests
@@ -37,14 +37,14 @@ test: passives
 	$(PYTHON) -m pytest -v tests
 
 # full sign-off at every corner, with mismatch and planted faults
-signoff: passives layout model
+signoff: passives extract model
 	signoff run $(CONFIG)
 	signoff run signoff/lunba_core.toml
 	@cat signoff/pending
 
 # every bench once at the corner crossings, outside CI
 # Every run goes ahead when one misses a row, and the target fails at the end.
-crossings: passives layout
+crossings: passives extract
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner ff_cold --samples 0 --at temp=85 --at vdd=1.08 --out build/crossings/ff_hot_low || status=1; \
 	signoff sim $(CONFIG) $(BENCHES) --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/ss_cold_high || status=1; \
@@ -54,7 +54,7 @@ crossings: passives layout
 	exit $$status
 
 # reference current cut and doubled, and gain_lo toggled under a tone, outside CI
-checks: passives layout
+checks: passives extract
 	@status=0; \
 	signoff sim longruns/lunba_checks.toml ibias_steps --corner ss_cold,ff_cold --samples 0 --out build/checks/ibias || status=1; \
 	signoff sim longruns/lunba_checks.toml gain_toggle --corner ff_cold --samples 0 --out build/checks/gain_toggle || status=1; \
@@ -64,12 +64,18 @@ checks: passives layout
 layout:
 	$(PYTHON_EXE) layout/lunba_core.py build/layout/lunba_core.gds
 
+# simulate one device per drawn cell: merge Magic's fingers into the drawn cells
+# An empty merged gives Magic's own netlist, which the merge reads.
+extract: layout
+	signoff extract signoff/lunba_core.toml lunba_core -D merged= --to build/extracted/magic --out build/extracted/magic_log
+	$(PYTHON) -m lunba.extracted build/extracted/magic/lunba_core.spice build/layout/lunba_core.cells.json build/extracted/lunba_core_cells.spice
+
 # picture of the drawn core for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/lunba_core.py --png build/layout/lunba_core.gds doc/lunba_core_layout.png
 
 # two tones on the transistors at tt, outside CI
-iip3-transistors: passives layout
+iip3-transistors: passives extract
 	signoff sim longruns/lunba_long.toml iip3_transistors --corner tt --samples 0 --out build/iip3_transistors
 
 # plots and tables of the datasheet from the last sign-off run
