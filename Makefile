@@ -66,7 +66,7 @@ layout:
 
 # simulate one device per drawn cell: merge Magic's fingers into the drawn cells
 # An empty merged gives Magic's own netlist, which the merge reads.
-extract: layout
+extract: setup layout
 	signoff extract signoff/lunba_core.toml lunba_core -D merged= --to build/extracted/magic --out build/extracted/magic_log
 	$(PYTHON) -m lunba.extracted build/extracted/magic/lunba_core.spice build/layout/lunba_core.cells.json build/extracted/lunba_core_cells.spice
 
