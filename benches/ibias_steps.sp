@@ -5,7 +5,7 @@
 .include benches/lunba_fixture.spice
 
 * the reference steps to 100u + extra at fault_t and back at return_t
-.param extra=-100u fault_t=1.5u return_t=4.5u stop_t=7.5u
+.param extra=-100u fault_t=1.5u return_t=21.5u stop_t=25u
 .csparam fault_s={fault_t}
 .csparam return_s={return_t}
 .csparam stop_s={stop_t}
