@@ -23,6 +23,10 @@ CELL_HALF_WIDTH = 3.64
 ROW_Y = 8.4             # bottom of the upper row
 CASCODE_X = -5.25
 CASCODE_Y = 14.8
+CASCODE_BARS_X = (0.045, 10.455)  # Metal3 bars, from the cascode's corner
+CASCODE_SOURCE_BAR = (0.1, 2.3)
+CASCODE_DRAIN_BAR = (2.7, 4.9)
+CASCODE_EXIT = (6.0, 9.0)         # drains out to outp at the top edge
 RING = (-49.0, -22.6, 49.0, 22.6)
 TRUNK_LEFT = -49.0
 TRUNK_RIGHT = 37.1
@@ -34,10 +38,13 @@ NR_TRUNK = (-0.36, 0.36)  # Metal3 on the axis, under the nb trunk
 # Each gate trunk lies beside the other half's drain trunk, which swings in
 # phase with it in differential mode, so their coupling adds little input
 # capacitance. Two gate trunks side by side added about 30 fF between gp and gn.
+# Each source trunk carries a whole half (4.66 mA at ff_cold) to its label, so
+# it is 2.6 um wide against the 2 mA/um of Metal4. tests/test_layout.py holds
+# every trunk to that rule.
 TRUNKS = {
-    "gp": (11.3, 12.5), "dn": (9.0, 11.0),
-    "dp": (6.7, 8.7), "gn": (5.2, 6.4),
-    "sp": (2.9, 4.9), "sn": (0.6, 2.6),
+    "gp": (12.5, 13.7), "dn": (10.2, 12.2),
+    "dp": (7.9, 9.9), "gn": (6.4, 7.6),
+    "sp": (3.5, 6.1), "sn": (0.6, 3.2),
 }
 
 # column of the upper row: gate, source and drain trunks
@@ -66,8 +73,9 @@ REPLICA_DEVICE = ("rfnmos", {"w": "5u", "l": "0.13u", "ng": "1"})
 CASCODE_DEVICE = ("nmos", {"w": "100u", "l": "0.13u", "ng": "20"})
 
 # Metal5 risers and jumpers that join the upper and lower trunks
-# Each n-side one is the p-side one turned by 180 degrees.
-JUMPERS = {"gp": (-6.1, -4.9), "sp": (-4.6, -2.6), "dp": (-2.3, -0.3)}
+# Each n-side one is the p-side one turned by 180 degrees. The drain jumper
+# carries a whole half up to the cascode, so it is as wide as a source trunk.
+JUMPERS = {"gp": (-6.7, -5.5), "sp": (-5.2, -3.2), "dp": (-2.9, -0.3)}
 
 # strips of the rfnmos cells in cell coordinates
 STRIPS_M1 = [1.40, 1.92, 2.44, 2.96, 3.48, 4.00]
@@ -186,10 +194,10 @@ def draw_cascode(half, cascode):
         half.vias("Via1", x0 + centre - 0.105, y0, x0 + centre + 0.105, y0 + 5.0, margin=0.01, margin_y=0.06)
 
     # gather sources low and drains high on Metal3
-    half.box("Metal3", x0 + 0.045, y0 + 0.1, x0 + 10.455, y0 + 2.3)
-    half.box("Metal3", x0 + 0.045, y0 + 2.7, x0 + 10.455, y0 + 4.9)
+    for low, high in (CASCODE_SOURCE_BAR, CASCODE_DRAIN_BAR):
+        half.box("Metal3", x0 + CASCODE_BARS_X[0], y0 + low, x0 + CASCODE_BARS_X[1], y0 + high)
     for k, centre in enumerate(strips):
-        low, high = (0.1, 2.3) if k % 2 == 0 else (2.7, 4.9)
+        low, high = CASCODE_SOURCE_BAR if k % 2 == 0 else CASCODE_DRAIN_BAR
         half.vias("Via2", x0 + centre - 0.105, y0 + low, x0 + centre + 0.105, y0 + high, margin=0.01, margin_y=0.06)
 
     # join the gates with a poly bar above the active area
@@ -206,7 +214,7 @@ def draw_cascode(half, cascode):
     half.box("Metal5", x0 + 10.9, y0 + 4.96, VDD_X[1], y0 + 5.76)
 
     # bring the drains out at the top edge
-    half.box("Metal3", x0 + 6.0, y0 + 2.7, x0 + 9.0, RING[3] + 0.2)
+    half.box("Metal3", x0 + CASCODE_EXIT[0], y0 + CASCODE_DRAIN_BAR[0], x0 + CASCODE_EXIT[1], RING[3] + 0.2)
 
 
 def draw_half(layout, half_cell, device, cascode):
@@ -268,7 +276,7 @@ def draw_jumpers(top):
 
         # feed the cascode's sources from the drain jumper
         if net == "dp":
-            strap = (CASCODE_Y + 0.1, CASCODE_Y + 2.3)
+            strap = (CASCODE_Y + CASCODE_SOURCE_BAR[0], CASCODE_Y + CASCODE_SOURCE_BAR[1])
             shapes += [("Metal4", x1, strap[0], x2, strap[1]), ("Via3", x1, strap[0], x2, strap[1]),
                        ("Via4", x1, strap[0], x2, strap[1])]
             peak = strap[1]
@@ -394,7 +402,7 @@ def build(path):
         top.pin("Metal4", other, edge, -high, edge + 0.8, -low)
     top.pin("Metal4", "nb", edge, -0.3, edge + 0.8, 0.3)
     top.pin("Metal3", "nr", edge, NR_TRUNK[0], edge + 0.8, NR_TRUNK[1])
-    drain_x = (CASCODE_X + 6.0, CASCODE_X + 9.0)
+    drain_x = (CASCODE_X + CASCODE_EXIT[0], CASCODE_X + CASCODE_EXIT[1])
     top.pin("Metal3", "outp", drain_x[0], RING[3] - 0.3, drain_x[1], RING[3] + 0.2)
     top.pin("Metal3", "outn", drain_x[0], -RING[3] - 0.2, drain_x[1], -RING[3] + 0.3)
     top.pin("Metal5", "vdd", VDD_X[0], -0.6, VDD_X[1], 0.6)
