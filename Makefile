@@ -33,7 +33,7 @@ sim-%: passives extract model
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # generator and measurement tests
-test: passives
+test: passives layout
 	$(PYTHON) -m pytest -v tests
 
 # full sign-off at every corner, with mismatch and planted faults
