@@ -361,3 +361,102 @@ def wrdata_to_touchstone(wrdata_path, touchstone_path, names=None, z0=50.0):
     """Convert an ngspice wrdata file of S_i_j vectors to a Touchstone file."""
     frequency, s = read_wrdata(wrdata_path, names)
     return write_touchstone(touchstone_path, frequency, s, z0)
+
+
+def network(frequency, s, z0=50.0):
+    """Wrap S matrices (Hz, complex) in a scikit-rf Network of reference impedance z0."""
+    s = _s_array(s, None)
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) != len(s) or len(frequency) == 0:
+        raise ValueError(f"{len(frequency)} frequencies for {len(s)} S matrices")
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=z0)
+
+
+def one_port(frequency, impedance, z0=50.0):
+    """Return a one-port load of an impedance in ohm (a number or one a frequency).
+
+    An infinite impedance gives an open port. The load is referred to z0, which
+    should be the reference impedance of the port that it terminates.
+    """
+    if not isinstance(frequency, skrf.Frequency):
+        frequency = skrf.Frequency.from_f(np.asarray(frequency, dtype=float), unit="hz")
+    points = len(frequency)
+    impedance = np.broadcast_to(np.asarray(impedance, dtype=complex), (points,))
+    z0 = np.broadcast_to(np.asarray(z0, dtype=complex), (points,))
+    open_port = np.isinf(impedance)
+    if np.any(np.isnan(impedance)):
+        raise ValueError("load impedance is not a number")
+
+    # Reflect an open port exactly, where the ratio would be inf over inf
+    finite = np.where(open_port, 0, impedance)
+    gamma = np.where(open_port, 1.0, (finite - z0) / (finite + z0))
+    return skrf.Network(frequency=frequency, s=gamma.reshape(points, 1, 1), z0=z0.reshape(points, 1))
+
+
+def terminate(ports, loads):
+    """Terminate ports of a Network in impedances and return the rest.
+
+    loads maps 1-based port numbers to impedances in ohm: a number, an array
+    with one value a frequency, or math.inf for an open port. The ports that
+    stay keep their order and reference impedances.
+    """
+    count = ports.nports
+    if any(port < 1 or port > count for port in loads):
+        raise ValueError(f"loads {sorted(loads)} name a port outside 1..{count}")
+    if len(loads) >= count:
+        raise ValueError(f"terminating {len(loads)} of {count} ports leaves none")
+
+    # Connect from the highest port down, so that the lower numbers still hold
+    result = ports
+    for port in sorted(loads, reverse=True):
+        load = one_port(result.frequency, loads[port], result.z0[:, port - 1])
+        result = skrf.network.connect(result, port - 1, load, 0)
+    return result
+
+
+def float_pair(ports, plus, minus):
+    """Join two single-ended ports into one floating differential port.
+
+    The common mode is left open, as for a port between the two nodes with
+    no ground. The differential port takes the place of plus and is referred
+    to twice the pair's mean impedance, and minus is removed.
+    """
+    count = ports.nports
+    if plus == minus or not (1 <= plus <= count and 1 <= minus <= count):
+        raise ValueError(f"pair ({plus}, {minus}) is not two ports of 1..{count}")
+
+    # Move the pair to the front and split it into its two modes
+    others = [port for port in range(count) if port not in (plus - 1, minus - 1)]
+    mixed = ports.copy()
+    mixed.renumber([plus - 1, minus - 1] + others, list(range(count)))
+    mixed.se2gmm(p=1)
+
+    # Open the common mode, then put the differential port back in place of plus
+    joined = terminate(mixed, {2: math.inf})
+    place = plus - 1 - (minus < plus)
+    order = list(range(1, count - 1))
+    order.insert(place, 0)
+    joined.renumber(order, list(range(count - 1)))
+    return joined
+
+
+def write_wrdata(path, frequency, s):
+    """Write S_i_j vectors in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    frequency = np.asarray(frequency, dtype=float)
+    s = _s_array(s, None)
+    if len(frequency) != len(s) or len(frequency) == 0:
+        raise ValueError(f"{len(frequency)} frequencies for {len(s)} S matrices")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s))):
+        raise ValueError("frequencies or S-parameters are not finite")
+    count = s.shape[1]
+    names = ["frequency"]
+    columns = [frequency]
+    for row in range(count):
+        for col in range(count):
+            names += [f"S_{row + 1}_{col + 1}"] * 2
+            columns += [s[:, row, col].real, s[:, row, col].imag]
+    lines = [" ".join(f"{name:<20}" for name in names)]
+    lines += [" ".join(f"{value: .13e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path

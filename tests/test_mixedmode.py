@@ -8,6 +8,8 @@ import pytest
 
 from lunba import mixedmode
 
+import synthetic
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -164,3 +166,138 @@ def test_wrdata_malformed(tmp_path, name, message):
     print("converting", name)
     with pytest.raises(ValueError, match=message):
         mixedmode.wrdata_to_touchstone(CASES / name, tmp_path / "out.s2p")
+
+
+# termination and floating ports
+def series_two_port(frequency, impedance, z0=50.0):
+    impedance = np.broadcast_to(np.asarray(impedance, dtype=complex), (len(frequency),))
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = impedance / (impedance + 2 * z0)
+    s[:, 0, 1] = s[:, 1, 0] = 2 * z0 / (impedance + 2 * z0)
+    return mixedmode.network(frequency, s, z0)
+
+
+def nodal_ports(admittance, keep, shorted=(), loads=None):
+    # Load nodes by their impedances, ground the shorted ones, leave the rest open
+    admittance = admittance.copy()
+    for node, impedance in (loads or {}).items():
+        admittance[:, node, node] += 1 / impedance
+    alive = [node for node in range(admittance.shape[1]) if node not in shorted]
+    impedance = np.linalg.inv(admittance[:, alive][:, :, alive])
+    index = [alive.index(node) for node in keep]
+    return impedance[:, index][:, :, index]
+
+
+@pytest.mark.parametrize("load, expected", [
+    (50.0, 30 / 130),
+    (math.inf, 1.0),
+    (0.0, -0.25),
+    (20.0, 0.0),
+])
+def test_terminate_series_resistor(load, expected):
+    print(f"30 ohm in series, far port in {load} ohm")
+    frequency = np.array([1e9, 2e9])
+    result = mixedmode.terminate(series_two_port(frequency, 30.0), {2: load})
+    assert result.nports == 1
+    np.testing.assert_allclose(result.s[:, 0, 0], expected, atol=1e-12)
+
+
+def test_terminate_inductor_per_frequency():
+    print("30 ohm in series, far port in 1 nH, reflection at each frequency")
+    frequency = np.array([0.5e9, 2.45e9, 10e9])
+    load = 2j * np.pi * frequency * 1e-9
+    result = mixedmode.terminate(series_two_port(frequency, 30.0), {2: load})
+    np.testing.assert_allclose(result.s[:, 0, 0], (30 + load - 50) / (30 + load + 50), atol=1e-12)
+
+
+def test_terminate_lossless_stays_lossless():
+    print("series inductor closed by a capacitor reflects all power")
+    frequency = np.geomspace(0.1e9, 40e9, 9)
+    omega = 2 * np.pi * frequency
+    result = mixedmode.terminate(series_two_port(frequency, 1j * omega * 2e-9), {2: 1 / (1j * omega * 1e-12)})
+    np.testing.assert_allclose(np.abs(result.s[:, 0, 0]), 1.0, atol=1e-12)
+
+
+def test_terminate_port_swap():
+    print("terminating port 1 equals terminating port 3 of the swapped network")
+    frequency = np.array([1e9, 3e9])
+    ports = mixedmode.network(frequency, synthetic.ports_s(
+        np.linalg.inv(synthetic.nodal_admittance(frequency, 3, 4)), [50, 50, 50]))
+    swapped = ports.copy()
+    swapped.renumber([0, 2], [2, 0])
+    load = np.array([30 + 20j, 75 - 5j])
+    direct = mixedmode.terminate(ports, {1: load})
+    other = mixedmode.terminate(swapped, {3: load})
+    np.testing.assert_allclose(direct.s, other.s[:, ::-1, ::-1], atol=1e-12)
+
+
+def test_terminate_matches_nodal_algebra():
+    print("open, short and 1 nH on three nodes of a random active five-node network")
+    frequency = np.geomspace(0.1e9, 40e9, 7)
+    admittance = synthetic.nodal_admittance(frequency, 5, 7)
+    ports = mixedmode.network(frequency, synthetic.ports_s(np.linalg.inv(admittance), [50] * 5))
+    wire = 2j * np.pi * frequency * 1e-9
+    result = mixedmode.terminate(ports, {1: math.inf, 3: 0.0, 5: wire})
+    expected = synthetic.ports_s(
+        nodal_ports(admittance, [1, 3], shorted=[2], loads={4: wire}), [50, 50])
+    np.testing.assert_allclose(result.s, expected, atol=1e-10)
+    np.testing.assert_allclose(result.z0, 50)
+
+
+def test_terminate_refuses_bad_ports():
+    print("port 4 of a three-port, and every port at once")
+    frequency = np.array([1e9])
+    ports = mixedmode.network(frequency, np.zeros((1, 3, 3)))
+    with pytest.raises(ValueError, match="outside"):
+        mixedmode.terminate(ports, {4: 50.0})
+    with pytest.raises(ValueError, match="leaves none"):
+        mixedmode.terminate(ports, {1: 50.0, 2: 50.0, 3: 50.0})
+    with pytest.raises(ValueError, match="not a number"):
+        mixedmode.terminate(ports, {1: math.nan})
+
+
+def test_float_pair_resistors():
+    print("50 ohm from each node to ground and 100 ohm between them: 50 ohm floating")
+    frequency = np.array([1e9])
+    admittance = np.array([[[1 / 50 + 1 / 100, -1 / 100], [-1 / 100, 1 / 50 + 1 / 100]]])
+    ports = mixedmode.network(frequency, synthetic.ports_s(np.linalg.inv(admittance), [50, 50]))
+    result = mixedmode.float_pair(ports, 1, 2)
+    assert result.nports == 1
+    np.testing.assert_allclose(result.z0, 100)
+    np.testing.assert_allclose(result.s[:, 0, 0], (50 - 100) / (50 + 100), atol=1e-12)
+
+
+@pytest.mark.parametrize("plus, minus", [(2, 3), (3, 2), (1, 3), (3, 1)])
+def test_float_pair_matches_nodal_algebra(plus, minus):
+    print(f"floating port from {plus} to {minus} of a random active three-node network")
+    frequency = np.geomspace(0.1e9, 40e9, 7)
+    admittance = synthetic.nodal_admittance(frequency, 3, 11)
+    ports = mixedmode.network(frequency, synthetic.ports_s(np.linalg.inv(admittance), [50] * 3))
+    result = mixedmode.float_pair(ports, plus, minus)
+
+    # Drive the pair with one current in at plus and out at minus
+    single = ({1, 2, 3} - {plus, minus}).pop()
+    rows = []
+    for port in sorted({single, plus}):
+        row = np.zeros(3)
+        if port == single:
+            row[single - 1] = 1
+        else:
+            row[plus - 1], row[minus - 1] = 1, -1
+        rows.append(row)
+    incidence = np.array(rows)
+    reference = [50 if port == single else 100 for port in sorted({single, plus})]
+    expected = synthetic.ports_s(incidence @ np.linalg.inv(admittance) @ incidence.T, reference)
+    np.testing.assert_allclose(result.s, expected, atol=1e-10)
+    np.testing.assert_allclose(result.z0[0], reference)
+
+
+def test_write_wrdata_round_trip(tmp_path):
+    print("seven-port written as wrdata and read back")
+    frequency = np.array([1e9, 2e9, 4e9])
+    rng = np.random.default_rng(3)
+    s = rng.normal(size=(3, 7, 7)) + 1j * rng.normal(size=(3, 7, 7))
+    mixedmode.write_wrdata(tmp_path / "sweep.txt", frequency, s)
+    read_frequency, read_s = mixedmode.read_wrdata(tmp_path / "sweep.txt")
+    np.testing.assert_allclose(read_frequency, frequency, rtol=1e-12)
+    np.testing.assert_allclose(read_s, s, rtol=1e-12)
