@@ -54,14 +54,29 @@ STRESS_DEVICES = {
 POWER_WINDOW_S = 100e-9
 BIAS_TOLERANCE = 0.01
 
-# sp band and ports (rfin, differential out; gp, gn, outp, outn)
-BAND_HZ = (2.40e9, 2.50e9)
-TWO_PORT = (1, 2)
-FOUR_PORT = (3, 4, 5, 6)
+# sp ports: rfin, the gates, the outputs, then the supply and ground bond wires
+INPUT_PORT = 1
+GATE_PORTS = (2, 3)
+OUTPUT_PORTS = (4, 5)
+WIRE_PORTS = (6, 7)
+SP_PORTS = 7
 
-# common-mode cases of the sp bench: supply and ground wire pairs, then the input port
-WIRE_CASES = 8
+# sp sweeps: the two-port stops at 10 GHz, the common-mode cases go on to 40 GHz
+BAND_HZ = (2.40e9, 2.50e9)
+TWO_PORT_HZ = (0.1e9, 10e9)
+WIDE_HZ = (0.1e9, 40e9)
+WIDE_STEP = 10 ** (1 / 40)
+FREQUENCY_TOLERANCE = 1e-9
+
+# common-mode cases: supply and ground wire pairs (H), then the input port
+NOMINAL_WIRE_H = 1e-9
+WIRE_PAIRS_H = ((0.5e-9, 0.5e-9), (1e-9, 1e-9), (1.5e-9, 1.5e-9), (2e-9, 2e-9),
+                (2e-9, 1e-9), (1e-9, 2e-9), (2e-9, 0.5e-9), (0.5e-9, 2e-9))
+WIRE_CASES = len(WIRE_PAIRS_H)
 INPUT_CASES = ("open", "short", "wire", "r300")
+INPUT_OHMS = 50
+INPUT_WIRE_H = 1e-9
+INPUT_HIGH_OHMS = 300
 
 
 class MeasureError(ValueError):
@@ -418,31 +433,87 @@ def power_figures(folder):
     }
 
 
-def load_sweep(folder, stem, ports):
+def load_ports(folder, stem, span, step=1.0):
+    """Read a sweep of every sp port as a Network, refusing one that does not span low to high.
+
+    A sweep may stop up to one ratio step short of the span's top, as a
+    logarithmic sweep does.
+    """
     path = Path(folder) / f"{stem}.txt"
     try:
         frequency, s = mixedmode.read_wrdata(path)
     except ValueError as error:
         raise MeasureError(str(error)) from None
-    if s.shape[1] < max(ports):
-        raise MeasureError(f"{path}: {s.shape[1]} ports, expected at least {max(ports)}")
-    index = np.array(ports) - 1
-    return frequency, s[:, index][:, :, index]
+    if s.shape[1] != SP_PORTS:
+        raise MeasureError(f"{path}: {s.shape[1]} ports, expected {SP_PORTS}")
+
+    # Check both ends of the sweep, because a file cut at a line end still reads
+    # and wrdata after a failed analysis writes the sweep before it.
+    low, high = span
+    first, last = frequency[0], frequency[-1]
+    starts = abs(first - low) <= FREQUENCY_TOLERANCE * low
+    stops = high / step * (1 - FREQUENCY_TOLERANCE) <= last <= high * (1 + FREQUENCY_TOLERANCE)
+    if not (starts and stops):
+        raise MeasureError(f"{path}: sweep from {first:.4g} to {last:.4g} Hz, "
+                           f"expected {low:.4g} to {high:.4g} Hz")
+    return mixedmode.network(frequency, s)
+
+
+def wire_loads(ports, vdd_h, vss_h):
+    omega = 2 * np.pi * ports.f
+    return {WIRE_PORTS[0]: 1j * omega * vdd_h, WIRE_PORTS[1]: 1j * omega * vss_h}
+
+
+def input_load(ports, name):
+    omega = 2 * np.pi * ports.f
+    return {"open": math.inf, "short": 0.0, "wire": INPUT_OHMS + 1j * omega * INPUT_WIRE_H,
+            "r300": INPUT_HIGH_OHMS}[name]
+
+
+def sp_two_port(ports):
+    """Return rfin and the floating 100 ohm port across the outputs, gates open, 1 nH wires."""
+    loads = wire_loads(ports, NOMINAL_WIRE_H, NOMINAL_WIRE_H)
+    loads.update({port: math.inf for port in GATE_PORTS})
+    three = mixedmode.terminate(ports, loads)
+
+    # Find the outputs among the ports that stay open
+    remaining = [port for port in range(1, ports.nports + 1) if port not in loads]
+    plus, minus = (remaining.index(port) + 1 for port in OUTPUT_PORTS)
+    return mixedmode.float_pair(three, plus, minus)
+
+
+def sp_gates_outputs(ports, input_ohms, vdd_h, vss_h):
+    """Return the four-port at the gates and outputs for one input load and wire pair."""
+    loads = wire_loads(ports, vdd_h, vss_h)
+    loads[INPUT_PORT] = input_ohms
+    return mixedmode.terminate(ports, loads)
 
 
 def sp_figures(folder):
     band, wide = [], []
     wires, inputs = [], {name: [] for name in INPUT_CASES}
     for mode in ("hg", "lg"):
-        frequency, s = load_sweep(folder, f"s11_{mode}", TWO_PORT)
-        band.append((frequency, db(s[:, 0, 0])))
-        wide.append(mixedmode.rollett(load_sweep(folder, f"sp2_{mode}", TWO_PORT)[1]))
-        for case in range(WIRE_CASES):
+        ports = load_ports(folder, f"sp7_{mode}_wide", WIDE_HZ, WIDE_STEP)
+        in_band = load_ports(folder, f"sp7_{mode}_band", BAND_HZ)
+
+        # two-port over its own span, and S11 in the band
+        inside = ports.f <= TWO_PORT_HZ[1] * (1 + FREQUENCY_TOLERANCE)
+        two_port = sp_two_port(ports[inside])
+        two_port_band = sp_two_port(in_band)
+        band.append((two_port_band.f, db(two_port_band.s[:, 0, 0])))
+        wide.append(mixedmode.rollett(two_port.s))
+
+        # write the two-port curves that the datasheet plots
+        mixedmode.write_wrdata(Path(folder) / f"sp2_{mode}.txt", two_port.f, two_port.s)
+        mixedmode.write_wrdata(Path(folder) / f"s11_{mode}.txt", two_port_band.f, two_port_band.s)
+
+        # common mode over the wire pairs with a 50 ohm input, then the input cases
+        for vdd_h, vss_h in WIRE_PAIRS_H:
             wires.append(mixedmode.common_mode_stability(
-                load_sweep(folder, f"sp4_{mode}_wires_{case}", FOUR_PORT)[1]))
+                sp_gates_outputs(ports, INPUT_OHMS, vdd_h, vss_h).s))
         for name in INPUT_CASES:
-            inputs[name].append(mixedmode.common_mode_stability(
-                load_sweep(folder, f"sp4_{mode}_input_{name}", FOUR_PORT)[1]))
+            four = sp_gates_outputs(ports, input_load(ports, name), NOMINAL_WIRE_H, NOMINAL_WIRE_H)
+            inputs[name].append(mixedmode.common_mode_stability(four.s))
 
     # worst over frequency, mode and case
     common = wires + [pair for pairs in inputs.values() for pair in pairs]

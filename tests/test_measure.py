@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lunba import measure
+from lunba import measure, mixedmode
 from lunba.measure import MeasureError
 
 import synthetic
@@ -157,95 +157,184 @@ def power_case(folder, tau=50e-9):
     write_setup(folder / "power_setup.txt", {"vdd_v": 1.2, "reference_a": 100e-6, "ramp_s": ramp})
 
 
-def write_sweep(path, frequency, s):
-    names = ["frequency"]
-    values = [frequency]
-    for i in range(s.shape[1]):
-        for j in range(s.shape[2]):
-            names += [f"S_{i + 1}_{j + 1}"] * 2
-            values += [s[:, i, j].real, s[:, i, j].imag]
-    rows = np.column_stack(values)
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+# synthetic sp run: a random active network whose seven nodes are the bench's ports
+# (rfin, gp, gn, outp, outn, supply wire, ground wire), one network a gain mode
+SP_SEEDS = {"hg": 21, "lg": 22}
+SP_WIDE = 0.1e9 * 10 ** (np.arange(105) / 40)
+SP_BAND = np.linspace(2.40e9, 2.50e9, 11)
 
 
-def six_port(frequency, two_port, common):
-    # ports 3 to 6 from a mixed-mode matrix with the differential terms left at zero
-    s = np.zeros((len(frequency), 6, 6), dtype=complex)
-    s[:, :2, :2] = two_port
-    mixed = np.zeros((4, 4), dtype=complex)
-    mixed[2:, 2:] = common
-    half = 1 / math.sqrt(2)
-    modes = half * np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]])
-    s[:, 2:, 2:] = modes.T @ mixed @ modes
-    return s
+def sp_network(frequency, mode):
+    return synthetic.nodal_admittance(frequency, 7, SP_SEEDS[mode])
 
 
-def sp_case(folder, reverse_feedback, common_feedback, s11_db, worst_case="wires_0"):
-    # K = (1 + |S12 S21|^2) / (2 |S12 S21|) and mu = 1 / |S12 S21| with S11 = S22 = 0
-    wide = np.geomspace(0.1e9, 40e9, 41)
-    cases = [f"wires_{case}" for case in range(measure.WIRE_CASES)]
-    cases += [f"input_{name}" for name in measure.INPUT_CASES]
-    for mode in ("hg", "lg"):
-        two = np.array([[0, reverse_feedback[mode]], [2, 0]])
-        write_sweep(folder / f"sp2_{mode}.txt", wide, six_port(wide, two, np.zeros((2, 2))))
+def sp_case(folder):
+    for mode in SP_SEEDS:
+        for name, frequency in (("wide", SP_WIDE), ("band", SP_BAND)):
+            s = synthetic.ports_s(np.linalg.inv(sp_network(frequency, mode)), [50] * 7)
+            mixedmode.write_wrdata(folder / f"sp7_{mode}_{name}.txt", frequency, s)
 
-        # one common-mode case carries the feedback, the rest a smaller one
-        for case in cases:
-            feedback = common_feedback[mode] if case == worst_case else 0.05
-            common = np.array([[0, feedback], [3, 0]])
-            write_sweep(folder / f"sp4_{mode}_{case}.txt", wide, six_port(wide, np.zeros((2, 2)), common))
 
-        # S11 worst inside the band, higher just outside it
-        band = np.array([2.35e9, 2.40e9, 2.45e9, 2.50e9, 2.55e9])
-        level = 10 ** (np.array([-3, -20, s11_db[mode], -20, -3]) / 20)
-        s = np.zeros((len(band), 6, 6), dtype=complex)
-        s[:, 0, 0] = level
-        write_sweep(folder / f"s11_{mode}.txt", band, s)
+def nodal_two_port(frequency, admittance):
+    # gates open, 1 nH wires, a current into outp and out of outn for the floating port
+    wire = 1 / (2j * np.pi * frequency * 1e-9)
+    admittance = admittance.copy()
+    admittance[:, 5, 5] += wire
+    admittance[:, 6, 6] += wire
+    incidence = np.array([[1, 0, 0, 0, 0, 0, 0], [0, 0, 0, 1, -1, 0, 0]])
+    return synthetic.ports_s(incidence @ np.linalg.inv(admittance) @ incidence.T, [50, 100])
+
+
+def nodal_four_port(frequency, admittance, input_siemens, vdd_h, vss_h):
+    # input_siemens None grounds rfin
+    omega = 2 * np.pi * frequency
+    admittance = admittance.copy()
+    admittance[:, 5, 5] += 1 / (1j * omega * vdd_h)
+    admittance[:, 6, 6] += 1 / (1j * omega * vss_h)
+    if input_siemens is None:
+        impedance = np.linalg.inv(admittance[:, 1:, 1:])[:, :4, :4]
+    else:
+        admittance[:, 0, 0] += input_siemens
+        impedance = np.linalg.inv(admittance)[:, 1:5, 1:5]
+    return synthetic.ports_s(impedance, [50] * 4)
+
+
+def expected_sp_figures():
+    inputs = {"open": 0, "short": None, "wire": 1 / (50 + 2j * np.pi * SP_WIDE * 1e-9), "r300": 1 / 300}
+    band, wide, wires, cases = [], [], [], {name: [] for name in inputs}
+    two_wide = SP_WIDE[:81]
+    for mode in SP_SEEDS:
+        s11 = nodal_two_port(SP_BAND, sp_network(SP_BAND, mode))[:, 0, 0]
+        band.append(np.max(20 * np.log10(np.abs(s11))))
+        wide.append(mixedmode.rollett(nodal_two_port(two_wide, sp_network(two_wide, mode))))
+        admittance = sp_network(SP_WIDE, mode)
+        for vdd_h, vss_h in measure.WIRE_PAIRS_H:
+            wires.append(mixedmode.common_mode_stability(
+                nodal_four_port(SP_WIDE, admittance, 1 / 50, vdd_h, vss_h)))
+        for name, siemens in inputs.items():
+            cases[name].append(mixedmode.common_mode_stability(
+                nodal_four_port(SP_WIDE, admittance, siemens, 1e-9, 1e-9)))
+    common = wires + [pair for pairs in cases.values() for pair in pairs]
+    expected = {
+        "s11_max_db": max(band),
+        "k_min": min(np.min(k) for k, mu in wide),
+        "mu_min": min(np.min(mu) for k, mu in wide),
+        "k_cm_min": min(np.min(k) for k, mu in common),
+        "mu_cm_min": min(np.min(mu) for k, mu in common),
+        "k_cm_wires_min": min(np.min(k) for k, mu in wires),
+    }
+    for name, pairs in cases.items():
+        expected[f"k_cm_input_{name}"] = min(np.min(k) for k, mu in pairs)
+    return expected
 
 
 # sp bench
-@pytest.mark.parametrize("order", ["worse low gain", "worse high gain"])
-@pytest.mark.parametrize("worst_case", ["wires_0", "wires_7", "input_open", "input_r300"])
-def test_sp_figures(tmp_path, order, worst_case):
-    print(f"known two-port and common-mode pair, {order}, worst case {worst_case}")
-    better, worse = "hg", "lg"
-    if order == "worse high gain":
-        better, worse = worse, better
-    sp_case(tmp_path, {better: 0.1, worse: 0.2}, {better: 0.1, worse: 0.25},
-            {better: -12.0, worse: -9.0}, worst_case)
+def test_sp_figures_match_nodal_algebra(tmp_path):
+    print("random seven-node network, every case terminated by plain nodal algebra")
+    sp_case(tmp_path)
     figures = measure.sp_figures(tmp_path)
+    expected = expected_sp_figures()
     print(figures)
-    assert figures["s11_max_db"] == pytest.approx(-9.0, abs=1e-6)
-    assert figures["k_min"] == pytest.approx((1 + 0.4 ** 2) / 0.8, rel=1e-6)
-    assert figures["mu_min"] == pytest.approx(1 / 0.4, rel=1e-6)
-    assert figures["k_cm_min"] == pytest.approx((1 + 0.75 ** 2) / 1.5, rel=1e-6)
-    assert figures["mu_cm_min"] == pytest.approx(1 / 0.75, rel=1e-6)
-    quiet = (1 + 0.15 ** 2) / 0.3
-    expected_wires = (1 + 0.75 ** 2) / 1.5 if worst_case.startswith("wires") else quiet
-    assert figures["k_cm_wires_min"] == pytest.approx(expected_wires, rel=1e-6)
-    for name in measure.INPUT_CASES:
-        expected = (1 + 0.75 ** 2) / 1.5 if worst_case == f"input_{name}" else quiet
-        assert figures[f"k_cm_input_{name}"] == pytest.approx(expected, rel=1e-6)
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-9, abs=1e-9), name
+
+    # every input case and the wires give a figure of their own
+    cases = [figures[f"k_cm_input_{name}"] for name in measure.INPUT_CASES] + [figures["k_cm_wires_min"]]
+    assert len({round(value, 6) for value in cases}) == len(cases)
 
 
-def test_sp_figures_missing_vector(tmp_path):
-    print("sweep without S_6_6")
-    sp_case(tmp_path, {"hg": 0.1, "lg": 0.1}, {"hg": 0.1, "lg": 0.1}, {"hg": -12.0, "lg": -12.0})
-    path = tmp_path / "sp4_lg_input_wire.txt"
+def test_sp_unequal_wires_land_on_their_ports(tmp_path):
+    print("2 nH supply and 0.5 nH ground wire on ports 6 and 7")
+    sp_case(tmp_path)
+    ports = measure.load_ports(tmp_path, "sp7_hg_wide", measure.WIDE_HZ, measure.WIDE_STEP)
+    four = measure.sp_gates_outputs(ports, measure.INPUT_OHMS, 2e-9, 0.5e-9)
+    expected = nodal_four_port(SP_WIDE, sp_network(SP_WIDE, "hg"), 1 / 50, 2e-9, 0.5e-9)
+    np.testing.assert_allclose(four.s, expected, rtol=1e-9, atol=1e-12)
+    swapped = nodal_four_port(SP_WIDE, sp_network(SP_WIDE, "hg"), 1 / 50, 0.5e-9, 2e-9)
+    assert np.max(np.abs(four.s - swapped)) > 1e-3
+
+
+def test_sp_two_port_stops_at_10_ghz(tmp_path):
+    print("K of the two-port is taken to 10 GHz only, though the sweep goes on")
+    sp_case(tmp_path)
+    figures = measure.sp_figures(tmp_path)
+    whole = min(np.min(mixedmode.rollett(nodal_two_port(SP_WIDE, sp_network(SP_WIDE, mode)))[0])
+                for mode in SP_SEEDS)
+    print(f"k_min {figures['k_min']:.6g}, to 40 GHz {whole:.6g}")
+    assert whole < figures["k_min"] - 1e-3
+
+
+def test_sp_writes_two_port_curves(tmp_path):
+    print("two-port curves under the names that the datasheet reads")
+    sp_case(tmp_path)
+    measure.sp_figures(tmp_path)
+    for mode in SP_SEEDS:
+        for name, frequency in ((f"sp2_{mode}", SP_WIDE[:81]), (f"s11_{mode}", SP_BAND)):
+            read_frequency, s = mixedmode.read_wrdata(tmp_path / f"{name}.txt")
+            np.testing.assert_allclose(read_frequency, frequency, rtol=1e-12)
+            np.testing.assert_allclose(s, nodal_two_port(frequency, sp_network(frequency, mode)),
+                                       rtol=1e-9, atol=1e-12)
+
+
+def rewrite_lines(path, change):
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    path.write_text("\n".join(change(lines)) + "\n")
+
+
+def replace_value(lines, row, column, text):
+    words = lines[row].split()
+    words[column] = text
+    return lines[:row] + [" ".join(words)] + lines[row + 1:]
+
+
+@pytest.mark.parametrize("fault, stem, change", [
+    ("missing S_7_7", "sp7_lg_wide", lambda lines: [" ".join(line.split()[:-2]) for line in lines]),
+    ("garbled number", "sp7_hg_wide", lambda lines: replace_value(lines, 40, 3, "0.1x2")),
+    ("not finite", "sp7_lg_band", lambda lines: replace_value(lines, 5, 7, "nan")),
+    ("infinite", "sp7_hg_band", lambda lines: replace_value(lines, 2, 1, "inf")),
+    ("cut in a line", "sp7_hg_wide", lambda lines: lines[:-1] + [lines[-1][:200]]),
+    ("cut at a line end", "sp7_lg_wide", lambda lines: lines[:-10]),
+    ("band without its top", "sp7_hg_band", lambda lines: lines[:-1]),
+    ("header only", "sp7_lg_band", lambda lines: lines[:1]),
+])
+def test_sp_bad_sweep_fails(tmp_path, fault, stem, change):
+    print(f"{stem}: {fault}")
+    sp_case(tmp_path)
+    rewrite_lines(tmp_path / f"{stem}.txt", change)
     with pytest.raises(MeasureError):
         measure.sp_figures(tmp_path)
 
 
-def test_sp_figures_missing_case(tmp_path):
-    print("run without the last wire case")
-    sp_case(tmp_path, {"hg": 0.1, "lg": 0.1}, {"hg": 0.1, "lg": 0.1}, {"hg": -12.0, "lg": -12.0})
-    (tmp_path / f"sp4_hg_wires_{measure.WIRE_CASES - 1}.txt").unlink()
-    with pytest.raises(MeasureError):
+def test_sp_stale_sweep_fails(tmp_path):
+    print("wide sweep written over by the band, as wrdata does after a failed analysis")
+    sp_case(tmp_path)
+    (tmp_path / "sp7_lg_wide.txt").write_text((tmp_path / "sp7_hg_band.txt").read_text())
+    with pytest.raises(MeasureError, match="expected"):
         measure.sp_figures(tmp_path)
+    sp_case(tmp_path)
+    (tmp_path / "sp7_hg_band.txt").write_text((tmp_path / "sp7_hg_wide.txt").read_text())
+    with pytest.raises(MeasureError, match="expected"):
+        measure.sp_figures(tmp_path)
+
+
+def test_sp_wrong_port_count_fails(tmp_path):
+    print("six-port sweep in place of the seven-port")
+    sp_case(tmp_path)
+    s = synthetic.ports_s(np.linalg.inv(synthetic.nodal_admittance(SP_WIDE, 6, 5)), [50] * 6)
+    mixedmode.write_wrdata(tmp_path / "sp7_hg_wide.txt", SP_WIDE, s)
+    with pytest.raises(MeasureError, match="6 ports"):
+        measure.sp_figures(tmp_path)
+
+
+def test_sp_missing_file_fails(tmp_path):
+    print("run without the low-gain band")
+    sp_case(tmp_path)
+    (tmp_path / "sp7_lg_band.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.sp_figures(tmp_path)
+    with pytest.raises(MeasureError):
+        measure.sp_figures(tmp_path / "absent")
 
 
 # fundamental by Fourier
