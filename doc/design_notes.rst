@@ -228,9 +228,9 @@ In high gain the off attenuator switch's AC-coupled channel limits the input. -9
 Drawn core
 ----------
 
-``layout/lunba_core.py`` draws lunba_core with the kit's PCells, one at a time, and flattens the cell. The input devices form three rows. The upper row is an end dummy, A B B A A, a centre dummy, B B A A B and another end dummy (A is the p half, B the n half), the lower row is its mirror with the halves exchanged, and the middle row holds the replica M3 at the centre between two dummies. Neighbouring devices share their guard rings, dummies are tied to vss, and a ptap1 ring surrounds the core. M2p sits above the array and M2n below it, as mirror images. Each device is strapped with Metal3 to Metal4 trunks (1.2 um for gates, 2 um for sources and drains), and Metal5 jumpers join the upper and lower trunks. The n-side jumpers are the p-side ones turned by 180 degrees, so the paired nets have equal length and crossings, and their extracted capacitances agree within 0.2% (gp and gn 130.3 fF each, sp 183.3 and sn 183.1 fF, dp and dn 218.2 fF, outp 32.9 and outn 33.0 fF). M3's source leaves on a Metal3 wire along the axis to the port nr.
+``layout/lunba_core.py`` draws lunba_core with the kit's PCells, one at a time, and flattens the cell. The input devices form three rows. The upper row is an end dummy, A B B A A, a centre dummy, B B A A B and another end dummy (A is the p half, B the n half), the lower row is its mirror with the halves exchanged, and the middle row holds the replica M3 at the centre between two dummies. Neighbouring devices share their guard rings, dummies are tied to vss, and a ptap1 ring surrounds the core. M2p sits above the array and M2n below it, as mirror images. Each device is strapped with Metal3 to Metal4 trunks (1.2 um for gates, 2.6 um for the labelled sources and 2 um for the rest), and Metal5 jumpers join the upper and lower trunks. The n-side jumpers are the p-side ones turned by 180 degrees, so the paired nets have equal length and crossings, and their extracted capacitances agree within 0.2% (gp and gn 130.3 fF each, sp 183.3 and sn 183.1 fF, dp and dn 218.2 fF, outp 32.9 and outn 33.0 fF). M3's source leaves on a Metal3 wire along the axis to the port nr.
 
-``signoff run signoff/lunba_core.toml`` passes with zero DRC errors, an LVS match of 23 devices and 10 ports, and 667 fF of extracted wiring. The core measures 98.06 x 45.60 um (4471.5 um2). Each extracted input instance becomes five 5 um devices with rfmode=1 and layout junction areas, so each half is 50 devices. The cascodes are 20 devices of 5 um each, and the 32 dummies, with every terminal on vss, are dropped by LVS.
+``signoff run signoff/lunba_core.toml`` passes with zero DRC errors, an LVS match of 23 devices and 10 ports, and 669.2 fF of extracted wiring. The core measures 98.06 x 45.60 um (4471.5 um2). Magic extracts each drawn input cell as five 5 um fingers and each cascode as 20, and the 32 dummy fingers, with every terminal on vss, are dropped by LVS. ``make extract`` merges the fingers back into one device per drawn cell (R20), and every bench simulates that netlist.
 
 The core bench feeds the core alone as the front end does (100 uA into nb, 2 kohm from nb to each gate, the inductors' DC resistances, 7.3 ohm under the sources' common node and 660 ohm under nr), and its row half_ratio holds each half's current over the reference between 30 and 60:
 
@@ -253,45 +253,7 @@ The halves' balance reads 0% at every corner, because the layout is symmetric, s
 Schematic against extracted core
 --------------------------------
 
-``signoff sim`` with and without ``--schematic``, on the same commit:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Schematic core
-     - Extracted core
-     - Difference
-   * - noise figure at tt
-     - 2.94 dB
-     - 2.84 dB
-     - -0.10 dB
-   * - noise figure at ss_hot
-     - 4.39 dB
-     - 4.31 dB
-     - -0.08 dB
-   * - gain at ss_hot, band minimum
-     - 16.64 dB
-     - 16.49 dB
-     - -0.15 dB
-   * - gain peak at tt
-     - 2.489 GHz
-     - 2.481 GHz
-     - -0.3%
-   * - gain peak at ss_hot
-     - 2.379 GHz
-     - 2.372 GHz
-     - -0.3%
-   * - S11 at ff_cold
-     - -11.37 dB
-     - -11.36 dB
-     - 0.01 dB
-   * - K_cm at ff_cold
-     - 1.0050
-     - 1.0027
-     - -0.0023
-
-These were run before the die capacitance of R12 entered the fixture, which raised K_cm on both by about 0.005. The noise figure difference is under 0.3 dB and the tank shift under 1%. The extracted core is quieter, because the kit simulates an extracted RF device finger by finger, with less gate resistance than the ten rfmode=1 instances of the schematic, and its input capacitance is about 36 fF a side higher (456 against 420 fF), which moves the tank and the match by the small amounts above.
+The comparison of the schematic with the extracted core, one device a drawn cell, is under R20 below. The first comparison ran on Magic's fingers, five ng = 1 devices for each cell with a fifth of the drawn cell's gate resistance, which made the extracted core look 0.1 dB quieter than the schematic.
 
 Corner crossings
 ----------------
@@ -675,9 +637,9 @@ Design failures
 
 **Layout checks.** Via arrays larger than 3 x 3 need 0.29 um spacing (V3.b1, V4.b1), so the via helper widens it. The ptap1 ring's Metal1 starts 0.11 um in from its end, so the corners got Metal1 fills (M1.b). The PCells carry labels (S, D, G, TIE and sub!) that Magic reads as net names, so the script deletes them after flattening.
 
-**Slow transients on the extracted core.** The tran bench takes about 80 s at tt on the extracted core, while the whole sign-off of the first cut took under 30 s. Putting the wire case and the stress case in the same deck would have passed two minutes, so they are separate decks, and the time-outs of the transient and sp benches are 4 to 6 minutes.
+**Slow transients on the extracted core.** The tran bench takes about 80 s at tt on the extracted core, while the whole sign-off of the first cut took under 30 s. Putting the wire case and the stress case in the same deck would have passed two minutes, so they are separate decks. Since R20 the tran bench takes about 14 s at ff_cold.
 
-**Stalled mismatch samples.** In one run, with every row sampled at every corner and another job on the machine, 4 of 150 sp samples stalled in true gmin stepping at their operating point and timed out. Each sp run holds 28 sweeps and takes about 40 s, so K_cm is now sampled at ff_cold alone, and none has stalled since.
+**Stalled mismatch samples.** In one run, with every row sampled at every corner and another job on the machine, 4 of 150 sp samples stalled in true gmin stepping at their operating point and timed out. Each sp run then held 28 sweeps and took about 40 s, so K_cm was sampled at ff_cold alone, and none stalled after that. Since R20 and R21 an sp run is one seven-port sweep a mode and takes about 8 s, so K_cm is sampled at every corner again.
 
 **Low-gain stress level.** The first low-gain window of tran_stress started at the gain_lo edge and picked up the switch-over at the high-gain level. It now starts at the low-gain level. An aborted transient still writes its vectors up to the abort, so every transient measurement checks the stop time.
 

@@ -109,7 +109,7 @@ The landed first cut was reviewed by reading its netlists and benches and by sho
      - medium
      - Common-mode stability held only for 1 nH supply and ground wires. At ff_cold K_cm was 0.90 to 0.99 with 0.5, 1.5 and 2 nH, and with unequal wires.
      - The centre-tap decoupling now sits behind about 27 ohm, which damps the resonance of the half-secondaries with the gate capacitance, and a 7.3 ohm tail resistor from the centre tap of lunba_ldeg to vss damps the sources' common mode. The replica's source carries a matching resistor, so the mirror ratio holds.
-     - sp bench: eight pairs of supply and ground wires from 0.5 to 2 nH, equal and unequal, in both modes. Row stability_cm reads the lowest, and stability_cm_mismatch the same with 30 mismatch samples at ff_cold.
+     - sp bench: eight pairs of supply and ground wires from 0.5 to 2 nH, equal and unequal, in both modes. Row stability_cm reads the lowest, and stability_cm_mismatch the same with 30 mismatch samples at every corner.
    * - R11
      - medium
      - With rfin open, shorted, behind a bond wire or at 300 ohm, K_cm fell below 1 near 20 GHz (-0.18 with the port open).
