@@ -1,0 +1,64 @@
+# Run times of a sign-off run
+
+import argparse
+import sys
+from pathlib import Path
+
+STARTS = ("run.log.cmd", "command.log.cmd")
+
+
+def run_seconds(folder):
+    """Seconds from a run's command line to the last file it wrote."""
+    folder = Path(folder)
+    starts = [folder / name for name in STARTS if (folder / name).is_file()]
+    if not starts:
+        raise ValueError(f"{folder}: no command line of a run")
+    start = min(path.stat().st_mtime for path in starts)
+    return max(path.stat().st_mtime for path in folder.iterdir() if path.is_file()) - start
+
+
+def deck_seconds(folder):
+    """Seconds of each ngspice deck in a run folder, from the deck to the last write of its log."""
+    folder = Path(folder)
+    return {deck.stem: (deck.with_suffix(".log").stat().st_mtime - deck.stat().st_mtime)
+            for deck in folder.glob("*.sp") if deck.with_suffix(".log").is_file()}
+
+
+def bench_times(spec):
+    """Runs, longest run, summed seconds and longest deck of every bench under a spec folder."""
+    rows = {}
+    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
+        runs = [run for run in sorted(bench.iterdir()) if run.is_dir()]
+        if not runs:
+            continue
+        seconds = [run_seconds(run) for run in runs]
+        decks = [time for run in runs for time in deck_seconds(run).values()]
+        rows[bench.name] = (len(runs), max(seconds), sum(seconds), max(decks, default=max(seconds)))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lunba.runtimes")
+    parser.add_argument("run", help="folder of a signoff run, such as build/signoff/lunba")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.run)
+    if not (root / "spec").is_dir():
+        print(f"error: {root} holds no spec folder", file=sys.stderr)
+        return 1
+
+    # every bench of the run, then of each planted fault
+    parts = [("", root / "spec")]
+    parts += [(f"fault {fault.name}: ", fault / "run" / "spec")
+              for fault in sorted((root / "faults").glob("*")) if (fault / "run" / "spec").is_dir()]
+    total = 0.0
+    print(f"{'bench':40s} {'runs':>5s} {'longest s':>10s} {'summed min':>11s} {'longest deck s':>15s}")
+    for label, spec in parts:
+        for bench, (runs, longest, summed, deck) in bench_times(spec).items():
+            total += summed
+            print(f"{label + bench:40s} {runs:5d} {longest:10.1f} {summed / 60:11.2f} {deck:15.1f}")
+    print(f"{'all runs':40s} {'':5s} {'':10s} {total / 60:11.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
