@@ -36,8 +36,11 @@ Rsource src rfin 50
 * against the other benches and hold the step at 2 ps, because the products at the lowest level lie some 80 dB
 * under the tones. Gear at reltol 1e-5 and a 5 ps step put them 17 dB higher
 * at -35 dBm per tone than this setting does, and gear at 1e-6 13 dB higher.
-* A 1 ps step stops at the first time point (timestep too small).
-.option reltol=1e-6
+* A 1 ps step stops at the first time point (timestep too small). With one
+* device per drawn cell, the default abstol and vntol stopped it there too,
+* so they sit at 0.1 nA and 0.1 uV, still far under reltol of the branch
+* currents and 37 dB under the smallest products.
+.option reltol=1e-6 abstol=1e-10 vntol=1e-7
 
 .control
 set num_threads=1

@@ -143,5 +143,40 @@ The landed first cut was reviewed by reading its netlists and benches and by sho
    * - R17
      - low
      - Found by the crossing runs. With ff devices at -40 C and 1.32 V but slow resistors and capacitors and metal_rsh 0.68, the transient gain (22.5 dB) still moves by 0.06 dB between the last two windows, so the tran bench refuses it.
-     - None yet. The centre tap and nb move by less than 0.2 mV over the run, so the bias is not the cause, and the cause is not found. The case is listed in ``signoff/pending``.
+     - Found in the next review to be a bench fault, see R18.
      - ``make crossings``.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed design, with every row met on the extracted core at five corners, was reviewed by reading its netlists, layout script and model, by short runs of the extracted core at single corners, and by a CI run in a clean clone. The figures after each fix come from the runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18
+     - medium
+     - The open crossing ff_rc_slow is a bench fault. The loaded tank rings with Q near 9 at 2.375 GHz, and the gain windows opened only 10 periods after each level change, so the gain still moved by 0.06 dB between them.
+     - The gain windows of the tran and tran_wire benches open 20 periods after each level change, when a Q 9 ring has fallen to 1e-3, and the measurement refuses windows that open earlier. The crossing now gives 22.874 dB of transient gain and its pending row is gone.
+     - ``test_gain_windows_after_a_q9_onset`` (a Q 9 onset that the old windows refuse and the new ones accept), ``test_tran_refuses_windows_before_the_tank_settles``, and tran and tran_wire at ff_rc_slow in ``make crossings``.
+   * - R19
+     - medium
+     - Each source trunk carried the whole half, 4.66 mA at ff_cold, through 2.0 um of Metal4 (2.33 mA/um against the Process Specification's 2 mA/um). The Metal5 drain jumpers carried the same on 2.0 um.
+     - The labelled source trunks and the drain jumpers are 2.6 um wide, in both mirrored halves. The core keeps its size.
+     - ``tests/test_layout.py`` reads every DC-carrying trunk, jumper and exit from the GDS against its current at ff_cold, and ``signoff run signoff/lunba_core.toml`` (DRC, LVS, half_ratio, the planted fault).
+   * - R20
+     - medium
+     - The extracted core held 173 devices against the schematic's 23, because Magic splits every drawn rfnmos cell into five ng = 1 fingers, each with the kit's per-instance gate resistance. It flattered the noise figure by about 0.1 dB and slowed every run.
+     - ``make extract`` merges Magic's fingers into one device per drawn cell (w 25 um, ng 5, rfmode=1) and refuses a netlist whose fingers do not add up to the drawn cells. Both configurations simulate that netlist through their ``extracted`` key.
+     - ``tests/test_extracted.py``, signoff's own match of the netlist against the schematic, and the schematic-against-extracted table of the design notes (noise at tt and ss_hot, gain at ss_hot, S11 and K_cm at ff_cold).
+   * - R21
+     - high
+     - CI failed on a busy 8-core machine after 41.6 minutes, when the tran bench at ff_cold passed its 6-minute time-out. The benches' runs added up to 157 minutes, so a 2-core machine would have passed CI's limit.
+     - One device per drawn cell (R20), the sp cases terminated in Python from one seven-port sweep a gain mode, the ac sweep in 5 MHz steps, and a shorter model bench. Every row, corner, case and mismatch sample stays, and K_cm is now sampled at every corner.
+     - ``.ci/run`` prints each step's time and, after each sign-off run, every bench's runs, longest run and summed time (``python3 -m lunba.runtimes``).
