@@ -1,8 +1,8 @@
 * Lunba model check: whole front end
 
 * The transistor front end in the bench fixture, as in the ac and noise
-* benches, for the gain that the model is compared with and the noise figure
-* that sizes the model's noise source.
+* benches, for the gain that the model is compared with, and its noise figure
+* and output imbalance as check figures beside the model's.
 
 .include circuits/lunba_lna.spice
 .include benches/mixer_quad.spice
@@ -26,14 +26,14 @@ set wr_vecnames
 
 * gain over the band in each mode, 10 MHz steps
 ac lin 11 2.40g 2.50g
-wrdata chain_hg.txt v(outp) v(outn)
+wrdata chain_hg.txt v(outp) v(outn) v(xfix.vss)
 noise v(outp,outn) vsrc lin 11 2.40g 2.50g
 setplot noise1
 wrdata chain_noise.txt inoise_spectrum
 alterparam gain_lo_level=1
 reset
 ac lin 11 2.40g 2.50g
-wrdata chain_lg.txt v(outp) v(outn)
+wrdata chain_lg.txt v(outp) v(outn) v(xfix.vss)
 .endc
 
 .end

@@ -1,8 +1,11 @@
 * Lunba model block: core transconductance
 
-* The gates are driven differentially by an ideal source through large
-* couplers and biased from the centre tap through ideal chokes, and the
-* outputs are held at vdd, so the output currents are the core's own.
+* The gates are driven by an ideal source through large couplers, first
+* differentially and then in common, and biased from the centre tap through
+* ideal chokes. The outputs are held at vdd, so the output currents are the
+* core's own.
+
+.param drive_deg=180
 
 * supply, reference and bias
 Vdd vdd 0 {vdd}
@@ -11,9 +14,9 @@ Xbias ibias nr ct tail vdd 0 lunba_bias
 Lchokep ct gp 1
 Lchoken ct gn 1
 
-* differential gate drive of 1 V
+* gate drive of 1 V differential, or 0.5 V common
 Vdrivep drivep 0 dc 0 ac 0.5
-Vdriven driven 0 dc 0 ac 0.5 180
+Vdriven driven 0 dc 0 ac 0.5 {drive_deg}
 Ccouplep drivep gp 1
 Ccouplen driven gn 1
 
@@ -40,9 +43,13 @@ let vbias = v(ibias)
 echo "idd = $&idd" > core_op.txt
 echo "vbias = $&vbias" >> core_op.txt
 
-* output currents at 2.45 GHz
+* output currents at 2.45 GHz for each drive
 ac lin 3 2.44g 2.46g
 wrdata core.txt v(gp) v(gn) i(vop) i(von)
+alterparam drive_deg=0
+reset
+ac lin 3 2.44g 2.46g
+wrdata core_common.txt v(gp) v(gn) i(vop) i(von)
 .endc
 
 .end

@@ -1,14 +1,15 @@
 * Lunba model block: input network
 
 * The balun and match see the core as their load, so the core, its
-* degeneration and bias and the attenuator's input arm are placed as in
-* lunba_lna, with the outputs held at vdd.
+* degeneration and bias and the attenuator are placed as in lunba_lna, with
+* the outputs held at vdd. The noise of every block here is taken as a
+* differential output current into that short.
 
 .param gain_lo_level=0
 
-* port, supply, reference and mode pin
+* noiseless port, supply, reference and mode pin
 Vsrc src 0 dc 0 ac 1
-Rsrc src rfin 50
+Rsrc src rfin 50 noisy=0
 Vdd vdd 0 {vdd}
 Iref 0 ibias 100u
 Vmode mode 0 {gain_lo_level*vdd}
@@ -24,6 +25,10 @@ Xatten gp gn outp outn gain_lo 0 lunba_attenuator
 Vop vdd outp 0
 Von vdd outn 0
 
+* differential output current (ip - in)/2 as a voltage
+Hhalf_p half_p 0 Vop 0.5
+Hdiff idiff half_p Von -0.5
+
 * wire loads as estimated in lunba_lna
 Cw_rfin rfin 0 50f
 Cw_gp gp 0 15f
@@ -37,15 +42,21 @@ Cw_sn sn 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save src rfin gp gn i(vop) i(von)
+set filetype=ascii
 
-* sweep 2.44, 2.45 and 2.46 GHz in each mode
+* sweep 2.44, 2.45 and 2.46 GHz in each mode, with each source's noise
 ac lin 3 2.44g 2.46g
 wrdata input_hg.txt v(rfin) v(gp) v(gn) i(vop) i(von)
+noise v(idiff) vsrc lin 3 2.44g 2.46g 1
+setplot noise1
+write input_noise_hg.raw
 alterparam gain_lo_level=1
 reset
 ac lin 3 2.44g 2.46g
 wrdata input_lg.txt v(rfin) v(gp) v(gn) i(vop) i(von)
+noise v(idiff) vsrc lin 3 2.44g 2.46g 1
+setplot noise3
+write input_noise_lg.raw
 .endc
 
 .end

@@ -2,7 +2,8 @@
 
 * The load as the core sees it: load inductor, tank, the attenuator's output
 * arm, the mixer's gates and the wire loads, with the core biased and its
-* gates held at AC ground. A differential current of 1 A is injected.
+* gates held at AC ground. A differential current of 1 A is injected. Only
+* the noise of the load inductor, the tank and the mixer is taken from here.
 
 .param gain_lo_level=0
 
@@ -36,13 +37,19 @@ Itest outn outp dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn
+set filetype=ascii
 ac lin 3 2.44g 2.46g
 wrdata load_hg.txt v(outp) v(outn)
+noise v(outp,outn) itest lin 3 2.44g 2.46g 1
+setplot noise1
+write load_noise_hg.raw
 alterparam gain_lo_level=1
 reset
 ac lin 3 2.44g 2.46g
 wrdata load_lg.txt v(outp) v(outn)
+noise v(outp,outn) itest lin 3 2.44g 2.46g 1
+setplot noise3
+write load_noise_lg.raw
 .endc
 
 .end

@@ -22,16 +22,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* gain and port voltage over the band in each mode
+* gain, port voltage and noise over the band in each mode
 ac lin 11 2.40g 2.50g
 wrdata model_hg.txt v(rfin) v(outp) v(outn)
 noise v(outp,outn) vsrc lin 11 2.40g 2.50g
 setplot noise1
-wrdata model_noise.txt inoise_spectrum
+wrdata model_noise_hg.txt inoise_spectrum
 alterparam gain_lo_level=1
 reset
 ac lin 11 2.40g 2.50g
 wrdata model_lg.txt v(rfin) v(outp) v(outn)
+noise v(outp,outn) vsrc lin 11 2.40g 2.50g
+setplot noise3
+wrdata model_noise_lg.txt inoise_spectrum
 .endc
 
 .end

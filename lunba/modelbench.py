@@ -45,8 +45,16 @@ TRANSISTOR_DBM = (-35, -30, -25, -20)
 GAIN_PERIODS = 10
 SWEEP_SETTLED_DB = 0.03
 
-# the model's own small-signal gain against its composed equations
+# the model's own small-signal gain and noise figure against its composed equations
 COMPOSED_TOLERANCE_DB = 0.05
+
+# Noise sources by top-level block. The input deck holds the input network and
+# the core with the outputs shorted, so each of their sources is taken there as
+# a differential output current. The load deck adds the load inductor, tank
+# and mixer, whose sources are taken there across the load.
+INPUT_BLOCKS = ("xbalun", "xmatch", "xatten", "rmode")
+CORE_BLOCKS = ("xcore", "xldeg", "xbias")
+LOAD_BLOCKS = ("xlload", "xtank", "xmixer")
 
 
 class BenchError(RuntimeError):
@@ -153,6 +161,31 @@ def imbalance(plus, minus):
     return float(20 * np.log10(abs(ratio))), float(np.degrees(np.angle(ratio)))
 
 
+def split_modes(plus, minus):
+    """Differential (plus less minus) and common (mean) parts of a pair of gate voltages."""
+    return plus - minus, (plus + minus) / 2
+
+
+def transconductance_matrix(drives):
+    """Matrix from the gates' differential and common voltage to the outputs' differential
+    and common current, (ip - in)/2 and (ip + in)/2, from two drives of the core, each
+    given as (gate_p, gate_n, current_p, current_n)."""
+    if len(drives) != 2:
+        raise MeasureError("the core's matrix needs two drives")
+    voltages = np.array([split_modes(drive[0], drive[1]) for drive in drives], dtype=complex).T
+    currents = np.array([((drive[2] - drive[3]) / 2, (drive[2] + drive[3]) / 2) for drive in drives],
+                        dtype=complex).T
+    if abs(np.linalg.det(voltages)) < 1e-9 * np.max(np.abs(voltages)) ** 2:
+        raise MeasureError("the core's two drives do not differ in mode")
+    return currents @ np.linalg.inv(voltages)
+
+
+def output_imbalance(matrix, gate_p, gate_n):
+    """Imbalance (dB, deg) of the output currents that the core's matrix makes of these gates."""
+    differential, common = matrix @ np.array(split_modes(gate_p, gate_n), dtype=complex)
+    return imbalance(common + differential, common - differential)
+
+
 def cubic_term(slope, gate_per_emf):
     """Gate-referred c3 (1/V^2) from the compression slope k of gain = g0 (1 + k emf^2)."""
     if gate_per_emf <= 0:
@@ -160,12 +193,76 @@ def cubic_term(slope, gate_per_emf):
     return 4.0 / 3.0 * slope / gate_per_emf ** 2
 
 
-def noise_density(nf_db):
-    """Input noise voltage density (V/rtHz) in series with a 50 ohm port for this NF."""
-    excess = 10 ** (nf_db / 10) - 1
-    if excess < 0:
-        raise MeasureError(f"noise figure {nf_db:.3f} dB is below 0")
-    return math.sqrt(excess * 4 * BOLTZMANN * REFERENCE_K * SOURCE_OHMS)
+def read_noise(path):
+    """Frequencies and each noise source's output density (V/rtHz) from the ASCII raw
+    file of a noise run with contributions, checked against the run's total."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    for line in lines:
+        name, colon, value = line.partition(":")
+        if colon and name in ("No. Variables", "No. Points"):
+            header[name] = int(value)
+    if "Variables:" not in lines or "Values:" not in lines or len(header) != 2:
+        raise MeasureError(f"{path}: not an ASCII raw file")
+    count, points = header["No. Variables"], header["No. Points"]
+    first = lines.index("Variables:") + 1
+    names = [line.split("\t")[2] for line in lines[first:first + count]]
+
+    # each point is its index and one value per variable
+    words = " ".join(lines[lines.index("Values:") + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} numbers for {points} points of {count} variables")
+    try:
+        values = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    columns = dict(zip(names, values.T))
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in columns:
+            raise MeasureError(f"{path}: no {name}")
+
+    # A source's parts follow its total under the total's name and a suffix.
+    sources = {name[len("onoise_"):] for name in names
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {}
+    for source in sources:
+        cuts = [index for index, letter in enumerate(source) if letter == "_"]
+        if not any(source[:cut] in sources for cut in cuts):
+            totals[source] = columns[f"onoise_{source}"]
+    total = columns["onoise_spectrum"]
+    summed = np.sqrt(sum(density ** 2 for density in totals.values()))
+    if not np.allclose(summed, total, rtol=1e-6, atol=0):
+        raise MeasureError(f"{path}: the sources add up to {summed[0]:.6g}, not {total[0]:.6g} V/rtHz")
+    return columns["frequency"], totals
+
+
+def block_of(source):
+    """The top-level instance that holds a noise source, such as xcore for n.xcore.x1.n1."""
+    parts = source.split(".")
+    return parts[1] if len(parts) > 1 else parts[0]
+
+
+def block_noise(sources, counted, skipped=()):
+    """Output noise power density (V^2/Hz) of the counted blocks; a source in a block
+    that is neither counted nor skipped fails."""
+    power = 0.0
+    for source, density in sources.items():
+        block = block_of(source)
+        if block in counted:
+            power = power + density ** 2
+        elif block not in skipped:
+            raise MeasureError(f"noise source {source} lies in no known block")
+    return power
+
+
+def noise_figure_of(en, in_core, in_load, transfer):
+    """NF (dB) at 290 K of an EMF noise en and two output current noises, through a
+    transfer from the EMF to the differential output current."""
+    excess = en ** 2 + (in_core ** 2 + in_load ** 2) / abs(transfer) ** 2
+    return float(10 * np.log10(1 + excess / (4 * BOLTZMANN * REFERENCE_K * SOURCE_OHMS)))
 
 
 def noise_figure(spectrum):
@@ -181,6 +278,12 @@ def voltage_gain_db(outp, outn):
 
 # the bench
 
+def noise_at(path, counted, skipped=()):
+    """Output noise power density of the counted blocks at 2.45 GHz."""
+    frequency, sources = read_noise(path)
+    return float(block_noise(sources, counted, skipped)[at_frequency(frequency, frequency)])
+
+
 def input_parameters(folder, mode):
     path = folder / f"input_{mode}.txt"
     frequency, (port, gate_p, gate_n, current_p, current_n) = read_ac(
@@ -189,26 +292,36 @@ def input_parameters(folder, mode):
     impedance = SOURCE_OHMS * port / (1 - port)
     rin, lin, cin = series_rlc(frequency, impedance)
     gate = gate_p - gate_n
-    amplitude, phase = imbalance(current_p[index], current_n[index])
+
+    # noise as differential output current, referred to the EMF of 1 V
+    transfer = complex((current_p[index] - current_n[index]) / 2)
+    noise = folder / f"input_noise_{mode}.raw"
+    input_power = noise_at(noise, INPUT_BLOCKS, CORE_BLOCKS)
+    core_power = noise_at(noise, CORE_BLOCKS, INPUT_BLOCKS)
     return {
         "rin": rin, "lin": lin, "cin": cin,
         "ain": float(abs(gate[index] / port[index])),
         "gate_per_emf": float(abs(gate[index])),
-        "imbalance_db": amplitude, "imbalance_deg": phase,
-        "zin": impedance[index],
+        "gate_p": complex(gate_p[index]), "gate_n": complex(gate_n[index]),
+        "direct_imbalance": imbalance(current_p[index], current_n[index]),
+        "zin": impedance[index], "transfer": transfer,
+        "en": math.sqrt(input_power) / abs(transfer), "in_core": math.sqrt(core_power),
     }
 
 
 def core_parameters(folder):
-    path = folder / "core.txt"
-    frequency, (gate_p, gate_n, current_p, current_n) = read_ac(
-        path, ["v(gp)", "v(gn)", "i(vop)", "i(von)"])
-    index = at_frequency(frequency, gate_p)
-    transconductance = (current_p[index] - current_n[index]) / 2 / (gate_p[index] - gate_n[index])
-    amplitude, phase = imbalance(current_p[index], current_n[index])
+    drives = []
+    for name in ("core", "core_common"):
+        path = folder / f"{name}.txt"
+        frequency, columns = read_ac(path, ["v(gp)", "v(gn)", "i(vop)", "i(von)"])
+        index = at_frequency(frequency, columns[0])
+        drives.append([complex(values[index]) for values in columns])
+    matrix = transconductance_matrix(drives)
+    amplitude, phase = imbalance(drives[0][2], drives[0][3])
     operating = read_setup(folder / "core_op.txt", ["idd", "vbias"])
-    return {"gm": float(abs(transconductance)), "core_imbalance_db": amplitude,
-            "core_imbalance_deg": phase, "idd": operating["idd"], "vbias": operating["vbias"]}
+    return {"gm": float(abs(matrix[0, 0])), "matrix": matrix, "core_imbalance_db": amplitude,
+            "core_imbalance_deg": phase, "gm_common": float(abs(matrix[1, 1])),
+            "idd": operating["idd"], "vbias": operating["vbias"]}
 
 
 def load_parameters(folder, mode):
@@ -216,7 +329,10 @@ def load_parameters(folder, mode):
     frequency, (outp, outn) = read_ac(path, ["v(outp)", "v(outn)"])
     index = at_frequency(frequency, outp)
     rt, lt, ct = parallel_rlc(frequency, outp - outn)
-    return {"rt": rt, "lt": lt, "ct": ct, "zt": (outp - outn)[index]}
+    impedance = (outp - outn)[index]
+    power = noise_at(folder / f"load_noise_{mode}.raw", LOAD_BLOCKS, INPUT_BLOCKS + CORE_BLOCKS)
+    return {"rt": rt, "lt": lt, "ct": ct, "zt": impedance,
+            "in_load": math.sqrt(power) / abs(impedance)}
 
 
 def sweep_slope(folder, mode):
@@ -290,11 +406,13 @@ def bench(folder, header, netlist):
     benches = ROOT / "benches"
 
     # block simulations
-    run_deck("input", benches / "model_input.sp", folder, ["input_hg.txt", "input_lg.txt"],
+    run_deck("input", benches / "model_input.sp", folder,
+             ["input_hg.txt", "input_lg.txt", "input_noise_hg.raw", "input_noise_lg.raw"],
              header, netlist)
-    run_deck("core", benches / "model_core.sp", folder, ["core.txt", "core_op.txt"],
-             header, netlist)
-    run_deck("load", benches / "model_load.sp", folder, ["load_hg.txt", "load_lg.txt"],
+    run_deck("core", benches / "model_core.sp", folder,
+             ["core.txt", "core_common.txt", "core_op.txt"], header, netlist)
+    run_deck("load", benches / "model_load.sp", folder,
+             ["load_hg.txt", "load_lg.txt", "load_noise_hg.raw", "load_noise_lg.raw"],
              header, netlist)
     run_deck("chain", benches / "model_chain.sp", folder,
              ["chain_hg.txt", "chain_lg.txt", "chain_noise.txt"], header, netlist)
@@ -311,20 +429,24 @@ def bench(folder, header, netlist):
     core = core_parameters(folder)
     parameters = {"gm": core["gm"], "idd": core["idd"], "vbias": core["vbias"],
                   "fref": FREQUENCY}
-    figures = {"gm_ms": 1e3 * core["gm"], "idd_ma": 1e3 * core["idd"]}
+    figures = {"gm_ms": 1e3 * core["gm"], "gm_common_ms": 1e3 * core["gm_common"],
+               "core_imbalance_db": core["core_imbalance_db"],
+               "core_imbalance_deg": core["core_imbalance_deg"], "idd_ma": 1e3 * core["idd"]}
     inputs = {}
     for mode in MODES:
         block = input_parameters(folder, mode)
         load = load_parameters(folder, mode)
         slope, _, _ = sweep_slope(folder, mode)
+        amplitude, phase = output_imbalance(core["matrix"], block["gate_p"], block["gate_n"])
         inputs[mode] = block
         parameters.update({
             f"rin_{mode}": block["rin"], f"lin_{mode}": block["lin"], f"cin_{mode}": block["cin"],
             f"ain_{mode}": block["ain"],
             f"c3_{mode}": cubic_term(slope, block["gate_per_emf"]),
-            f"imb_db_{mode}": block["imbalance_db"],
-            f"imb_deg_{mode}": block["imbalance_deg"],
+            f"imb_db_{mode}": amplitude, f"imb_deg_{mode}": phase,
             f"rt_{mode}": load["rt"], f"lt_{mode}": load["lt"], f"ct_{mode}": load["ct"],
+            f"en_{mode}": block["en"], f"in_core_{mode}": block["in_core"],
+            f"in_load_{mode}": load["in_load"],
         })
         zin = block["zin"]
         composed = (abs(2 * zin / (zin + SOURCE_OHMS)) * block["ain"] * core["gm"]
@@ -334,21 +456,23 @@ def bench(folder, header, netlist):
         figures[f"ain_{mode}"] = block["ain"]
         figures[f"rt_{mode}_ohm"] = load["rt"]
         figures[f"rin_{mode}_ohm"] = block["rin"]
-
-    # noise source from the transistors' figure at 2.45 GHz
-    path = folder / "chain_noise.txt"
-    table = read_table(path)
-    frequency = np.real(column(table, "frequency", path))
-    nf_chain = noise_figure(column(table, "inoise_spectrum", path))
-    index = at_frequency(frequency, nf_chain)
-    parameters["en"] = noise_density(float(nf_chain[index]))
+        figures[f"imb_{mode}_db"] = amplitude
+        figures[f"imb_{mode}_deg"] = phase
+        figures[f"imb_direct_{mode}_db"], figures[f"imb_direct_{mode}_deg"] = block["direct_imbalance"]
+        figures[f"en_{mode}_nv"] = 1e9 * block["en"]
+        figures[f"in_core_{mode}_pa"] = 1e12 * block["in_core"]
+        figures[f"in_load_{mode}_pa"] = 1e12 * load["in_load"]
+        figures[f"nf_composed_{mode}_db"] = noise_figure_of(
+            block["en"], block["in_core"], load["in_load"], block["transfer"])
     write_parameters(folder / "model_parameters.spice", parameters, corner_supply(header))
 
     # small signal of the model
     run_deck("model_small", benches / "model_small.sp", folder,
-             ["model_hg.txt", "model_lg.txt", "model_noise.txt"])
+             ["model_hg.txt", "model_lg.txt", "model_noise_hg.txt", "model_noise_lg.txt"])
+    model_noise = {}
     for mode in MODES:
-        chain_frequency, (outp, outn) = read_ac(folder / f"chain_{mode}.txt", ["v(outp)", "v(outn)"])
+        chain_frequency, (outp, outn, chip_vss) = read_ac(
+            folder / f"chain_{mode}.txt", ["v(outp)", "v(outn)", "v(xfix.vss)"])
         model_frequency, (_, model_p, model_n) = read_ac(
             folder / f"model_{mode}.txt", ["v(rfin)", "v(outp)", "v(outn)"])
         if not np.allclose(chain_frequency, model_frequency):
@@ -360,20 +484,36 @@ def bench(folder, header, netlist):
         figures[f"gain_chain{suffix}_db"] = chain_gain
         figures[f"gain_model{suffix}_db"] = model_gain
         figures[f"gain_error{suffix}_db"] = abs(model_gain - chain_gain)
+        figures[f"imb_chain_{mode}_db"], figures[f"imb_chain_{mode}_deg"] = imbalance(
+            outp[index] - chip_vss[index], outn[index] - chip_vss[index])
+        figures[f"imb_model_{mode}_db"], figures[f"imb_model_{mode}_deg"] = imbalance(
+            model_p[index], model_n[index])
         if abs(model_gain - figures[f"gain_composed_{mode}_db"]) > COMPOSED_TOLERANCE_DB:
             raise BenchError(f"the model's {mode} gain {model_gain:.3f} dB differs from its "
                              f"composed parameters {figures[f'gain_composed_{mode}_db']:.3f} dB")
 
-    # noise of the model against the transistors
-    path = folder / "model_noise.txt"
+        # the model's noise against its blocks
+        path = folder / f"model_noise_{mode}.txt"
+        table = read_table(path)
+        nf_model = noise_figure(column(table, "inoise_spectrum", path))
+        if len(nf_model) != len(chain_frequency):
+            raise MeasureError("the model's noise sweep differs from its gain sweep")
+        model_noise[mode] = nf_model
+        figures[f"nf_model{suffix}_db"] = float(nf_model[index])
+        if abs(nf_model[index] - figures[f"nf_composed_{mode}_db"]) > COMPOSED_TOLERANCE_DB:
+            raise BenchError(f"the model's {mode} noise figure {nf_model[index]:.3f} dB differs from "
+                             f"its blocks' {figures[f'nf_composed_{mode}_db']:.3f} dB")
+
+    # the chain's noise figure beside the model's, read by no row
+    path = folder / "chain_noise.txt"
     table = read_table(path)
-    nf_model = noise_figure(column(table, "inoise_spectrum", path))
-    if len(nf_model) != len(nf_chain):
+    nf_chain = noise_figure(column(table, "inoise_spectrum", path))
+    if len(nf_chain) != len(model_noise["hg"]):
         raise MeasureError("the model's noise sweep differs from the transistors'")
+    index = at_frequency(np.real(column(table, "frequency", path)), nf_chain)
     figures["nf_chain_db"] = float(nf_chain[index])
-    figures["nf_model_db"] = float(nf_model[index])
-    figures["nf_difference_db"] = float(nf_model[index] - nf_chain[index])
-    figures["nf_difference_band_db"] = float(np.max(np.abs(nf_model - nf_chain)))
+    figures["nf_difference_db"] = float(model_noise["hg"][index] - nf_chain[index])
+    figures["nf_difference_band_db"] = float(np.max(np.abs(model_noise["hg"] - nf_chain)))
 
     # two tones on the model at each level
     for mode in MODES:

@@ -24,7 +24,15 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
     parameter real lin_lg = 2e-9 from (0:inf);
     parameter real cin_hg = 1 / (4 * `M_PI * `M_PI * fref * fref * lin_hg) from (0:inf);
     parameter real cin_lg = 1 / (4 * `M_PI * `M_PI * fref * fref * lin_lg) from (0:inf);
-    parameter real en = 0.4e-9 from [0:inf);
+
+    // noise: the input network's in series with the source, the core's and
+    // the load's as differential output currents
+    parameter real en_hg = 0.4e-9 from [0:inf);
+    parameter real en_lg = 0.4e-9 from [0:inf);
+    parameter real in_core_hg = 0 from [0:inf);
+    parameter real in_core_lg = 0 from [0:inf);
+    parameter real in_load_hg = 0 from [0:inf);
+    parameter real in_load_lg = 0 from [0:inf);
 
     // gain and compression
     parameter real ain_hg = 1.5;
@@ -52,7 +60,7 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
     parameter real vbias = 0.65 from (0:inf);
 
     real s;
-    real rin, lin, cin, ain, c3, imb_db, imb_deg, rt, lt, ct;
+    real rin, lin, cin, ain, c3, imb_db, imb_deg, rt, lt, ct, en, in_core, in_load;
     real vx, vg, i, di, rho, phi, denominator, kx, ky, ic;
 
     analog begin
@@ -68,10 +76,13 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
         rt = (1 - s) * rt_hg + s * rt_lg;
         lt = (1 - s) * lt_hg + s * lt_lg;
         ct = (1 - s) * ct_hg + s * ct_lg;
+        en = (1 - s) * en_hg + s * en_lg;
+        in_core = (1 - s) * in_core_hg + s * in_core_lg;
+        in_load = (1 - s) * in_load_hg + s * in_load_lg;
 
         // input noise voltage in series with rfin
         I(input_noise) <+ V(input_noise);
-        I(input_noise) <+ white_noise(en * en, "en");
+        I(input_noise) <+ white_noise(en * en, "input");
         vx = V(rfin, vss) - V(input_noise);
 
         // series R-L-C from the noise source to vss
@@ -96,6 +107,10 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
         ic = kx * i + ky * di;
         I(outp, vss) <+ i + ic;
         I(outn, vss) <+ -i + ic;
+
+        // core and load noise as differential currents, the same sense as i
+        I(outp, outn) <+ white_noise(in_core * in_core, "core");
+        I(outp, outn) <+ white_noise(in_load * in_load, "load");
 
         // tank halves from each output to vdd
         I(outp, vdd) <+ V(outp, vdd) / (rt / 2) + ddt(2 * ct * V(outp, vdd)) + V(tank_current_p);

@@ -32,7 +32,9 @@ PARAMETERS = {
     "rt_hg": 250.0, "rt_lg": 160.0,
     "lt_hg": 1.5e-9, "lt_lg": 1.3e-9,
     "ct_hg": 2.9e-12, "ct_lg": 3.1e-12,
-    "en": 0.4e-9,
+    "en_hg": 0.4e-9, "en_lg": 0.9e-9,
+    "in_core_hg": 6e-12, "in_core_lg": 4e-12,
+    "in_load_hg": 3e-12, "in_load_lg": 5e-12,
     "idd": 7.3e-3,
     "vbias": 0.71,
 }
@@ -202,24 +204,30 @@ def test_imbalance(library, tmp_path, mode, imb_db, imb_deg):
     assert abs(20 * math.log10(values["gain"] / expected)) < 0.01
 
 
-def test_noise_figure(library, tmp_path):
-    print("noise figure against a noiseless 50 ohm source")
+@pytest.mark.parametrize("mode", MODES)
+def test_noise_figure(library, tmp_path, mode):
+    print(f"noise figure against a noiseless 50 ohm source, {mode}")
     circuit = (f"Vsrc src 0 dc 0 ac 1\nRsrc src rfin 50 noisy=0\nVdd vdd 0 {VDD}\n"
-               f"{instance('hg')}{model_card(PARAMETERS)}"
+               f"{instance(mode)}{model_card(PARAMETERS)}"
                f".noise v(outp,outn) Vsrc lin 1 {FREF} {FREF}\n")
 
     # source noise at 290 K added afterwards, as the noise bench does
     control = ("run\nsetplot noise1\nlet input_density = inoise_spectrum\n"
                "let nf_db = 10*log10(1 + input_density^2/(4*1.380649e-23*290*50))\n"
                + echo("input_density", "nf_db"))
-    values = run_deck(tmp_path, "noise", library, circuit, control, ["input_density", "nf_db"])
+    values = run_deck(tmp_path, f"noise_{mode}", library, circuit, control, ["input_density", "nf_db"])
 
-    en = PARAMETERS["en"]
-    expected = 10 * math.log10(1 + en ** 2 / (4 * BOLTZMANN * 290 * 50))
+    # the output currents referred to the EMF through the input and the core
+    zin = input_impedance(PARAMETERS, mode)
+    transfer = per_mode(PARAMETERS, "ain", mode) * PARAMETERS["gm"] * abs(zin / (zin + 50))
+    density = math.sqrt(per_mode(PARAMETERS, "en", mode) ** 2
+                        + (per_mode(PARAMETERS, "in_core", mode) ** 2
+                           + per_mode(PARAMETERS, "in_load", mode) ** 2) / transfer ** 2)
+    expected = 10 * math.log10(1 + density ** 2 / (4 * BOLTZMANN * 290 * 50))
     print(f"input {values['input_density']:.4e} V/rtHz, NF {values['nf_db']:.3f} dB, "
-          f"expected {expected:.3f} dB")
-    assert abs(values["nf_db"] - expected) < 0.05
-    assert abs(values["input_density"] / en - 1) < 0.01
+          f"expected {density:.4e} V/rtHz, {expected:.3f} dB")
+    assert abs(values["nf_db"] - expected) < 0.01
+    assert abs(values["input_density"] / density - 1) < 0.005
 
 
 def fundamental(time_points, wave):

@@ -96,15 +96,120 @@ def test_twotone_levels_sit_under_the_intercept():
     assert modelbench.twotone_levels(16.4) == (-24, -19, -14, -9, -4)
 
 
-def test_noise_density_round_trip():
-    print("input noise density against the noise figure")
+def test_noise_figure_of_a_known_density():
+    print("an input density equal to the source's own makes 3.01 dB")
     source = 4 * modelbench.BOLTZMANN * modelbench.REFERENCE_K * modelbench.SOURCE_OHMS
-    assert modelbench.noise_density(10 * math.log10(2)) == pytest.approx(math.sqrt(source), rel=1e-9)
-    for nf_db in (0.5, 2.8, 4.3):
-        density = modelbench.noise_density(nf_db)
-        assert modelbench.noise_figure(np.array([density]))[0] == pytest.approx(nf_db, abs=1e-9)
+    figures = modelbench.noise_figure(np.array([math.sqrt(source), 0.0]))
+    assert figures == pytest.approx([10 * math.log10(2), 0.0], abs=1e-9)
+
+
+def write_noise_raw(path, sources, extra=0.0):
+    """An ASCII raw file of a noise run at three frequencies: each source's total
+    followed by two parts, then the run's total plus an extra density."""
+    names = ["frequency", "inoise_spectrum"]
+    columns = [FREQUENCIES, np.zeros(3)]
+    for source, density in sources.items():
+        density = np.full(3, density)
+        names += [f"onoise_{source}", f"onoise_{source}_thermal", f"onoise_{source}_1overf"]
+        columns += [density, density, np.zeros(3)]
+    total = np.sqrt(sum(np.full(3, density) ** 2 for density in sources.values())) + extra
+    names.append("onoise_spectrum")
+    columns.append(total)
+    lines = ["Title: * noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(3):
+        lines.append(f" {point}\t{columns[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# noise and imbalance composition
+
+def test_read_noise_takes_each_source_once(tmp_path):
+    print("source totals and parts from a raw file")
+    sources = {"n.xcore.x1.nsg13_lv_nmos": 3e-12, "r.xbalun.rp1": 4e-12, "rmode": 1e-13,
+               "n.xatten.xmi.nsg13_lv_nmos": 2e-12}
+    path = tmp_path / "noise.raw"
+    write_noise_raw(path, sources)
+    frequency, totals = modelbench.read_noise(path)
+    assert frequency == pytest.approx(FREQUENCIES)
+    assert sorted(totals) == sorted(sources)
+    core = modelbench.block_noise(totals, ("xcore",), ("xbalun", "xatten", "rmode"))
+    assert core == pytest.approx(np.full(3, 9e-24))
+    rest = modelbench.block_noise(totals, ("xbalun", "xatten", "rmode"), ("xcore",))
+    assert rest == pytest.approx(np.full(3, 16e-24 + 4e-24 + 1e-26))
+
+
+def test_read_noise_refuses_a_missing_source(tmp_path):
+    print("sources that do not add up to the total")
+    path = tmp_path / "noise.raw"
+    write_noise_raw(path, {"r.xtank.rloadp": 1e-9}, extra=1e-12)
+    with pytest.raises(MeasureError, match="add up"):
+        modelbench.read_noise(path)
+    path.write_text("Title: * noise\n")
+    with pytest.raises(MeasureError, match="raw"):
+        modelbench.read_noise(path)
     with pytest.raises(MeasureError):
-        modelbench.noise_density(-0.1)
+        modelbench.read_noise(tmp_path / "none.raw")
+
+
+def test_block_noise_refuses_an_unknown_block():
+    with pytest.raises(MeasureError, match="no known block"):
+        modelbench.block_noise({"r.xstray.r1": np.ones(3)}, ("xtank",), ("xcore",))
+
+
+def test_noise_figure_of_known_parts():
+    print("half the source's noise at the input and half from the outputs make 3.01 dB")
+    source = 4 * modelbench.BOLTZMANN * modelbench.REFERENCE_K * modelbench.SOURCE_OHMS
+    transfer = 0.02 * np.exp(0.7j)
+    en = math.sqrt(source / 2)
+    in_core = math.sqrt(source / 2 * 0.75) * abs(transfer)
+    in_load = math.sqrt(source / 2 * 0.25) * abs(transfer)
+    assert modelbench.noise_figure_of(en, in_core, in_load, transfer) == pytest.approx(
+        10 * math.log10(2), abs=1e-9)
+    assert modelbench.noise_figure_of(0, 0, 0, transfer) == 0
+
+
+def core_currents(gate_p, gate_n, gm_p=0.031, gm_n=0.029, tail=5.0 + 2.0j):
+    """Drain currents of two devices of their own transconductance on a shared tail."""
+    # ip = gm_p (gate_p - vs), in = gm_n (gate_n - vs), vs = tail (ip + in)
+    source = tail * (gm_p * gate_p + gm_n * gate_n) / (1 + tail * (gm_p + gm_n))
+    return gm_p * (gate_p - source), gm_n * (gate_n - source)
+
+
+def test_transconductance_matrix_composes_the_imbalance():
+    print("core on a shared tail, driven differentially and in common, then from unequal gates")
+    drives = [(0.5, -0.5, *core_currents(0.5, -0.5)), (0.5, 0.5, *core_currents(0.5, 0.5))]
+    matrix = modelbench.transconductance_matrix(drives)
+    gate_p, gate_n = 0.61 * np.exp(0.2j), -0.48 * np.exp(-0.1j)
+    expected = modelbench.imbalance(*core_currents(gate_p, gate_n))
+    assert modelbench.output_imbalance(matrix, gate_p, gate_n) == pytest.approx(expected, abs=1e-9)
+
+    # the core's own imbalance with balanced gates
+    balanced = modelbench.output_imbalance(matrix, 0.5, -0.5)
+    assert balanced == pytest.approx(modelbench.imbalance(*core_currents(0.5, -0.5)), abs=1e-9)
+
+
+def test_output_imbalance_by_hand():
+    print("one gate driven, the common mode at half the differential transconductance")
+    matrix = np.array([[0.04, 0.0], [0.0, 0.02]])
+    # v_dm 1, v_cm 0.5: i_dm 0.04, i_cm 0.01, so ip 0.05 and in -0.03
+    amplitude, phase = modelbench.output_imbalance(matrix, 1.0, 0.0)
+    assert amplitude == pytest.approx(20 * math.log10(5 / 3), abs=1e-12)
+    assert phase == pytest.approx(0.0, abs=1e-12)
+
+    # a tail that carries no common-mode current balances any gates
+    matrix = np.array([[0.04, 0.0], [0.0, 0.0]])
+    assert modelbench.output_imbalance(matrix, 1.3j, -0.2) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_transconductance_matrix_needs_two_modes():
+    with pytest.raises(MeasureError, match="differ"):
+        modelbench.transconductance_matrix([(0.5, -0.5, 0.01, -0.01), (1.0, -1.0, 0.02, -0.02)])
+    with pytest.raises(MeasureError):
+        modelbench.transconductance_matrix([(0.5, -0.5, 0.01, -0.01)])
 
 
 def test_voltage_gain_refers_to_the_incident_voltage():
