@@ -22,6 +22,9 @@ SLOPE_FUNDAMENTAL = (1.0, 0.1)
 SLOPE_IM3 = (3.0, 0.3)
 MIN_LEVELS = 3
 
+# single-tone levels for g0, k3 and k5 with one to spare
+FIFTH_LEVELS = 4
+
 SETUP_KEYS = ["f1_hz", "f2_hz", "start_s", "periods", "levels"]
 HEADER_FIGURES = ["iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "slope_fundamental", "slope_im3",
                   "offset_fundamental_db", "offset_im3_db"]
@@ -224,6 +227,31 @@ def compression_cubic(emf, gain):
     if not g0 > 0:
         raise MeasureError(f"small-signal gain {g0:.4g} from the fit is not positive")
     return float(g0), float(slope / g0)
+
+
+def compression_fifth(emf, gain):
+    """Fit gain = g0 * (1 + k3 * emf^2 + k5 * emf^4) to a single-tone sweep by least
+    squares, return (g0, k3, k5) and the rms residual in dB."""
+    emf = np.asarray(emf, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if len(emf) != len(gain):
+        raise MeasureError("amplitudes and gains differ in count")
+    if len(emf) < FIFTH_LEVELS:
+        raise MeasureError(f"{len(emf)} levels, at least {FIFTH_LEVELS} are needed for the compression fit")
+    if not np.all(np.isfinite(emf)) or not np.all(np.isfinite(gain)) or not np.all(gain > 0):
+        raise MeasureError("amplitudes or gains are not finite and positive")
+    if len(np.unique(emf ** 2)) < FIFTH_LEVELS:
+        raise MeasureError("the amplitudes repeat, so no compression can be fitted")
+
+    # fit g0 + (g0*k3)*x + (g0*k5)*x^2 in x = emf^2, scaled to 1 at the top
+    scale = float(np.max(emf ** 2))
+    x = emf ** 2 / scale
+    g0, slope3, slope5 = np.linalg.lstsq(np.vstack([np.ones_like(x), x, x * x]).T, gain, rcond=None)[0]
+    if not g0 > 0:
+        raise MeasureError(f"small-signal gain {g0:.4g} from the fit is not positive")
+    fitted = g0 + slope3 * x + slope5 * x * x
+    residual = float(np.sqrt(np.mean((20 * np.log10(gain / fitted)) ** 2)))
+    return float(g0), float(slope3 / g0 / scale), float(slope5 / g0 / scale ** 2), residual
 
 
 def main(argv=None):

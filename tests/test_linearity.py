@@ -193,6 +193,50 @@ def test_compression_needs_three_levels():
         linearity.compression_cubic([0.01, 0.02], [5.0, 4.9])
 
 
+@pytest.mark.parametrize("a3, a5", [(-300.0, -4e4), (-300.0, 6e4), (200.0, -2e4)])
+def test_compression_fifth_recovers_known_terms(a3, a5):
+    # Drive y = a1 x + a3 x^3 + a5 x^5 through half the EMF and measure each level's fundamental.
+    share = 0.5
+    k3 = 0.75 * a3 / A1 * share ** 2
+    k5 = 0.625 * a5 / A1 * share ** 4
+    print(f"single tone into a3 = {a3:g}, a5 = {a5:g}: k3 = {k3:.4g}, k5 = {k5:.4g}")
+    emf, gain = [0.01, 0.04, 0.07, 0.10, 0.13], []
+    for seed, amplitude in enumerate(emf):
+        time = synthetic.jittered_time(20 / F1, 1 / F1 / 40, seed)
+        source = amplitude * np.sin(2 * np.pi * F1 * time)
+        drive = share * source
+        output = A1 * drive + a3 * drive ** 3 + a5 * drive ** 5
+        gain.append(abs(measure.fundamental(time, output, F1, 1e-9, 10)
+                        / measure.fundamental(time, source, F1, 1e-9, 10)))
+    g0, fitted3, fitted5, residual = linearity.compression_fifth(emf, gain)
+    print(f"fitted g0 = {g0:.6g}, k3 = {fitted3:.4g}, k5 = {fitted5:.4g}, residual {residual:.2e} dB")
+    assert g0 == pytest.approx(A1 * share, rel=1e-4)
+    assert fitted3 == pytest.approx(k3, rel=0.01)
+    assert fitted5 == pytest.approx(k5, rel=0.03)
+    assert residual < 1e-3
+
+
+def test_compression_fifth_of_exact_gains():
+    print("exact gains of g0 (1 + k3 e^2 + k5 e^4)")
+    emf = np.array([0.006, 0.035, 0.063, 0.112])
+    gain = 3.2 * (1 - 0.9 * emf ** 2 - 31.0 * emf ** 4)
+    g0, k3, k5, residual = linearity.compression_fifth(emf, gain)
+    assert (g0, k3, k5) == pytest.approx((3.2, -0.9, -31.0), rel=1e-9)
+    assert residual < 1e-9
+
+    # a cubic fit to the same gains takes the fifth-order bend as a larger cubic
+    _, cubic = linearity.compression_cubic(emf, gain)
+    assert cubic < -0.9
+
+
+def test_compression_fifth_needs_four_levels():
+    print("three levels only, and a repeated level")
+    with pytest.raises(MeasureError, match="at least 4"):
+        linearity.compression_fifth([0.01, 0.02, 0.03], [5.0, 4.9, 4.8])
+    with pytest.raises(MeasureError, match="repeat"):
+        linearity.compression_fifth([0.01, 0.02, 0.03, 0.03], [5.0, 4.9, 4.8, 4.8])
+
+
 # windows, files and command line
 @pytest.mark.parametrize("periods", [0.5, 2.5])
 def test_window_not_whole_periods_raises(periods):
