@@ -24,8 +24,12 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0
 MODES = ("hg", "lg")
 
-# single-tone levels on the transistors (dBm)
-SWEEP_DBM = {"hg": (-40, -20, -15, -10), "lg": (-35, -15, -10, -5)}
+# Single-tone levels on the transistors (dBm). Two tones of -20 dBm, the top
+# level of the transistors' own two-tone run, peak as one tone of -14 dBm, so
+# the cubic is fitted up to -15 dBm in high gain. Fitted out to -10 dBm, where
+# the compression is five times the cubic's, it put the model's IIP3 5.3 dB
+# under the transistors'.
+SWEEP_DBM = {"hg": (-40, -25, -20, -15), "lg": (-35, -15, -10, -5)}
 
 # Two-tone levels per tone on the model, in dB under the intercept that its
 # cubic term gives. Fixed levels failed: a circuit whose cubic term is small
@@ -38,12 +42,14 @@ TWOTONE_UNDER_DB = (40, 35, 30, 25, 20)
 # two-tone levels per tone of the long transistor run, high gain (dBm)
 TRANSISTOR_DBM = (-35, -30, -25, -20)
 
-# gain windows of the sweep, in periods of the tone
-# After the step to -20 dBm the gain at ss_cold still moves by about 0.019 dB
-# between the last two windows, against a compression near 1 dB at -10 dBm
-# that sets the fitted slope, so a level is taken as settled within 0.03 dB.
-GAIN_PERIODS = 10
-SWEEP_SETTLED_DB = 0.03
+# Hold of each sweep level and its gain windows, in periods of the tone. A
+# level step rings out with the input match and the tank, slowest at ss_cold in
+# high gain, where 30 periods left the last two windows at most 0.001 dB
+# apart. The fit's second level compresses by only 0.007 dB at tt, so a level
+# counts as settled once its last two windows agree within 0.003 dB.
+SWEEP_HOLD_PERIODS = {"hg": 30, "lg": 20}
+GAIN_PERIODS = 5
+SWEEP_SETTLED_DB = 0.003
 
 # the model's own small-signal gain and noise figure against its composed equations
 COMPOSED_TOLERANCE_DB = 0.05
@@ -335,8 +341,9 @@ def load_parameters(folder, mode):
             "in_load": math.sqrt(power) / abs(impedance)}
 
 
-def sweep_slope(folder, mode):
-    """Compression slope k of the transistors' single-tone sweep in one mode."""
+def sweep_fit(folder, mode):
+    """Compression slope k of the transistors' single-tone sweep in one mode, and the
+    fifth order's share of the third at the top level."""
     path = folder / f"sweep_{mode}.txt"
     setup = read_setup(folder / f"sweep_{mode}_setup.txt", ["tone_hz", "lead_s", "hold_s", "stop_s"])
     table = read_table(path)
@@ -347,11 +354,13 @@ def sweep_slope(folder, mode):
     levels = len(SWEEP_DBM[mode])
     if abs(lead + levels * hold - setup["stop_s"]) > 1e-12 or time[-1] < setup["stop_s"] - 1e-12:
         raise MeasureError(f"{path}: the sweep does not hold {levels} whole levels")
+    if hold * frequency < 2 * GAIN_PERIODS - 1e-6:
+        raise MeasureError(f"{path}: a level is held for less than two gain windows")
 
     # settled gain of each step
     emfs, gains = [], []
     for level in range(levels):
-        stop = lead + (level + 1) * hold
+        stop = min(lead + (level + 1) * hold, time[-1])
         pair = []
         for end in (stop - GAIN_PERIODS / frequency, stop):
             output = fundamental_before(time, differential, frequency, end, GAIN_PERIODS)
@@ -362,8 +371,15 @@ def sweep_slope(folder, mode):
             raise MeasureError(f"{path}: level {level} not settled ({drift:.4f} dB between windows)")
         emfs.append(pair[1][0])
         gains.append(pair[1][1])
-    g0, slope = linearity.compression_cubic(np.array(emfs), np.array(gains))
-    return slope, emfs, gains
+    emfs, gains = np.array(emfs), np.array(gains)
+    _, slope = linearity.compression_cubic(emfs, gains)
+
+    # the cubic holds only where the third order outweighs the fifth
+    _, third, fifth, _ = linearity.compression_fifth(emfs, gains)
+    share = float(fifth * emfs.max() ** 2 / third)
+    if not abs(share) < 1:
+        raise MeasureError(f"{path}: the fifth order is {share:.2f} of the third at the top level")
+    return slope, share
 
 
 def cubic_intercept_dbm(c3, gate_per_emf):
@@ -419,6 +435,7 @@ def bench(folder, header, netlist):
     for mode in MODES:
         levels = [f".param gain_lo_level={1 if mode == 'lg' else 0}"]
         levels += [f".param emf{k + 1}={emf_of(dbm):.9g}" for k, dbm in enumerate(SWEEP_DBM[mode])]
+        levels.append(f".param hold_periods={SWEEP_HOLD_PERIODS[mode]}")
         (folder / "sweep_levels.spice").write_text("\n".join(levels) + "\n")
         run_deck(f"sweep_{mode}", benches / "model_sweep.sp", folder,
                  ["sweep.txt", "sweep_setup.txt"], header, netlist)
@@ -436,7 +453,7 @@ def bench(folder, header, netlist):
     for mode in MODES:
         block = input_parameters(folder, mode)
         load = load_parameters(folder, mode)
-        slope, _, _ = sweep_slope(folder, mode)
+        slope, fifth_share = sweep_fit(folder, mode)
         amplitude, phase = output_imbalance(core["matrix"], block["gate_p"], block["gate_n"])
         inputs[mode] = block
         parameters.update({
@@ -453,6 +470,7 @@ def bench(folder, header, netlist):
                     * abs(load["zt"]))
         figures[f"gain_composed_{mode}_db"] = float(db(composed))
         figures[f"c3_{mode}_per_v2"] = parameters[f"c3_{mode}"]
+        figures[f"fifth_share_{mode}"] = fifth_share
         figures[f"ain_{mode}"] = block["ain"]
         figures[f"rt_{mode}_ohm"] = load["rt"]
         figures[f"rin_{mode}_ohm"] = block["rin"]

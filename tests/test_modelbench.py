@@ -230,10 +230,10 @@ def test_emf_of_available_power():
 
 # single-tone sweep
 
-def sweep_case(folder, mode, k, drift_db=0.0):
-    """A memoryless compression gain = g0 (1 + k emf^2), one level a hold."""
+def sweep_case(folder, mode, k, drift_db=0.0, k5=0.0):
+    """A memoryless compression gain = g0 (1 + k emf^2 + k5 emf^4), one level a hold."""
     levels = modelbench.SWEEP_DBM[mode]
-    lead, hold = 20 * PERIOD, 30 * PERIOD
+    lead, hold = 0.0, modelbench.SWEEP_HOLD_PERIODS[mode] * PERIOD
     stop = lead + len(levels) * hold
     time = jittered_time(stop, PERIOD / 60)
     step = np.clip(((time - lead) // hold).astype(int), 0, len(levels) - 1)
@@ -241,7 +241,7 @@ def sweep_case(folder, mode, k, drift_db=0.0):
     source = emf * np.sin(2 * np.pi * TONE * time)
 
     # The last level drifts through its hold, as an unsettled bias would.
-    gain = 5.0 * (1 + k * emf ** 2)
+    gain = 5.0 * (1 + k * emf ** 2 + k5 * emf ** 4)
     last = step == len(levels) - 1
     gain[last] *= 10 ** (drift_db * (time[last] - lead - (len(levels) - 1) * hold) / hold / 20)
     output = gain * source
@@ -255,29 +255,37 @@ def sweep_case(folder, mode, k, drift_db=0.0):
 def test_sweep_slope_of_a_known_compression(tmp_path, k):
     print(f"sweep slope k = {k}")
     sweep_case(tmp_path, "hg", k)
-    slope, emfs, gains = modelbench.sweep_slope(tmp_path, "hg")
+    slope, share = modelbench.sweep_fit(tmp_path, "hg")
     assert slope == pytest.approx(k, rel=0.02)
-    assert len(emfs) == len(modelbench.SWEEP_DBM["hg"])
+    assert abs(share) < 0.05
+
+
+def test_sweep_refuses_a_fifth_order_that_outweighs_the_third(tmp_path):
+    print("a gain that bends by e^4 more than by e^2 at the top level")
+    top = modelbench.emf_of(max(modelbench.SWEEP_DBM["hg"]))
+    sweep_case(tmp_path, "hg", -0.5, k5=-3 * 0.5 / top ** 2)
+    with pytest.raises(MeasureError, match="fifth order"):
+        modelbench.sweep_fit(tmp_path, "hg")
 
 
 def test_sweep_refuses_an_unsettled_level(tmp_path):
     print("a level whose gain still moves")
     sweep_case(tmp_path, "lg", -0.2, drift_db=0.2)
     with pytest.raises(MeasureError, match="not settled"):
-        modelbench.sweep_slope(tmp_path, "lg")
+        modelbench.sweep_fit(tmp_path, "lg")
 
 
 def test_sweep_refuses_missing_and_garbled_files(tmp_path):
     print("missing and garbled sweep files")
     with pytest.raises(MeasureError):
-        modelbench.sweep_slope(tmp_path, "hg")
+        modelbench.sweep_fit(tmp_path, "hg")
     sweep_case(tmp_path, "hg", -1.0)
     path = tmp_path / "sweep_hg.txt"
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
-        modelbench.sweep_slope(tmp_path, "hg")
+        modelbench.sweep_fit(tmp_path, "hg")
 
     # a sweep cut short
     sweep_case(tmp_path, "hg", -1.0)
@@ -285,7 +293,7 @@ def test_sweep_refuses_missing_and_garbled_files(tmp_path):
         f"tone_hz = {TONE!r}\nlead_s = {20 * PERIOD!r}\nhold_s = {30 * PERIOD!r}\n"
         f"stop_s = {200 * PERIOD!r}\n")
     with pytest.raises(MeasureError):
-        modelbench.sweep_slope(tmp_path, "hg")
+        modelbench.sweep_fit(tmp_path, "hg")
 
 
 # decks and the command
