@@ -373,13 +373,15 @@ def sweep_fit(folder, mode):
         gains.append(pair[1][1])
     emfs, gains = np.array(emfs), np.array(gains)
     _, slope = linearity.compression_cubic(emfs, gains)
-
-    # the cubic holds only where the third order outweighs the fifth
     _, third, fifth, _ = linearity.compression_fifth(emfs, gains)
-    share = float(fifth * emfs.max() ** 2 / third)
+    return slope, float(fifth * emfs.max() ** 2 / third)
+
+
+def check_cubic(share, mode):
+    """Refuse a cubic fitted where the fifth order outweighs the third at the top level."""
     if not abs(share) < 1:
-        raise MeasureError(f"{path}: the fifth order is {share:.2f} of the third at the top level")
-    return slope, share
+        raise MeasureError(f"the fifth order is {share:.2f} of the third at the top level in {mode}, "
+                           "so the cubic gives no intercept")
 
 
 def cubic_intercept_dbm(c3, gate_per_emf):
@@ -533,9 +535,16 @@ def bench(folder, header, netlist):
     figures["nf_difference_db"] = float(model_noise["hg"][index] - nf_chain[index])
     figures["nf_difference_band_db"] = float(np.max(np.abs(model_noise["hg"] - nf_chain)))
 
-    # two tones on the model at each level
+    # Two tones on the model at each level. A mode whose cubic does not hold
+    # prints no intercept, so its row fails as not measured, while the gain
+    # agreement above is still judged.
     for mode in MODES:
         suffix = "" if mode == "hg" else "_lg"
+        try:
+            check_cubic(figures[f"fifth_share_{mode}"], mode)
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            continue
         cubic = cubic_intercept_dbm(parameters[f"c3_{mode}"], inputs[mode]["gate_per_emf"])
         figures[f"iip3_cubic{suffix}_dbm"] = cubic
         levels = twotone_levels(cubic)

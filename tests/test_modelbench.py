@@ -260,12 +260,18 @@ def test_sweep_slope_of_a_known_compression(tmp_path, k):
     assert abs(share) < 0.05
 
 
-def test_sweep_refuses_a_fifth_order_that_outweighs_the_third(tmp_path):
-    print("a gain that bends by e^4 more than by e^2 at the top level")
+def test_sweep_gives_the_fifth_order_share(tmp_path):
+    print("a gain that bends by e^4 three times as much as by e^2 at the top level")
     top = modelbench.emf_of(max(modelbench.SWEEP_DBM["hg"]))
     sweep_case(tmp_path, "hg", -0.5, k5=-3 * 0.5 / top ** 2)
+    slope, share = modelbench.sweep_fit(tmp_path, "hg")
+    assert share == pytest.approx(3.0, rel=0.02)
     with pytest.raises(MeasureError, match="fifth order"):
-        modelbench.sweep_fit(tmp_path, "hg")
+        modelbench.check_cubic(share, "hg")
+    for share in (0.69, -0.5):
+        modelbench.check_cubic(share, "hg")
+    with pytest.raises(MeasureError):
+        modelbench.check_cubic(float("nan"), "lg")
 
 
 def test_sweep_refuses_an_unsettled_level(tmp_path):
