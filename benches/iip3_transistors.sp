@@ -37,7 +37,9 @@ Rsource src rfin 50
 * under the tones. Gear at reltol 1e-5 and a 5 ps step put them 17 dB higher
 * at -35 dBm per tone than this setting does, and gear at 1e-6 13 dB higher.
 * A 1 ps step stops at the first time point (timestep too small).
-.option reltol=1e-6
+* At ss_hot the -30 dBm level stopped there too, on the mixer load's 0.6 V
+* source, until every node was given 1 Tohm to ground (rshunt).
+.option reltol=1e-6 rshunt=1e12
 
 .control
 set num_threads=1
