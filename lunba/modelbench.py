@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from lunba import linearity
-from lunba.measure import (MeasureError, column, db, fundamental_before, print_figures,
+from lunba.measure import (TANK_Q, MeasureError, column, db, fundamental_before, print_figures,
                            read_setup, read_table)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,14 +42,16 @@ TWOTONE_UNDER_DB = (40, 35, 30, 25, 20)
 # two-tone levels per tone of the long transistor run, high gain (dBm)
 TRANSISTOR_DBM = (-35, -30, -25, -20)
 
-# Hold of each sweep level and its gain windows, in periods of the tone. A
-# level step rings out with the input match and the tank, slowest at ss_cold in
-# high gain, where 30 periods left the last two windows at most 0.001 dB
-# apart. The fit's second level compresses by only 0.007 dB at tt, so a level
-# counts as settled once its last two windows agree within 0.003 dB.
-SWEEP_HOLD_PERIODS = {"hg": 30, "lg": 20}
+# Hold of each sweep level and its gain windows, in periods of the tone. The
+# fit's second level compresses by only 0.007 dB at tt, so a level counts as
+# settled once its last two windows agree within 0.003 dB. In high gain a level
+# step rings out with the loaded tank (Q up to 9 with fast devices and slow
+# resistors and capacitors), so the windows open once that ring has fallen to
+# the same 0.003 dB. The attenuator damps the tank in low gain.
 GAIN_PERIODS = 5
 SWEEP_SETTLED_DB = 0.003
+SWEEP_SETTLE_PERIODS = math.ceil(TANK_Q / math.pi * math.log(1 / (10 ** (SWEEP_SETTLED_DB / 20) - 1)))
+SWEEP_HOLD_PERIODS = {"hg": SWEEP_SETTLE_PERIODS + 2 * GAIN_PERIODS, "lg": 20}
 
 # the model's own small-signal gain and noise figure against its composed equations
 COMPOSED_TOLERANCE_DB = 0.05
