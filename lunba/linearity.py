@@ -209,14 +209,20 @@ def write_twotone_table(path, figures, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compression_cubic(emf, gain):
-    """Fit gain = g0 * (1 + k * emf^2) to a single-tone sweep, return (g0, k)."""
+def sweep_points(emf, gain, levels):
+    """Amplitudes and gains of a single-tone sweep as arrays, at least `levels` of them."""
     emf = np.asarray(emf, dtype=float)
     gain = np.asarray(gain, dtype=float)
     if len(emf) != len(gain):
         raise MeasureError("amplitudes and gains differ in count")
-    if len(emf) < MIN_LEVELS:
-        raise MeasureError(f"{len(emf)} levels, at least {MIN_LEVELS} are needed for the compression fit")
+    if len(emf) < levels:
+        raise MeasureError(f"{len(emf)} levels, at least {levels} are needed for the compression fit")
+    return emf, gain
+
+
+def compression_cubic(emf, gain):
+    """Fit gain = g0 * (1 + k * emf^2) to a single-tone sweep, return (g0, k)."""
+    emf, gain = sweep_points(emf, gain, MIN_LEVELS)
     if not np.all(np.isfinite(emf)) or not np.all(np.isfinite(gain)):
         raise MeasureError("amplitudes or gains are not finite")
     if np.ptp(emf ** 2) == 0:
@@ -232,12 +238,7 @@ def compression_cubic(emf, gain):
 def compression_fifth(emf, gain):
     """Fit gain = g0 * (1 + k3 * emf^2 + k5 * emf^4) to a single-tone sweep by least
     squares, return (g0, k3, k5) and the rms residual in dB."""
-    emf = np.asarray(emf, dtype=float)
-    gain = np.asarray(gain, dtype=float)
-    if len(emf) != len(gain):
-        raise MeasureError("amplitudes and gains differ in count")
-    if len(emf) < FIFTH_LEVELS:
-        raise MeasureError(f"{len(emf)} levels, at least {FIFTH_LEVELS} are needed for the compression fit")
+    emf, gain = sweep_points(emf, gain, FIFTH_LEVELS)
     if not np.all(np.isfinite(emf)) or not np.all(np.isfinite(gain)) or not np.all(gain > 0):
         raise MeasureError("amplitudes or gains are not finite and positive")
     if len(np.unique(emf ** 2)) < FIFTH_LEVELS:

@@ -412,12 +412,9 @@ def tran_stress_figures(folder):
     folder = Path(folder)
     setup = read_setup(folder / "tran_stress_setup.txt", ["tone_hz", "toggle_s", "stress_s", "stop_s"])
     frequency, toggle, stress, stop = (setup[key] for key in ("tone_hz", "toggle_s", "stress_s", "stop_s"))
-    path = folder / "tran_stress.txt"
-    table = read_table(path)
-    time = column(table, "time", path)
+    time, nodes, _ = read_nodes(folder / "tran_stress.txt")
     check_complete(time, stop)
     stop = time[-1]
-    nodes = {name: column(table, vector, path) for name, vector in STRESS_NODES.items()}
     if not toggle < stress < stop:
         raise MeasureError("the low-gain level starts outside the run")
 
@@ -436,11 +433,12 @@ def tran_stress_figures(folder):
     return figures
 
 
-def read_nodes(path, extra=()):
+def read_nodes(path, extra=(), source=True):
+    # Read the stress nodes, the source too where the run has one, and any extra vectors.
     table = read_table(path)
     time = column(table, "time", path)
     nodes = {name: column(table, vector, path) for name, vector in STRESS_NODES.items()
-             if name != "src" or "v(src)" in table}
+             if source or name != "src"}
     return time, nodes, {name: column(table, name, path) for name in extra}
 
 
@@ -451,7 +449,7 @@ def ibias_figures(folder):
     figures = {}
     for case in ("absent", "doubled"):
         path = folder / f"ibias_{case}.txt"
-        time, nodes, extra = read_nodes(path, ["i(vsupply)"])
+        time, nodes, extra = read_nodes(path, ["i(vsupply)"], source=False)
         check_complete(time, stop)
         current = -extra["i(vsupply)"]
 
