@@ -2,8 +2,9 @@
 
 * The load as the core sees it: load inductor, tank, the attenuator's output
 * arm, the mixer's gates and the wire loads, with the core biased and its
-* gates held at AC ground. A differential current of 1 A is injected. Only
-* the noise of the load inductor, the tank and the mixer is taken from here.
+* gates held at AC ground. A differential current of 1 A is injected, then
+* a common-mode current of 1 A split between the outputs. Only the noise of
+* the load inductor, the tank and the mixer is taken from here.
 
 .param gain_lo_level=0
 
@@ -31,6 +32,10 @@ Cw_outn outn 0 20f
 * differential test current into outp, out of outn
 Itest outn outp dc 0 ac 1
 
+* common-mode test current, switched on after the differential runs
+Icommon_p 0 outp dc 0 ac 0
+Icommon_n 0 outn dc 0 ac 0
+
 .option method=gear reltol=1e-4
 
 .control
@@ -43,13 +48,28 @@ wrdata load_hg.txt v(outp) v(outn)
 noise v(outp,outn) itest lin 3 2.44g 2.46g 1
 setplot noise1
 write load_noise_hg.raw
+alter @itest[acmag]=0
+alter @icommon_p[acmag]=0.5
+alter @icommon_n[acmag]=0.5
+ac lin 3 2.44g 2.46g
+wrdata load_common_hg.txt v(outp) v(outn)
+
+* Set the test currents again after the reset, which may keep the alters.
 alterparam gain_lo_level=1
 reset
+alter @itest[acmag]=1
+alter @icommon_p[acmag]=0
+alter @icommon_n[acmag]=0
 ac lin 3 2.44g 2.46g
 wrdata load_lg.txt v(outp) v(outn)
 noise v(outp,outn) itest lin 3 2.44g 2.46g 1
 setplot noise3
 write load_noise_lg.raw
+alter @itest[acmag]=0
+alter @icommon_p[acmag]=0.5
+alter @icommon_n[acmag]=0.5
+ac lin 3 2.44g 2.46g
+wrdata load_common_lg.txt v(outp) v(outn)
 .endc
 
 .end

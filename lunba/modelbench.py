@@ -163,6 +163,44 @@ def parallel_rlc(frequency, impedance):
     return 1 / conductance, 1 / reciprocal, capacitance
 
 
+def shunted_rl(frequency, impedance, steps=100):
+    """Series R and L with a capacitor across them, matching an impedance at the middle
+    of three points and the slope of its reactance. The capacitor is found by
+    bisection, as the one that leaves the R-L branch a reactance proportional to
+    frequency."""
+    if len(frequency) != 3:
+        raise MeasureError("a shunted R-L fit needs three points")
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    admittance = 1 / np.asarray(impedance, dtype=complex)
+
+    # slope of the branch's reactance over its mean L
+    def branch(capacitance):
+        return 1 / (admittance - 1j * omega * capacitance)
+
+    def excess(capacitance):
+        reactance = branch(capacitance).imag
+        return (reactance[2] - reactance[0]) / (omega[2] - omega[0]) - reactance[1] / omega[1]
+
+    middle = branch(0)[1]
+    if middle.real <= 0 or middle.imag <= 0 or excess(0) <= 0:
+        raise MeasureError(f"no shunted R-L fits: {middle.real:.4g} ohm, {middle.imag:.4g} ohm, "
+                           f"slope {excess(0):.4g} H over the reactance's")
+
+    # Half the apparent L is the widest capacitor that the bracket needs.
+    low, high = 0.0, 1 / (omega[1] * middle.imag)
+    if excess(high) >= 0:
+        raise MeasureError("no shunt capacitor makes the branch a series R-L")
+    for _ in range(steps):
+        capacitance = (low + high) / 2
+        if excess(capacitance) > 0:
+            low = capacitance
+        else:
+            high = capacitance
+    capacitance = (low + high) / 2
+    middle = branch(capacitance)[1]
+    return middle.real, middle.imag / omega[1], capacitance
+
+
 def imbalance(plus, minus):
     """Amplitude (dB) and phase (deg) of plus against the inverted minus."""
     ratio = plus / -minus
@@ -339,7 +377,15 @@ def load_parameters(folder, mode):
     rt, lt, ct = parallel_rlc(frequency, outp - outn)
     impedance = (outp - outn)[index]
     power = noise_at(folder / f"load_noise_{mode}.raw", LOAD_BLOCKS, INPUT_BLOCKS + CORE_BLOCKS)
-    return {"rt": rt, "lt": lt, "ct": ct, "zt": impedance,
+
+    # Half of the 1 A common-mode current enters each output, so the
+    # outputs' mean voltage is the common-mode impedance.
+    path = folder / f"load_common_{mode}.txt"
+    common_frequency, (common_p, common_n) = read_ac(path, ["v(outp)", "v(outn)"])
+    if not np.allclose(common_frequency, frequency):
+        raise MeasureError("the load's two drives were swept at other frequencies")
+    rcm, lcm, ccm = shunted_rl(frequency, (common_p + common_n) / 2)
+    return {"rt": rt, "lt": lt, "ct": ct, "zt": impedance, "rcm": rcm, "lcm": lcm, "ccm": ccm,
             "in_load": math.sqrt(power) / abs(impedance)}
 
 
@@ -431,7 +477,8 @@ def bench(folder, header, netlist):
     run_deck("core", benches / "model_core.sp", folder,
              ["core.txt", "core_common.txt", "core_op.txt"], header, netlist)
     run_deck("load", benches / "model_load.sp", folder,
-             ["load_hg.txt", "load_lg.txt", "load_noise_hg.raw", "load_noise_lg.raw"],
+             ["load_hg.txt", "load_lg.txt", "load_common_hg.txt", "load_common_lg.txt",
+              "load_noise_hg.raw", "load_noise_lg.raw"],
              header, netlist)
     run_deck("chain", benches / "model_chain.sp", folder,
              ["chain_hg.txt", "chain_lg.txt", "chain_noise.txt"], header, netlist)
@@ -465,6 +512,7 @@ def bench(folder, header, netlist):
             f"c3_{mode}": cubic_term(slope, block["gate_per_emf"]),
             f"imb_db_{mode}": amplitude, f"imb_deg_{mode}": phase,
             f"rt_{mode}": load["rt"], f"lt_{mode}": load["lt"], f"ct_{mode}": load["ct"],
+            f"rcm_{mode}": load["rcm"], f"lcm_{mode}": load["lcm"], f"ccm_{mode}": load["ccm"],
             f"en_{mode}": block["en"], f"in_core_{mode}": block["in_core"],
             f"in_load_{mode}": load["in_load"],
         })
@@ -476,6 +524,9 @@ def bench(folder, header, netlist):
         figures[f"fifth_share_{mode}"] = fifth_share
         figures[f"ain_{mode}"] = block["ain"]
         figures[f"rt_{mode}_ohm"] = load["rt"]
+        figures[f"rcm_{mode}_ohm"] = load["rcm"]
+        figures[f"lcm_{mode}_ph"] = 1e12 * load["lcm"]
+        figures[f"ccm_{mode}_ff"] = 1e15 * load["ccm"]
         figures[f"rin_{mode}_ohm"] = block["rin"]
         figures[f"imb_{mode}_db"] = amplitude
         figures[f"imb_{mode}_deg"] = phase

@@ -10,7 +10,7 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
     // Inductor currents, the input capacitor's voltage and the input noise
     // are held on internal nodes at 1 V per A (gyrators) or 1 V per V.
     electrical input_current, input_cap, input_noise;
-    electrical tank_current_p, tank_current_n;
+    electrical tank_current, common_current;
 
     // mode selection
     parameter real vsel = 0.5 from (0:1);
@@ -55,13 +55,22 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
     parameter real ct_hg = 1 / (4 * `M_PI * `M_PI * fref * fref * lt_hg) from (0:inf);
     parameter real ct_lg = 1 / (4 * `M_PI * `M_PI * fref * fref * lt_lg) from (0:inf);
 
+    // common-mode load from the outputs' midpoint to vdd, a series R-L
+    // with a capacitor across it
+    parameter real rcm_hg = 1 from (0:inf);
+    parameter real rcm_lg = 1 from (0:inf);
+    parameter real lcm_hg = 0.2e-9 from (0:inf);
+    parameter real lcm_lg = 0.2e-9 from (0:inf);
+    parameter real ccm_hg = 0.2e-12 from [0:inf);
+    parameter real ccm_lg = 0.2e-12 from [0:inf);
+
     // supply and reference
     parameter real idd = 8.5e-3;
     parameter real vbias = 0.65 from (0:inf);
 
     real s;
-    real rin, lin, cin, ain, c3, imb_db, imb_deg, rt, lt, ct, en, in_core, in_load;
-    real vx, vg, i, di, rho, phi, denominator, kx, ky, ic;
+    real rin, lin, cin, ain, c3, imb_db, imb_deg, rt, lt, ct, rcm, lcm, ccm, en, in_core, in_load;
+    real vcm, vx, vg, i, di, rho, phi, denominator, kx, ky, ic;
 
     analog begin
         // blend the two modes
@@ -76,6 +85,9 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
         rt = (1 - s) * rt_hg + s * rt_lg;
         lt = (1 - s) * lt_hg + s * lt_lg;
         ct = (1 - s) * ct_hg + s * ct_lg;
+        rcm = (1 - s) * rcm_hg + s * rcm_lg;
+        lcm = (1 - s) * lcm_hg + s * lcm_lg;
+        ccm = (1 - s) * ccm_hg + s * ccm_lg;
         en = (1 - s) * en_hg + s * en_lg;
         in_core = (1 - s) * in_core_hg + s * in_core_lg;
         in_load = (1 - s) * in_load_hg + s * in_load_lg;
@@ -96,9 +108,10 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
         di = ddt(i) / (2 * `M_PI * fref);
 
         // Put the imbalance into the common mode, so that the differential
-        // current stays gm times the gate voltage. With r the ratio of outp to
-        // -outn at fref, each side carries i(r-1)/(r+1) more, split into an
-        // in-phase and a quadrature part. A positive imb_deg makes outp lead -outn.
+        // current stays gm times the gate voltage. With r the ratio of the
+        // outp current to the inverted outn current at fref, each side carries
+        // i(r-1)/(r+1) more, split into an in-phase and a quadrature part. A
+        // positive imb_deg makes the outp current lead the inverted outn one.
         rho = pow(10, imb_db / 20);
         phi = imb_deg * `M_PI / 180;
         denominator = pow(rho * cos(phi) + 1, 2) + pow(rho * sin(phi), 2);
@@ -112,11 +125,16 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
         I(outp, outn) <+ white_noise(in_core * in_core, "core");
         I(outp, outn) <+ white_noise(in_load * in_load, "load");
 
-        // tank halves from each output to vdd
-        I(outp, vdd) <+ V(outp, vdd) / (rt / 2) + ddt(2 * ct * V(outp, vdd)) + V(tank_current_p);
-        I(tank_current_p) <+ ddt(lt / 2 * V(tank_current_p)) - V(outp, vdd);
-        I(outn, vdd) <+ V(outn, vdd) / (rt / 2) + ddt(2 * ct * V(outn, vdd)) + V(tank_current_n);
-        I(tank_current_n) <+ ddt(lt / 2 * V(tank_current_n)) - V(outn, vdd);
+        // differential tank across the outputs
+        I(outp, outn) <+ V(outp, outn) / rt + ddt(ct * V(outp, outn)) + V(tank_current);
+        I(tank_current) <+ ddt(lt * V(tank_current)) - V(outp, outn);
+
+        // The common-mode load carries the current of the outputs' mean
+        // voltage, half from each output, and sets their DC level.
+        vcm = (V(outp, vdd) + V(outn, vdd)) / 2;
+        I(outp, vdd) <+ (V(common_current) + ddt(ccm * vcm)) / 2;
+        I(outn, vdd) <+ (V(common_current) + ddt(ccm * vcm)) / 2;
+        I(common_current) <+ vcm - rcm * V(common_current) - ddt(lcm * V(common_current));
 
         // supply current and reference sink
         I(vdd, vss) <+ idd;

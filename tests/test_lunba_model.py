@@ -32,6 +32,9 @@ PARAMETERS = {
     "rt_hg": 250.0, "rt_lg": 160.0,
     "lt_hg": 1.5e-9, "lt_lg": 1.3e-9,
     "ct_hg": 2.9e-12, "ct_lg": 3.1e-12,
+    "rcm_hg": 0.8, "rcm_lg": 1.9,
+    "lcm_hg": 0.18e-9, "lcm_lg": 0.3e-9,
+    "ccm_hg": 0.26e-12, "ccm_lg": 0.4e-12,
     "en_hg": 0.4e-9, "en_lg": 0.9e-9,
     "in_core_hg": 6e-12, "in_core_lg": 4e-12,
     "in_load_hg": 3e-12, "in_load_lg": 5e-12,
@@ -53,6 +56,22 @@ def input_impedance(parameters, mode):
 def tank_impedance(parameters, mode):
     rt, lt, ct = (per_mode(parameters, name, mode) for name in ("rt", "lt", "ct"))
     return 1 / complex(1 / rt, OMEGA * ct - 1 / (OMEGA * lt))
+
+
+def common_impedance(parameters, mode):
+    branch = complex(per_mode(parameters, "rcm", mode), OMEGA * per_mode(parameters, "lcm", mode))
+    return 1 / (1j * OMEGA * per_mode(parameters, "ccm", mode) + 1 / branch)
+
+
+def voltage_imbalance(parameters, mode, imb_db, imb_deg):
+    """Ratio of outp to -outn when the core's currents have this imbalance: the
+    differential current sees the tank and twice the extra current the
+    common-mode load."""
+    current_ratio = cmath.rect(10 ** (imb_db / 20), math.radians(imb_deg))
+    common = (current_ratio - 1) / (current_ratio + 1)
+    half_tank = tank_impedance(parameters, mode) / 2
+    load = 2 * common * common_impedance(parameters, mode)
+    return (half_tank + load) / (half_tank - load)
 
 
 def model_card(parameters, name="lna"):
@@ -193,9 +212,16 @@ def test_imbalance(library, tmp_path, mode, imb_db, imb_deg):
                + echo("ratio_db", "ratio_deg", "gain"))
     values = run_deck(tmp_path, f"imbalance_{mode}", library, ac_circuit(parameters, mode), control,
                       ["ratio_db", "ratio_deg", "gain"])
-    print(f"{values['ratio_db']:.4f} dB, {values['ratio_deg']:.4f} deg")
-    assert abs(values["ratio_db"] - imb_db) < 0.05
-    assert abs(values["ratio_deg"] - imb_deg) < 0.05
+    expected_ratio = voltage_imbalance(parameters, mode, imb_db, imb_deg)
+    expected_db = 20 * math.log10(abs(expected_ratio))
+    expected_deg = math.degrees(cmath.phase(expected_ratio))
+    print(f"{values['ratio_db']:.4f} dB, {values['ratio_deg']:.4f} deg, "
+          f"expected {expected_db:.4f} dB, {expected_deg:.4f} deg")
+    assert abs(values["ratio_db"] - expected_db) < 0.005
+    assert abs(values["ratio_deg"] - expected_deg) < 0.02
+
+    # a low common-mode load leaves a small voltage imbalance
+    assert abs(expected_deg) < abs(imb_deg) / 2
 
     # The imbalance moves the common mode only, so the differential gain is unchanged.
     zin = input_impedance(PARAMETERS, mode)

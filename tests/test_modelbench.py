@@ -46,6 +46,26 @@ def test_parallel_rlc_recovers_known_values():
     assert fitted == pytest.approx((resistance, inductance, capacitance), rel=1e-3)
 
 
+def test_shunted_rl_recovers_known_values():
+    print("series R-L with a shunt capacitor from three points")
+    resistance, inductance, capacitance = 0.74, 0.18e-9, 0.26e-12
+    impedance = 1 / (1j * OMEGA * capacitance + 1 / (resistance + 1j * OMEGA * inductance))
+    fitted = modelbench.shunted_rl(FREQUENCIES, impedance)
+    assert fitted == pytest.approx((resistance, inductance, capacitance), rel=1e-6)
+
+
+def test_shunted_rl_refuses_loads_it_cannot_hold():
+    print("capacitive, lossless, falling or short loads fit no shunted R-L")
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES, 0.7 - 1j / (OMEGA * 10e-12))
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES, 1j * OMEGA * 0.2e-9)
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES, 0.7 + 1j * np.array([2.8, 2.75, 2.7]))
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES[:2], (0.7 + 2.7j) * np.ones(2))
+
+
 def test_fits_refuse_a_falling_reactance():
     print("a reactance that falls with frequency fits no R-L-C")
     falling = 40 + 1j * np.array([10.0, 5.0, 0.0])
