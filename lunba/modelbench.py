@@ -55,6 +55,7 @@ SWEEP_HOLD_PERIODS = {"hg": SWEEP_SETTLE_PERIODS + 2 * GAIN_PERIODS, "lg": 20}
 
 # the model's own small-signal gain and noise figure against its composed equations
 COMPOSED_TOLERANCE_DB = 0.05
+COMPOSED_TOLERANCE_DEG = 0.1
 
 # Noise sources by top-level block. The input deck holds the input network and
 # the core with the outputs shorted, so each of their sources is taken there as
@@ -232,6 +233,17 @@ def output_imbalance(matrix, gate_p, gate_n):
     return imbalance(common + differential, common - differential)
 
 
+def composed_imbalance(amplitude, phase, tank, common):
+    """Imbalance (dB, deg) of the output voltages when the core's currents have this
+    imbalance, the differential current sees the tank and the extra current in
+    each output the common-mode load."""
+    ratio = 10 ** (amplitude / 20) * np.exp(1j * np.radians(phase))
+    share = (ratio - 1) / (ratio + 1)
+    half_tank = tank / 2
+    load = 2 * share * common
+    return imbalance(half_tank + load, load - half_tank)
+
+
 def cubic_term(slope, gate_per_emf):
     """Gate-referred c3 (1/V^2) from the compression slope k of gain = g0 (1 + k emf^2)."""
     if gate_per_emf <= 0:
@@ -384,8 +396,10 @@ def load_parameters(folder, mode):
     common_frequency, (common_p, common_n) = read_ac(path, ["v(outp)", "v(outn)"])
     if not np.allclose(common_frequency, frequency):
         raise MeasureError("the load's two drives were swept at other frequencies")
-    rcm, lcm, ccm = shunted_rl(frequency, (common_p + common_n) / 2)
+    common = (common_p + common_n) / 2
+    rcm, lcm, ccm = shunted_rl(frequency, common)
     return {"rt": rt, "lt": lt, "ct": ct, "zt": impedance, "rcm": rcm, "lcm": lcm, "ccm": ccm,
+            "zcm": complex(common[index]),
             "in_load": math.sqrt(power) / abs(impedance)}
 
 
@@ -520,6 +534,8 @@ def bench(folder, header, netlist):
         composed = (abs(2 * zin / (zin + SOURCE_OHMS)) * block["ain"] * core["gm"]
                     * abs(load["zt"]))
         figures[f"gain_composed_{mode}_db"] = float(db(composed))
+        figures[f"imb_composed_{mode}_db"], figures[f"imb_composed_{mode}_deg"] = composed_imbalance(
+            amplitude, phase, load["zt"], load["zcm"])
         figures[f"c3_{mode}_per_v2"] = parameters[f"c3_{mode}"]
         figures[f"fifth_share_{mode}"] = fifth_share
         figures[f"ain_{mode}"] = block["ain"]
@@ -563,6 +579,13 @@ def bench(folder, header, netlist):
         if abs(model_gain - figures[f"gain_composed_{mode}_db"]) > COMPOSED_TOLERANCE_DB:
             raise BenchError(f"the model's {mode} gain {model_gain:.3f} dB differs from its "
                              f"composed parameters {figures[f'gain_composed_{mode}_db']:.3f} dB")
+        if (abs(figures[f"imb_model_{mode}_db"] - figures[f"imb_composed_{mode}_db"]) > COMPOSED_TOLERANCE_DB
+                or abs(figures[f"imb_model_{mode}_deg"] - figures[f"imb_composed_{mode}_deg"])
+                > COMPOSED_TOLERANCE_DEG):
+            raise BenchError(f"the model's {mode} imbalance {figures[f'imb_model_{mode}_db']:.3f} dB, "
+                             f"{figures[f'imb_model_{mode}_deg']:.2f} deg differs from its composed "
+                             f"parameters {figures[f'imb_composed_{mode}_db']:.3f} dB, "
+                             f"{figures[f'imb_composed_{mode}_deg']:.2f} deg")
 
         # the model's noise against its blocks
         path = folder / f"model_noise_{mode}.txt"

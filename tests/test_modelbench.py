@@ -225,6 +225,21 @@ def test_output_imbalance_by_hand():
     assert modelbench.output_imbalance(matrix, 1.3j, -0.2) == pytest.approx((0.0, 0.0), abs=1e-12)
 
 
+def test_composed_imbalance_by_hand():
+    print("output voltage imbalance from the current imbalance and the two loads")
+    # equal loads for both parts leave the currents' imbalance
+    tank = 300 + 80j
+    assert modelbench.composed_imbalance(0.4, 11.0, tank, tank / 4) == pytest.approx((0.4, 11.0))
+
+    # A current 10 % high on outp into a 100 ohm tank and a 5 ohm common-mode load:
+    # each output carries 0.05/1.05 of the differential current extra, so outp
+    # sees 50 + 10 * 0.05/1.05 against 50 - 10 * 0.05/1.05.
+    extra = 10 * 0.05 / 1.05
+    amplitude, phase = modelbench.composed_imbalance(20 * math.log10(1.1), 0.0, 100.0, 5.0)
+    assert amplitude == pytest.approx(20 * math.log10((50 + extra) / (50 - extra)), abs=1e-9)
+    assert phase == pytest.approx(0.0, abs=1e-9)
+
+
 def test_transconductance_matrix_needs_two_modes():
     with pytest.raises(MeasureError, match="differ"):
         modelbench.transconductance_matrix([(0.5, -0.5, 0.01, -0.01), (1.0, -1.0, 0.02, -0.02)])
