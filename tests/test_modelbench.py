@@ -46,6 +46,26 @@ def test_parallel_rlc_recovers_known_values():
     assert fitted == pytest.approx((resistance, inductance, capacitance), rel=1e-3)
 
 
+def test_shunted_rl_recovers_known_values():
+    print("series R-L with a shunt capacitor from three points")
+    resistance, inductance, capacitance = 0.74, 0.18e-9, 0.26e-12
+    impedance = 1 / (1j * OMEGA * capacitance + 1 / (resistance + 1j * OMEGA * inductance))
+    fitted = modelbench.shunted_rl(FREQUENCIES, impedance)
+    assert fitted == pytest.approx((resistance, inductance, capacitance), rel=1e-6)
+
+
+def test_shunted_rl_refuses_loads_it_cannot_hold():
+    print("capacitive, lossless, falling or short loads fit no shunted R-L")
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES, 0.7 - 1j / (OMEGA * 10e-12))
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES, 1j * OMEGA * 0.2e-9)
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES, 0.7 + 1j * np.array([2.8, 2.75, 2.7]))
+    with pytest.raises(MeasureError):
+        modelbench.shunted_rl(FREQUENCIES[:2], (0.7 + 2.7j) * np.ones(2))
+
+
 def test_fits_refuse_a_falling_reactance():
     print("a reactance that falls with frequency fits no R-L-C")
     falling = 40 + 1j * np.array([10.0, 5.0, 0.0])
@@ -203,6 +223,21 @@ def test_output_imbalance_by_hand():
     # a tail that carries no common-mode current balances any gates
     matrix = np.array([[0.04, 0.0], [0.0, 0.0]])
     assert modelbench.output_imbalance(matrix, 1.3j, -0.2) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_composed_imbalance_by_hand():
+    print("output voltage imbalance from the current imbalance and the two loads")
+    # equal loads for both parts leave the currents' imbalance
+    tank = 300 + 80j
+    assert modelbench.composed_imbalance(0.4, 11.0, tank, tank / 4) == pytest.approx((0.4, 11.0))
+
+    # A current 10 % high on outp into a 100 ohm tank and a 5 ohm common-mode load:
+    # each output carries 0.05/1.05 of the differential current extra, so outp
+    # sees 50 + 10 * 0.05/1.05 against 50 - 10 * 0.05/1.05.
+    extra = 10 * 0.05 / 1.05
+    amplitude, phase = modelbench.composed_imbalance(20 * math.log10(1.1), 0.0, 100.0, 5.0)
+    assert amplitude == pytest.approx(20 * math.log10((50 + extra) / (50 - extra)), abs=1e-9)
+    assert phase == pytest.approx(0.0, abs=1e-9)
 
 
 def test_transconductance_matrix_needs_two_modes():
