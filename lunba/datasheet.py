@@ -47,7 +47,8 @@ TWOTONE_HEADER = ["level_dbm", "fundamental_dbv", "im3_lower_dbv", "im3_upper_db
 # The fitted lines must cross between the two sidebands' intercepts, within rounding
 INTERCEPT_TOLERANCE_DB = 0.05
 
-EXTRACTED_MARK = "* lunba_core, extracted by Magic"
+# Signoff heads the core with one of these, by which extraction it simulated.
+EXTRACTED_MARKS = ("* lunba_core, extracted by Magic", "* lunba_core, extracted by the project")
 SCHEMATIC_MARK = "* lunba_core"
 
 
@@ -258,7 +259,7 @@ def core_source(spec, bench, entries):
     places = sorted({entry.folder for entry in entries}, key=lambda folder: (folder != "tt", folder))
     cells = need_file(spec / bench / places[0] / "cells.spice")
     lines = cells.read_text().splitlines()
-    if EXTRACTED_MARK in lines:
+    if any(mark in lines for mark in EXTRACTED_MARKS):
         return "extracted core"
     if SCHEMATIC_MARK in lines:
         return "schematic core"

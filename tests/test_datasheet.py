@@ -198,3 +198,16 @@ def test_readme_table_is_rewritten_between_its_markers(tmp_path):
     readme.write_text("# Title\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.write_readme(readme, judged)
+
+
+@pytest.mark.parametrize("title, source", [
+    ("* lunba_core, extracted by Magic", "extracted core"),
+    ("* lunba_core, extracted by the project", "extracted core"),
+    ("* lunba_core", "schematic core")])
+def test_core_source(tmp_path, title, source):
+    print(f"cells file headed {title!r} names the {source}")
+    folder = tmp_path / "ac" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"* The cells of bench ac\n{title}\n.subckt lunba_core gp gn\n.ends\n")
+    entry = type("Entry", (), {"folder": "tt"})()
+    assert datasheet.core_source(tmp_path, "ac", [entry]) == source
