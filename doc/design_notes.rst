@@ -277,62 +277,62 @@ The crossings of ``crossings/lunba_crossings.toml`` are ss_metal_low (ss devices
      - junction (V)
      - power (mW)
    * - ff, 85 C, 1.08 V
-     - 17.80
-     - 3.00
-     - -11.71
-     - 2.86
-     - 14.42
-     - 1.0079
-     - 18.91
-     - 19.15
-     - -0.383
+     - 17.75
+     - 3.12
+     - -11.03
+     - 2.67
+     - 14.29
+     - 1.0081
+     - 18.86
+     - 19.14
+     - -0.384
      - 9.69
    * - ss, -40 C, 1.32 V
-     - 19.52
-     - 2.37
-     - -11.62
-     - 3.07
-     - 16.69
-     - 1.0079
-     - 20.64
-     - 20.76
-     - -0.486
+     - 19.93
+     - 2.48
+     - -12.13
+     - 2.92
+     - 16.92
+     - 1.0080
+     - 20.99
+     - 21.16
+     - -0.498
      - 11.61
    * - ss_metal_low
-     - 18.82
-     - 3.51
-     - -10.48
-     - 3.26
-     - 16.57
-     - 1.0073
-     - 20.01
-     - 20.13
-     - -0.430
+     - 19.23
+     - 3.63
+     - -10.95
+     - 3.09
+     - 16.82
+     - 1.0074
+     - 20.36
+     - 20.53
+     - -0.441
      - 8.95
    * - ff_metal_high
-     - 18.43
-     - 2.07
-     - -12.51
-     - 2.85
-     - 14.54
-     - 1.0085
-     - 19.48
-     - 19.69
-     - -0.435
+     - 18.40
+     - 2.16
+     - -11.49
+     - 2.68
+     - 14.42
+     - 1.0087
+     - 19.47
+     - 19.70
+     - -0.436
      - 12.29
    * - ff_rc_slow
-     - 21.04
-     - 1.99
-     - -10.36
-     - 2.75
-     - 17.71
-     - 1.0076
-     - refused
-     - refused
-     - -0.487
+     - 21.50
+     - 2.11
+     - -10.84
+     - 2.61
+     - 17.98
+     - 1.0078
+     - 22.87
+     - 23.03
+     - -0.494
      - 12.35
 
-Every row holds at every crossing except at ff_rc_slow, where the tran and tran_wire benches refuse their gain because the tone has not settled (22.535 then 22.477 dB, and 22.656 then 22.595 dB, over the last two 10-period windows at -40 dBm). A run with 50 periods of the small tone settled it, but its -22 dBm window then moved by 0.05 dB. The centre tap and nb move by less than 0.2 mV over that run, so the bias is not the cause. The cause is not found, and the case is listed in ``signoff/pending``. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
+Each figure holds its row's limit at every crossing, on the extracted core with one device a drawn cell (``make crossings`` on the commit of the sign-off run in these notes), except the supply power, which the specification states at tt alone, and the model's high-gain intercept. Since R18 the tran and tran_wire benches hold at ff_rc_slow too. The model bench withholds its high-gain intercept at two crossings, ff_rc_slow and ff at 85 C and 1.08 V, because the fifth-order term of the single-tone compression is not under the third-order term there, and that case is listed in ``signoff/pending``. Its model_agreement (0.027 and 0.188 dB) and low-gain intercept (10.75 and 10.95 dBm) hold at both. The lowest junction voltage comes within 3 mV of the 0.5 V rating at ss, -40 C and 1.32 V, and within 7 mV at ff_rc_slow, against 24 mV at the locked corners. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
 
 Behavioural model
 -----------------
@@ -347,23 +347,23 @@ The model bench (``lunba/modelbench.py``, bench model of ``signoff/lunba.toml``)
      - Parameters
    * - ``benches/model_input.sp``
      - balun, match, bias, core, degeneration and the attenuator's input arm, outputs held at vdd
-     - series R-L-C of the port impedance (value and slope at 2.45 GHz), port-to-gate voltage ratio, imbalance of the output currents
+     - series R-L-C of the port impedance (value and slope at 2.45 GHz), port-to-gate voltage ratio, the gates' imbalance, and the network's noise referred to the source EMF
    * - ``benches/model_core.sp``
-     - core with match and degeneration, gates driven by an ideal differential source
-     - transconductance, supply current, reference voltage
+     - core with match and degeneration, gates driven by an ideal source, differentially and in common
+     - differential and common-mode transconductance, whose matrix carries the core's imbalance, supply current, reference voltage, the core's noise as a differential output current
    * - ``benches/model_load.sp``
      - load inductor, tank, output arm, mixer gates and wire loads, with the core biased and its gates at AC ground
-     - parallel R-L-C of the differential load (value and slope at 2.45 GHz)
+     - parallel R-L-C of the differential load (value and slope at 2.45 GHz), the common-mode load as a series R-L with a capacitor across it, the load's noise current
    * - ``benches/model_chain.sp``
      - whole front end in the bench fixture, AC and .noise
-     - the gain the model is compared with, and the noise figure that sizes the input noise source
+     - the gain and output imbalance the model is compared with, and the noise figure printed beside the model's as a check
    * - ``benches/model_sweep.sp``
      - whole front end, one 2.45 GHz tone rising in four steps, in each mode
-     - cubic term on the gate voltage
+     - cubic term on the gate voltage, and a fifth-order fit that checks it
 
-The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load) is checked against the model's own AC run within 0.05 dB, which catches a model that does not do what its parameters say.
+The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load), noise figure and output imbalance are checked against the model's own AC and noise runs within 0.05 dB (and 0.1 deg), which catches a model that does not do what its parameters say.
 
-Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off run of commit 8bf457e, on the extracted core; the transistors' and the model's high-gain voltage gain in dB at 2.45 GHz, intercepts in dBm per tone, and the largest NF difference in dB from 2.40 to 2.50 GHz):
+Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off run of these notes, on the extracted core with one device a drawn cell): the transistors' and the model's high-gain voltage gain in dB at 2.45 GHz, intercepts in dBm per tone, the noise figures at 2.45 GHz and their largest difference from 2.40 to 2.50 GHz in dB, and the output phase imbalance of the chain and the model at 2.45 GHz in degrees.
 
 .. list-table::
    :header-rows: 1
@@ -375,53 +375,89 @@ Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off r
      - gain_error_lg_db
      - iip3_dbm (cubic term by hand)
      - iip3_lg_dbm (by hand)
-     - NF difference
+     - chain NF
+     - model NF
+     - NF difference in band
+     - chain phase hg
+     - model phase hg
+     - chain phase lg
+     - model phase lg
    * - tt
-     - 20.76
-     - 20.67
-     - 0.090
-     - 0.067
-     - -1.13 (-1.03)
-     - 10.95 (11.01)
-     - 0.059
+     - 20.85
+     - 20.73
+     - 0.117
+     - 0.060
+     - 3.75 (3.87)
+     - 10.92 (10.98)
+     - 2.90
+     - 2.98
+     - 0.095
+     - 0.25
+     - 0.28
+     - 2.61
+     - -0.21
    * - ss_hot
-     - 17.42
-     - 17.38
-     - 0.037
-     - 0.056
-     - 3.94 (4.07)
-     - 9.63 (9.70)
-     - 0.078
-   * - ss_cold
-     - 20.39
-     - 20.36
-     - 0.034
-     - 0.065
-     - 1.94 (2.06)
-     - 8.43 (8.49)
-     - 0.059
-   * - ff_cold
-     - 20.48
-     - 20.33
-     - 0.158
-     - 0.075
-     - -0.36 (-0.13)
-     - 11.13 (11.18)
-     - 0.038
-   * - ss_hot_rc_fast
-     - 16.66
-     - 16.51
-     - 0.145
+     - 17.72
+     - 17.66
      - 0.061
-     - 4.72 (4.88)
-     - 9.74 (9.80)
-     - 0.056
+     - 0.049
+     - 4.51 (4.63)
+     - 9.57 (9.64)
+     - 4.34
+     - 4.43
+     - 0.109
+     - 0.77
+     - 0.17
+     - 3.35
+     - 0.20
+   * - ss_cold
+     - 20.75
+     - 20.69
+     - 0.061
+     - 0.057
+     - 3.16 (3.27)
+     - 8.33 (8.39)
+     - 2.50
+     - 2.57
+     - 0.085
+     - 0.51
+     - 0.06
+     - 2.64
+     - -0.26
+   * - ff_cold
+     - 20.42
+     - 20.25
+     - 0.172
+     - 0.069
+     - 4.91 (5.14)
+     - 11.09 (11.14)
+     - 1.78
+     - 1.84
+     - 0.068
+     - -0.13
+     - 0.44
+     - 2.11
+     - -0.42
+   * - ss_hot_rc_fast
+     - 16.68
+     - 16.52
+     - 0.161
+     - 0.055
+     - 5.48 (5.65)
+     - 9.69 (9.75)
+     - 3.88
+     - 3.96
+     - 0.086
+     - 0.06
+     - 0.61
+     - 2.80
+     - 0.31
 
-The model's noise source is sized so that its noise figure at 2.45 GHz equals the transistors', so only the difference across the band says anything (at most 0.08 dB). The low-gain IIP3 meets the stretch row of +5 dBm at every corner.
+The model's noise is composed from the blocks' own .noise runs, never sized from the chain: a voltage in series with rfin for the input network (0.37 nV per root Hz at tt in high gain), and currents across the outputs for the core (12.0 pA per root Hz) and the load (7.1 pA per root Hz). Its noise figure lies 0.06 to 0.10 dB above the chain's at every corner, because the block decks leave out the small correlation between the core's noise and the input network. The core's own imbalance is under 0.004 deg at every corner, and its common-mode transconductance (25.2 mS against 20.7 mS differential at tt) now enters the model. With the common-mode load of the outputs fitted from the load deck, the model's high-gain output imbalance lies within 0.6 deg and 0.21 dB of the chain's. In low gain it lies 2.5 to 3.2 deg and 0.76 to 1.05 dB off, because the chain runs in the bench fixture with 1 nH supply and ground wires that the blocks and the model do not carry. The chain without its wires (1 pH) gives 0.79 deg at tt against the model's -0.21 deg. No row reads the imbalance of the model.
 
-**The cubic term.** Single-tone compression of the transistors at tt in high gain is 0.024 dB at -20 dBm, 0.106 dB at -15 dBm and 1.14 dB at -10 dBm, so it grows much faster than a cubic would between -15 and -10 dBm. The cubic term is a least-squares fit over the sweep's levels (-40, -20, -15 and -10 dBm in high gain, -35, -15, -10 and -5 dBm in low gain), which the -10 dBm level dominates, so the model carries the compression near the largest stated input and its intercept lies below the one that the transistors show at low levels. The model's two-tone run uses five whole-dBm levels per tone, from 40 to 20 dB under the intercept that its cubic term gives by hand (-41 to -21 dBm in high gain and -29 to -9 dBm in low gain at tt). Its intercept lies within 0.3 dB of the one that its cubic term gives by hand, the rest being the fundamental's own compression in the two-tone run, which is three times the single-tone figure.
+**The cubic term.** Single-tone compression of the transistors at tt in high gain is 0.024 dB at -20 dBm, 0.106 dB at -15 dBm and 1.14 dB at -10 dBm, so it grows much faster than a cubic would between -15 and -10 dBm. The cubic term is now a least-squares fit over the sweep's levels of -40, -25, -20 and -15 dBm in high gain (-35, -15, -10 and -5 dBm in low gain). Two tones of -20 dBm, the top level of the transistors' two-tone run, peak like one tone of -14 dBm, so the fit covers the range over which the intercept is judged. A fifth-order fit of the same levels must find the fifth-order term smaller than the third at the top level (fifth_share, at most 0.67 at the five corners), or the bench withholds that mode's intercept. Each high-gain level is held for 33 periods, so that its two 5-period windows open once a Q 9 ring has fallen under the sweep's settling bound of 0.003 dB. The model's two-tone run uses five whole-dBm levels per tone, from 40 to 20 dB under the intercept that its cubic term gives by hand, and its intercept lies within 0.15 dB of that figure.
 
-**Against the transistors.** ``make iip3-transistors`` runs the same two-tone test on the transistor front end at tt in high gain (``longruns/lunba_long.toml``, four levels in parallel, trapezoidal integration at reltol 1e-6 with a 2 ps step, a 200 ns window after 20 periods). Its run with the deck as committed with these notes, on the extracted core as in the sign-off run, gave:
+**Against the transistors.** ``make iip3-transistors`` runs the same two-tone test on the transistor front end in high gain (``longruns/lunba_long.toml``, four levels in parallel, trapezoidal integration at reltol 1e-6 with a 2 ps step, a 200 ns window after 20 periods). It now takes about 3 minutes. On the extracted core with one device a drawn cell it gave at tt:
 
 .. list-table::
    :header-rows: 1
@@ -432,27 +468,43 @@ The model's noise source is sized so that its noise figure at 2.45 GHz equals th
      - IM3 upper (dBV)
      - Intercept of this level alone (dBm)
    * - -35
-     - -24.24
-     - -102.78
-     - -102.83
-     - +4.3
+     - -24.16
+     - -102.43
+     - -102.38
+     - +4.1
    * - -30
-     - -19.25
-     - -88.68
-     - -88.77
-     - +4.7
+     - -19.16
+     - -88.29
+     - -88.27
+     - +4.6
    * - -25
-     - -14.26
-     - -74.94
-     - -74.87
-     - +5.3
+     - -14.18
+     - -74.57
+     - -74.40
+     - +5.2
    * - -20
-     - -9.35
-     - -54.32
-     - -53.92
-     - +2.5
+     - -9.27
+     - -53.87
+     - -53.39
+     - +2.2
 
-The lines of slope 1 and 3 give an IIP3 of +4.16 dBm (+4.20 and +4.16 dBm from the lower and upper products), with free slopes of 0.99 and 3.21. The products grow faster than a cubic between -25 and -20 dBm, as the single-tone compression does. Against it, the model's intercept at tt (-1.13 dBm in the same sign-off run as the table above) is conservative by 5.3 dB, because of the cubic fit above; the row iip3 (at least -12 dBm) holds on either figure. A run at a 1 ps step, or at reltol 1e-7, stopped at its first time point (timestep too small), so the transistor figures were not checked against a finer step.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (free slopes of the fundamental and IM3)
+     - Model
+     - Difference
+   * - tt
+     - +3.96 dBm (0.99, 3.22)
+     - +3.75 dBm
+     - -0.21 dB
+   * - ss_hot
+     - +4.18 dBm (0.99, 2.96)
+     - +4.51 dBm
+     - +0.33 dB
+
+The model's intercept now lies within 0.4 dB of the transistors' at both corners, against 5.3 dB under it with the former cubic fitted out to -10 dBm. On Magic's fingers the same deck gave +4.16 dBm at tt and +4.30 dBm at ss_hot. With one device a drawn cell, the deck stopped at its first time point at tt until abstol and vntol were raised to 0.1 nA and 0.1 uV, and at ss_hot until every node had 1 Tohm to ground. A run at a 1 ps step, or at reltol 1e-7, stopped at its first time point too, so the transistor figures were not checked against a finer step.
 
 **The model fault.** ``tests/faults/ldeg_tap_on_vss.patch`` wires the degeneration inductor's centre tap to vss in ``lunba_lna`` instead of to the tail node, so the tail resistor leaves the input pair's source path while the replica keeps its own. The block decks keep the intended wiring, so the model does not see the slip, and the front end's current and gain rise. In the fault run of the same sign-off run, row model_agreement fails at every corner:
 
@@ -466,37 +518,37 @@ The lines of slope 1 and 3 give an IIP3 of +4.16 dBm (+4.20 and +4.16 dBm from t
      - iip3_dbm
      - iip3_lg_dbm
    * - tt
-     - 22.76 (20.76 without the fault)
-     - 20.67
-     - 2.09
-     - -3.01 (-1.13)
-     - 16.25 (10.95)
+     - 22.83 (20.85 without the fault)
+     - 20.73
+     - 2.10
+     - withheld (3.75)
+     - 16.13 (10.92)
    * - ss_hot
-     - 19.23 (17.42)
-     - 17.38
-     - 1.85
-     - 2.10 (3.94)
-     - 11.21 (9.63)
+     - 19.54 (17.72 without the fault)
+     - 17.66
+     - 1.88
+     - 4.49 (4.51)
+     - 11.03 (9.57)
    * - ss_cold
-     - 22.22 (20.39)
-     - 20.36
-     - 1.86
-     - -0.62 (1.94)
-     - 10.07 (8.43)
+     - 22.57 (20.75 without the fault)
+     - 20.69
+     - 1.88
+     - 2.92 (3.16)
+     - 9.84 (8.33)
    * - ff_cold
-     - 22.41 (20.48)
-     - 20.33
-     - 2.08
-     - -2.18 (-0.36)
-     - 19.55 (11.13)
+     - 22.31 (20.42 without the fault)
+     - 20.25
+     - 2.07
+     - withheld (4.91)
+     - 19.39 (11.09)
    * - ss_hot_rc_fast
-     - 18.19 (16.66)
-     - 16.51
-     - 1.68
-     - 3.96 (4.72)
-     - 11.27 (9.74)
+     - 18.21 (16.68 without the fault)
+     - 16.52
+     - 1.69
+     - 6.37 (5.48)
+     - 11.12 (9.69)
 
-The intercepts move too, because the cubic term comes from the sweep of the faulty front end. The figures in parentheses are those of the same run without the fault. The low-gain intercept rises by up to 8.4 dB (ff_cold), which the levels placed under the fitted intercept follow.
+The intercepts move too, because the cubic term comes from the sweep of the faulty front end. The figures in parentheses are those of the same run without the fault. The low-gain intercept rises by up to 8.3 dB (ff_cold), which the levels placed under the fitted intercept follow. At tt and ff_cold the faulty front end's fifth-order term outweighs its third (fifth_share near -9), so its high-gain intercept is withheld there while model_agreement still fails.
 
 Runs of the first cut
 ---------------------
@@ -602,6 +654,231 @@ The supply current moves from 7.9 mA (ss_cold) to 10.0 mA (ff_cold), wider than 
 
 **R8, common mode.** At ff_cold ``signoff sim ... sp`` gives a common-mode K of 1.10 and ``signoff sim ... tran`` a ring ratio of 0.023 after the output kick.
 
+Repairs after the review of the drawn core
+------------------------------------------
+
+**R18, settled transients.** The loaded tank rings with Q up to about 9 (8.8 with ff devices at -40 C and 1.32 V, wcs resistors and capacitors and metal_rsh 0.68), so its ring falls by a factor of exp(pi/Q) a period, and a window that opens 10 periods after a level change still holds 3% of it. The gain windows of the tran and tran_wire benches now open 20 periods after each level change, the time for a Q 9 ring to fall to 1e-3, and ``lunba.measure`` refuses windows that open earlier (``SETTLE_PERIODS``). Each level of the tran bench now lasts 40 periods and the tran_wire tone 40 periods. The settling check itself (0.05 dB between the last two 10-period windows) is unchanged. The test ``test_gain_windows_after_a_q9_onset`` switches a tone on into a 2.375 GHz resonator of Q 9 and reads it with both window sets: the old windows move by 0.062 dB and are refused, and the new ones read the steady gain within 0.001 dB. At the crossing ff_rc_slow, ``make crossings`` now gives a transient gain of 22.874 dB with 0.013 dB of compression and a wire gain of 23.03 dB, and the row ``crossing_ff_rc_slow`` has left ``signoff/pending``.
+
+**R19, source trunks.** The source trunks sp and sn are now 2.6 um of Metal4, and so are the Metal5 drain jumpers, which carried the whole half to the cascodes on 2.0 um as well (2.33 mA/um at ff_cold). ``tests/test_layout.py`` reads every DC-carrying trunk, jumper and exit from the GDS and holds its width against the current it carries at ff_cold with the rule of 2 mA/um for Metal3 to Metal5 wider than 0.3 um and 0.4 mA a via (SG13G2 Process Specification Rev. 1.2, section 2.15). The half current of 4.66 mA is the power bench's 12.431 mW at 1.32 V at ff_cold, less the reference. A labelled trunk carries the whole half and an unlabelled one its own row of five devices. Against the old GDS the test fails on exactly the two labelled source trunks and the two drain jumpers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Width
+     - Current at ff_cold
+     - Allowed
+   * - labelled source trunk
+     - 2.6 um
+     - 4.66 mA
+     - 5.2 mA
+   * - unlabelled source or drain trunk
+     - 2.0 or 2.6 um
+     - 2.33 mA
+     - 4.0 mA or more
+   * - drain jumper
+     - 2.6 um
+     - 4.66 mA
+     - 5.2 mA
+   * - source jumper
+     - 2.0 um
+     - 2.33 mA
+     - 4.0 mA
+   * - cascode bars
+     - 2.2 um
+     - 2.80 mA
+     - 4.4 mA
+   * - outp and outn exits
+     - 3.0 um
+     - 4.66 mA
+     - 6.0 mA
+
+Every via landing holds 20 vias (8 mA). The core keeps its size of 98.06 x 45.60 um, ``signoff run signoff/lunba_core.toml`` gives SIGNOFF PASS with 669.2 fF of wiring, and half_ratio stays from 39.73 (ss_cold) to 46.31 (ff_cold).
+
+**R20, one device per drawn cell.** ``make extract`` runs ``signoff extract`` for Magic's netlist of the core and ``python3 -m lunba.extracted``, which merges Magic's fingers into the drawn cells that the layout script lists in ``build/layout/lunba_core.cells.json``. The merge refuses a netlist whose fingers do not add up to the drawn cells in count, finger width, length, nets, model and RF flag. It keeps all 53 capacitors and every net name and leaves the 8 shorted dummies out, as LVS does. The merged netlist holds 23 devices (10 rfmode=1 devices of w 25 um and ng 5 a side, M2p, M2n and M3) against Magic's 173 fingers, and both configurations simulate it through their ``extracted`` key. The table compares it with the schematic and with Magic's split netlist, each run one at a time on the same machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted, one device a cell
+     - Extracted, Magic's fingers
+   * - noise figure at tt
+     - 2.938 dB
+     - 2.956 dB
+     - 2.843 dB
+   * - noise figure at ss_hot
+     - 4.386 dB
+     - 4.418 dB
+     - 4.309 dB
+   * - gain at ss_hot, band minimum
+     - 16.646 dB
+     - 16.859 dB
+     - 16.505 dB
+   * - S11 at ff_cold
+     - -11.313 dB
+     - -11.469 dB
+     - -11.321 dB
+   * - K_cm at ff_cold
+     - 1.0087
+     - 1.0082
+     - 1.0081
+   * - sp run at ff_cold
+     - 12.8 s
+     - 10.2 s
+     - 78.9 s
+
+Magic's fingers flattered the noise figure by 0.09 to 0.11 dB, because five ng = 1 devices in parallel hold a fifth of the drawn cell's gate resistance. The merged netlist now sits within 0.04 dB of the schematic's noise figure and 0.21 dB above its gain at ss_hot, so the earlier finding that the extracted core is quieter because of its gate resistance no longer holds. The extracted core's extra input capacitance still moves the tank by under 1%.
+
+**Reference current and gain toggles.** ``make checks`` runs ``longruns/lunba_checks.toml`` once, outside CI, on the extracted core. The reference current is cut to zero or doubled to 200 uA for 20 us with the input idle in high gain, then returns over 10 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Supply before
+     - Supply during
+     - nb before, during
+     - Largest oxide, channel
+     - Lowest junction
+     - nb back within 1%
+   * - absent, ss_cold
+     - 8.05 mA
+     - 0.011 mA
+     - 0.737, 0.382 V
+     - 0.76, 0.75 V
+     - -0.063 V
+     - 670 ns
+   * - doubled, ss_cold
+     - 8.05 mA
+     - 14.85 mA
+     - 0.737, 0.883 V
+     - 0.88, 0.88 V
+     - -0.049 V
+     - 436 ns
+   * - absent, ff_cold
+     - 9.32 mA
+     - 0.018 mA
+     - 0.625, 0.259 V
+     - 0.72, 0.93 V
+     - -0.047 V
+     - 524 ns
+   * - doubled, ff_cold
+     - 9.32 mA
+     - 17.55 mA
+     - 0.625, 0.760 V
+     - 0.78, 0.77 V
+     - -0.036 V
+     - 339 ns
+
+Every device stays well within its ratings (1.65 V and 0.5 V forward) in both cases. Without the reference the amplifier draws under 20 uA, and nb is still falling slowly after 20 us, so the recovery after a longer absence can take somewhat longer than the table gives. A doubled reference nearly doubles the supply current (17.5 mA, 23 mW at ff_cold), which the integrator's reference must never allow. With a -22 dBm tone at ff_cold, gain_lo switched to low gain and back 16.3 ns later gives 20.509 dB, then 5.767 dB, then 20.497 dB (0.012 dB under the first), settling within 10% in 2.06 ns and 3.02 ns, with the largest oxide voltage 1.29 V, the largest channel voltage 0.82 V and the lowest junction -0.14 V.
+
+**R21, time of CI.** CI must hold on a busy machine and on one with two cores, so the benches are now fast by design. Each drawn cell is one device (R20), which made every run of the front end five to twenty times faster. The sp bench simulates one seven-port a gain mode, with ports at rfin, the gates, the outputs and in place of the supply and ground bond wires, and ``lunba.measure`` terminates that result with scikit-rf into every case: the input at 50 ohm, open, shorted, behind 1 nH and at 300 ohm, the eight wire pairs, the floating 100 ohm differential port and the opened gate and output ports. Each wire port carries a 1 mF DC block, and the fixture's wires are 1 H during the sweep, which carries the DC and is open at every swept frequency. Against the old bench at tt and ff_cold the gating K_cm agrees within 1e-6 and every other figure within 0.13%, the rest coming from the old bench's 1 pH, 1 mohm and 1 Gohm links, which the ideal terminations leave out. The ac bench sweeps in 5 MHz steps. The model bench's high-gain sweep runs by the trapezoidal rule at a 10 ps step with levels from -40 to -15 dBm. With runs of a few seconds, K_cm is now sampled with mismatch at every corner, 120 more sp runs than before. No row, corner, case or sample was dropped.
+
+``python3 -m lunba.runtimes`` reads the run times from a sign-off run's folder, from each run's command line to the last file it wrote, and ``.ci/run`` prints it after every sign-off run, beside each step's time. The first table is the sign-off run of commit ad91325 on this machine with three other jobs running, stopped once every bench but the model had run. The review's CI run, on a busy machine, added up to 157 minutes (sp 73, ac 29, tran_stress 15, tran 14 and the model fault 13), and the model bench alone took 233 to 278 s a corner on the old netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, before
+     - Runs
+     - Longest run
+     - Summed
+   * - ac
+     - 155
+     - 29.7 s
+     - 12.2 min
+   * - noise
+     - 5
+     - 1.5 s
+     - 0.1 min
+   * - sp
+     - 35
+     - 170.2 s
+     - 39.2 min
+   * - tran
+     - 5
+     - 164.0 s
+     - 9.2 min
+   * - tran_wire
+     - 5
+     - 103.4 s
+     - 7.0 min
+   * - tran_stress
+     - 5
+     - 129.9 s
+     - 4.4 min
+   * - power
+     - 5
+     - 30.4 s
+     - 2.1 min
+
+After the repairs, in the sign-off run of these notes (``python3 -m lunba.runtimes build/signoff/lunba``, with nothing else running), the whole run took 3 minutes 26 s on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, after
+     - Runs
+     - Longest run
+     - Summed
+     - Longest ngspice run
+   * - ac
+     - 155
+     - 2.3 s
+     - 1.4 min
+     - 2.3 s
+   * - noise
+     - 5
+     - 0.5 s
+     - 0.04 min
+     - 0.5 s
+   * - sp
+     - 155
+     - 7.1 s
+     - 11.3 min
+     - 6.3 s
+   * - tran
+     - 5
+     - 18.7 s
+     - 1.4 min
+     - 17.9 s
+   * - tran_wire
+     - 5
+     - 7.5 s
+     - 0.6 min
+     - 6.7 s
+   * - tran_stress
+     - 5
+     - 11.1 s
+     - 0.8 min
+     - 10.4 s
+   * - power
+     - 5
+     - 2.9 s
+     - 0.2 min
+     - 2.2 s
+   * - model
+     - 5
+     - 35.8 s
+     - 2.8 min
+     - 8.2 s
+   * - fault ldeg_tap_on_vss, model
+     - 5
+     - 32.4 s
+     - 2.3 min
+     - 8.9 s
+   * - fault tank_cap_decimal, ac
+     - 5
+     - 0.6 s
+     - 0.04 min
+     - 0.6 s
+
+The runs add up to 20.9 minutes, against the target of 60, and no ngspice run takes more than 18 s. Every bench's time-out is at least three times its longest run on a machine 2.5 times slower (2 minutes for ac, noise and sp, 5 for the model, 4 to 6 for the transients and power).
+
+**R22, a truer model.** The model's noise now comes from the blocks' .noise runs, the core's imbalance enters through its differential and common-mode transconductance, the outputs carry a common-mode load of their own, and the cubic term is fitted over the two-tone test's own range. The figures are under "Behavioural model" above. At tt the model's intercept is +3.75 dBm against the transistors' +3.96 dBm, and at ss_hot +4.51 against +4.18 dBm. model_agreement holds at every corner (0.061 to 0.172 dB), and the planted fault still fails it at every corner (1.69 to 2.10 dB).
+
 Design failures
 ---------------
 
@@ -652,6 +929,24 @@ Design failures
 **Fixed two-tone levels.** The model's two-tone levels were first fixed (-40 to -20 dBm per tone in high gain, -35 to -15 dBm in low gain). With the model fault applied, the low-gain cubic term at tt fell to -0.29 per V squared, the intercept rose to +16.3 dBm, and the products at -35 dBm lay at -133 dBV, at the simulator's floor of about -130 dBV, so the IM3 slope came out at 2.54 and the bench gave no value: the CI run of commit d4ca0f0 failed because the fault then moved no row from pass to fail. The levels now sit from 40 to 20 dB under the intercept of the fitted cubic term, so the products lie 40 to 80 dB under the tones whatever the cubic term is.
 
 **Time stamps in the GDS.** The first datasheet generated after ``make iip3-transistors`` found one of the sign-off run's 21 input files changed: that target redraws the core, and KLayout wrote the time of writing into the GDS, so the same drawing gave other bytes. The layout script now writes no time stamps.
+
+**Drain jumpers over the current rule.** The Metal5 drain jumpers carried the whole half up to the cascodes on 2.0 um (2.33 mA/um at ff_cold), which the review had not named. The new trunk test found them, and they are 2.6 um wide now, as are the source trunks.
+
+**Shorted dummies in the merged netlist.** With the 8 shorted dummies kept, an sp run at ff_cold took 20.5 s against 13.6 s without them, with the same figures. The merge checks their fingers and leaves them out, as LVS does.
+
+**Time stamps and order in the GDS.** Drawing the replica row in another order gave other GDS bytes for the same geometry, so the layout script keeps the old placement order.
+
+**Settling windows against printed times.** The tran bench's setup file prints its times to six digits, so the first check that the windows open 20 periods after a level change refused exactly 20.0 periods. The check now allows 0.01 period.
+
+**Model sweep at the crossing.** After R18 the model bench's own single-tone sweep still refused its first level at ff_rc_slow (0.0042 dB between its windows against 0.003 dB), because 30 periods were not enough for a Q 9 ring at that bound. Each high-gain level is now held for 33 periods, set from the tank's Q and the bound.
+
+**Wire ports of the sp bench.** A port straight across the 1 H ground wire sent the high-gain operating point at ff_cold into gmin stepping (12.7 s against 0.55 s), so each wire port has a DC block in series. A 1 F block lost digits in the AC solve (k_min 0.6% off), and 1 uF adds a visible 1.6 mohm, so the block is 1 mF. When an sp analysis fails, ngspice's wrdata writes the previous analysis's vectors under the new name, so the measurement checks where each sweep starts and ends.
+
+**Model bench faults.** A fifth-order fit out to -10 dBm gave a positive third-order term at tt, because the seventh order matters there, and a cubic fitted only at small levels put the intercept 1.2 to 2.2 dB above the transistors'. The cubic is now fitted over the two-tone test's own range. Gear integration at 10 ps moved the compression at -25 and -20 dBm by 0.007 and 0.013 dB, while the trapezoidal rule at 10 ps stays within 0.001 dB of gear at 2.5 ps. A ``save`` line stopped .noise in the block decks. The first fifth-order check stopped the whole bench under the planted fault, so model_agreement went unmeasured instead of failing, and a note with the word error on the bench's output voids every figure of the run. A check that fails now withholds only that mode's intercept. The first common-mode load of the model, a plain series R-L, left a bare inductor driven by ``ddt`` and stopped the two-tone transient (timestep too small), and the measured reactance slope called for the capacitor across it.
+
+**Transistor two-tone deck on the merged core.** With one device a drawn cell the deck stopped at its first time point at tt, at reltol 1e-6 with the default abstol and vntol. At ss_hot it stopped there on Magic's fingers too, on the mixer load's 0.6 V source. The deck now runs with abstol 0.1 nA, vntol 0.1 uV and 1 Tohm from every node to ground.
+
+**Source of the datasheet's rows.** Once the core was simulated from the project's own extraction, the datasheet named its rows' source "schematic core", because it knew only Magic's heading. It now knows both headings of an extracted core.
 
 Known warnings
 --------------

@@ -180,3 +180,8 @@ The landed design, with every row met on the extracted core at five corners, was
      - CI failed on a busy 8-core machine after 41.6 minutes, when the tran bench at ff_cold passed its 6-minute time-out. The benches' runs added up to 157 minutes, so a 2-core machine would have passed CI's limit.
      - One device per drawn cell (R20), the sp cases terminated in Python from one seven-port sweep a gain mode, the ac sweep in 5 MHz steps, and a shorter model bench. Every row, corner, case and mismatch sample stays, and K_cm is now sampled at every corner.
      - ``.ci/run`` prints each step's time and, after each sign-off run, every bench's runs, longest run and summed time (``python3 -m lunba.runtimes``).
+   * - R22
+     - low
+     - The model's noise source was sized to the chain's noise figure, so its noise agreement was zero by construction, only the input block's imbalance entered the model, and its intercept (-1.13 dBm at tt) lay 5.3 dB under the transistors' two-tone result, because the cubic was fitted where the fifth order dominates.
+     - The noise is composed from the blocks' .noise runs (input, core, load), the core's differential and common-mode transconductance carry its imbalance, the outputs carry a common-mode load of their own, and the cubic is fitted from -40 to -15 dBm with a fifth-order check. The model's intercept is +3.75 dBm at tt and +4.51 dBm at ss_hot, against the transistors' +3.96 and +4.18 dBm.
+     - model bench figures at every corner (chain NF printed beside the model's, composed noise and imbalance checks), ``tests/test_modelbench.py`` and ``tests/test_linearity.py``, and ``make iip3-transistors`` at tt and ss_hot.
