@@ -814,7 +814,7 @@ Every device stays well within its ratings (1.65 V and 0.5 V forward) in both ca
      - 30.4 s
      - 2.1 min
 
-After the repairs, in the sign-off run of these notes (``python3 -m lunba.runtimes build/signoff/lunba``, with nothing else running), the whole run took 3 minutes 26 s on 8 cores:
+After the repairs, in the sign-off run of these notes (``python3 -m lunba.runtimes build/signoff/lunba``, with nothing else running), the whole run took 3 minutes 23 s on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -826,34 +826,34 @@ After the repairs, in the sign-off run of these notes (``python3 -m lunba.runtim
      - Longest ngspice run
    * - ac
      - 155
-     - 2.3 s
+     - 3.0 s
      - 1.4 min
-     - 2.3 s
+     - 3.0 s
    * - noise
      - 5
-     - 0.5 s
-     - 0.04 min
-     - 0.5 s
+     - 0.3 s
+     - 0.02 min
+     - 0.3 s
    * - sp
      - 155
-     - 7.1 s
-     - 11.3 min
-     - 6.3 s
+     - 6.0 s
+     - 11.2 min
+     - 5.3 s
    * - tran
      - 5
-     - 18.7 s
-     - 1.4 min
-     - 17.9 s
+     - 17.5 s
+     - 1.3 min
+     - 16.8 s
    * - tran_wire
      - 5
-     - 7.5 s
+     - 7.1 s
      - 0.6 min
-     - 6.7 s
+     - 6.5 s
    * - tran_stress
      - 5
-     - 11.1 s
-     - 0.8 min
-     - 10.4 s
+     - 10.2 s
+     - 0.7 min
+     - 9.6 s
    * - power
      - 5
      - 2.9 s
@@ -861,21 +861,21 @@ After the repairs, in the sign-off run of these notes (``python3 -m lunba.runtim
      - 2.2 s
    * - model
      - 5
-     - 35.8 s
-     - 2.8 min
-     - 8.2 s
+     - 35.1 s
+     - 2.7 min
+     - 8.7 s
    * - fault ldeg_tap_on_vss, model
      - 5
-     - 32.4 s
+     - 32.8 s
      - 2.3 min
-     - 8.9 s
+     - 7.8 s
    * - fault tank_cap_decimal, ac
      - 5
-     - 0.6 s
+     - 0.5 s
      - 0.04 min
-     - 0.6 s
+     - 0.5 s
 
-The runs add up to 20.9 minutes, against the target of 60, and no ngspice run takes more than 18 s. Every bench's time-out is at least three times its longest run on a machine 2.5 times slower (2 minutes for ac, noise and sp, 5 for the model, 4 to 6 for the transients and power).
+The runs add up to 20.6 minutes, against the target of 60, and no ngspice run takes more than 17 s. Every bench's time-out is at least three times its longest run on a machine 2.5 times slower (2 minutes for ac, noise and sp, 5 for the model, 4 to 6 for the transients and power).
 
 **R22, a truer model.** The model's noise now comes from the blocks' .noise runs, the core's imbalance enters through its differential and common-mode transconductance, the outputs carry a common-mode load of their own, and the cubic term is fitted over the two-tone test's own range. The figures are under "Behavioural model" above. At tt the model's intercept is +3.75 dBm against the transistors' +3.96 dBm, and at ss_hot +4.51 against +4.18 dBm. model_agreement holds at every corner (0.061 to 0.172 dB), and the planted fault still fails it at every corner (1.69 to 2.10 dB).
 
