@@ -332,7 +332,7 @@ The crossings of ``crossings/lunba_crossings.toml`` are ss_metal_low (ss devices
      - -0.494
      - 12.35
 
-Each figure holds its row's limit at every crossing, on the extracted core with one device a drawn cell (``make crossings`` on the commit of the sign-off run in these notes), except the supply power, which the specification states at tt alone, and the model's high-gain intercept. Since R18 the tran and tran_wire benches hold at ff_rc_slow too. The model bench withholds its high-gain intercept at two crossings, ff_rc_slow and ff at 85 C and 1.08 V, because the fifth-order term of the single-tone compression is not under the third-order term there, and that case is listed in ``signoff/pending``. Its model_agreement (0.027 and 0.188 dB) and low-gain intercept (10.75 and 10.95 dBm) hold at both. The lowest junction voltage comes within 3 mV of the 0.5 V rating at ss, -40 C and 1.32 V, and within 7 mV at ff_rc_slow, against 24 mV at the locked corners. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
+Each figure holds its row's limit at every crossing, on the extracted core with one device a drawn cell (``make crossings`` on commit c062657), except the supply power, which the specification states at tt alone, and the model's high-gain intercept. Since R18 the tran and tran_wire benches hold at ff_rc_slow too. The model bench withholds its high-gain intercept at two crossings, ff_rc_slow and ff at 85 C and 1.08 V, because the fifth-order term of the single-tone compression is not under the third-order term there, and that case is listed in ``signoff/pending``. Its model_agreement (0.027 and 0.188 dB) and low-gain intercept (10.75 and 10.95 dBm) hold at both. The lowest junction voltage comes within 3 mV of the 0.5 V rating at ss, -40 C and 1.32 V, and within 7 mV at ff_rc_slow, against 24 mV at the locked corners. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
 
 Behavioural model
 -----------------
@@ -363,7 +363,7 @@ The model bench (``lunba/modelbench.py``, bench model of ``signoff/lunba.toml``)
 
 The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load), noise figure and output imbalance are checked against the model's own AC and noise runs within 0.05 dB (and 0.1 deg), which catches a model that does not do what its parameters say.
 
-Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off run of these notes, on the extracted core with one device a drawn cell): the transistors' and the model's high-gain voltage gain in dB at 2.45 GHz, intercepts in dBm per tone, the noise figures at 2.45 GHz and their largest difference from 2.40 to 2.50 GHz in dB, and the output phase imbalance of the chain and the model at 2.45 GHz in degrees.
+Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off run of commit 2d67753, on the extracted core with one device a drawn cell): the transistors' and the model's high-gain voltage gain in dB at 2.45 GHz, intercepts in dBm per tone, the noise figures at 2.45 GHz and their largest difference from 2.40 to 2.50 GHz in dB, and the output phase imbalance of the chain and the model at 2.45 GHz in degrees.
 
 .. list-table::
    :header-rows: 1
@@ -457,7 +457,7 @@ The model's noise is composed from the blocks' own .noise runs, never sized from
 
 **The cubic term.** Single-tone compression of the transistors at tt in high gain is 0.024 dB at -20 dBm, 0.106 dB at -15 dBm and 1.14 dB at -10 dBm, so it grows much faster than a cubic would between -15 and -10 dBm. The cubic term is now a least-squares fit over the sweep's levels of -40, -25, -20 and -15 dBm in high gain (-35, -15, -10 and -5 dBm in low gain). Two tones of -20 dBm, the top level of the transistors' two-tone run, peak like one tone of -14 dBm, so the fit covers the range over which the intercept is judged. A fifth-order fit of the same levels must find the fifth-order term smaller than the third at the top level (fifth_share, at most 0.67 at the five corners), or the bench withholds that mode's intercept. Each high-gain level is held for 33 periods, so that its two 5-period windows open once a Q 9 ring has fallen under the sweep's settling bound of 0.003 dB. The model's two-tone run uses five whole-dBm levels per tone, from 40 to 20 dB under the intercept that its cubic term gives by hand, and its intercept lies within 0.15 dB of that figure.
 
-**Against the transistors.** ``make iip3-transistors`` runs the same two-tone test on the transistor front end in high gain (``longruns/lunba_long.toml``, four levels in parallel, trapezoidal integration at reltol 1e-6 with a 2 ps step, a 200 ns window after 20 periods). It now takes about 3 minutes. On the extracted core with one device a drawn cell it gave at tt:
+**Against the transistors.** ``make iip3-transistors`` (and ``signoff sim longruns/lunba_long.toml iip3_transistors --corner ss_hot``, both on commit d76c5ea) runs the same two-tone test on the transistor front end in high gain (``longruns/lunba_long.toml``, four levels in parallel, trapezoidal integration at reltol 1e-6 with a 2 ps step, a 200 ns window after 20 periods). It now takes about 3 minutes. On the extracted core with one device a drawn cell it gave at tt:
 
 .. list-table::
    :header-rows: 1
@@ -731,7 +731,7 @@ Every via landing holds 20 vias (8 mA). The core keeps its size of 98.06 x 45.60
 
 Magic's fingers flattered the noise figure by 0.09 to 0.11 dB, because five ng = 1 devices in parallel hold a fifth of the drawn cell's gate resistance. The merged netlist now sits within 0.04 dB of the schematic's noise figure and 0.21 dB above its gain at ss_hot, so the earlier finding that the extracted core is quieter because of its gate resistance no longer holds. The extracted core's extra input capacitance still moves the tank by under 1%.
 
-**Reference current and gain toggles.** ``make checks`` runs ``longruns/lunba_checks.toml`` once, outside CI, on the extracted core. The reference current is cut to zero or doubled to 200 uA for 20 us with the input idle in high gain, then returns over 10 ns:
+**Reference current and gain toggles.** ``make checks`` runs ``longruns/lunba_checks.toml`` once, outside CI, on the extracted core (run on commit ce1f663, with the core as merged before R19). The reference current is cut to zero or doubled to 200 uA for 20 us with the input idle in high gain, then returns over 10 ns:
 
 .. list-table::
    :header-rows: 1
@@ -814,7 +814,7 @@ Every device stays well within its ratings (1.65 V and 0.5 V forward) in both ca
      - 30.4 s
      - 2.1 min
 
-After the repairs, in the sign-off run of these notes (``python3 -m lunba.runtimes build/signoff/lunba``, with nothing else running), the whole run took 3 minutes 23 s on 8 cores:
+After the repairs, in the sign-off run of commit 2d67753 (``python3 -m lunba.runtimes build/signoff/lunba``, with nothing else running), the whole run took 3 minutes 23 s on 8 cores:
 
 .. list-table::
    :header-rows: 1
