@@ -875,7 +875,7 @@ After the repairs, in the sign-off run of commit 2d67753 (``python3 -m lunba.run
      - 0.04 min
      - 0.5 s
 
-The runs add up to 20.6 minutes, against the target of 60, and no ngspice run takes more than 17 s. Every bench's time-out is at least three times its longest run on a machine 2.5 times slower (2 minutes for ac, noise and sp, 5 for the model, 4 to 6 for the transients and power).
+The runs add up to 20.6 minutes, against the target of 60, and no ngspice run takes more than 17 s. ``.ci/run`` in a clean clone of commit 147d5ab, with an empty HOME and nothing else running, passed in 4 minutes 18 s on 8 cores (tests 44 s, the front end's sign-off run 196 s, the core's 9 s). Every bench's time-out is at least three times its longest run on a machine 2.5 times slower (2 minutes for ac, noise and sp, 5 for the model, 4 to 6 for the transients and power).
 
 **R22, a truer model.** The model's noise now comes from the blocks' .noise runs, the core's imbalance enters through its differential and common-mode transconductance, the outputs carry a common-mode load of their own, and the cubic term is fitted over the two-tone test's own range. The figures are under "Behavioural model" above. At tt the model's intercept is +3.75 dBm against the transistors' +3.96 dBm, and at ss_hot +4.51 against +4.18 dBm. model_agreement holds at every corner (0.061 to 0.172 dB), and the planted fault still fails it at every corner (1.69 to 2.10 dB).
 
