@@ -232,16 +232,22 @@ def il_min_db(network, tolerance=1e-6):
     return -10 * np.log10(gain)
 
 
+def _sweep(frequency, s):
+    """Frequencies and S matrices as arrays, one matrix a frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    s = _s_array(s, None)
+    if len(frequency) != len(s) or len(frequency) == 0:
+        raise ValueError(f"{len(frequency)} frequencies for {len(s)} S matrices")
+    return frequency, s
+
+
 def write_touchstone(path, frequency, s, z0=50.0):
     """Write S-parameters (Hz, complex) as a Touchstone 1 file in RI form."""
     path = Path(path)
-    frequency = np.asarray(frequency, dtype=float)
-    s = _s_array(s, None)
+    frequency, s = _sweep(frequency, s)
     nports = s.shape[1]
     if _port_count(path) != nports:
         raise ValueError(f"{path}: name does not match a {nports}-port")
-    if len(frequency) != len(s) or len(frequency) == 0:
-        raise ValueError(f"{len(frequency)} frequencies for {len(s)} S matrices")
     if np.any(np.diff(frequency) <= 0):
         raise ValueError("frequencies do not rise monotonically")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s))):
@@ -365,10 +371,7 @@ def wrdata_to_touchstone(wrdata_path, touchstone_path, names=None, z0=50.0):
 
 def network(frequency, s, z0=50.0):
     """Wrap S matrices (Hz, complex) in a scikit-rf Network of reference impedance z0."""
-    s = _s_array(s, None)
-    frequency = np.asarray(frequency, dtype=float)
-    if len(frequency) != len(s) or len(frequency) == 0:
-        raise ValueError(f"{len(frequency)} frequencies for {len(s)} S matrices")
+    frequency, s = _sweep(frequency, s)
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=z0)
 
 
@@ -443,10 +446,7 @@ def float_pair(ports, plus, minus):
 def write_wrdata(path, frequency, s):
     """Write S_i_j vectors in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    frequency = np.asarray(frequency, dtype=float)
-    s = _s_array(s, None)
-    if len(frequency) != len(s) or len(frequency) == 0:
-        raise ValueError(f"{len(frequency)} frequencies for {len(s)} S matrices")
+    frequency, s = _sweep(frequency, s)
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s))):
         raise ValueError("frequencies or S-parameters are not finite")
     count = s.shape[1]
