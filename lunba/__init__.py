@@ -1,1 +1,1 @@
-# Lunba passive generator
+# Lunba front end

@@ -20,7 +20,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
-from lunba import measure, mixedmode, model  # noqa: E402
+from lunba import measure, mixedmode  # noqa: E402
+from lunba.passives import lumped  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lunba.toml"
@@ -658,7 +659,7 @@ def generate(run, out, config, passives):
             network = mixedmode.load(path)
         except ValueError as error:
             raise DatasheetError(str(error)) from None
-        index = np.flatnonzero(network.f == model.FREQUENCY)
+        index = np.flatnonzero(network.f == lumped.FREQUENCY)
         if len(index) != 1:
             raise DatasheetError(f"{path}: no point at exactly 2.45 GHz")
         s = network.s[index]

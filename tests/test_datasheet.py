@@ -8,7 +8,8 @@ from pathlib import Path
 import matplotlib.image
 import pytest
 
-from lunba import datasheet, passives
+from lunba import datasheet
+from lunba.passives import cli as passives
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "datasheet"

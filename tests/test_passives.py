@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lunba import geometry, inductance, mixedmode, model, passives, process
+from lunba import mixedmode
+from lunba.passives import cli as passives
+from lunba.passives import geometry, inductance, lumped, process
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -35,8 +37,8 @@ def run_ngspice(folder, deck):
 
 
 def test_ladder_limits():
-    branch = model.Branch("x", "a", "b", rdc_top=2.0, rdc_crossing=0.0, rf=0.8, f0=5e9)
-    passive = model.Model("x", geometry.build("interleaved", 200, 10, 2, {"l": 2}, 1),
+    branch = lumped.Branch("x", "a", "b", rdc_top=2.0, rdc_crossing=0.0, rf=0.8, f0=5e9)
+    passive = lumped.Model("x", geometry.build("interleaved", 200, 10, 2, {"l": 2}, 1),
                           [branch], np.array([[1e-9]]), [], ("a", "b"))
     low = passive.branch_impedance(1e6)[0, 0].real
     high = passive.branch_impedance(1e12)[0, 0].real
@@ -231,7 +233,7 @@ def test_touchstone_reads_back(emitted):
     numbers = passives.figures(passive)
     for name, key in (("lunba_balun.s3p", "il_min_db_27c"), ("lunba_balun_85c.s3p", "il_min_db_85c")):
         network = mixedmode.load(emitted / name)
-        index = np.flatnonzero(network.f == model.FREQUENCY)
+        index = np.flatnonzero(network.f == lumped.FREQUENCY)
         assert len(index) == 1, f"{name} has no point at exactly 2.45 GHz"
         assert network.f[0] == pytest.approx(0.1e9) and network.f[-1] == pytest.approx(10e9)
         loss = float(mixedmode.il_min_db(network.s[index])[0])
@@ -247,13 +249,13 @@ def test_no_resistance_gives_hard_tie():
     # Zero resistance under the capacitors must give back the plain capacitors
     frequencies = [1e9, 2.45e9, 6e9]
     grounded = ("ref", "sub", "ct")
-    hard = model.build("hard", committed_layout(), "balun", None)
-    bare = model.build("bare", committed_layout(), "balun", "bare", resistivity=0.0)
+    hard = lumped.build("hard", committed_layout(), "balun", None)
+    bare = lumped.build("bare", committed_layout(), "balun", "bare", resistivity=0.0)
     np.testing.assert_allclose(bare.s_parameters(frequencies, grounded),
                                hard.s_parameters(frequencies, grounded), rtol=0, atol=1e-12)
 
-    shield = model.build("shield", committed_layout(), "balun", "shield", shield_scale=0.0)
-    tied = model.Model("tied", shield.layout, shield.branches, shield.inductance, shield.capacitors,
+    shield = lumped.build("shield", committed_layout(), "balun", "shield", shield_scale=0.0)
+    tied = lumped.Model("tied", shield.layout, shield.branches, shield.inductance, shield.capacitors,
                        shield.ports)
     np.testing.assert_allclose(shield.s_parameters(frequencies, grounded),
                                tied.s_parameters(frequencies, grounded), rtol=0, atol=1e-12)
@@ -261,8 +263,8 @@ def test_no_resistance_gives_hard_tie():
 
 
 def shunt_model(under):
-    branch = model.Branch("x", "a", "b", rdc_top=1.0, rdc_crossing=0.0, rf=0.1, f0=5e9)
-    return model.Model("x", geometry.build("interleaved", 200, 10, 2, {"l": 2}, 1), [branch],
+    branch = lumped.Branch("x", "a", "b", rdc_top=1.0, rdc_crossing=0.0, rf=0.1, f0=5e9)
+    return lumped.Model("x", geometry.build("interleaved", 200, 10, 2, {"l": 2}, 1), [branch],
                        np.array([[1e-9]]), [("b", "sub", 1e-12)], ("a", "b"), under)
 
 
@@ -270,7 +272,7 @@ def test_shunt_branch_matches_closed_form():
     # Drive b against sub with a open: only the shunt branch carries current
     omega = 2 * math.pi * 2.45e9
     c, r, csi = 1e-12, 200.0, 0.3e-12
-    bare = shunt_model(model.Underlay("bare", 1e-12, silicon_ohm=r, silicon_capacitance=csi))
+    bare = shunt_model(lumped.Underlay("bare", 1e-12, silicon_ohm=r, silicon_capacitance=csi))
     z = bare.impedance("b", "sub", (), 2.45e9)
     real = r / (1 + (omega * r * csi) ** 2)
     imaginary = -1 / (omega * c) - omega * r * r * csi / (1 + (omega * r * csi) ** 2)
@@ -279,7 +281,7 @@ def test_shunt_branch_matches_closed_form():
     assert z.imag == pytest.approx(imaginary, rel=1e-9)
 
     # Shield alone, then at 85 C through its tc1
-    shield = shunt_model(model.Underlay("shield", 1e-12, shield_ohm=10.0, shield_tc1=3.4e-3))
+    shield = shunt_model(lumped.Underlay("shield", 1e-12, shield_ohm=10.0, shield_tc1=3.4e-3))
     y = 1 / shield.impedance("b", "sub", (), 2.45e9, temperature=85.0)
     hot = 10.0 * (1 + 3.4e-3 * 58)
     conductance = (omega * c) ** 2 * hot / (1 + (omega * c * hot) ** 2)
@@ -287,7 +289,7 @@ def test_shunt_branch_matches_closed_form():
     assert y.real == pytest.approx(conductance, rel=1e-9)
 
     # The shield's own capacitance to the silicon adds a second path
-    strip = shunt_model(model.Underlay("shield", 1e-12, shield_ohm=10.0, strip_capacitance=5e-12,
+    strip = shunt_model(lumped.Underlay("shield", 1e-12, shield_ohm=10.0, strip_capacitance=5e-12,
                                        silicon_ohm=r, silicon_capacitance=csi))
     z = strip.impedance("b", "sub", (), 2.45e9)
     below = 1 / (1 / 10.0 + 1 / (1 / (1j * omega * 5e-12) + r / (1 + 1j * omega * r * csi)))
@@ -301,7 +303,7 @@ def test_loss_follows_shield_and_resistivity():
     for label, arguments in (("shield", {"shield_scale": 1.0}), ("shield x2", {"shield_scale": 2.0}),
                              ("bare", {"substrate": "bare"}),
                              ("bare x2", {"substrate": "bare", "resistivity": 2 * process.SUBSTRATE_OHM_M})):
-        passive = model.build(label, committed_layout(), "balun", **arguments)
+        passive = lumped.build(label, committed_layout(), "balun", **arguments)
         s = passive.s_parameters([2.45e9], grounded)
         losses[label] = (float(mixedmode.il_min_db(s)[0]), passive.port_q("prim", "ref", ("ref", "sub")))
         print(f"{label}: il_min {losses[label][0]:.4f} dB, primary Q {losses[label][1]:.3f}")
@@ -311,7 +313,7 @@ def test_loss_follows_shield_and_resistivity():
     assert losses["shield x2"][1] < losses["shield"][1]
 
     # The silicon sits far above the oxide's reactance, so more resistivity is less loss
-    bare = model.build("bare", committed_layout(), "balun", "bare")
+    bare = lumped.build("bare", committed_layout(), "balun", "bare")
     assert bare.under.silicon_ohm * 2 * math.pi * 2.45e9 * bare.under.capacitance > 3
     assert losses["bare x2"][0] < losses["bare"][0]
     assert losses["bare x2"][1] > losses["bare"][1]

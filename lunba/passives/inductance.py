@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from lunba import geometry
+from lunba.passives import geometry
 
 # Geometric mean distance of a rectangle from itself is 0.2235 (w + t)
 SELF_GMD = 0.2235

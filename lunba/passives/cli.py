@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lunba import geometry, mixedmode, model
+from lunba import mixedmode
+from lunba.passives import geometry, lumped
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 GEOMETRIES = ("lunba_balun", "lunba_ldeg", "lunba_lload")
 PORTS = {
     "balun": "prim ref sp sn ct sub",
@@ -46,7 +47,7 @@ def make(name, style, outer, width, spacing, turns, segments,
     counts = parse_turns(turns)
     layout = geometry.build(style, outer, width, spacing, counts, segments, metal, crossing)
     kind = "balun" if "p" in counts else "inductor"
-    return model.build(name, layout, kind, substrate)
+    return lumped.build(name, layout, kind, substrate)
 
 
 def load_geometry(path):
@@ -93,8 +94,8 @@ def figures(passive):
         ls, _ = passive.winding(("s1", "s2"))
         m, k = _k(passive.inductance, [0, 1], [2, 3])
         grounded = ("ref", "sub", "ct")
-        cold = passive.s_parameters([model.FREQUENCY], grounded)
-        hot = passive.s_parameters([model.FREQUENCY], grounded, **HOT)
+        cold = passive.s_parameters([lumped.FREQUENCY], grounded)
+        hot = passive.s_parameters([lumped.FREQUENCY], grounded, **HOT)
         result["lp_nh"] = lp * 1e9
         result["ls_nh"] = ls * 1e9
         result["m_nh"] = m * 1e9
@@ -134,8 +135,8 @@ def _under_lines(passive):
     if under.kind == "bare":
         return [f"* drawn over bare substrate: {under.capacitance * 1e12:.3f} pF of oxide to the silicon, {silicon}"]
     return [
-        f"* drawn over a Metal1 patterned ground shield: strips {model.SHIELD_STRIP_UM:g} um, "
-        f"slots {model.SHIELD_SLOT_UM:g} um, collector ring {model.SHIELD_RING_UM:g} um cut opposite its vss tie",
+        f"* drawn over a Metal1 patterned ground shield: strips {lumped.SHIELD_STRIP_UM:g} um, "
+        f"slots {lumped.SHIELD_SLOT_UM:g} um, collector ring {lumped.SHIELD_RING_UM:g} um cut opposite its vss tie",
         f"* {under.capacitance * 1e12:.3f} pF to the shield, shield {under.shield_ohm:.3f} ohm to vss "
         f"(tc1 {under.shield_tc1:g}) and {under.strip_capacitance * 1e12:.2f} pF to the silicon, {silicon}",
         "* each capacitor to sub takes a share of the shield and silicon in proportion to its capacitance",
@@ -270,7 +271,7 @@ def main(argv=None):
     describe.add_argument("--spacing", type=float, required=True, help="spacing (um)")
     describe.add_argument("--turns", required=True, help="P:S for a balun, N for an inductor")
     describe.add_argument("--segments", type=int, default=1)
-    describe.add_argument("--substrate", choices=model.SUBSTRATES, default="shield",
+    describe.add_argument("--substrate", choices=lumped.SUBSTRATES, default="shield",
                           help="what the windings are drawn over")
     emit = commands.add_parser("build", help="emit the subcircuits from passives/*.toml")
     emit.add_argument("--out", default=str(ROOT / "build" / "passives"))
@@ -291,6 +292,3 @@ def main(argv=None):
         return 2
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from lunba import process
+from lunba.passives import process
 
 STYLES = ("interleaved", "frlan", "bifilar")
 

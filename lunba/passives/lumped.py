@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lunba import geometry, inductance, process
+from lunba.passives import geometry, inductance, process
 
 # Mesh factor of the lateral proximity model, set for GHz operation
 MESH_Q = 0.5

@@ -1,0 +1,1 @@
+# Lunba passive generator

@@ -1,0 +1,7 @@
+# Passive generator entry point
+
+import sys
+
+from lunba.passives.cli import main
+
+sys.exit(main())

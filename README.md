@@ -2,7 +2,7 @@
 
 Lunba is a 2.45 GHz differential low-noise amplifier with an on-chip transformer balun at its input, built as hard IP on IHP SG13G2 for the receiver of a WLAN radio. A single-ended 50 ohm input is turned differential by the balun, amplified by a cascode common-source pair with inductive source degeneration and a tuned load, and delivered to the gates of a passive mixer's switch quad. A switched shunt attenuator gives a low-gain mode of at least 12 dB less gain. Every active device is an sg13_lv device at 1.2 V.
 
-The balun and both inductors are lumped models emitted by the project's own passive generator (`lunba/`). It computes inductance by a Greenhouse segment sum, models the proximity-effect loss with a resistive ladder, follows the top metals' temperature coefficient and sheet-resistance corner, splits the substrate and inter-winding capacitance by half-winding, models the patterned ground shield under each coil with its resistance to vss, and judges the balun in mixed mode. The core of input devices, cascodes and replica is drawn by a klayout.db script in common-centroid form and simulated from its extracted netlist.
+The balun and both inductors are lumped models emitted by the project's own passive generator (`lunba/passives/`). It computes inductance by a Greenhouse segment sum, models the proximity-effect loss with a resistive ladder, follows the top metals' temperature coefficient and sheet-resistance corner, splits the substrate and inter-winding capacitance by half-winding, models the patterned ground shield under each coil with its resistance to vss, and judges the balun in mixed mode. The core of input devices, cascodes and replica is drawn by a klayout.db script in common-centroid form and simulated from its extracted netlist.
 
 ```
           lunba_balun                      lunba_core (drawn)                lunba_lload (centre tap to vdd)
@@ -86,7 +86,8 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top level `lunba_lna` |
 | `layout/` | the klayout.db script that draws lunba_core and lists its drawn cells |
 | `passives/` | the geometry of the balun and both inductors |
-| `lunba/` | the passive generator, mixed-mode conversion and terminations, bench measurements, the model bench, the datasheet generator, the merge of the extracted core and the run-time table |
+| `lunba/passives/` | the passive generator: winding geometry, Greenhouse sum, lumped 2-pi model, process figures and its command line |
+| `lunba/` | mixed-mode conversion and terminations, bench measurements, the model bench, the datasheet generator, the merge of the extracted core and the run-time table |
 | `model/` | the Verilog-A behavioural model |
 | `benches/` | the ngspice testbenches, the bench fixture and the mixer load |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
