@@ -103,33 +103,15 @@ def _s_array(network, nports):
     return s
 
 
-def _mode_matrix(nports, pairs):
+def _single_ports(nports, pairs):
+    if any(len(pair) != 2 for pair in pairs):
+        raise ValueError(f"every pair in {pairs} must be a (plus, minus) port pair")
     used = [port for pair in pairs for port in pair]
     if len(set(used)) != len(used):
         raise ValueError(f"a port appears twice in {pairs}")
     if any(port < 1 or port > nports for port in used):
         raise ValueError(f"pairs {pairs} name a port outside 1..{nports}")
-    singles = [port for port in range(1, nports + 1) if port not in used]
-
-    # Order the modes as single-ended, differential, common
-    rows = []
-    labels = []
-    for port in singles:
-        row = np.zeros(nports)
-        row[port - 1] = 1.0
-        rows.append(row)
-        labels.append(f"s{port}")
-    for plus, minus in pairs:
-        row = np.zeros(nports)
-        row[plus - 1], row[minus - 1] = 1.0, -1.0
-        rows.append(row / math.sqrt(2))
-        labels.append(f"d{plus}{minus}")
-    for plus, minus in pairs:
-        row = np.zeros(nports)
-        row[plus - 1], row[minus - 1] = 1.0, 1.0
-        rows.append(row / math.sqrt(2))
-        labels.append(f"c{plus}{minus}")
-    return np.array(rows), labels, len(singles)
+    return [port for port in range(1, nports + 1) if port not in used]
 
 
 def mixed_mode(network, pairs=None):
@@ -141,7 +123,7 @@ def mixed_mode(network, pairs=None):
     reference impedance.
     """
     s = _s_array(network, None)
-    nports = s.shape[1]
+    points, nports = s.shape[0], s.shape[1]
     if pairs is None:
         if nports == 3:
             pairs = ((2, 3),)
@@ -150,20 +132,34 @@ def mixed_mode(network, pairs=None):
         else:
             raise ValueError(f"no default pairs for a {nports}-port")
     pairs = tuple(tuple(pair) for pair in pairs)
-    matrix, labels, singles = _mode_matrix(nports, pairs)
-    smm = matrix @ s @ matrix.T
+    singles = _single_ports(nports, pairs)
+    npairs = len(pairs)
+
+    # Place each pair side by side ahead of the single-ended ports
+    # scikit-rf pairs ports 2k and 2k+1 and returns every differential mode, then
+    # every common mode, then the single-ended ports. Every port is referred to the
+    # same real impedance, so its value and the S definition do not change the result.
+    order = [port - 1 for pair in pairs for port in pair] + [port - 1 for port in singles]
+    ports = skrf.Network(frequency=skrf.Frequency.from_f(np.arange(1.0, points + 1), unit="hz"),
+                         s=s[:, order][:, :, order], z0=50.0)
+    ports.se2gmm(p=npairs)
+
+    # Reorder the modes as single-ended, differential, common
+    back = list(range(2 * npairs, nports)) + list(range(2 * npairs))
+    smm = ports.s[:, back][:, :, back]
+    labels = ([f"s{port}" for port in singles] + [f"d{plus}{minus}" for plus, minus in pairs]
+              + [f"c{plus}{minus}" for plus, minus in pairs])
 
     result = {"smm": smm, "modes": labels}
-    npairs = len(pairs)
-    d = slice(singles, singles + npairs)
-    c = slice(singles + npairs, singles + 2 * npairs)
+    d = slice(len(singles), len(singles) + npairs)
+    c = slice(len(singles) + npairs, len(singles) + 2 * npairs)
     result["sdd"] = smm[:, d, d]
     result["scc"] = smm[:, c, c]
     result["sdc"] = smm[:, d, c]
     result["scd"] = smm[:, c, d]
 
     # Name the scalar terms of a balun
-    if nports == 3 and singles == 1 and npairs == 1:
+    if nports == 3 and len(singles) == 1 and npairs == 1:
         result.update(
             ss11=smm[:, 0, 0],
             ssd12=smm[:, 0, 1],
@@ -253,20 +249,7 @@ def write_touchstone(path, frequency, s, z0=50.0):
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s))):
         raise ValueError("frequencies or S-parameters are not finite")
 
-    lines = [f"# HZ S RI R {z0:g}"]
-    for f, matrix in zip(frequency, s):
-        # Two-port files list S11 S21 S12 S22, larger ones go row by row
-        if nports == 2:
-            rows = [[matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]]
-        else:
-            rows = [list(matrix[row]) for row in range(nports)]
-        first = True
-        for row in rows:
-            for start in range(0, len(row), 4):
-                chunk = " ".join(f"{v.real:.12e} {v.imag:.12e}" for v in row[start:start + 4])
-                lines.append((f"{f:.12e} " if first else "  ") + chunk)
-                first = False
-    path.write_text("\n".join(lines) + "\n")
+    network(frequency, s, z0).write_touchstone(str(path), form="ri")
     return path
 
 

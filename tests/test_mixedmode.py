@@ -88,6 +88,49 @@ def test_four_port_terms():
     np.testing.assert_allclose(result["sdc"][:, 1, 0], sdc21)
 
 
+def textbook_mixed_mode(s, pairs):
+    # Rows for the single-ended ports, then (plus - minus) and (plus + minus) over root two
+    nports = s.shape[1]
+    used = [port for pair in pairs for port in pair]
+    rows = [np.eye(nports)[port - 1] for port in range(1, nports + 1) if port not in used]
+    for sign in (-1.0, 1.0):
+        for plus, minus in pairs:
+            row = np.zeros(nports)
+            row[plus - 1] = 1 / math.sqrt(2)
+            row[minus - 1] = sign / math.sqrt(2)
+            rows.append(row)
+    matrix = np.array(rows)
+    return matrix @ s @ matrix.T
+
+
+@pytest.mark.parametrize("nports, pairs", [
+    (3, None),
+    (3, ((3, 1),)),
+    (4, None),
+    (4, ((4, 1), (2, 3))),
+    (5, ((4, 2), (1, 5))),
+    (6, ((1, 2), (3, 4), (5, 6))),
+])
+def test_mixed_mode_matches_textbook_matrix(nports, pairs):
+    rng = np.random.default_rng(19 + nports)
+    s = rng.normal(size=(4, nports, nports)) + 1j * rng.normal(size=(4, nports, nports))
+    result = mixedmode.mixed_mode(s, pairs)
+    if pairs is None:
+        pairs = ((2, 3),) if nports == 3 else ((1, 2), (3, 4))
+    expected = textbook_mixed_mode(s, pairs)
+    singles = nports - 2 * len(pairs)
+    npairs = len(pairs)
+    d = slice(singles, singles + npairs)
+    c = slice(singles + npairs, singles + 2 * npairs)
+    error = np.max(np.abs(result["smm"] - expected))
+    print(f"{nports}-port, pairs {pairs}: modes {result['modes']}, largest error {error:.3e}")
+    np.testing.assert_allclose(result["smm"], expected, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(result["sdd"], expected[:, d, d], rtol=0, atol=1e-12)
+    np.testing.assert_allclose(result["scc"], expected[:, c, c], rtol=0, atol=1e-12)
+    np.testing.assert_allclose(result["sdc"], expected[:, d, c], rtol=0, atol=1e-12)
+    np.testing.assert_allclose(result["scd"], expected[:, c, d], rtol=0, atol=1e-12)
+
+
 def test_rollett_known_values():
     attenuator = np.array([[0, 0.5], [0.5, 0]], dtype=complex)
     active = np.array([[0.5, 0.1], [5.0, 0.5]], dtype=complex)
@@ -156,6 +199,34 @@ def test_wrdata_round_trip(tmp_path):
     np.testing.assert_allclose(network.f, [1e9, 2e9])
     np.testing.assert_allclose(network.s[:, 1, 0], [0.7 - 0.15j, 0.6 - 0.25j])
     np.testing.assert_allclose(network.s[:, 0, 0], [0.1 - 0.2j, 0.15 - 0.3j])
+
+
+@pytest.mark.parametrize("nports", [1, 2, 3, 4, 5])
+def test_touchstone_round_trip(tmp_path, nports):
+    rng = np.random.default_rng(29 + nports)
+    frequency = np.geomspace(0.1e9, 10e9, 9)
+    s = rng.normal(size=(9, nports, nports)) + 1j * rng.normal(size=(9, nports, nports))
+    target = mixedmode.write_touchstone(tmp_path / f"trip.s{nports}p", frequency, s)
+    network = mixedmode.load(target)
+    error = np.max(np.abs(network.s - s))
+    print(f"{nports}-port written and read back, largest error {error:.3e}")
+    np.testing.assert_allclose(network.f, frequency, rtol=1e-12, atol=0)
+    np.testing.assert_allclose(network.s, s, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(network.z0, 50.0)
+
+
+@pytest.mark.parametrize("name, frequency, value, message", [
+    ("wrong.s3p", [1e9, 2e9], 0.5, "name does not match"),
+    ("falling.s2p", [2e9, 1e9], 0.5, "monotonically"),
+    ("nan.s2p", [1e9, 2e9], math.nan, "not finite"),
+    ("inf.s2p", [1e9, math.inf], 0.5, "not finite"),
+])
+def test_write_touchstone_refuses(tmp_path, name, frequency, value, message):
+    print("writing", name)
+    s = np.full((2, 2, 2), value, dtype=complex)
+    with pytest.raises(ValueError, match=message):
+        mixedmode.write_touchstone(tmp_path / name, frequency, s)
+    assert not (tmp_path / name).exists()
 
 
 @pytest.mark.parametrize("name, message", [
