@@ -6,7 +6,7 @@ CONFIG := signoff/lunba.toml
 BENCHES := ac noise sp tran tran_wire tran_stress power model
 CORNER ?= tt
 
-.PHONY: all setup passives model results test signoff layout layout-png extract crossings checks datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup passives passives-png passives-check model results test signoff layout layout-png extract crossings checks datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
 
 all: results
 
@@ -14,9 +14,19 @@ all: results
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# emit the generated balun and inductors
+# emit the generated balun and inductors, and draw them from the same geometry
 passives: setup
 	$(PYTHON) -m lunba.passives build --out build/passives
+	$(PYTHON) -m lunba.passives draw --out build/passives
+
+# pictures of the drawn passives for the documents
+passives-png: setup
+	$(PYTHON) -m lunba.passives draw --out build/passives --png doc
+
+# each passive's own row at every corner on its generated netlist, which
+# signoff's analog configuration can't simulate from the drawing
+passives-check: passives
+	signoff sim signoff/lunba_passives.toml coil_ldeg coil_lload balun --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 --out build/passives_check
 
 # compile the behavioural model
 model: build/model/lunba_lna.osdi
@@ -40,6 +50,7 @@ test: passives layout
 signoff: passives extract model
 	signoff run $(CONFIG)
 	signoff run signoff/lunba_core.toml
+	signoff run signoff/lunba_passives.toml
 	@cat signoff/pending
 
 # every bench once at the corner crossings, outside CI

@@ -36,6 +36,9 @@ SOURCE_OHMS = 50
 STRESS_POINTS_PER_PERIOD = 20
 STOP_TOLERANCE_S = 1e-12
 
+# Frequency of the balun's own figures
+BALUN_HZ = 2.45e9
+
 # tran_stress nodes by short name
 STRESS_NODES = {
     "src": "v(src)", "vdd": "v(xfix.vdd)", "vss": "v(xfix.vss)",
@@ -611,6 +614,17 @@ def sp_figures(folder):
     return figures
 
 
+def balun_figures(folder):
+    """Minimum insertion loss and imbalance of the balun's three-port at 2.45 GHz."""
+    frequency, s = mixedmode.read_wrdata(Path(folder) / "balun_s.txt")
+    index = np.flatnonzero(np.isclose(frequency, BALUN_HZ, rtol=0, atol=1.0))
+    if len(index) != 1:
+        raise ValueError(f"the balun sweep has no point at {BALUN_HZ / 1e9:g} GHz")
+    amplitude, phase = mixedmode.imbalance(s[index])
+    return {"il_min_db": float(mixedmode.il_min_db(s[index])[0]),
+            "amplitude_imbalance_db": float(amplitude[0]), "phase_imbalance_deg": float(phase[0])}
+
+
 def print_figures(figures):
     """Print each figure as 'name = number'; a figure that is not finite fails."""
     for name, value in figures.items():
@@ -623,7 +637,7 @@ def print_figures(figures):
 
 BENCHES = {"tran": tran_figures, "tran_wire": tran_wire_figures, "tran_stress": tran_stress_figures,
            "sp": sp_figures, "power": power_figures, "ibias_steps": ibias_figures,
-           "gain_toggle": gain_toggle_figures}
+           "gain_toggle": gain_toggle_figures, "balun": balun_figures}
 
 
 def main(argv=None):

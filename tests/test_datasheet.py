@@ -66,7 +66,10 @@ def test_generates_every_file(run, balun, tmp_path):
     results = (out / "datasheet_results.rst").read_text()
     assert "verdict OPEN" in results
     balun_text = (out / "datasheet_balun.rst").read_text()
-    assert "0.52 dB" in balun_text and "0.77 dB" in balun_text
+    numbers = passives.figures(passives.load_geometry(ROOT / "passives" / "lunba_balun.toml"))
+    for key in ("il_min_db_27c", "il_min_db_85c"):
+        print(f"{key} {numbers[key]:.2f} dB in the balun table")
+        assert f"{numbers[key]:.2f} dB" in balun_text
 
 
 @pytest.mark.parametrize("order", ["as written", "reversed"])

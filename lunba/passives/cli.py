@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lunba import mixedmode
-from lunba.passives import geometry, lumped
+from lunba.passives import geometry, lumped, process
 
 ROOT = Path(__file__).resolve().parents[2]
 GEOMETRIES = ("lunba_balun", "lunba_ldeg", "lunba_lload")
@@ -43,9 +43,9 @@ def parse_turns(text):
 
 
 def make(name, style, outer, width, spacing, turns, segments,
-         metal="TopMetal2", crossing="TopMetal1", substrate="shield"):
+         metal="TopMetal2", crossing="TopMetal1", substrate="shield", strict=True):
     counts = parse_turns(turns)
-    layout = geometry.build(style, outer, width, spacing, counts, segments, metal, crossing)
+    layout = geometry.build(style, outer, width, spacing, counts, segments, metal, crossing, strict)
     kind = "balun" if "p" in counts else "inductor"
     return lumped.build(name, layout, kind, substrate)
 
@@ -143,6 +143,25 @@ def _under_lines(passive):
     ]
 
 
+def _drawn_lines(passive):
+    """Header lines on the crossovers, vias and the drawn pieces the model leaves out."""
+    layout = passive.layout
+    crossing = layout.crossing
+    count = geometry.via_count(layout.width, 2 * layout.width)
+    lines = [f"* crossovers {layout.crossovers['top']} at the top and {layout.crossovers['bottom']} at the "
+             f"bottom, each a {crossing.name} underpass with a TopVia2 array of {count} vias "
+             f"({lumped.via_ohm(layout) * 1e3:.1f} mohm) at both ends, in the Rx resistors",
+             f"* port leads run {geometry.LEAD_UM:g} um past the outer edge and are part of the windings"]
+    roles = {"pm": "the primary's joint between its segments, which carries only their difference current",
+             "ct": "the centre-tap lead, which carries no differential current"}
+    for lead in layout.leads:
+        length = abs(lead.end[0] - lead.start[0]) + abs(lead.end[1] - lead.start[1])
+        ohm = process.metal(lead.layer).sheet_ohm * length / lead.width
+        role = roles.get(lead.node, f"the {lead.node} bus, which joins the segments' leads at the port")
+        lines.append(f"* left out: {role}, {length:g} um of {lead.layer} ({ohm * 1e3:.0f} mohm)")
+    return lines
+
+
 def _number(value):
     return f"{value:.6g}"
 
@@ -177,6 +196,7 @@ def netlist(passive, source):
                      f"{numbers['q_port_2g45_85c']:.1f} at 85 C with metal_rsh 1.32")
         lines.append(f"* Q of the series branches alone at 2.45 GHz: {numbers['q_2g45']:.1f} at 27 C, "
                      f"{numbers['q_2g45_85c']:.1f} at 85 C with metal_rsh 1.32")
+    lines += _drawn_lines(passive)
     lines += _under_lines(passive)
     lines.append("* half   L (nH)   Rdc (ohm)   Rf (ohm)   f0 (GHz)")
     for k, branch in enumerate(passive.branches):
@@ -261,6 +281,25 @@ def build(out, geometry_folder=None):
     return written
 
 
+def draw_all(out, geometry_folder=None, png_folder=None):
+    """Write the GDS of every generated passive, and its picture if asked."""
+    from lunba.passives import draw
+
+    folder = Path(geometry_folder) if geometry_folder else ROOT / "passives"
+    written = []
+    for name in GEOMETRIES:
+        passive = load_geometry(folder / f"{name}.toml")
+        target = Path(out) / f"{name}.gds"
+        draw.draw(passive, target)
+        print(f"wrote {target}")
+        written.append(target)
+        if png_folder:
+            picture = Path(png_folder) / f"{name}_layout.png"
+            draw.render(target, picture)
+            print(f"wrote {picture}")
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lunba.passives")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -276,15 +315,24 @@ def main(argv=None):
     emit = commands.add_parser("build", help="emit the subcircuits from passives/*.toml")
     emit.add_argument("--out", default=str(ROOT / "build" / "passives"))
     emit.add_argument("--geometry", default=None, help="folder of the geometry files")
+    layout = commands.add_parser("draw", help="write the GDS of every passive from passives/*.toml")
+    layout.add_argument("--out", default=str(ROOT / "build" / "passives"))
+    layout.add_argument("--geometry", default=None, help="folder of the geometry files")
+    layout.add_argument("--png", default=None, help="folder for a picture of each layout")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "describe":
             passive = make("describe", arguments.style, arguments.outer, arguments.width,
                            arguments.spacing, arguments.turns, arguments.segments,
-                           substrate=arguments.substrate)
+                           substrate=arguments.substrate, strict=False)
+            if passive.layout.compressed:
+                print("note: the crossover columns are squeezed to fit, so this geometry can't be drawn "
+                      "as it is and its figures are approximate", file=sys.stderr)
             for key, value in figures(passive).items():
                 print(f"{key} = {value:.4f}")
+        elif arguments.command == "draw":
+            draw_all(arguments.out, arguments.geometry, arguments.png)
         else:
             build(arguments.out, arguments.geometry)
     except ValueError as error:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from lunba.passives import geometry
+from lunba.passives import geometry, process
 
 # Geometric mean distance of a rectangle from itself is 0.2235 (w + t)
 SELF_GMD = 0.2235
@@ -36,10 +36,15 @@ def gmd(distance, width):
     return distance * np.exp(-(r / 12 + r**2 / 60 + r**3 / 168 + r**4 / 360))
 
 
-def piece_matrix(pieces, thickness_um):
-    """Partial inductance matrix (H) of axis-aligned pieces (um)."""
+def piece_matrix(pieces, thickness_um, heights_um=None):
+    """Partial inductance matrix (H) of axis-aligned pieces (um).
+
+    heights_um gives each piece's height (um). Pieces on different heights are
+    coupled over their centre distance, never merged as one bar.
+    """
     x1, y1, x2, y2, width = (pieces[:, k] * 1e-6 for k in range(5))
     thickness = thickness_um * 1e-6
+    height = np.zeros(len(pieces)) if heights_um is None else np.asarray(heights_um) * 1e-6
     horizontal = np.abs(y2 - y1) < np.abs(x2 - x1)
     along_start = np.where(horizontal, x1, y1)
     along_end = np.where(horizontal, x2, y2)
@@ -50,12 +55,16 @@ def piece_matrix(pieces, thickness_um):
 
     same = horizontal[:, None] == horizontal[None, :]
     distance = np.abs(lateral[:, None] - lateral[None, :])
+    rise = np.abs(height[:, None] - height[None, :])
+    level = rise < 1e-9
     mean_width = 0.5 * (width[:, None] + width[None, :])
 
     # Collinear pieces of one trace take the self GMD of the bar
     overlapping = distance < mean_width
     own = SELF_GMD * (mean_width + thickness)
-    effective = np.where(overlapping, own, gmd(np.maximum(distance, 1e-12), mean_width))
+    side = gmd(np.maximum(distance, 1e-12), mean_width)
+    effective = np.where(level, np.where(overlapping, own, side),
+                         np.maximum(np.hypot(distance, rise), own))
 
     mutual = filament_mutual(low[:, None], high[:, None], low[None, :], high[None, :], effective)
     matrix = np.where(same, sign[:, None] * sign[None, :] * mutual, 0.0)
@@ -69,7 +78,9 @@ def piece_matrix(pieces, thickness_um):
 def conductor_matrix(layout):
     """Loop inductance matrix (H) of every conductor of a layout."""
     pieces, owner = geometry.pieces_array(layout)
-    partial = piece_matrix(pieces, layout.metal.thickness_um)
+    heights = [process.metal(piece.layer).height_um
+               for conductor in layout.conductors for piece in conductor.pieces]
+    partial = piece_matrix(pieces, layout.metal.thickness_um, heights)
     incidence = np.zeros((len(layout.conductors), len(pieces)))
     incidence[owner, np.arange(len(pieces))] = 1.0
     return incidence @ partial @ incidence.T

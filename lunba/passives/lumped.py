@@ -51,6 +51,28 @@ SHIELD_RING_UM = 10.0
 SUBSTRATES = ("shield", "bare")
 
 
+def shield_strips(outer):
+    """Metal1 strips of the patterned ground shield as boxes (x1, y1, x2, y2) in um.
+
+    Strips run across the windings in four triangles and end on the collector
+    ring at the footprint's edge. A slot lies on each axis, and each strip
+    stops a slot short of the diagonals, so no two triangles touch.
+    """
+    half = outer / 2
+    pitch = SHIELD_STRIP_UM + SHIELD_SLOT_UM
+    boxes = []
+    count = int((half - SHIELD_SLOT_UM / 2) // pitch)
+    for k in range(-count, count):
+        low = (k + 0.5) * pitch - SHIELD_STRIP_UM / 2
+        high = low + SHIELD_STRIP_UM
+        inner = max(abs(low), abs(high)) + SHIELD_SLOT_UM
+        if inner >= half:
+            continue
+        boxes += [(low, inner, high, half), (low, -half, high, -inner),
+                  (inner, low, half, high), (-half, low, -inner, high)]
+    return boxes
+
+
 @dataclass
 class Underlay:
     """Path from the substrate capacitors to the sub node.
@@ -218,25 +240,69 @@ def _f0(layout):
     return 2 * metal.sheet_ohm * (1 + 3 * q) / (process.MU_0 * layout.width * 1e-6 * (1 - q * q))
 
 
+def via_ohm(layout):
+    """Resistance of one TopVia2 array, in a landing one width wide and two long."""
+    count = geometry.via_count(layout.width, 2 * layout.width)
+    if count < 1:
+        raise ValueError(f"a {layout.width:g} um landing holds no TopVia2")
+    return process.TOPVIA2_OHM / count
+
+
 def _branch(layout, winding, half, nodes):
+    """Half-winding from its conductors in parallel, each TopMetal2, TopMetal1 and vias in series.
+
+    The current divides by conductance, so each share of the resistance is
+    weighted by the square of its conductor's share of the current.
+    """
     conductors = layout.group(winding, half)
     top = layout.metal
     crossing = layout.crossing
-    conductance_top = sum(layout.width / (top.sheet_ohm * c.length) for c in conductors)
-    rdc_top = 1 / conductance_top
-    crossing_um = [c.crossings_um for c in conductors]
-    rdc_crossing = 0.0
-    if any(crossing_um):
-        rdc_crossing = 1 / sum(layout.width / (crossing.sheet_ohm * length)
-                               for length in crossing_um if length > 0)
+    shares = []
+    for conductor in conductors:
+        rdc_top = top.sheet_ohm * conductor.length_on(top.name) / layout.width
+        rdc_crossing = (crossing.sheet_ohm * conductor.length_on(crossing.name) / layout.width
+                        + conductor.vias * via_ohm(layout))
+        shares.append((rdc_top, rdc_crossing))
+    conductance = [1 / (a + b) for a, b in shares]
+    total = sum(conductance)
+    rdc_top = sum((g / total) ** 2 * a for g, (a, _) in zip(conductance, shares))
+    rdc_crossing = sum((g / total) ** 2 * b for g, (_, b) in zip(conductance, shares))
     rf = _proximity(layout, conductors) * rdc_top
     name = f"{winding}{half}"
     start, end = (nodes[0], nodes[1]) if half == 1 else (nodes[1], nodes[2])
     return Branch(name, start, end, rdc_top, rdc_crossing, rf, _f0(layout))
 
 
-def _key(ring, start, end):
-    return (ring, *(round(float(v), 6) for v in (*start, *end)))
+def _runs(layout, nodes):
+    """Straight runs of every conductor, merged where pieces continue one another.
+
+    Each run is (start node, end node, position along the branch of its start
+    and end, layer, along, axis, lateral coordinate, low and high end).
+    """
+    runs = []
+    for conductor in layout.conductors:
+        length = conductor.length
+        names = nodes[conductor.winding]
+        start, end = (names[0], names[1]) if conductor.half == 1 else (names[1], names[2])
+        position = 0.0
+        for piece in conductor.pieces:
+            (x1, y1), (x2, y2) = piece.start, piece.end
+            axis = 0 if abs(x2 - x1) >= abs(y2 - y1) else 1
+            lateral = y1 if axis == 0 else x1
+            low, high = sorted((x1, x2) if axis == 0 else (y1, y2))
+            u1, u2 = position / length, (position + piece.length) / length
+            position += piece.length
+            if runs and runs[-1]["conductor"] is conductor:
+                last = runs[-1]
+                if (last["layer"], last["along"], last["axis"], last["ring"]) == \
+                        (piece.layer, piece.along, axis, piece.ring) and abs(last["lateral"] - lateral) < 1e-9:
+                    last["low"], last["high"] = min(last["low"], low), max(last["high"], high)
+                    last["u2"] = u2
+                    continue
+            runs.append({"conductor": conductor, "start": start, "end": end, "u1": u1, "u2": u2,
+                         "layer": piece.layer, "along": piece.along, "axis": axis, "ring": piece.ring,
+                         "lateral": lateral, "low": low, "high": high})
+    return runs
 
 
 def _capacitors(layout, nodes, floor_um=0.0):
@@ -252,22 +318,15 @@ def _capacitors(layout, nodes, floor_um=0.0):
     rings = len(layout.rings)
 
     # Per unit length (F/um): plate over the pitch, fringe at the two open edges
-    plate = epsilon * pitch / height * 1e-6
+    plate = {name: epsilon * pitch / (process.metal(name).height_um - floor_um) * 1e-6
+             for name in (metal.name, layout.crossing.name)}
     edge = epsilon * 1.4 * (metal.thickness_um / height) ** 0.222 * 1e-6
     w, s, t, h = layout.width, layout.spacing, metal.thickness_um, height
     lateral = epsilon * (0.03 * w / h + 0.83 * t / h - 0.07 * (t / h) ** 0.222) * (s / h) ** -1.34 * 1e-6
 
-    # Locate every piece along its branch
-    where = {}
-    for conductor in layout.conductors:
-        length = conductor.length
-        run = 0.0
-        start, end = (nodes[conductor.winding][0], nodes[conductor.winding][1]) if conductor.half == 1 \
-            else (nodes[conductor.winding][1], nodes[conductor.winding][2])
-        for piece in conductor.pieces:
-            u = (run + 0.5 * piece.length) / length
-            run += piece.length
-            where[_key(piece.ring, piece.start, piece.end)] = (start, end, u, piece)
+    # Per unit area (F/um2) where a crossing run passes under a winding run
+    crossing = layout.crossing
+    stack = epsilon / (metal.height_um - crossing.height_um - crossing.thickness_um) * 1e-12
 
     totals = {}
 
@@ -277,28 +336,56 @@ def _capacitors(layout, nodes, floor_um=0.0):
         key = tuple(sorted((a, b)))
         totals[key] = totals.get(key, 0.0) + value
 
-    for start, end, u, piece in where.values():
-        c = plate * piece.length
-        if piece.ring in (0, rings - 1):
-            c += edge * piece.length * (2 if rings == 1 else 1)
-        add(start, "sub", (1 - u) * c)
-        add(end, "sub", u * c)
+    def split(first, second, value):
+        # Share a capacitance between the end nodes of two runs by their mid positions
+        u = 0.5 * (first["u1"] + first["u2"])
+        v = 0.5 * (second["u1"] + second["u2"])
+        add(first["start"], second["start"], (1 - u) * (1 - v) * value)
+        add(first["start"], second["end"], (1 - u) * v * value)
+        add(first["end"], second["start"], u * (1 - v) * value)
+        add(first["end"], second["end"], u * v * value)
 
-    # Couple each piece to the matching piece of the next ring inward
-    for start, end, u, piece in where.values():
-        if piece.ring + 1 >= rings:
+    runs = _runs(layout, nodes)
+    for run in runs:
+        length = run["high"] - run["low"]
+        c = plate[run["layer"]] * length
+        if run["along"] and run["layer"] == metal.name and run["ring"] in (0, rings - 1):
+            c += edge * length * (2 if rings == 1 else 1)
+        u = 0.5 * (run["u1"] + run["u2"])
+        add(run["start"], "sub", (1 - u) * c)
+        add(run["end"], "sub", u * c)
+
+    # Couple each winding run to the parallel run one track inward, over their common length
+    # Each run is taken half a pitch past its ends, so nested rings couple over the
+    # centre line of the gap between them.
+    top_runs = [r for r in runs if r["along"] and r["layer"] == metal.name]
+    for first in top_runs:
+        for second in top_runs:
+            if second["ring"] != first["ring"] + 1 or second["axis"] != first["axis"]:
+                continue
+            if abs(abs(first["lateral"] - second["lateral"]) - pitch) > 1e-6:
+                continue
+            overlap = (min(first["high"], second["high"]) - max(first["low"], second["low"])) + pitch
+            if overlap > 0:
+                split(first, second, lateral * overlap)
+
+    # Couple every crossing run to the winding runs of other conductors above it
+    def box(run):
+        low, high = run["low"] - w / 2, run["high"] + w / 2
+        across = (run["lateral"] - w / 2, run["lateral"] + w / 2)
+        return ((low, high), across) if run["axis"] == 0 else (across, (low, high))
+
+    for first in runs:
+        if first["layer"] != crossing.name:
             continue
-        inner_start = tuple(np.sign(v) * (abs(v) - pitch) for v in piece.start)
-        inner_end = tuple(np.sign(v) * (abs(v) - pitch) for v in piece.end)
-        partner = where.get(_key(piece.ring + 1, inner_start, inner_end))
-        if partner is None:
-            continue
-        other_start, other_end, v, other = partner
-        c = lateral * 0.5 * (piece.length + other.length)
-        add(start, other_start, (1 - u) * (1 - v) * c)
-        add(start, other_end, (1 - u) * v * c)
-        add(end, other_start, u * (1 - v) * c)
-        add(end, other_end, u * v * c)
+        (ax1, ax2), (ay1, ay2) = box(first)
+        for second in runs:
+            if second["layer"] != metal.name or second["conductor"] is first["conductor"]:
+                continue
+            (bx1, bx2), (by1, by2) = box(second)
+            area = max(0.0, min(ax2, bx2) - max(ax1, bx1)) * max(0.0, min(ay2, by2) - max(ay1, by1))
+            if area > 0:
+                split(first, second, stack * area)
     return [(a, b, value) for (a, b), value in sorted(totals.items())]
 
 
@@ -344,9 +431,9 @@ def _underlay(layout, capacitors, substrate, resistivity, shield_scale):
         return Underlay("bare", capacitance, resistivity, silicon_ohm=silicon_ohm,
                         silicon_capacitance=silicon_capacitance)
 
-    # Strips over the footprint and the collector ring, all over field oxide
-    cover = SHIELD_STRIP_UM / (SHIELD_STRIP_UM + SHIELD_SLOT_UM)
-    area = cover * layout.outer**2 + 4 * (layout.outer + SHIELD_RING_UM) * SHIELD_RING_UM
+    # Strips as drawn and the collector ring, all over field oxide
+    strips = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in shield_strips(layout.outer))
+    area = strips + 4 * (layout.outer + SHIELD_RING_UM) * SHIELD_RING_UM
     return Underlay("shield", capacitance, resistivity, shield_ohm=shield_scale * _shield_ohm(layout),
                     shield_tc1=process.METAL1.tc1,
                     strip_capacitance=area * process.METAL1_SUBSTRATE_F_UM2,
