@@ -63,24 +63,173 @@ Every passive is drawn over a Metal1 patterned ground shield: 4 um strips with 1
      - Minimum insertion loss
    * - lunba_balun
      - interleaved, 590 um, 2 segments of 8 um, spacing 2 um, turns 2:3
-     - Lp 4.32 nH, Ls 8.06 nH, k 0.898
-     - 12.5 primary, 12.8 secondary (23.1 and 29.2 for the series branches)
-     - 8.4 and 8.7
-     - 0.52 dB at 27 C, 0.77 dB at 85 C with metal_rsh 1.32
+     - Lp 4.26 nH, Ls 8.02 nH, k 0.888
+     - 10.8 primary, 10.9 secondary (21.3 and 26.2 for the series branches)
+     - 7.3 and 7.3
+     - 0.56 dB at 27 C, 0.84 dB at 85 C with metal_rsh 1.32
    * - lunba_ldeg
      - 230 um, 12 um, spacing 2 um, 2 turns
-     - 1.78 nH differential
-     - 15.7
-     - 10.4
+     - 1.75 nH differential
+     - 14.9
+     - 9.8
      -
    * - lunba_lload
      - 215 um, 10 um, spacing 2 um, 3 turns
-     - 3.07 nH differential
-     - 17.2
-     - 11.1
+     - 3.06 nH differential
+     - 16.2
+     - 10.4
      -
 
-The balun's minimum insertion loss moves as expected with the path below it: 0.46 and 0.70 dB with an ideal shield (the first cut's model), 0.57 and 0.83 dB with twice the shield resistance, and 0.67 and 0.93 dB over the bare substrate.
+These are the figures of the drawn geometry (see "Drawn passives" below). Before the passives were drawn, the generator booked each crossover as half a jump of TopMetal1 a conductor, with no vias, and gave Lp 4.32 nH, Ls 8.06 nH, k 0.898, Q 12.5 and 12.8 and a loss of 0.52 and 0.77 dB for the balun, 1.78 nH and Q 15.7 for lunba_ldeg and 3.07 nH and Q 17.2 for lunba_lload.
+
+Before the passives were drawn, the balun's minimum insertion loss moved as expected with the path below it: 0.46 and 0.70 dB with an ideal shield (the first cut's model), 0.57 and 0.83 dB with twice the shield resistance, and 0.67 and 0.93 dB over the bare substrate.
+
+Drawn passives
+--------------
+
+``python3 -m lunba.passives draw`` (run by ``make passives``) writes the GDS of the balun and both inductors into ``build/passives/`` from the same geometry object that the Greenhouse sum, the resistances and the capacitances read. The windings are TopMetal2 paths, each tagged with its conductor (GDS property 1, for example ``s2.0`` for the secondary's second half, segment 0), the underpasses are TopMetal1 with TopVia2 arrays, and the Metal1 patterned ground shield lies under the whole footprint. ``make passives-png`` renders the pictures ``doc/lunba_balun_layout.png``, ``doc/lunba_ldeg_layout.png`` and ``doc/lunba_lload_layout.png``.
+
+Every half-ring meets the next one on the top or bottom midline, and the conductors that change ring there pass a crossover column. Each column is a set of rounds of adjacent swaps, chosen so that the rounds read the same from either end, so the column is its own mirror image. At a swap the conductor moving inward jogs on TopMetal2 and the one moving outward passes under it on TopMetal1 for one pitch either side, with a TopVia2 array at both ends. Before the column's middle round the inward conductor stays on top, and after it the inward conductor passes under, so both halves of a balanced winding carry the same TopMetal1 and vias. Each via landing runs one width along the winding's own track (4 x 8 TopVia2 in the balun, 6 x 12 in lunba_ldeg, 5 x 10 in lunba_lload). The balun has 16 swaps on the top midline and 10 on the bottom one, lunba_lload one on each and lunba_ldeg one at the top.
+
+The port rings open at the bottom, the outer ring widest, so every lead drops straight out through the gaps of the rings outside it. The leads run 20 um past the outer edge. The balun joins its two segments' leads on a bus a port (TopMetal1 where the bus passes under the other port's lead), joins the primary's two paths beside the bottom column, and takes its centre tap out on Metal5 under the windings and the top column, as lunba_lload does. lunba_ldeg drops its centre tap between its port leads. Ports are labelled on metal in the top cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Passive
+     - Ports and layers
+     - Size (signoff)
+   * - lunba_balun
+     - prim, ref (TopMetal1), sp, sn (TopMetal2), ct (Metal5), sub (Metal1)
+     - 395280 um2
+   * - lunba_ldeg
+     - a, b, ct (TopMetal2), sub (Metal1)
+     - 67500 um2
+   * - lunba_lload
+     - a, b (TopMetal2), ct (Metal5), sub (Metal1)
+     - 63450 um2
+
+The drawing needed more than the lumped model had. Each item was added to the model or is stated in the netlist's header with its size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn item
+     - In the model
+   * - crossover jogs and underpasses
+     - pieces of the Greenhouse sum, each at its own layer's height, and TopMetal1 length in the Rx resistors (was half a jump a conductor)
+   * - TopVia2 arrays, two an underpass
+     - in the Rx resistors at 1.1 ohm a via (34.4, 15.3 and 22.0 mohm an array)
+   * - port leads, 20 um past the outer edge
+     - pieces of the windings
+   * - TopMetal1 under TopMetal2 of another conductor
+     - 13 aF/um2 of overlap capacitance
+   * - inter-ring capacitance
+     - over the common length of parallel runs on adjacent tracks, each taken half a pitch past its ends (was matched piece by piece)
+   * - shield strips, cut at the diagonals
+     - their drawn area to the silicon (the model first took 80% of the footprint, the drawn strips cover 76 to 78%)
+   * - segment buses, the primary's joint, centre-tap leads, the tie tab
+     - left out and stated: each carries no differential current or joins segments at a port, 14 to 45 mohm, the balun's Metal5 centre-tap lead 1.1 ohm
+
+The drawing tests (``tests/test_drawn_passives.py``) read the GDS back: the drawn centre-line length of each winding equals the model's segment sum (within 1%, in fact to the printed digit), the merged TopMetal1 underpasses number exactly the model's crossovers, the two halves of each balanced winding are mirror images on their centre lines, the shield is one piece of Metal1 with no hole whose area is the model's, and a klayout netlist extraction puts every port label on its own winding's net with no other net. A known-answer test holds lunba_lload's crossing resistance to its hand sum (3 pitches of TopMetal1 and two arrays of 50 vias).
+
+``signoff run signoff/lunba_passives.toml`` finds zero DRC errors on all three in the kit's KLayout deck. It can't do more for a coil. Magic extracts a coil as one piece of metal, so LVS finds its ports shorted, and the generator's netlist holds inductors, which neither LVS nor the extracted view may contain. Those items, the three rows and the passives' layout keys in ``signoff/lunba.toml`` are listed in ``signoff/pending`` with reasons that start with "tool:". ``make passives-check``, run by CI, simulates each passive's row on its generated netlist at every corner through ``signoff sim --schematic`` (run of commit 254475d):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ldeg_q (a to b at 2.45 GHz)
+     - at least 8
+     - 14.9
+     - 9.80
+     - 15.1
+     - 25.3
+   * - lload_q
+     - at least 10
+     - 16.2
+     - 10.39
+     - 16.4
+     - 29.1
+   * - balun_loss (minimum insertion loss)
+     - at most 1.1 dB
+     - 0.561 dB
+     - 0.875 dB
+     - 0.567 dB
+     - 0.312 dB
+
+The passive generator moved into ``lunba/passives/`` and the mixed-mode conversion to scikit-rf's ``se2gmm`` and Touchstone writer first, with no change to the geometry. ``signoff run signoff/lunba.toml`` gave every value of ``values.csv`` (513 figures) to the printed digit alike on commit 561e0e7, before the move, and on commit 3de3417, after it, both SIGNOFF PASS. The drawn passives then moved the worst figures as below (SIGNOFF PASS on commit 254475d, other blocks from their schematics, lunba_core extracted). The phase imbalance is its largest value, not the table's margin-based worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before (561e0e7)
+     - Drawn passives (254475d)
+     - Margin
+   * - function
+     - at least 14 dB
+     - 16.74 dB
+     - 16.46 dB
+     - 2.46 dB
+   * - gain
+     - at least 14 dB
+     - 15.88 dB
+     - 15.63 dB
+     - 1.63 dB
+   * - noise_figure (ss_hot)
+     - at most 5 dB
+     - 4.42 dB
+     - 4.57 dB
+     - 0.43 dB
+   * - noise_figure_typical (stretch)
+     - at most 4 dB
+     - 2.96 dB
+     - 3.03 dB
+     - 0.97 dB
+   * - s11
+     - at most -8 dB
+     - -11.15 dB
+     - -11.55 dB
+     - 3.55 dB
+   * - phase_imbalance (largest, ss_hot)
+     - at most 6 deg
+     - 3.74 deg
+     - 3.66 deg
+     - 2.34 deg
+   * - gain_step
+     - at least 12 dB
+     - 13.57 dB
+     - 13.48 dB
+     - 1.48 dB
+   * - gain_wire
+     - at least 14 dB
+     - 17.00 dB
+     - 16.70 dB
+     - 2.70 dB
+   * - stability_cm
+     - at least 1
+     - 1.0077
+     - 1.0084
+     - 0.0084
+   * - junction_rating
+     - at least -0.5 V
+     - -0.476 V
+     - -0.470 V
+     - 30 mV
+   * - model_agreement
+     - at most 0.5 dB
+     - 0.061 dB
+     - 0.053 dB
+     - 0.447 dB
+
+Every other row moved by less than 2% of its margin (iip3 3.16 to 3.19 dBm, power 10.59 to 10.58 mW, compression 0.027 to 0.026 dB).
 
 Repairs after the review of the first cut
 -----------------------------------------
@@ -947,6 +1096,16 @@ Design failures
 **Transistor two-tone deck on the merged core.** With one device a drawn cell the deck stopped at its first time point at tt, at reltol 1e-6 with the default abstol and vntol. At ss_hot it stopped there on Magic's fingers too, on the mixer load's 0.6 V source. The deck now runs with abstol 0.1 nA, vntol 0.1 uV and 1 Tohm from every node to ground.
 
 **Source of the datasheet's rows.** Once the core was simulated from the project's own extraction, the datasheet named its rows' source "schematic core", because it knew only Magic's heading. It now knows both headings of an extracted core.
+
+**Every underpass on one half.** The first crossover column kept the inward conductor on TopMetal2 at every swap. Every winding's outward half moves inward, so all the TopMetal1 and vias fell on the second half: lunba_ldeg's second half carried 0.1 ohm more than its first. The inward conductor now passes under after the column's middle round, and the bottom column's middle round is turned over, so the halves of lunba_lload and of the balun's secondary carry the same (lunba_ldeg has a single crossover, which one half must take).
+
+**Square via landings.** With one 4 x 4 TopVia2 array in an 8 x 8 um landing, the balun's 14 via arrays a secondary half added 0.96 ohm to a segment path: the loss rose from 0.52 to 0.59 dB at 27 C and lunba_lload's Q fell from 17.2 to 15.7. The landings now run one width along the track, which doubles the vias, and the figures are 0.56 dB and 16.2.
+
+**Capacitances matched by coordinates.** The inter-ring capacitance paired each piece with the piece one ring inward by scaling its coordinates, which found no partner once the crossover columns split the pieces. It now couples parallel runs over their common length.
+
+**Shield area.** The model took 80% of the footprint for the strips, the ratio of strip to pitch, while the drawn strips, stopped a slot short of the diagonals, cover 76% of the inductors' footprints and 78% of the balun's. The model now sums the drawn strips.
+
+**A geometry that can't be drawn.** The architecture's first balun, 450 um with 10 um traces, needs a top crossover column 406 um wide in an innermost side of 224 um. ``build`` and ``draw`` refuse it, and ``describe`` squeezes the columns for its figures and says so.
 
 Known warnings
 --------------

@@ -2,7 +2,7 @@
 
 Lunba is a 2.45 GHz differential low-noise amplifier with an on-chip transformer balun at its input, built as hard IP on IHP SG13G2 for the receiver of a WLAN radio. A single-ended 50 ohm input is turned differential by the balun, amplified by a cascode common-source pair with inductive source degeneration and a tuned load, and delivered to the gates of a passive mixer's switch quad. A switched shunt attenuator gives a low-gain mode of at least 12 dB less gain. Every active device is an sg13_lv device at 1.2 V.
 
-The balun and both inductors are lumped models emitted by the project's own passive generator (`lunba/passives/`). It computes inductance by a Greenhouse segment sum, models the proximity-effect loss with a resistive ladder, follows the top metals' temperature coefficient and sheet-resistance corner, splits the substrate and inter-winding capacitance by half-winding, models the patterned ground shield under each coil with its resistance to vss, and judges the balun in mixed mode. The core of input devices, cascodes and replica is drawn by a klayout.db script in common-centroid form and simulated from its extracted netlist.
+The balun and both inductors are emitted by the project's own passive generator (`lunba/passives/`) as lumped models and drawn by it, from the same geometry, as GDS. It computes inductance by a Greenhouse segment sum, models the proximity-effect loss with a resistive ladder, follows the top metals' temperature coefficient and sheet-resistance corner, splits the substrate and inter-winding capacitance by half-winding, models the patterned ground shield under each coil with its resistance to vss, and judges the balun in mixed mode. The core of input devices, cascodes and replica is drawn by a klayout.db script in common-centroid form and simulated from its extracted netlist.
 
 ```
           lunba_balun                      lunba_core (drawn)                lunba_lload (centre tap to vdd)
@@ -64,7 +64,13 @@ The pad rfin has a DC path of about 3 ohm to vss through the balun's primary, so
 
 ## Passives
 
-The balun comes from `python3 -m lunba.passives describe --style interleaved --outer 590 --width 8 --spacing 2 --turns 2:3 --segments 2` and is drawn over a Metal1 patterned ground shield: Lp 4.32 nH, Ls 8.06 nH, k 0.898, and a Q at 2.45 GHz of 12.5 (primary) and 12.8 (secondary) with the other winding open, shield and inter-winding capacitance included (23.1 and 29.2 for the series branches alone). Its minimum insertion loss is 0.52 dB at 27 C and 0.77 dB at 85 C with the sheet resistance at 1.32 times nominal. The generator also writes the balun's three-port Touchstone files, `build/passives/lunba_balun.s3p` at 27 C and `lunba_balun_85c.s3p` at 85 C, from which the datasheet gives its mixed-mode insertion loss and imbalance. The design notes keep the figures of each run that the design review asks for.
+The balun comes from `passives/lunba_balun.toml` (interleaved, 590 um, turns 2:3, two segments of 8 um, 2 um spacing) and is drawn over a Metal1 patterned ground shield. With its drawn crossovers and vias, the generator gives Lp 4.26 nH, Ls 8.02 nH, k 0.888, and a Q at 2.45 GHz of 10.8 (primary) and 10.9 (secondary) with the other winding open, shield and inter-winding capacitance included. Its minimum insertion loss is 0.56 dB at 27 C and 0.84 dB at 85 C with the sheet resistance at 1.32 times nominal. lunba_ldeg is 1.75 nH differential with a Q of 14.9, and lunba_lload 3.06 nH with a Q of 16.2 (27 C, figures of the netlists' headers at commit 254475d). The generator also writes the balun's three-port Touchstone files, `build/passives/lunba_balun.s3p` at 27 C and `lunba_balun_85c.s3p` at 85 C, from which the datasheet gives its mixed-mode insertion loss and imbalance.
+
+`make passives` draws each passive into `build/passives/NAME.gds`: TopMetal2 windings, TopMetal1 underpasses with TopVia2 arrays in mirror-symmetric crossover columns, port leads, the centre taps and the shield with its single tie to sub, every port labelled on metal. The kit's KLayout DRC deck finds zero errors on each (`signoff run signoff/lunba_passives.toml`). signoff can't run LVS or simulate a coil from its drawing, so those items are open with a 'tool:' reason, the drawing tests hold the GDS to the geometry the netlists are computed from, and `make passives-check` runs each passive's own row at every corner on its netlist. The design notes ("Drawn passives") give the crossover scheme, what the drawing added to the model, and the rows that moved.
+
+| | |
+|---|---|
+| ![lunba_balun](doc/lunba_balun_layout.png) | ![lunba_ldeg](doc/lunba_ldeg_layout.png) ![lunba_lload](doc/lunba_lload_layout.png) |
 
 ## Getting started
 
@@ -75,9 +81,9 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | Command | What it does |
 |---|---|
 | `make results` | emits the passives from `passives/*.toml`, draws the core, compiles the behavioural model and runs every bench once at tt, printing its figures |
-| `make test` | emits the passives, draws the core and runs the generator, layout and measurement tests |
+| `make test` | emits and draws the passives, draws the core and runs the generator, drawing, layout and measurement tests |
 
-`make layout` draws the core into `build/layout/lunba_core.gds`, `make extract` extracts it and merges Magic's fingers into one device per drawn cell (`build/extracted/lunba_core_cells.spice`, the netlist every bench simulates), and `make layout-png` renders its picture. `make model` compiles `model/lunba_lna.va` with OpenVAF into `build/model/lunba_lna.osdi`. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and both planted circuit faults) and on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. `make iip3-transistors` runs the two-tone test on the transistors at tt, outside CI, into `build/iip3_transistors/` (about 3 minutes with four runs in parallel). `make checks` runs, outside CI, the reference current cut and doubled at ss_cold and ff_cold and gain_lo toggled under a -22 dBm tone at ff_cold. `make datasheet` redraws the datasheet's plots and tables in `doc/` and the results table of this README from the last `make signoff` run. CI runs `.ci/run`, which checks its tools, draws and extracts the core, compiles the model, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints each bench's run times (`python3 -m lunba.runtimes`), rebuilds the datasheet from that run, and prints the open items, with the time of each step.
+`make layout` draws the core into `build/layout/lunba_core.gds`, `make extract` extracts it and merges Magic's fingers into one device per drawn cell (`build/extracted/lunba_core_cells.spice`, the netlist every bench simulates), and `make layout-png` renders its picture. `make passives-png` renders the passives' pictures into `doc/`, and `make passives-check` runs each passive's own row at every corner on its generated netlist. `make model` compiles `model/lunba_lna.va` with OpenVAF into `build/model/lunba_lna.osdi`. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and both planted circuit faults) on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault) and on `signoff/lunba_passives.toml` (DRC of the drawn passives and their own rows), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. `make iip3-transistors` runs the two-tone test on the transistors at tt, outside CI, into `build/iip3_transistors/` (about 3 minutes with four runs in parallel). `make checks` runs, outside CI, the reference current cut and doubled at ss_cold and ff_cold and gain_lo toggled under a -22 dBm tone at ff_cold. `make datasheet` redraws the datasheet's plots and tables in `doc/` and the results table of this README from the last `make signoff` run. CI runs `.ci/run`, which checks its tools, draws and extracts the core, compiles the model, runs `make test` and `make passives-check`, runs `signoff run` on every configuration in `signoff/` and prints each bench's run times (`python3 -m lunba.runtimes`), rebuilds the datasheet from that run, and prints the open items, with the time of each step.
 
 ## Layout of the project
 
@@ -86,7 +92,7 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top level `lunba_lna` |
 | `layout/` | the klayout.db script that draws lunba_core and lists its drawn cells |
 | `passives/` | the geometry of the balun and both inductors |
-| `lunba/passives/` | the passive generator: winding geometry, Greenhouse sum, lumped 2-pi model, process figures and its command line |
+| `lunba/passives/` | the passive generator: winding geometry with its crossover columns, Greenhouse sum, lumped 2-pi model, process figures, the drawing and its command line |
 | `lunba/` | mixed-mode conversion and terminations, bench measurements, the model bench, the datasheet generator, the merge of the extracted core and the run-time table |
 | `model/` | the Verilog-A behavioural model |
 | `benches/` | the ngspice testbenches, the bench fixture and the mixer load |
@@ -94,7 +100,7 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | `crossings/` | the configuration of the corner crossings, kept outside `signoff/` so that CI does not run it |
 | `longruns/` | the configurations of the two-tone run on the transistors and of the reference and gain-toggle checks, also outside CI |
 | `tests/` | generator and measurement tests, their input files, and the planted faults |
-| `doc/` | the datasheet with its generated plots and tables, design notes, the design review and the picture of the drawn core |
+| `doc/` | the datasheet with its generated plots and tables, design notes, the design review and the pictures of the drawn core and passives |
 
 ## Ports
 
@@ -108,4 +114,4 @@ These two commands do all the set-up on a fresh machine (they install the Python
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built. It holds two corner crossings, outside CI, where the model bench gives no high-gain intercept because the fifth-order term of the compression is not under the third-order term there. The design contains no logic, so no logic bench, flow or logic fault is owed.
+`signoff/pending` lists what is not met or not built. It holds two corner crossings, outside CI, where the model bench gives no high-gain intercept because the fifth-order term of the compression is not under the third-order term there, and the items of the drawn passives that signoff can't serve (LVS, extraction and simulation of a coil, and the passives' layout keys in `signoff/lunba.toml`), each with its stand-in. The design contains no logic, so no logic bench, flow or logic fault is owed.
