@@ -29,6 +29,13 @@ def bench_times(spec):
     rows = {}
     for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
         runs = [run for run in sorted(bench.iterdir()) if run.is_dir()]
+
+        # An empty run folder is a run that signoff refused before it started, as it does
+        # for a netlist it can't read; signoff reports that item itself
+        started = [run for run in runs if any(run.iterdir())]
+        if len(started) < len(runs):
+            rows[bench.name] = (len(runs) - len(started), None, 0.0, None)
+        runs = started
         if not runs:
             continue
         seconds = [run_seconds(run) for run in runs]
@@ -54,6 +61,9 @@ def main(argv=None):
     print(f"{'bench':40s} {'runs':>5s} {'longest s':>10s} {'summed min':>11s} {'longest deck s':>15s}")
     for label, spec in parts:
         for bench, (runs, longest, summed, deck) in bench_times(spec).items():
+            if longest is None:
+                print(f"{label + bench:40s} {runs:5d} {'not started':>10s}")
+                continue
             total += summed
             print(f"{label + bench:40s} {runs:5d} {longest:10.1f} {summed / 60:11.2f} {deck:15.1f}")
     print(f"{'all runs':40s} {'':5s} {'':10s} {total / 60:11.2f}")

@@ -41,3 +41,12 @@ def test_run_without_command_line(tmp_path):
 def test_main_needs_a_run(tmp_path, capsys):
     print("a folder without a spec folder fails")
     assert runtimes.main([str(tmp_path)]) == 1
+
+
+def test_runs_never_started(tmp_path):
+    print("empty run folders, refused by signoff before they started, are counted apart")
+    (tmp_path / "spec" / "balun" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "balun" / "ff_cold").mkdir(parents=True)
+    rows = runtimes.bench_times(tmp_path / "spec")
+    print(rows)
+    assert rows["balun"] == (2, None, 0.0, None)
