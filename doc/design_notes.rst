@@ -133,7 +133,7 @@ The drawing needed more than the lumped model had. Each item was added to the mo
 
 The drawing tests (``tests/test_drawn_passives.py``) read the GDS back: the drawn centre-line length of each winding equals the model's segment sum (within 1%, in fact to the printed digit), the merged TopMetal1 underpasses number exactly the model's crossovers, the two halves of each balanced winding are mirror images on their centre lines, the shield is one piece of Metal1 with no hole whose area is the model's, and a klayout netlist extraction puts every port label on its own winding's net with no other net. A known-answer test holds lunba_lload's crossing resistance to its hand sum (3 pitches of TopMetal1 and two arrays of 50 vias).
 
-``signoff run signoff/lunba_passives.toml`` finds zero DRC errors on all three in the kit's KLayout deck. It can't do more for a coil. Magic extracts a coil as one piece of metal, so LVS finds its ports shorted, and the generator's netlist holds inductors, which neither LVS nor the extracted view may contain. Those items, the three rows and the passives' layout keys in ``signoff/lunba.toml`` are listed in ``signoff/pending`` with reasons that start with "tool:". ``make passives-check``, run by CI, simulates each passive's row on its generated netlist at every corner through ``signoff sim --schematic`` (run of commit 254475d):
+``signoff run signoff/lunba_passives.toml`` finds zero DRC errors on all three in the kit's KLayout deck. It can't do more for a coil. Magic extracts a coil as one piece of metal, so LVS finds its ports shorted, and the generator's netlist holds inductors, which neither LVS nor the extracted view may contain. Three configurations were tried on lunba_ldeg: the generator's netlist as schematic and extracted view ("the schematic holds ideal elements" in LVS, "cannot read the value in 'C1 a b {...*cap_cpara}'" in the extraction), the same netlist with plain values and ``scale=`` ("Ll1 is no kit device, resistor or capacitor"), and a netlist whose one instance calls the coil's model from ``spice.include`` ("the schematic of lunba_ldeg has no .subckt lunba_ldeg_coil"). With layout keys in ``signoff/lunba.toml`` every bench refused the passives' netlists the same way. Those items, the three rows and the passives' layout keys in ``signoff/lunba.toml`` are listed in ``signoff/pending`` with reasons that start with "tool:". ``make passives-check``, run by CI, simulates each passive's row on its generated netlist at every corner through ``signoff sim --schematic`` (run of commit 254475d):
 
 .. list-table::
    :header-rows: 1
