@@ -6,7 +6,7 @@ CONFIG := signoff/lunba.toml
 BENCHES := ac noise sp tran tran_wire tran_stress power model
 CORNER ?= tt
 
-.PHONY: all setup passives passives-png passives-check model results test signoff layout layout-png extract crossings checks datasheet iip3-transistors clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup passives passives-png passives-check model results test signoff layout layout-png extract crossings checks datasheet iip3-transistors em clean $(addprefix sim-,$(BENCHES))
 
 all: results
 
@@ -88,6 +88,12 @@ layout-png: layout
 # two tones on the transistors at tt, outside CI
 iip3-transistors: passives extract
 	signoff sim longruns/lunba_long.toml iip3_transistors --corner tt --samples 0 --out build/iip3_transistors
+
+# lumped passive models against Palace on the drawn passives, outside CI
+EM_RUNS ?= build/em/runs
+em: passives
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-em.txt
+	$(PYTHON) -m lunba.passives.em --drawings build/passives --runs $(EM_RUNS) --out build/em
 
 # plots and tables of the datasheet from the last sign-off run
 datasheet: passives
