@@ -195,3 +195,18 @@ def test_difference_flags():
     assert row["flag"] == "over"
     row = em._row("lunba_ldeg", "shield", "Q", 1e9, 16.0, 10.0, 10.0)
     assert row["flag"] == ""
+
+
+def test_palace_config_units(stack, tmp_path):
+    print("check the mesh unit, conductivities and uncracked shield sheets written for Palace")
+    materials = [{"Attributes": [1], "Permittivity": 1.0, "Conductivity": stack.conductivity["TopMetal2"],
+                  "name": "TopMetal2"}]
+    impedance = [{"Attributes": [2], "Rs": stack.sheet_ohm["Metal1"], "name": "strip"}]
+    model = em.Model3d(tmp_path / "test.msh", materials, [3], impedance, [4], [(1, "a", "-Z", 5)])
+    config = em.palace_config(model, tmp_path)
+    assert config["Model"]["L0"] == 1e-6
+    assert config["Model"]["CrackInternalBoundaryElements"] is False
+    assert config["Domains"]["Materials"][0]["Conductivity"] == pytest.approx(1 / (11e-3 * 3e-6))
+    assert config["Boundaries"]["Impedance"] == [{"Attributes": [2], "Rs": pytest.approx(0.11)}]
+    assert config["Boundaries"]["PEC"] == {"Attributes": [3]}
+    assert config["Boundaries"]["LumpedPort"][0]["Attributes"] == [5]

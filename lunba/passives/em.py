@@ -345,10 +345,10 @@ class Density:
     solver: str
 
 
-# The finer mesh's exact factors pass the memory ceiling, so it is factored with compression
+# Refine only the metal in the finer mesh, so the change between meshes is the metal's
 DENSITIES = {
     "1": Density("1", metal=3.0, shield=2.5, near=8.0, far=80.0, solver="direct"),
-    "2": Density("2", metal=2.0, shield=2.0, near=6.0, far=60.0, solver="compressed"),
+    "2": Density("2", metal=2.0, shield=2.5, near=8.0, far=80.0, solver="direct"),
 }
 
 
@@ -429,13 +429,16 @@ def _shield_parts(drawing, outer, substrate):
     return strips, ring, tie
 
 
-def _ring_sheet(drawing, pin, ground, stack, ground_z):
+def _ring_sheet(drawing, pin, ring, tie, stack, ground_z):
     """Vertical rectangle across the pin's lead where it crosses the ring, down to the ring."""
     import klayout.db as db
 
     box = db.DBox(*pin.box).to_itype(drawing.dbu)
     lead = drawing.regions[pin.layer].interacting(db.Region(box))
-    crossings = list((lead & ground).each())
+
+    # Prefer the ring to the tie, because a tie under both leads merges with the ring into one
+    # crossing whose middle lies off the metal
+    crossings = list((lead & ring).each()) or list((lead & tie).each())
     if not crossings:
         raise EmError(f"{drawing.name}: the lead of pin {pin.name} does not cross the collector ring")
     centre = box.center()
@@ -538,7 +541,7 @@ def build_model(drawing, stack, kind, substrate, outer, density, folder, threads
             if minus:
                 corners, direction, _ = _gap_port(drawing.pins[plus], drawing.pins[minus], stack)
             else:
-                corners, segment = _ring_sheet(drawing, drawing.pins[plus], ground_region, stack, shield_z)
+                corners, segment = _ring_sheet(drawing, drawing.pins[plus], ring, tie, stack, shield_z)
                 _check_foot(drawing, ground_region, segment, plus)
                 direction = "-Z"
             items.append(((2, _rectangle(occ, corners)), ("port", index)))
@@ -546,7 +549,7 @@ def build_model(drawing, stack, kind, substrate, outer, density, folder, threads
         for name in termination.grounded:
             if name not in drawing.pins:
                 raise EmError(f"{drawing.name}: pin {name} not drawn")
-            corners, segment = _ring_sheet(drawing, drawing.pins[name], ground_region, stack, shield_z)
+            corners, segment = _ring_sheet(drawing, drawing.pins[name], ring, tie, stack, shield_z)
             _check_foot(drawing, ground_region, segment, name)
             items.append(((2, _rectangle(occ, corners)), ("strap", name)))
 
@@ -703,6 +706,11 @@ SOLVERS = {
 }
 
 
+# Keep interior boundaries uncracked. Palace cracks them by default, which splits each shield
+# strip into two one-sided impedance walls that block the coil's field instead of one thin sheet.
+MODEL_OPTIONS = {"CrackInternalBoundaryElements": False}
+
+
 def palace_config(model, folder, order=1, solver="direct"):
     """Palace driven configuration of one model."""
     materials = [{key: value for key, value in m.items() if key != "name"} for m in model.materials]
@@ -717,7 +725,7 @@ def palace_config(model, folder, order=1, solver="direct"):
         boundaries["Impedance"] = [{"Attributes": i["Attributes"], "Rs": i["Rs"]} for i in model.impedance]
     return {
         "Problem": {"Type": "Driven", "Verbose": 2, "Output": str(Path(folder) / "postpro")},
-        "Model": {"Mesh": str(model.mesh), "L0": 1e-6},
+        "Model": {"Mesh": str(model.mesh), "L0": 1e-6, **MODEL_OPTIONS},
         "Domains": {"Materials": materials},
         "Boundaries": boundaries,
         "Solver": {
@@ -906,7 +914,8 @@ def solve(passive, substrate, density, drawings, runs, processes, order):
     gds = Path(drawings) / f"{passive}.gds"
     if record_path.exists():
         record = json.loads(record_path.read_text())
-        if record.get("gds_mtime") == gds.stat().st_mtime and record.get("order") == order:
+        if (record.get("gds_mtime") == gds.stat().st_mtime and record.get("order") == order
+                and record.get("density") == density.__dict__ and record.get("model") == MODEL_OPTIONS):
             print(f"  reuse {record_path}")
             return record
     outer, kind = footprint(passive)
@@ -926,7 +935,7 @@ def solve(passive, substrate, density, drawings, runs, processes, order):
     frequency, s = read_s(folder / "postpro", len(model.ports))
     record = {
         "passive": passive, "substrate": substrate, "mesh": density.name, "order": order,
-        "density": density.__dict__, "counts": model.counts, "solve_s": round(seconds, 1),
+        "density": density.__dict__, "model": MODEL_OPTIONS, "counts": model.counts, "solve_s": round(seconds, 1),
         "peak_gb": round(peak, 2), "processes": processes, "commit": _commit(),
         "command": f"palace -np {processes} {config_path}", "gds_mtime": gds.stat().st_mtime,
         "unknowns": [a or b for a, b in unknowns][:1],
