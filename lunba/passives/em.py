@@ -907,7 +907,7 @@ def _commit():
         return "unknown"
 
 
-def solve(passive, substrate, density, drawings, runs, processes, order):
+def solve(passive, substrate, density, drawings, runs, processes, order, reuse_only=False):
     """Mesh and solve one case, or reuse its finished run; return its record."""
     folder = Path(runs) / passive / substrate / f"mesh{density.name}"
     record_path = folder / "record.json"
@@ -918,6 +918,8 @@ def solve(passive, substrate, density, drawings, runs, processes, order):
                 and record.get("density") == density.__dict__ and record.get("model") == MODEL_OPTIONS):
             print(f"  reuse {record_path}")
             return record
+    if reuse_only:
+        raise EmError(f"no finished run in {folder}")
     outer, kind = footprint(passive)
     stack = read_stack()
     drawing = read_drawing(gds, passive)
@@ -1061,6 +1063,7 @@ def plot(passive, kind, results, out):
     axes[0].legend(fontsize=6)
     fig.suptitle(passive, fontsize=9)
     fig.tight_layout()
+    Path(out).mkdir(parents=True, exist_ok=True)
     target = Path(out) / f"{passive}_em.png"
     fig.savefig(target, dpi=110)
     plt.close(fig)
@@ -1077,6 +1080,7 @@ def main(argv=None):
     parser.add_argument("--mesh", action="append", choices=sorted(DENSITIES))
     parser.add_argument("--processes", type=int, default=4)
     parser.add_argument("--order", type=int, default=1)
+    parser.add_argument("--reuse-only", action="store_true", help="tabulate finished runs and solve nothing")
     arguments = parser.parse_args(argv)
 
     passives = arguments.passive or list(PASSIVES)
@@ -1092,7 +1096,7 @@ def main(argv=None):
                 print(f"{passive} {substrate} mesh {mesh}", flush=True)
                 try:
                     record = solve(passive, substrate, DENSITIES[mesh], arguments.drawings, arguments.runs,
-                                   arguments.processes, arguments.order)
+                                   arguments.processes, arguments.order, arguments.reuse_only)
                 except (EmError, OSError, ValueError) as error:
                     print(f"  FAILED: {error}", flush=True)
                     failures.append(f"{passive} {substrate} mesh {mesh}: {error}")
