@@ -700,9 +700,6 @@ SOLVERS = {
     # Factor the complex matrix itself, because the default real coarse solve stalls GMRES in the metal
     "direct": {"Type": "MUMPS", "KSPType": "GMRES", "Tol": 1e-8, "MaxIts": 50, "MGMaxLevels": 1,
                "ComplexCoarseSolve": True, **ESTIMATOR},
-    "compressed": {"Type": "STRUMPACK", "KSPType": "GMRES", "Tol": 1e-8, "MaxIts": 200, "MGMaxLevels": 1,
-                   "ComplexCoarseSolve": True, "STRUMPACKCompressionType": "BLR",
-                   "STRUMPACKCompressionTol": 1e-4, **ESTIMATOR},
 }
 
 
