@@ -210,3 +210,10 @@ def test_palace_config_units(stack, tmp_path):
     assert config["Boundaries"]["Impedance"] == [{"Attributes": [2], "Rs": pytest.approx(0.11)}]
     assert config["Boundaries"]["PEC"] == {"Attributes": [3]}
     assert config["Boundaries"]["LumpedPort"][0]["Attributes"] == [5]
+
+
+def test_unknowns_from_log():
+    print("check the unknown count read from a Palace log")
+    log = "Assembling system matrices, number of global unknowns:\n H1 (p = 1): 38390, ND (p = 1): 255762, RT (p = 1): 434148\n"
+    assert em.unknowns(log) == 255762
+    assert em.unknowns("no system here") is None

@@ -904,6 +904,12 @@ def _commit():
         return "unknown"
 
 
+def unknowns(log):
+    """Nedelec unknowns of the solved system from a Palace log, or None."""
+    match = re.search(r"ND \(p = \d+\):\s*(\d+)", log)
+    return int(match[1]) if match else None
+
+
 def solve(passive, substrate, density, drawings, runs, processes, order, reuse_only=False):
     """Mesh and solve one case, or reuse its finished run; return its record."""
     folder = Path(runs) / passive / substrate / f"mesh{density.name}"
@@ -930,14 +936,13 @@ def solve(passive, substrate, density, drawings, runs, processes, order, reuse_o
     print(f"  solve with palace -np {processes}", flush=True)
     seconds, peak = run_palace(config_path, folder / "palace.log", processes)
     log = (folder / "palace.log").read_text(errors="replace")
-    unknowns = re.findall(r"ND \(p = \d+\) unknowns?:?\s*([\d,]+)|Number of global unknowns:\s*([\d,]+)", log)
     frequency, s = read_s(folder / "postpro", len(model.ports))
     record = {
         "passive": passive, "substrate": substrate, "mesh": density.name, "order": order,
         "density": density.__dict__, "model": MODEL_OPTIONS, "counts": model.counts, "solve_s": round(seconds, 1),
         "peak_gb": round(peak, 2), "processes": processes, "commit": _commit(),
         "command": f"palace -np {processes} {config_path}", "gds_mtime": gds.stat().st_mtime,
-        "unknowns": [a or b for a, b in unknowns][:1],
+        "unknowns": unknowns(log),
         "ports": [name for _, name, _, _ in model.ports],
         "s_re": s.real.tolist(), "s_im": s.imag.tolist(), "frequency": frequency.tolist(),
     }
@@ -1026,13 +1031,19 @@ def write_table(rows, records, out):
                      f"{_format(row['model'], row['figure'])} | {_format(row['mesh1'], row['figure'])} | "
                      f"{_format(row['mesh2'], row['figure'])} | {_format(row['change'], row['figure'], True)} | "
                      f"{_format(row['difference'], row['figure'], True)} | {row['flag']} |")
-    lines += ["", "| passive | substrate | mesh | tetrahedra | nodes | mesh time (s) | solve time (s) | peak memory (GB) | ranks | commit |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines += ["", "| passive | substrate | mesh | tetrahedra | nodes | unknowns | mesh time (s) | solve time (s) | "
+              "peak memory (GB) | ranks | commit |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for record in records:
         counts = record["counts"]
+        count = record.get("unknowns")
+        # Read the count again from the log for records written before it was parsed
+        log = Path(record["command"].split()[-1]).parent / "palace.log"
+        if not isinstance(count, int) and log.exists():
+            count = unknowns(log.read_text(errors="replace"))
         lines.append(f"| {record['passive']} | {record['substrate']} | {record['mesh']} | {counts['tetrahedra']} | "
-                     f"{counts['nodes']} | {counts['mesh_s']} | {record['solve_s']} | {record['peak_gb']} | "
-                     f"{record['processes']} | {record['commit']} |")
+                     f"{counts['nodes']} | {count if count else 'not read'} | {counts['mesh_s']} | {record['solve_s']} | "
+                     f"{record['peak_gb']} | {record['processes']} | {record['commit']} |")
     text = "\n".join(lines) + "\n"
     (out / "em_table.md").write_text(text)
     return text
