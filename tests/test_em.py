@@ -195,3 +195,25 @@ def test_difference_flags():
     assert row["flag"] == "over"
     row = em._row("lunba_ldeg", "shield", "Q", 1e9, 16.0, 10.0, 10.0)
     assert row["flag"] == ""
+
+
+def test_palace_config_units(stack, tmp_path):
+    print("check the mesh unit, conductivities and uncracked shield sheets written for Palace")
+    materials = [{"Attributes": [1], "Permittivity": 1.0, "Conductivity": stack.conductivity["TopMetal2"],
+                  "name": "TopMetal2"}]
+    impedance = [{"Attributes": [2], "Rs": stack.sheet_ohm["Metal1"], "name": "strip"}]
+    model = em.Model3d(tmp_path / "test.msh", materials, [3], impedance, [4], [(1, "a", "-Z", 5)])
+    config = em.palace_config(model, tmp_path)
+    assert config["Model"]["L0"] == 1e-6
+    assert config["Model"]["CrackInternalBoundaryElements"] is False
+    assert config["Domains"]["Materials"][0]["Conductivity"] == pytest.approx(1 / (11e-3 * 3e-6))
+    assert config["Boundaries"]["Impedance"] == [{"Attributes": [2], "Rs": pytest.approx(0.11)}]
+    assert config["Boundaries"]["PEC"] == {"Attributes": [3]}
+    assert config["Boundaries"]["LumpedPort"][0]["Attributes"] == [5]
+
+
+def test_unknowns_from_log():
+    print("check the unknown count read from a Palace log")
+    log = "Assembling system matrices, number of global unknowns:\n H1 (p = 1): 38390, ND (p = 1): 255762, RT (p = 1): 434148\n"
+    assert em.unknowns(log) == 255762
+    assert em.unknowns("no system here") is None

@@ -345,10 +345,10 @@ class Density:
     solver: str
 
 
-# The finer mesh's exact factors pass the memory ceiling, so it is factored with compression
+# Refine only the metal in the finer mesh, so the change between meshes is the metal's
 DENSITIES = {
     "1": Density("1", metal=3.0, shield=2.5, near=8.0, far=80.0, solver="direct"),
-    "2": Density("2", metal=2.0, shield=2.0, near=6.0, far=60.0, solver="compressed"),
+    "2": Density("2", metal=2.0, shield=2.5, near=8.0, far=80.0, solver="direct"),
 }
 
 
@@ -429,13 +429,16 @@ def _shield_parts(drawing, outer, substrate):
     return strips, ring, tie
 
 
-def _ring_sheet(drawing, pin, ground, stack, ground_z):
+def _ring_sheet(drawing, pin, ring, tie, stack, ground_z):
     """Vertical rectangle across the pin's lead where it crosses the ring, down to the ring."""
     import klayout.db as db
 
     box = db.DBox(*pin.box).to_itype(drawing.dbu)
     lead = drawing.regions[pin.layer].interacting(db.Region(box))
-    crossings = list((lead & ground).each())
+
+    # Prefer the ring to the tie, because a tie under both leads merges with the ring into one
+    # crossing whose middle lies off the metal
+    crossings = list((lead & ring).each()) or list((lead & tie).each())
     if not crossings:
         raise EmError(f"{drawing.name}: the lead of pin {pin.name} does not cross the collector ring")
     centre = box.center()
@@ -538,7 +541,7 @@ def build_model(drawing, stack, kind, substrate, outer, density, folder, threads
             if minus:
                 corners, direction, _ = _gap_port(drawing.pins[plus], drawing.pins[minus], stack)
             else:
-                corners, segment = _ring_sheet(drawing, drawing.pins[plus], ground_region, stack, shield_z)
+                corners, segment = _ring_sheet(drawing, drawing.pins[plus], ring, tie, stack, shield_z)
                 _check_foot(drawing, ground_region, segment, plus)
                 direction = "-Z"
             items.append(((2, _rectangle(occ, corners)), ("port", index)))
@@ -546,7 +549,7 @@ def build_model(drawing, stack, kind, substrate, outer, density, folder, threads
         for name in termination.grounded:
             if name not in drawing.pins:
                 raise EmError(f"{drawing.name}: pin {name} not drawn")
-            corners, segment = _ring_sheet(drawing, drawing.pins[name], ground_region, stack, shield_z)
+            corners, segment = _ring_sheet(drawing, drawing.pins[name], ring, tie, stack, shield_z)
             _check_foot(drawing, ground_region, segment, name)
             items.append(((2, _rectangle(occ, corners)), ("strap", name)))
 
@@ -697,10 +700,12 @@ SOLVERS = {
     # Factor the complex matrix itself, because the default real coarse solve stalls GMRES in the metal
     "direct": {"Type": "MUMPS", "KSPType": "GMRES", "Tol": 1e-8, "MaxIts": 50, "MGMaxLevels": 1,
                "ComplexCoarseSolve": True, **ESTIMATOR},
-    "compressed": {"Type": "STRUMPACK", "KSPType": "GMRES", "Tol": 1e-8, "MaxIts": 200, "MGMaxLevels": 1,
-                   "ComplexCoarseSolve": True, "STRUMPACKCompressionType": "BLR",
-                   "STRUMPACKCompressionTol": 1e-4, **ESTIMATOR},
 }
+
+
+# Keep interior boundaries uncracked. Palace cracks them by default, which splits each shield
+# strip into two one-sided impedance walls that block the coil's field instead of one thin sheet.
+MODEL_OPTIONS = {"CrackInternalBoundaryElements": False}
 
 
 def palace_config(model, folder, order=1, solver="direct"):
@@ -717,7 +722,7 @@ def palace_config(model, folder, order=1, solver="direct"):
         boundaries["Impedance"] = [{"Attributes": i["Attributes"], "Rs": i["Rs"]} for i in model.impedance]
     return {
         "Problem": {"Type": "Driven", "Verbose": 2, "Output": str(Path(folder) / "postpro")},
-        "Model": {"Mesh": str(model.mesh), "L0": 1e-6},
+        "Model": {"Mesh": str(model.mesh), "L0": 1e-6, **MODEL_OPTIONS},
         "Domains": {"Materials": materials},
         "Boundaries": boundaries,
         "Solver": {
@@ -899,16 +904,25 @@ def _commit():
         return "unknown"
 
 
-def solve(passive, substrate, density, drawings, runs, processes, order):
+def unknowns(log):
+    """Nedelec unknowns of the solved system from a Palace log, or None."""
+    match = re.search(r"ND \(p = \d+\):\s*(\d+)", log)
+    return int(match[1]) if match else None
+
+
+def solve(passive, substrate, density, drawings, runs, processes, order, reuse_only=False):
     """Mesh and solve one case, or reuse its finished run; return its record."""
     folder = Path(runs) / passive / substrate / f"mesh{density.name}"
     record_path = folder / "record.json"
     gds = Path(drawings) / f"{passive}.gds"
     if record_path.exists():
         record = json.loads(record_path.read_text())
-        if record.get("gds_mtime") == gds.stat().st_mtime and record.get("order") == order:
+        if (record.get("gds_mtime") == gds.stat().st_mtime and record.get("order") == order
+                and record.get("density") == density.__dict__ and record.get("model") == MODEL_OPTIONS):
             print(f"  reuse {record_path}")
             return record
+    if reuse_only:
+        raise EmError(f"no finished run in {folder}")
     outer, kind = footprint(passive)
     stack = read_stack()
     drawing = read_drawing(gds, passive)
@@ -922,14 +936,13 @@ def solve(passive, substrate, density, drawings, runs, processes, order):
     print(f"  solve with palace -np {processes}", flush=True)
     seconds, peak = run_palace(config_path, folder / "palace.log", processes)
     log = (folder / "palace.log").read_text(errors="replace")
-    unknowns = re.findall(r"ND \(p = \d+\) unknowns?:?\s*([\d,]+)|Number of global unknowns:\s*([\d,]+)", log)
     frequency, s = read_s(folder / "postpro", len(model.ports))
     record = {
         "passive": passive, "substrate": substrate, "mesh": density.name, "order": order,
-        "density": density.__dict__, "counts": model.counts, "solve_s": round(seconds, 1),
+        "density": density.__dict__, "model": MODEL_OPTIONS, "counts": model.counts, "solve_s": round(seconds, 1),
         "peak_gb": round(peak, 2), "processes": processes, "commit": _commit(),
         "command": f"palace -np {processes} {config_path}", "gds_mtime": gds.stat().st_mtime,
-        "unknowns": [a or b for a, b in unknowns][:1],
+        "unknowns": unknowns(log),
         "ports": [name for _, name, _, _ in model.ports],
         "s_re": s.real.tolist(), "s_im": s.imag.tolist(), "frequency": frequency.tolist(),
     }
@@ -1018,13 +1031,19 @@ def write_table(rows, records, out):
                      f"{_format(row['model'], row['figure'])} | {_format(row['mesh1'], row['figure'])} | "
                      f"{_format(row['mesh2'], row['figure'])} | {_format(row['change'], row['figure'], True)} | "
                      f"{_format(row['difference'], row['figure'], True)} | {row['flag']} |")
-    lines += ["", "| passive | substrate | mesh | tetrahedra | nodes | mesh time (s) | solve time (s) | peak memory (GB) | ranks | commit |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines += ["", "| passive | substrate | mesh | tetrahedra | nodes | unknowns | mesh time (s) | solve time (s) | "
+              "peak memory (GB) | ranks | commit |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for record in records:
         counts = record["counts"]
+        count = record.get("unknowns")
+        # Read the count again from the log for records written before it was parsed
+        log = Path(record["command"].split()[-1]).parent / "palace.log"
+        if not isinstance(count, int) and log.exists():
+            count = unknowns(log.read_text(errors="replace"))
         lines.append(f"| {record['passive']} | {record['substrate']} | {record['mesh']} | {counts['tetrahedra']} | "
-                     f"{counts['nodes']} | {counts['mesh_s']} | {record['solve_s']} | {record['peak_gb']} | "
-                     f"{record['processes']} | {record['commit']} |")
+                     f"{counts['nodes']} | {count if count else 'not read'} | {counts['mesh_s']} | {record['solve_s']} | "
+                     f"{record['peak_gb']} | {record['processes']} | {record['commit']} |")
     text = "\n".join(lines) + "\n"
     (out / "em_table.md").write_text(text)
     return text
@@ -1052,6 +1071,7 @@ def plot(passive, kind, results, out):
     axes[0].legend(fontsize=6)
     fig.suptitle(passive, fontsize=9)
     fig.tight_layout()
+    Path(out).mkdir(parents=True, exist_ok=True)
     target = Path(out) / f"{passive}_em.png"
     fig.savefig(target, dpi=110)
     plt.close(fig)
@@ -1068,6 +1088,7 @@ def main(argv=None):
     parser.add_argument("--mesh", action="append", choices=sorted(DENSITIES))
     parser.add_argument("--processes", type=int, default=4)
     parser.add_argument("--order", type=int, default=1)
+    parser.add_argument("--reuse-only", action="store_true", help="tabulate finished runs and solve nothing")
     arguments = parser.parse_args(argv)
 
     passives = arguments.passive or list(PASSIVES)
@@ -1083,7 +1104,7 @@ def main(argv=None):
                 print(f"{passive} {substrate} mesh {mesh}", flush=True)
                 try:
                     record = solve(passive, substrate, DENSITIES[mesh], arguments.drawings, arguments.runs,
-                                   arguments.processes, arguments.order)
+                                   arguments.processes, arguments.order, arguments.reuse_only)
                 except (EmError, OSError, ValueError) as error:
                     print(f"  FAILED: {error}", flush=True)
                     failures.append(f"{passive} {substrate} mesh {mesh}: {error}")
