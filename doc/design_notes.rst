@@ -231,6 +231,106 @@ The passive generator moved into ``lunba/passives/`` and the mixed-mode conversi
 
 Every other row moved by less than 2% of its margin (iip3 3.16 to 3.19 dBm, power 10.59 to 10.58 mW, compression 0.027 to 0.026 dB).
 
+Field-solver check of the passives
+---------------------------------
+
+``make em`` (outside CI, with the packages of ``requirements-em.txt``) builds a 3D model of each drawn passive from its GDS and the kit's layer stack (heights from ``sg13g2_for_EM.xs``, permittivities from ``sg13g2_typ.itf``, the metals' conductivity from the sheet resistances in ``lunba/passives/process.py``), meshes it with gmsh and solves it with Palace at 1, 2.45, 4 and 6 GHz. The metals are meshed inside, each via array is one block of the array's resistance, the shield strips are 0.11 ohm/sq sheets, the silicon has 50 ohm cm, and the passivation is a planar slab. The collector ring is the ground, each port drops from its lead onto the ring, and an inductor's L and Q come from its two ports' Z matrix with the centre tap open, as the generator's figures are taken. Every run used first-order elements on 4 ranks. Mesh 2 refines the metal from 3 to 2 um. The table below was made by ``python3 -m lunba.passives.em --drawings build/passives --runs RUNS --out OUT --passive NAME --substrate SHIELD_OR_BARE --mesh 1_OR_2`` for each run on the drawings of commit 254475d, with em.py of commits 049aa45 to 2e00489 (the set-up is the same in all of them), and gathered by ``--reuse-only`` at commit 989dd89. The last column is the model against the finer mesh, or against mesh 1 where only that ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Passive, substrate
+     - Figure
+     - GHz
+     - Model
+     - Mesh 1
+     - Mesh 2
+     - Change
+     - Model against solver
+   * - lunba_ldeg, shield
+     - L (nH)
+     - 1 / 2.45 / 4 / 6
+     - 1.760 / 1.777 / 1.818 / 1.911
+     - 1.684 / 1.688 / 1.742 / 1.893
+     - 1.685 / 1.690 / 1.744 / 1.892
+     - +0.1 / +0.1 / +0.1 / -0.0 %
+     - +4.4 / **+5.2** / +4.2 / +1.0 %
+   * - lunba_ldeg, shield
+     - Q
+     - 1 / 2.45 / 4 / 6
+     - 6.72 / 14.85 / 21.29 / 27.43
+     - 6.11 / 11.27 / 14.57 / 16.57
+     - 6.15 / 11.47 / 14.94 / 17.07
+     - +0.5 / +1.8 / +2.6 / +3.0 %
+     - +9.4 / **+29.5** / +42.5 / +60.7 %
+   * - lunba_ldeg, bare
+     - L (nH)
+     - 1 / 2.45 / 4 / 6
+     - 1.759 / 1.768 / 1.791 / 1.844
+     - 1.682 / 1.682 / 1.729 / 1.859
+     - not run
+     -
+     - +4.6 / **+5.1** / +3.6 / -0.8 %
+   * - lunba_ldeg, bare
+     - Q
+     - 1 / 2.45 / 4 / 6
+     - 6.71 / 14.58 / 20.40 / 25.37
+     - 6.13 / 11.43 / 15.06 / 17.77
+     - not run
+     -
+     - +9.5 / **+27.7** / +35.4 / +42.8 %
+   * - lunba_lload, shield
+     - L (nH)
+     - 1 / 2.45 / 4 / 6
+     - 3.081 / 3.183 / 3.411 / 3.989
+     - 2.960 / 3.072 / 3.436 / 4.651
+     - 2.962 / 3.071 / 3.423 / 4.570
+     - +0.1 / -0.0 / -0.4 / -1.7 %
+     - +4.0 / +3.6 / -0.3 / -12.7 %
+   * - lunba_lload, shield
+     - Q
+     - 1 / 2.45 / 4 / 6
+     - 7.20 / 16.22 / 23.02 / 27.13
+     - 6.37 / 10.73 / 12.46 / 11.18
+     - 6.41 / 10.98 / 12.91 / 11.80
+     - +0.7 / +2.4 / +3.7 / +5.5 %
+     - +12.3 / **+47.7** / +78.3 / +129.9 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Tetrahedra
+     - Unknowns
+     - Solve
+     - Peak memory
+   * - lunba_ldeg, shield, mesh 1 / 2
+     - 216775 / 266101
+     - 255762 / 313971
+     - 674 / 894 s
+     - 6.9 / 8.0 GB
+   * - lunba_ldeg, bare, mesh 1
+     - 140473
+     - 165150
+     - 395 s
+     - 4.5 GB
+   * - lunba_lload, shield, mesh 1 / 2
+     - 208554 / 270827
+     - 245791 / 319292
+     - 768 / 952 s
+     - 6.8 / 8.0 GB
+
+The pictures ``doc/lunba_ldeg_em.png`` and ``doc/lunba_lload_em.png`` show L and Q against frequency, model against solver.
+
+Bold figures exceed the bounds at 2.45 GHz (5% in L, 10% in Q). Their causes, as far as they were found:
+
+* **Q of both inductors.** The model's series resistance at 2.45 GHz is 1.15 times its DC value in both coils, from its proximity ladder. A 2D filament solution of each coil's cross-section, every turn in series, gives 1.32 for lunba_ldeg and 1.355 for lunba_lload, and the solver's finer mesh 1.42 and 1.64 (2.268 against 1.842 ohm, and 4.306 against 3.021 ohm). The ladder therefore underrates the proximity loss of these coils, which explains 0.32 of lunba_ldeg's 0.43 ohm and 0.75 of lunba_lload's 1.29 ohm. The solver's self-resonance also lies lower, with about 1.4 and 1.6 times the model's effective capacitance, which adds about 0.03 and 0.28 ohm. About 0.07 ohm (3%) and 0.26 ohm (7%) are not explained. The shield is not the cause: lunba_ldeg over the bare substrate shows the same gap.
+* **L of lunba_ldeg.** 5.2% over the solver, 0.2% past the bound. The model's leads run to the pins 20 um past the outer edge while the solver's ports sit 5 um past it (about 0.7%), and current crowding lowers L by 1.8% at 2.45 GHz in the 2D section, which the model's inductance sum leaves out. The rest is not found. The mesh (0.1%) and the shield (0.4%) are not the cause.
+
+The generator is not corrected yet, so the figures of ``signoff/lunba.toml`` still use the ladder. A correction must replace the ladder's proximity term by one that holds for a coil's whole cross-section, checked against the 2D solution, and then every row must run again. The balun was not solved: its prim and ref pads and its sp and sn buses join two leads each, which em.py's single-element ports can't terminate. These items are listed in ``signoff/pending``.
+
+The first runs gave lunba_ldeg a Q of 6.8 at 2.45 GHz, because Palace 0.18 splits every interior boundary in two by default, so each shield strip became two walls that blocked the coil's field (a straight test line over the strips read 70% more resistance at 1 GHz than the same line over bare silicon, and 25% more inductance at 0.1 GHz). With the split turned off, the shielded and bare lines agree and the test line's resistance is within 1% of its DC value at 0.1 GHz.
+
 Repairs after the review of the first cut
 -----------------------------------------
 
