@@ -83,7 +83,7 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | `make results` | emits the passives from `passives/*.toml`, draws the core, compiles the behavioural model and runs every bench once at tt, printing its figures |
 | `make test` | emits and draws the passives, draws the core and runs the generator, drawing, layout and measurement tests |
 
-`make layout` draws the core into `build/layout/lunba_core.gds`, `make extract` extracts it and merges Magic's fingers into one device per drawn cell (`build/extracted/lunba_core_cells.spice`, the netlist every bench simulates), and `make layout-png` renders its picture. `make passives-png` renders the passives' pictures into `doc/`, and `make passives-check` runs each passive's own row at every corner on its generated netlist. `make model` compiles `model/lunba_lna.va` with OpenVAF into `build/model/lunba_lna.osdi`. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and both planted circuit faults) on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault) and on `signoff/lunba_passives.toml` (DRC of the drawn passives and their own rows), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. `make iip3-transistors` runs the two-tone test on the transistors at tt, outside CI, into `build/iip3_transistors/` (about 3 minutes with four runs in parallel). `make checks` runs, outside CI, the reference current cut and doubled at ss_cold and ff_cold and gain_lo toggled under a -22 dBm tone at ff_cold. `make datasheet` redraws the datasheet's plots and tables in `doc/` and the results table of this README from the last `make signoff` run. CI runs `.ci/run`, which checks its tools, draws and extracts the core, compiles the model, runs `make test` and `make passives-check`, runs `signoff run` on every configuration in `signoff/` and prints each bench's run times (`python3 -m lunba.runtimes`), rebuilds the datasheet from that run, and prints the open items, with the time of each step.
+`make layout` draws the core into `build/layout/lunba_core.gds`, `make extract` extracts it and merges Magic's fingers into one device per drawn cell (`build/extracted/lunba_core_cells.spice`, the netlist every bench simulates), and `make layout-png` renders its picture. `make passives-png` renders the passives' pictures into `doc/`, `make em` checks the drawn passives against the Palace field solver (outside CI, with the packages of `requirements-em.txt`; about 15 minutes a run on 4 cores and 8 GB), and `make passives-check` runs each passive's own row at every corner on its generated netlist. `make model` compiles `model/lunba_lna.va` with OpenVAF into `build/model/lunba_lna.osdi`. `make signoff` runs `signoff run` on `signoff/lunba.toml` (every corner, the mismatch samples and both planted circuit faults) on `signoff/lunba_core.toml` (DRC, LVS, extraction, the core's own row and the planted layout fault) and on `signoff/lunba_passives.toml` (DRC of the drawn passives and their own rows), and prints `signoff/pending`. `make sim-ac CORNER=ss_hot` runs one bench at one corner. `make crossings` runs every bench once at the corner crossings, outside CI, into `build/crossings/`. `make iip3-transistors` runs the two-tone test on the transistors at tt, outside CI, into `build/iip3_transistors/` (about 3 minutes with four runs in parallel). `make checks` runs, outside CI, the reference current cut and doubled at ss_cold and ff_cold and gain_lo toggled under a -22 dBm tone at ff_cold. `make datasheet` redraws the datasheet's plots and tables in `doc/` and the results table of this README from the last `make signoff` run. CI runs `.ci/run`, which checks its tools, draws and extracts the core, compiles the model, runs `make test` and `make passives-check`, runs `signoff run` on every configuration in `signoff/` and prints each bench's run times (`python3 -m lunba.runtimes`), rebuilds the datasheet from that run, and prints the open items, with the time of each step.
 
 ## Layout of the project
 
@@ -114,4 +114,4 @@ These two commands do all the set-up on a fresh machine (they install the Python
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built. It holds two corner crossings, outside CI, where the model bench gives no high-gain intercept because the fifth-order term of the compression is not under the third-order term there, and the items of the drawn passives that signoff can't serve (LVS, extraction and simulation of a coil, and the passives' layout keys in `signoff/lunba.toml`), each with its stand-in. The design contains no logic, so no logic bench, flow or logic fault is owed.
+`signoff/pending` lists what is not met or not built. It holds two corner crossings, outside CI, where the model bench gives no high-gain intercept because the fifth-order term of the compression is not under the third-order term there, and the items of the drawn passives that signoff can't serve (LVS, extraction and simulation of a coil, and the passives' layout keys in `signoff/lunba.toml`), each with its stand-in, and the differences that the field-solver check (`make em`, outside CI) found between the generator and Palace: the inductors' Q at 2.45 GHz reads 30 to 48% high, because the generator's proximity ladder underrates their loss, and lunba_ldeg's L 5.2% high, and the balun has not been solved. The design contains no logic, so no logic bench, flow or logic fault is owed.
