@@ -147,7 +147,7 @@ def _drawn_lines(passive):
     """Header lines on the crossovers, vias and the drawn pieces the model leaves out."""
     layout = passive.layout
     crossing = layout.crossing
-    count = geometry.via_count(layout.width, 2 * layout.width)
+    count = geometry.via_count(layout.width, geometry.landing(layout.width))
     lines = [f"* crossovers {layout.crossovers['top']} at the top and {layout.crossovers['bottom']} at the "
              f"bottom, each a {crossing.name} underpass with a TopVia2 array of {count} vias "
              f"({lumped.via_ohm(layout) * 1e3:.1f} mohm) at both ends, in the Rx resistors",

@@ -87,7 +87,7 @@ def draw_windings(canvas, layout):
                 raise geometry.GeometryError(f"{name}: a via lands on a jog")
             x, y = before.end
             dx, dy = toward[0] - x, toward[1] - y
-            reach = layout.width
+            reach = geometry.landing(layout.width) - layout.width
             half = layout.width / 2
             x1, x2 = x - half, x + half
             y1, y2 = y - half, y + half

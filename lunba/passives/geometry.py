@@ -16,6 +16,11 @@ TOPVIA1 = {"size": 0.42, "space": 0.42, "enclosure": 0.42}
 LEAD_UM = 20.0
 
 
+def landing(width):
+    """Length along the track of a crossover's via landing, which runs one width past the jog."""
+    return 2 * width
+
+
 class GeometryError(ValueError):
     pass
 
@@ -242,13 +247,13 @@ class _Column:
         self.rounds = _schedule(self.tracks, exits) if self.tracks else []
         self.pitch = width + spacing
         self.offset = self.pitch / 2
-        self.step = 3 * self.pitch + 2 * width
+        self.step = 3 * self.pitch + 2 * (landing(width) - width)
         count = len(self.rounds)
         self.places = [(k - (count - 1) / 2) * self.step for k in range(count)]
         self.half = 0.0
         self.compressed = False
         if count:
-            rim = self.offset + self.pitch + width / 2 + spacing + width
+            rim = self.offset + self.pitch + width / 2 + spacing + landing(width) - width
             if room is not None and count > 1 and self.places[-1] + rim > room:
                 self.step = max(room - rim, 0.0) / ((count - 1) / 2)
                 self.places = [(k - (count - 1) / 2) * self.step for k in range(count)]

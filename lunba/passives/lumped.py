@@ -242,7 +242,7 @@ def _f0(layout):
 
 def via_ohm(layout):
     """Resistance of one TopVia2 array, in a landing one width wide and two long."""
-    count = geometry.via_count(layout.width, 2 * layout.width)
+    count = geometry.via_count(layout.width, geometry.landing(layout.width))
     if count < 1:
         raise ValueError(f"a {layout.width:g} um landing holds no TopVia2")
     return process.TOPVIA2_OHM / count
