@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from lunba import mixedmode
-from lunba.passives import cli, process
+from lunba.passives import cli, draw, process
 
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = "/opt/pdk/ihp-sg13g2"
@@ -29,17 +29,10 @@ FREQUENCIES_GHZ = (1.0, 2.45, 4.0, 6.0)
 PASSIVES = ("lunba_ldeg", "lunba_lload", "lunba_balun")
 SUBSTRATES = ("shield", "bare")
 
-# GDS layer and datatype of every kit layer a passive is drawn on
-GDS = {
-    "Metal1": (8, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-}
-PIN_DATATYPE = 2
-LABEL_DATATYPE = 25
+# GDS layer and datatype of every kit layer a passive is drawn on, as the drawing writes them
+GDS = {name: (number, 0) for name, number in draw.LAYERS.items()}
+PIN_DATATYPE = draw.PIN
+LABEL_DATATYPE = draw.TEXT
 CONDUCTORS = ("Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("TopVia1", "TopVia2")
 METALS = {"Metal1": process.METAL1, "Metal5": process.METAL5,
