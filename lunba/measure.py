@@ -10,6 +10,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from lunba import mixedmode
+from lunba.passives import lumped
 
 SAMPLES_PER_PERIOD = 64
 
@@ -36,8 +37,8 @@ SOURCE_OHMS = 50
 STRESS_POINTS_PER_PERIOD = 20
 STOP_TOLERANCE_S = 1e-12
 
-# Frequency of the balun's own figures
-BALUN_HZ = 2.45e9
+# Frequency of the balun's own figures, the generator's
+BALUN_HZ = lumped.FREQUENCY
 
 # tran_stress nodes by short name
 STRESS_NODES = {
