@@ -85,10 +85,13 @@ NOMINAL_WIRE_H = 1e-9
 WIRE_PAIRS_H = ((0.5e-9, 0.5e-9), (1e-9, 1e-9), (1.5e-9, 1.5e-9), (2e-9, 2e-9),
                 (2e-9, 1e-9), (1e-9, 2e-9), (2e-9, 0.5e-9), (0.5e-9, 2e-9))
 WIRE_CASES = len(WIRE_PAIRS_H)
-INPUT_CASES = ("open", "short", "wire", "r300")
+INPUT_CASES = ("r50", "open", "short", "wire", "r300")
 INPUT_OHMS = 50
 INPUT_WIRE_H = 1e-9
 INPUT_HIGH_OHMS = 300
+INPUT_NAMES = {"r50": "at 50 ohm", "open": "open", "short": "shorted",
+               "wire": "at 50 ohm behind 1 nH", "r300": "at 300 ohm"}
+MODE_NAMES = {"hg": "high", "lg": "low"}
 
 
 class MeasureError(ValueError):
@@ -551,8 +554,13 @@ def wire_loads(ports, vdd_h, vss_h):
 
 def input_load(ports, name):
     omega = 2 * np.pi * ports.f
-    return {"open": math.inf, "short": 0.0, "wire": INPUT_OHMS + 1j * omega * INPUT_WIRE_H,
-            "r300": INPUT_HIGH_OHMS}[name]
+    return {"r50": INPUT_OHMS, "open": math.inf, "short": 0.0,
+            "wire": INPUT_OHMS + 1j * omega * INPUT_WIRE_H, "r300": INPUT_HIGH_OHMS}[name]
+
+
+def case_name(mode, name, vdd_h, vss_h):
+    return (f"{MODE_NAMES[mode]} gain, input {INPUT_NAMES[name]}, "
+            f"{vdd_h * 1e9:g} nH supply and {vss_h * 1e9:g} nH ground wires")
 
 
 def sp_two_port(ports):
@@ -576,7 +584,7 @@ def sp_gates_outputs(ports, input_ohms, vdd_h, vss_h):
 
 def sp_figures(folder):
     band, wide = [], []
-    wires, inputs = [], {name: [] for name in INPUT_CASES}
+    cases = []
     for mode in ("hg", "lg"):
         ports = load_ports(folder, f"sp7_{mode}_wide", WIDE_HZ, WIDE_STEP)
         in_band = load_ports(folder, f"sp7_{mode}_band", BAND_HZ)
@@ -592,26 +600,28 @@ def sp_figures(folder):
         mixedmode.write_wrdata(Path(folder) / f"sp2_{mode}.txt", two_port.f, two_port.s)
         mixedmode.write_wrdata(Path(folder) / f"s11_{mode}.txt", two_port_band.f, two_port_band.s)
 
-        # common mode over the wire pairs with a 50 ohm input, then the input cases
-        for vdd_h, vss_h in WIRE_PAIRS_H:
-            wires.append(mixedmode.common_mode_stability(
-                sp_gates_outputs(ports, INPUT_OHMS, vdd_h, vss_h).s))
+        # common mode: every input case behind every wire pair
         for name in INPUT_CASES:
-            four = sp_gates_outputs(ports, input_load(ports, name), NOMINAL_WIRE_H, NOMINAL_WIRE_H)
-            inputs[name].append(mixedmode.common_mode_stability(four.s))
+            for vdd_h, vss_h in WIRE_PAIRS_H:
+                four = sp_gates_outputs(ports, input_load(ports, name), vdd_h, vss_h)
+                k, mu = mixedmode.common_mode_stability(four.s)
+                cases.append((case_name(mode, name, vdd_h, vss_h), name, ports.f, k, mu))
 
     # worst over frequency, mode and case
-    common = wires + [pair for pairs in inputs.values() for pair in pairs]
+    lowest = min(cases, key=lambda case: worst([case[3]], min))
+    label, _, frequency, k, _ = lowest
+    at = frequency[int(np.argmin(k))]
+    print(f"lowest K_cm {np.min(k):.6g} at {at / 1e9:.4g} GHz: {label}", file=sys.stderr)
     figures = {
         "s11_max_db": highest_in_band(band, *BAND_HZ),
         "k_min": worst([k for k, mu in wide], min),
         "mu_min": worst([mu for k, mu in wide], min),
-        "k_cm_min": worst([k for k, mu in common], min),
-        "mu_cm_min": worst([mu for k, mu in common], min),
-        "k_cm_wires_min": worst([k for k, mu in wires], min),
+        "k_cm_min": worst([case[3] for case in cases], min),
+        "mu_cm_min": worst([case[4] for case in cases], min),
+        "k_cm_min_ghz": at / 1e9,
     }
-    for name, pairs in inputs.items():
-        figures[f"k_cm_input_{name}"] = worst([k for k, mu in pairs], min)
+    for name in INPUT_CASES:
+        figures[f"k_cm_input_{name}"] = worst([case[3] for case in cases if case[1] == name], min)
     return figures
 
 

@@ -2,9 +2,14 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 STARTS = ("run.log.cmd", "command.log.cmd")
+
+# A slow machine runs 2.5 times longer, and each time-out must hold three such runs.
+SLOW_MACHINE = 2.5
+MARGIN = 3
 
 
 def run_seconds(folder):
@@ -44,9 +49,25 @@ def bench_times(spec):
     return rows
 
 
+def bench_minutes(config):
+    """Time-out in minutes of every bench of a configuration, None where it states none."""
+    with open(config, "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    return {bench["name"]: bench.get("minutes") for bench in benches}
+
+
+def time_out_flag(longest, minutes):
+    if minutes is None:
+        return "no time-out stated"
+    if longest * SLOW_MACHINE * MARGIN > 60 * minutes:
+        return f"short: {minutes} min < {SLOW_MACHINE * MARGIN:g} x longest"
+    return ""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lunba.runtimes")
     parser.add_argument("run", help="folder of a signoff run, such as build/signoff/lunba")
+    parser.add_argument("--config", help="the run's configuration, whose bench time-outs are checked")
     arguments = parser.parse_args(argv)
     root = Path(arguments.run)
     if not (root / "spec").is_dir():
@@ -57,16 +78,27 @@ def main(argv=None):
     parts = [("", root / "spec")]
     parts += [(f"fault {fault.name}: ", fault / "run" / "spec")
               for fault in sorted((root / "faults").glob("*")) if (fault / "run" / "spec").is_dir()]
+    minutes = bench_minutes(arguments.config) if arguments.config else {}
     total = 0.0
-    print(f"{'bench':40s} {'runs':>5s} {'longest s':>10s} {'summed min':>11s} {'longest deck s':>15s}")
+    flagged = 0
+    print(f"{'bench':40s} {'runs':>5s} {'longest s':>10s} {'summed min':>11s} {'longest deck s':>15s}"
+          f" {'time-out':>9s}")
     for label, spec in parts:
         for bench, (runs, longest, summed, deck) in bench_times(spec).items():
             if longest is None:
                 print(f"{label + bench:40s} {runs:5d} {'not started':>10s}")
                 continue
             total += summed
-            print(f"{label + bench:40s} {runs:5d} {longest:10.1f} {summed / 60:11.2f} {deck:15.1f}")
+            line = f"{label + bench:40s} {runs:5d} {longest:10.1f} {summed / 60:11.2f} {deck:15.1f}"
+            if arguments.config:
+                limit = minutes.get(bench)
+                flag = time_out_flag(longest, limit)
+                flagged += bool(flag)
+                line += f" {'-' if limit is None else f'{limit} min':>9s} {flag}"
+            print(line)
     print(f"{'all runs':40s} {'':5s} {'':10s} {total / 60:11.2f}")
+    if flagged:
+        print(f"{flagged} benches have a time-out under {SLOW_MACHINE * MARGIN:g} times their longest run")
     return 0
 
 

@@ -200,32 +200,41 @@ def nodal_four_port(frequency, admittance, input_siemens, vdd_h, vss_h):
     return synthetic.ports_s(impedance, [50] * 4)
 
 
+SP_INPUTS = {"r50": 1 / 50, "open": 0, "short": None,
+             "wire": 1 / (50 + 2j * np.pi * SP_WIDE * 1e-9), "r300": 1 / 300}
+
+
+def common_mode_cases():
+    # every input case behind every wire pair, by plain nodal algebra
+    cases = {}
+    for mode in SP_SEEDS:
+        admittance = sp_network(SP_WIDE, mode)
+        for name, siemens in SP_INPUTS.items():
+            for vdd_h, vss_h in measure.WIRE_PAIRS_H:
+                cases[mode, name, vdd_h, vss_h] = mixedmode.common_mode_stability(
+                    nodal_four_port(SP_WIDE, admittance, siemens, vdd_h, vss_h))
+    return cases
+
+
 def expected_sp_figures():
-    inputs = {"open": 0, "short": None, "wire": 1 / (50 + 2j * np.pi * SP_WIDE * 1e-9), "r300": 1 / 300}
-    band, wide, wires, cases = [], [], [], {name: [] for name in inputs}
+    band, wide = [], []
     two_wide = SP_WIDE[:81]
     for mode in SP_SEEDS:
         s11 = nodal_two_port(SP_BAND, sp_network(SP_BAND, mode))[:, 0, 0]
         band.append(np.max(20 * np.log10(np.abs(s11))))
         wide.append(mixedmode.rollett(nodal_two_port(two_wide, sp_network(two_wide, mode))))
-        admittance = sp_network(SP_WIDE, mode)
-        for vdd_h, vss_h in measure.WIRE_PAIRS_H:
-            wires.append(mixedmode.common_mode_stability(
-                nodal_four_port(SP_WIDE, admittance, 1 / 50, vdd_h, vss_h)))
-        for name, siemens in inputs.items():
-            cases[name].append(mixedmode.common_mode_stability(
-                nodal_four_port(SP_WIDE, admittance, siemens, 1e-9, 1e-9)))
-    common = wires + [pair for pairs in cases.values() for pair in pairs]
+    cases = common_mode_cases()
+    lowest = min(cases.values(), key=lambda pair: np.min(pair[0]))
     expected = {
         "s11_max_db": max(band),
         "k_min": min(np.min(k) for k, mu in wide),
         "mu_min": min(np.min(mu) for k, mu in wide),
-        "k_cm_min": min(np.min(k) for k, mu in common),
-        "mu_cm_min": min(np.min(mu) for k, mu in common),
-        "k_cm_wires_min": min(np.min(k) for k, mu in wires),
+        "k_cm_min": min(np.min(k) for k, mu in cases.values()),
+        "mu_cm_min": min(np.min(mu) for k, mu in cases.values()),
+        "k_cm_min_ghz": SP_WIDE[np.argmin(lowest[0])] / 1e9,
     }
-    for name, pairs in cases.items():
-        expected[f"k_cm_input_{name}"] = min(np.min(k) for k, mu in pairs)
+    for name in SP_INPUTS:
+        expected[f"k_cm_input_{name}"] = min(np.min(k) for key, (k, mu) in cases.items() if key[1] == name)
     return expected
 
 
@@ -240,9 +249,24 @@ def test_sp_figures_match_nodal_algebra(tmp_path):
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-9, abs=1e-9), name
 
-    # every input case and the wires give a figure of their own
-    cases = [figures[f"k_cm_input_{name}"] for name in measure.INPUT_CASES] + [figures["k_cm_wires_min"]]
-    assert len({round(value, 6) for value in cases}) == len(cases)
+    # every input case gives a figure of its own
+    inputs = [figures[f"k_cm_input_{name}"] for name in measure.INPUT_CASES]
+    assert len({round(value, 6) for value in inputs}) == len(inputs)
+
+
+def test_sp_worst_common_mode_case_is_a_crossed_one(tmp_path, capsys):
+    print("the network's lowest K_cm needs an input case and a wire pair that were never tried together")
+    sp_case(tmp_path)
+    figures = measure.sp_figures(tmp_path)
+    cases = common_mode_cases()
+    mode, name, vdd_h, vss_h = min(cases, key=lambda key: np.min(cases[key][0]))
+    assert name != "r50" and (vdd_h, vss_h) != (1e-9, 1e-9)
+
+    # the old search: wire pairs at 50 ohm, input cases behind 1 nH wires
+    uncrossed = min(np.min(k) for key, (k, mu) in cases.items()
+                    if key[1] == "r50" or key[2:] == (1e-9, 1e-9))
+    assert figures["k_cm_min"] < uncrossed
+    assert measure.case_name(mode, name, vdd_h, vss_h) in capsys.readouterr().err
 
 
 def test_sp_unequal_wires_land_on_their_ports(tmp_path):

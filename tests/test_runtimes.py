@@ -50,3 +50,22 @@ def test_runs_never_started(tmp_path):
     rows = runtimes.bench_times(tmp_path / "spec")
     print(rows)
     assert rows["balun"] == (2, None, 0.0, None)
+
+
+def test_time_out_flag():
+    print("a 60 s run needs 7.5 minutes, and a bench without minutes is flagged")
+    assert runtimes.time_out_flag(60, 8) == ""
+    assert runtimes.time_out_flag(60, 7) != ""
+    assert runtimes.time_out_flag(10, None) == "no time-out stated"
+
+
+def test_table_flags_short_time_outs(tmp_path, capsys):
+    print("a run of 50 s under a 5-minute time-out is flagged in the table")
+    touch(tmp_path / "spec" / "model" / "tt" / "command.log.cmd", 100)
+    touch(tmp_path / "spec" / "model" / "tt" / "command.log", 150)
+    config = tmp_path / "lunba.toml"
+    config.write_text('[[bench]]\nname = "model"\ncommand = "true"\nminutes = 5\n')
+    assert runtimes.main([str(tmp_path), "--config", str(config)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "short: 5 min" in out and "1 benches have a time-out" in out
