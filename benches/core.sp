@@ -20,7 +20,8 @@ Rload_n load_n outn {1.8*metal_rsh}
 Rtail tap 0 7.3
 Rreplica nr 0 660
 
-Xcore gp gn sp sn outp outn nb nr vdd 0 lunba_core
+* hold the cascode line at the supply, as with the LNA on
+Xcore gp gn sp sn outp outn nb nr vdd vdd 0 lunba_core
 
 .option method=gear reltol=1e-4
 

@@ -477,9 +477,9 @@ In high gain the off attenuator switch's AC-coupled channel limits the input. -9
 Drawn core
 ----------
 
-``layout/lunba_core.py`` draws lunba_core with the kit's PCells, one at a time, and flattens the cell. The input devices form three rows. The upper row is an end dummy, A B B A A, a centre dummy, B B A A B and another end dummy (A is the p half, B the n half), the lower row is its mirror with the halves exchanged, and the middle row holds the replica M3 at the centre between two dummies. Neighbouring devices share their guard rings, dummies are tied to vss, and a ptap1 ring surrounds the core. M2p sits above the array and M2n below it, as mirror images. Each device is strapped with Metal3 to Metal4 trunks (1.2 um for gates, 2.6 um for the labelled sources and 2 um for the rest), and Metal5 jumpers join the upper and lower trunks. The n-side jumpers are the p-side ones turned by 180 degrees, so the paired nets have equal length and crossings, and their extracted capacitances agree within 0.2% (gp and gn 130.3 fF each, sp 183.3 and sn 183.1 fF, dp and dn 218.2 fF, outp 32.9 and outn 33.0 fF). M3's source leaves on a Metal3 wire along the axis to the port nr.
+``layout/lunba_core.py`` draws lunba_core with the kit's PCells, one at a time, and flattens the cell. The input devices form three rows. The upper row is an end dummy, A B B A A, a centre dummy, B B A A B and another end dummy (A is the p half, B the n half), the lower row is its mirror with the halves exchanged, and the middle row holds the replica M3 at the centre between two dummies. Neighbouring devices share their guard rings, dummies are tied to vss, and a ptap1 ring surrounds the core. M2p sits above the array and M2n below it, as mirror images. Each device is strapped with Metal3 to Metal4 trunks (1.2 um for gates, 2.6 um for the labelled sources and 2 um for the rest), and Metal5 jumpers join the upper and lower trunks. The n-side jumpers are the p-side ones turned by 180 degrees, so the paired nets have equal length and crossings, and their extracted capacitances agree within 0.2% (gp and gn 130.3 fF each, sp 183.3 and sn 183.1 fF, dp and dn 218.2 fF, outp 32.9 and outn 33.0 fF). M3's source leaves on a Metal3 wire along the axis to the port nr. The cascodes' gates leave on Metal4 straps to the cascode line cg, a 1.2 um Metal4 bar along the right edge that joins both halves and carries the port cg on the axis. It is kept apart from the Metal5 vdd bar beside it, which joins no device of the core now that lunba_bias drives cg for the power-down mode (R25). cg carries 22.5 fF of wiring, 15.4 fF of it to vss and 1.0 fF to vdd.
 
-``signoff run signoff/lunba_core.toml`` passes with zero DRC errors, an LVS match of 23 devices and 10 ports, and 669.2 fF of extracted wiring. The core measures 98.06 x 45.60 um (4471.5 um2). Magic extracts each drawn input cell as five 5 um fingers and each cascode as 20, and the 32 dummy fingers, with every terminal on vss, are dropped by LVS. ``make extract`` merges the fingers back into one device per drawn cell (R20), and every bench simulates that netlist.
+``signoff run signoff/lunba_core.toml`` passes with zero DRC errors, an LVS match of 23 devices and 11 ports, and 672.7 fF of extracted wiring. The core measures 98.06 x 45.60 um (4471.5 um2). Magic extracts each drawn input cell as five 5 um fingers and each cascode as 20, and the 32 dummy fingers, with every terminal on vss, are dropped by LVS. ``make extract`` merges the fingers back into one device per drawn cell (R20), and every bench simulates that netlist.
 
 The core bench feeds the core alone as the front end does (100 uA into nb, 2 kohm from nb to each gate, the inductors' DC resistances, 7.3 ohm under the sources' common node and 660 ohm under nr), and its row half_ratio holds each half's current over the reference between 30 and 60:
 

@@ -31,6 +31,7 @@ RING = (-49.0, -22.6, 49.0, 22.6)
 TRUNK_LEFT = -49.0
 TRUNK_RIGHT = 37.1
 VDD_X = (45.5, 46.7)
+CASCODE_LINE_X = (47.8, 49.0)     # Metal4 cg bar, out to the right edge
 NR_TRUNK = (-0.36, 0.36)  # Metal3 on the axis, under the nb trunk
 
 # upper trunks on Metal4
@@ -209,9 +210,10 @@ def draw_cascode(half, cascode):
         half.box("Cont", left + i * (size + space), y0 + 5.30, left + i * (size + space) + size, y0 + 5.46)
     half.box("Metal1", x0 + 0.34, y0 + 5.25, x0 + 11.7, y0 + 5.51)
 
-    # take the gates to Metal5 for the supply
-    half.stack("Metal1", "Metal5", x0 + 10.9, y0 + 4.96, x0 + 11.7, y0 + 5.76)
-    half.box("Metal5", x0 + 10.9, y0 + 4.96, VDD_X[1], y0 + 5.76)
+    # take the gates to the cascode line on Metal4
+    # The strap passes under the vdd bar on its way to the cg bar.
+    half.stack("Metal1", "Metal4", x0 + 10.9, y0 + 4.96, x0 + 11.7, y0 + 5.76)
+    half.box("Metal4", x0 + 10.9, y0 + 4.96, CASCODE_LINE_X[1], y0 + 5.76)
 
     # bring the drains out at the top edge
     half.box("Metal3", x0 + CASCODE_EXIT[0], y0 + CASCODE_DRAIN_BAR[0], x0 + CASCODE_EXIT[1], RING[3] + 0.2)
@@ -344,7 +346,7 @@ def drawn_cells():
             add("XM1" + nets[1][-1], INPUT_DEVICE, nets, 1, "%s row, column %d" % (row, column))
         for column in DUMMY_COLUMNS:
             add("XD", INPUT_DEVICE, ["vss"] * 4, None, "%s row, column %d" % (row, column))
-        nets = [rename("outp"), "vdd", rename("dp"), "vss"]
+        nets = [rename("outp"), "cg", rename("dp"), "vss"]
         add("XM2" + nets[0][-1], CASCODE_DEVICE, nets, 0, "%s cascode" % row, numbered=False)
 
     # list the replica row
@@ -377,7 +379,15 @@ def build(path):
     print("lunba_core: routing")
     draw_replica_row(top, replica)
     draw_jumpers(top)
+
+    # join both cascodes' gates on the cg bar
+    top.box("Metal4", CASCODE_LINE_X[0], -(CASCODE_Y + 5.76), CASCODE_LINE_X[1], CASCODE_Y + 5.76)
+
+    # run the vdd bar beside it
+    # No device of the core sits on vdd. The bar only carries the port for the
+    # level above, and must never join the cg straps that pass under it.
     top.box("Metal5", VDD_X[0], -(CASCODE_Y + 5.76), VDD_X[1], CASCODE_Y + 5.76)
+
     draw_ring(top, layout)
 
     # flatten, and drop the kit cells' own labels and pins
@@ -405,6 +415,7 @@ def build(path):
     drain_x = (CASCODE_X + CASCODE_EXIT[0], CASCODE_X + CASCODE_EXIT[1])
     top.pin("Metal3", "outp", drain_x[0], RING[3] - 0.3, drain_x[1], RING[3] + 0.2)
     top.pin("Metal3", "outn", drain_x[0], -RING[3] - 0.2, drain_x[1], -RING[3] + 0.3)
+    top.pin("Metal4", "cg", CASCODE_LINE_X[1] - 0.8, -0.6, CASCODE_LINE_X[1], 0.6)
     top.pin("Metal5", "vdd", VDD_X[0], -0.6, VDD_X[1], 0.6)
     top.pin("Metal1", "vss", RING[0] + 0.08, -20.0, RING[0] + 0.92, -19.0)
 

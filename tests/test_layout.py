@@ -122,6 +122,46 @@ for landing in request["landings"]:
 print(json.dumps(result))
 """
 
+# metal connectivity from each port label, run in KLayout's Python
+NETS = r"""
+import json
+import sys
+
+import klayout.db as db
+
+CONDUCTORS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+CUTS = [(19, 0), (29, 0), (49, 0), (66, 0)]
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+metals = [l2n.make_polygon_layer(layout.layer(*spec), "metal%d" % (index + 1))
+          for index, spec in enumerate(CONDUCTORS)]
+cuts = [l2n.make_polygon_layer(layout.layer(*spec), "via%d" % (index + 1)) for index, spec in enumerate(CUTS)]
+
+# join each metal to the next through its vias
+for index, cut in enumerate(cuts):
+    l2n.connect(metals[index])
+    l2n.connect(metals[index], cut)
+    l2n.connect(cut, metals[index + 1])
+l2n.connect(metals[-1])
+l2n.extract_netlist()
+
+# find the net under each port label
+ports = {}
+for metal, (number, _) in zip(metals, CONDUCTORS):
+    index = layout.find_layer(number, 25)
+    if index is None:
+        continue
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            net = l2n.probe_net(metal, shape.text.trans.disp.to_p().to_dtype(layout.dbu))
+            ports.setdefault(shape.text.string, []).append(None if net is None else net.cluster_id)
+print(json.dumps(ports))
+"""
+PORTS = ["gp", "gn", "sp", "sn", "outp", "outn", "nb", "nr", "cg", "vdd", "vss"]
+
 
 def layout_tables():
     # read the drawing's tables without KLayout
@@ -314,3 +354,21 @@ def test_halves_are_mirror_images(measured):
             widths["%s trunk of the lower row" % mirrored(net)], abs=1e-3)
     for net in ("sp", "dp"):
         assert widths["%s jumper" % net] == pytest.approx(widths["%s jumper" % mirrored(net)], abs=1e-3)
+
+
+def test_every_port_has_its_own_net():
+    assert GDS.exists(), "%s is missing: run make layout first" % GDS
+    print("tracing the metal under each port label of %s" % GDS.name)
+    result = subprocess.run([PYTHON_EXE, "-c", NETS, str(GDS)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    ports = json.loads(result.stdout)
+    assert sorted(ports) == sorted(PORTS)
+
+    # check that no two ports share metal, cg and vdd above all
+    owners = {}
+    for name in PORTS:
+        assert len(ports[name]) == 1 and ports[name][0] is not None, "%s: %s" % (name, ports[name])
+        net = ports[name][0]
+        assert net not in owners, "%s is shorted to %s" % (name, owners[net])
+        owners[net] = name
+    print("%d ports on %d nets" % (len(PORTS), len(owners)))
