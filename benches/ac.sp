@@ -4,7 +4,7 @@
 .include benches/mixer_quad.spice
 .include benches/lunba_fixture.spice
 
-.param gain_lo_level = 0
+.param gain_lo_level = 0 pd_level = 0
 
 * drive the port, supply and mode pin
 Vsrc src 0 dc 0 ac 1
@@ -13,7 +13,11 @@ Vsupply supply 0 {vdd}
 Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
 
-Xfix rfin outp outn gain_lo supply lunba_fixture
+* pd driver, low until the last run
+Vpd pd_drive 0 {pd_level*vdd}
+Rpd pd_drive pd 1k
+
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 
 * 5 MHz steps, so points 20, 30 and 40 are 2.40, 2.45 and 2.50 GHz
 * The loaded tank's band is some 270 MHz wide, and at tt 1 MHz steps gave the
@@ -56,7 +60,19 @@ let phase_imbalance_lg_deg = vecmax(phase_error[20,40])
 let amplitude_lg = vecmax(amplitude_error[20,40])
 wrdata ac_lg.txt gain phase_error
 
-* combine both modes
+* power down, gain_lo low again
+alterparam gain_lo_level = 0
+alterparam pd_level = 1
+reset
+run
+let gain = gain_of(v(outp), v(outn))
+let gain_off_db = vecmax(gain[20,40])
+wrdata ac_off.txt gain
+
+* combine the modes
+let gain_lg_db = ac2.gain_lg_db
+let phase_imbalance_lg_deg = ac2.phase_imbalance_lg_deg
+let amplitude_lg = ac2.amplitude_lg
 let gain_min_db = ac1.gain_min_db
 let gain_2g45_db = ac1.gain_2g45_db
 let gain_peak_ghz = ac1.gain_peak_ghz
@@ -71,6 +87,7 @@ echo "phase_imbalance_max_deg = $&phase_imbalance_max_deg"
 echo "phase_imbalance_lg_deg = $&phase_imbalance_lg_deg"
 echo "amplitude_imbalance_max_db = $&amplitude_imbalance_max_db"
 echo "gain_peak_ghz = $&gain_peak_ghz"
+echo "gain_off_db = $&gain_off_db"
 .endc
 
 .end

@@ -13,9 +13,13 @@
 
 * supply and device in high gain, input idle
 Vsupply supply 0 {vdd}
-Xfix rfin outp outn gain_lo supply lunba_fixture
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 Rsource rfin 0 50
 Rgain gain_lo 0 1k
+
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
 
 * add to the fixture's 100 uA reference
 Istep 0 xfix.ibias pwl(0 0 {fault_t} 0 {fault_t+10n} {extra} {return_t} {extra} {return_t+10n} 0)
@@ -31,6 +35,7 @@ save v(xfix.xdut.gp) v(xfix.xdut.gn) v(xfix.xdut.sp) v(xfix.xdut.sn)
 save v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn)
 save v(xfix.xdut.xatten.sw) v(xfix.xdut.xatten.id) v(xfix.xdut.xatten.is)
 save v(xfix.xdut.xatten.od) v(xfix.xdut.xatten.os)
+save v(pd) v(xfix.xdut.cg) v(xfix.xdut.xbias.pdc) v(xfix.xdut.xatten.swpd)
 echo "fault_s = $&fault_s" > ibias_setup.txt
 echo "return_s = $&return_s" >> ibias_setup.txt
 echo "stop_s = $&stop_s" >> ibias_setup.txt
@@ -39,7 +44,7 @@ echo "vdd_v = $&vdd_v" >> ibias_setup.txt
 * reference absent, then doubled
 foreach case absent doubled
   tran 1n $&stop_s 0 2n
-  wrdata ibias_{$case}.txt i(vsupply) v(outp) v(outn) v(xfix.vdd) v(xfix.vss) v(xfix.ibias) v(xfix.xload.mid) v(xfix.xdut.gp) v(xfix.xdut.gn) v(xfix.xdut.sp) v(xfix.xdut.sn) v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn) v(xfix.xdut.xatten.sw) v(xfix.xdut.xatten.id) v(xfix.xdut.xatten.is) v(xfix.xdut.xatten.od) v(xfix.xdut.xatten.os)
+  wrdata ibias_{$case}.txt i(vsupply) v(outp) v(outn) v(xfix.vdd) v(xfix.vss) v(xfix.ibias) v(xfix.xload.mid) v(xfix.xdut.gp) v(xfix.xdut.gn) v(xfix.xdut.sp) v(xfix.xdut.sn) v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn) v(xfix.xdut.xatten.sw) v(xfix.xdut.xatten.id) v(xfix.xdut.xatten.is) v(xfix.xdut.xatten.od) v(xfix.xdut.xatten.os) v(pd) v(xfix.xdut.cg) v(xfix.xdut.xbias.pdc) v(xfix.xdut.xatten.swpd)
   alterparam extra=100u
   reset
 end

@@ -27,7 +27,11 @@
 Vsupply supply 0 {vdd}
 Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
-Xfix rfin outp outn gain_lo supply lunba_fixture
+
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 Vtone1 src tone2 sin(0 {emf} {f1})
 Vtone2 tone2 0 sin(0 {emf} {f2})
 Rsource src rfin 50

@@ -1,12 +1,12 @@
 * Lunba bench fixture
 
 * supply and ground through bond wires, reference current, mixer load
-.subckt lunba_fixture rfin outp outn gain_lo supply lvdd=1n lvss=1n cdie=1p
+.subckt lunba_fixture rfin outp outn gain_lo pd supply lvdd=1n lvss=1n cdie=1p
 Lvdd supply vdd_wire {lvdd}
 Rvdd vdd_wire vdd 0.2
 Lvss 0 vss_wire {lvss}
 Rvss vss_wire vss 0.2
-Xdut rfin outp outn ibias gain_lo vdd vss lunba_lna
+Xdut rfin outp outn ibias gain_lo pd vdd vss lunba_lna
 
 * Give the die its backside capacitance to the board. Without it, a wire or
 * a high-impedance source at rfin leaves every path from the die to the bench

@@ -17,7 +17,11 @@ Rsrc src rfin 50 noisy=0
 Vsupply supply 0 {vdd}
 Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
-Xfix rfin outp outn gain_lo supply lunba_fixture
+
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 
 .control
 set num_threads=1

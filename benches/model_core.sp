@@ -10,7 +10,9 @@
 * supply, reference and bias
 Vdd vdd 0 {vdd}
 Iref 0 ibias 100u
-Xbias ibias nr ct tail vdd 0 lunba_bias
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xbias ibias nr ct tail cg pd vdd 0 lunba_bias
 Lchokep ct gp 1
 Lchoken ct gn 1
 
@@ -22,7 +24,7 @@ Ccouplen driven gn 1
 
 * core, match and degeneration as in lunba_lna
 Xmatch gp gn sp sn lunba_match
-Xcore gp gn sp sn outp outn ibias nr vdd 0 lunba_core
+Xcore gp gn sp sn outp outn ibias nr cg vdd 0 lunba_core
 Xldeg sp sn tail 0 lunba_ldeg
 Cw_sp sp 0 10f
 Cw_sn sn 0 10f

@@ -18,10 +18,12 @@ Rmode mode gain_lo 1k
 * input network and its load, whose output currents give the imbalance
 Xbalun rfin 0 gp gn ct 0 lunba_balun
 Xmatch gp gn sp sn lunba_match
-Xbias ibias nr ct tail vdd 0 lunba_bias
-Xcore gp gn sp sn outp outn ibias nr vdd 0 lunba_core
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xbias ibias nr ct tail cg pd vdd 0 lunba_bias
+Xcore gp gn sp sn outp outn ibias nr cg vdd 0 lunba_core
 Xldeg sp sn tail 0 lunba_ldeg
-Xatten gp gn outp outn gain_lo 0 lunba_attenuator
+Xatten gp gn outp outn gain_lo pd 0 lunba_attenuator
 Vop vdd outp 0
 Von vdd outn 0
 

@@ -11,20 +11,22 @@
 * supply, reference, bias and mode pin
 Vdd vdd 0 {vdd}
 Iref 0 ibias 100u
-Xbias ibias nr ct tail vdd 0 lunba_bias
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xbias ibias nr ct tail cg pd vdd 0 lunba_bias
 Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
 
 * core with its gates on the centre tap
 Xmatch ct ct sp sn lunba_match
-Xcore ct ct sp sn outp outn ibias nr vdd 0 lunba_core
+Xcore ct ct sp sn outp outn ibias nr cg vdd 0 lunba_core
 Xldeg sp sn tail 0 lunba_ldeg
 
 * load
 .include benches/mixer_quad.spice
 Xlload outp outn vdd 0 lunba_lload
 Xtank outp outn 0 lunba_tank
-Xatten ct ct outp outn gain_lo 0 lunba_attenuator
+Xatten ct ct outp outn gain_lo pd 0 lunba_attenuator
 Xmixer outp outn 0 mixer_quad
 Cw_outp outp 0 20f
 Cw_outn outn 0 20f

@@ -23,7 +23,11 @@
 Vsupply supply 0 {vdd}
 Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
-Xfix rfin outp outn gain_lo supply lunba_fixture
+
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 
 * 50 ohm source whose steps start on whole periods, so the sines stay in phase
 Vstep1 src step1 sin(0 {emf1} {tone} 0)

@@ -13,7 +13,11 @@ Vsupply supply 0 {vdd}
 Vmode mode 0 0
 Rmode mode gain_lo 1k
 
-Xfix rfin outp outn gain_lo supply lunba_fixture
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 
 .noise v(outp,outn) Vsrc lin 11 2.4g 2.5g
 

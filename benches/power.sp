@@ -13,11 +13,15 @@
 
 * supply ramp from zero
 Vsupply supply 0 pwl(0 0 {ramp} {vdd})
-Xfix rfin outp outn gain_lo supply lunba_fixture
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 
 * idle source and high-gain mode
 Rsource rfin 0 50
 Rgain gain_lo gain_drive 1k
+
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
 Vgain gain_drive 0 0
 
 .option method=gear reltol=1e-4

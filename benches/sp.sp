@@ -4,7 +4,7 @@
 .include benches/mixer_quad.spice
 .include benches/lunba_fixture.spice
 
-.param gain_level=0
+.param gain_level=0 pd_level=0
 
 * Put a port in series with each bond wire, so that lunba.measure can terminate
 * it in each wire case's inductance. A port is 50 ohm at DC as well, so the
@@ -15,7 +15,7 @@
 * times faster at ff_cold than with a port across the ground wire, and 1 F
 * would lose digits in the AC solve.
 Vsupply supply 0 {vdd}
-Xfix rfin outp outn gain_lo supply lunba_fixture lvdd=1 lvss=1
+Xfix rfin outp outn gain_lo pd supply lunba_fixture lvdd=1 lvss=1
 Cblock6 xfix.vdd_wire vdd_port 1m
 Vport6 supply vdd_port dc 0 ac 1 portnum 6 z0 50
 Cblock7 xfix.vss_wire vss_port 1m
@@ -24,6 +24,10 @@ Vport7 0 vss_port dc 0 ac 1 portnum 7 z0 50
 * gain_lo driver
 Vgain gain_drive 0 {gain_level*vdd}
 Rgain gain_drive gain_lo 1k
+
+* pd driver, low until the last sweep
+Vpd pd_drive 0 {pd_level*vdd}
+Rpd pd_drive pd 1k
 
 * input port, terminated afterwards as each case needs
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -55,6 +59,13 @@ foreach mode hg lg
   wrdata sp7_{$mode}_band.txt $sparams
   let level = level + 1
 end
+
+* power down, the band only
+alterparam gain_level=0
+alterparam pd_level=1
+reset
+sp lin 11 2.40g 2.50g
+wrdata sp7_off_band.txt $sparams
 .endc
 
 .end

@@ -25,7 +25,7 @@
 
 * supply and device
 Vsupply supply 0 {vdd}
-Xfix rfin outp outn gain_lo supply lunba_fixture
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 
 * 50 ohm tone source, -40 dBm then -22 dBm
 Vsmall src tone_mid sin(0 {emf_small} {tone} {tone_t})
@@ -39,6 +39,10 @@ Ikickn 0 outn pulse(0 500u {kick_t} 50p 50p 50p)
 * gain_lo driver, high to low gain
 Vgain gain_drive 0 pulse(0 {vdd} {toggle_t} 100p 100p 1 2)
 Rgain gain_drive gain_lo 1k
+
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
 
 .option method=gear reltol=1e-4
 

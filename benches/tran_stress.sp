@@ -31,7 +31,7 @@
 
 * supply and device
 Vsupply supply 0 {vdd}
-Xfix rfin outp outn gain_lo supply lunba_fixture
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 
 * 50 ohm tone source, high-gain level, then the low-gain level
 Vhigh src tone_mid sin(0 {emf_hg} {tone})
@@ -42,6 +42,10 @@ Rsource src rfin 50
 Vgain gain_drive 0 pulse(0 {vdd} {toggle_t} 100p 100p 1 2)
 Rgain gain_drive gain_lo 1k
 
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
 .option method=gear reltol=1e-4
 
 .control
@@ -51,6 +55,7 @@ save v(xfix.xdut.gp) v(xfix.xdut.gn) v(xfix.xdut.sp) v(xfix.xdut.sn)
 save v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn)
 save v(xfix.xdut.xatten.sw) v(xfix.xdut.xatten.id) v(xfix.xdut.xatten.is)
 save v(xfix.xdut.xatten.od) v(xfix.xdut.xatten.os)
+save v(pd) v(xfix.xdut.cg) v(xfix.xdut.xbias.pdc) v(xfix.xdut.xatten.swpd)
 
 * A 10 ps step (T/40) leaves the peaks within 0.3 %.
 tran 10p $&stop_s 0 10p
@@ -58,7 +63,7 @@ tran 10p $&stop_s 0 10p
 * hand the waveforms to lunba.measure
 set wr_singlescale
 set wr_vecnames
-wrdata tran_stress.txt v(src) v(outp) v(outn) v(xfix.vdd) v(xfix.vss) v(xfix.ibias) v(xfix.xload.mid) v(xfix.xdut.gp) v(xfix.xdut.gn) v(xfix.xdut.sp) v(xfix.xdut.sn) v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn) v(xfix.xdut.xatten.sw) v(xfix.xdut.xatten.id) v(xfix.xdut.xatten.is) v(xfix.xdut.xatten.od) v(xfix.xdut.xatten.os)
+wrdata tran_stress.txt v(src) v(outp) v(outn) v(xfix.vdd) v(xfix.vss) v(xfix.ibias) v(xfix.xload.mid) v(xfix.xdut.gp) v(xfix.xdut.gn) v(xfix.xdut.sp) v(xfix.xdut.sn) v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn) v(xfix.xdut.xatten.sw) v(xfix.xdut.xatten.id) v(xfix.xdut.xatten.is) v(xfix.xdut.xatten.od) v(xfix.xdut.xatten.os) v(pd) v(xfix.xdut.cg) v(xfix.xdut.xbias.pdc) v(xfix.xdut.xatten.swpd)
 echo "tone_hz = $&tone_hz" > tran_stress_setup.txt
 echo "toggle_s = $&toggle_s" >> tran_stress_setup.txt
 echo "stress_s = $&stress_s" >> tran_stress_setup.txt

@@ -22,8 +22,12 @@
 
 * supply and device in high gain
 Vsupply supply 0 {vdd}
-Xfix rfin outp outn gain_lo supply lunba_fixture
+Xfix rfin outp outn gain_lo pd supply lunba_fixture
 Rgain gain_lo 0 1k
+
+* pd driver, held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
 
 * 50 ohm tone source through a 1 nH bond wire
 Vsmall src 0 sin(0 {emf_small} {tone})

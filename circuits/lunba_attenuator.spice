@@ -1,20 +1,30 @@
 * lunba_attenuator
 
-.subckt lunba_attenuator gp gn outp outn gain_lo vss
+.subckt lunba_attenuator gp gn outp outn gain_lo pd vss
 
 * pull gain_lo low so that a floating pin selects high gain
-* 160 kohm, 7.5 uA when the pin is driven to 1.2 V.
-XRpull gain_lo vss vss rhigh w=0.5u l=50u
+* About 8.6 Mohm at 27 C, as the pd pin's, so that both pins driven high draw
+* under 0.6 uA at every corner.
+XRpull gain_lo vss vss rhigh w=0.5u l=200u b=15
 
 * feed both switch gates
 * 9.8 kohm to isolate the gates from the pin at RF.
 XRgate gain_lo sw vss rppd w=0.5u l=19u
+
+* feed the off switches' gates from pd
+XRgatepd pd swpd vss rppd w=0.5u l=19u
 
 * shunt the gates, 3.8 dB at tt with S11 still below -12 dB
 * 3 pF couplers (22 ohm at 2.45 GHz), 2 x 50 ohm and a 60 um switch (10 ohm).
 XCip gp ip cap_cmim w=45u l=45u
 XRip ip id vss rppd w=4u l=0.5u
 XMi id sw is vss sg13_lv_nmos w=60u l=0.13u ng=12
+
+* close the input arm while pd is high, whatever gain_lo is
+* Half the arm's switch. The core is off, so the arm only has to damp the
+* gates against what the transmitter leaks into rfin, and a smaller switch
+* loads the high-gain path less.
+XMipd id swpd is vss sg13_lv_nmos w=30u l=0.13u ng=6
 XRin is in vss rppd w=4u l=0.5u
 XCin in gn cap_cmim w=45u l=45u
 
@@ -26,6 +36,10 @@ XCin in gn cap_cmim w=45u l=45u
 XCop outp op cap_cmim w=45u l=45u
 XRop op od vss rppd w=6u l=0.5u
 XMo od sw os vss sg13_lv_nmos w=60u l=0.13u ng=12
+
+* close the output arm while pd is high
+* The same half-size switch damps the tank that the mixer's gates see.
+XMopd od swpd os vss sg13_lv_nmos w=30u l=0.13u ng=6
 XRon os on vss rppd w=6u l=0.5u
 XCon on outn cap_cmim w=45u l=45u
 

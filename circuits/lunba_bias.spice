@@ -1,6 +1,31 @@
 * lunba_bias
 
-.subckt lunba_bias nb nr ct tail vdd vss
+.subckt lunba_bias nb nr ct tail cg pd vdd vss
+
+* pull pd low so that a floating pin leaves the LNA on
+* About 8.6 Mohm at 27 C and 5.2 Mohm at 85 C with fast resistors, so the pin
+* draws 0.26 uA at 1.32 V. Two 2 Mohm pull-downs on pd and gain_lo would draw
+* 1.2 uA between them at 1.2 V, past the off-current row alone.
+XRpull pd vss vss rhigh w=0.5u l=200u b=15
+
+* clamp nb to vss while pd is high
+* 10 um sinks the whole 100 uA reference at 6 to 7 mV, far below M1's
+* threshold. The gate resistor keeps the pin's edge off nb.
+XRclamp pd pdc vss rppd w=0.5u l=19u
+XMclamp nb pdc vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* drive the cascode line from pd
+* The pMOS holds cg at vdd while the LNA is on and the nMOS pulls it to vss
+* while pd is high, so the cascodes turn off with M1 and the off stack leaks
+* through two devices. Only gate current flows, so both are small, and 4 um
+* charges the line's decoupling in a few ns.
+XMcgon cg pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMcgoff cg pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* decouple the cascode line
+* 2.4 pF, 27 ohm at 2.45 GHz against the 400 ohm of the cascodes' gate
+* capacitance, so the gates stay a common-mode ground in the band.
+XCcg cg vss cap_cmim w=40u l=40u
 
 * feed the gate bias to the balun centre tap
 * About 2 kohm. Its noise and the replica's reach only the common mode, which

@@ -51,16 +51,23 @@ STRESS_NODES = {
     "sw": "v(xfix.xdut.xatten.sw)", "id": "v(xfix.xdut.xatten.id)",
     "is": "v(xfix.xdut.xatten.is)", "od": "v(xfix.xdut.xatten.od)",
     "os": "v(xfix.xdut.xatten.os)",
+    "pd": "v(pd)", "cg": "v(xfix.xdut.cg)", "pdc": "v(xfix.xdut.xbias.pdc)",
+    "swpd": "v(xfix.xdut.xatten.swpd)",
 }
 
-# drain, gate and source of every sg13_lv device, bulk on vss
+# drain, gate and source of every sg13_lv nMOS, bulk on vss
 STRESS_DEVICES = {
     "m1p": ("dp", "gp", "sp"), "m1n": ("dn", "gn", "sn"),
-    "m2p": ("outp", "vdd", "dp"), "m2n": ("outn", "vdd", "dn"),
+    "m2p": ("outp", "cg", "dp"), "m2n": ("outn", "cg", "dn"),
     "m3": ("nb", "nb", "vss"),
     "switch_in": ("id", "sw", "is"), "switch_out": ("od", "sw", "os"),
+    "switch_in_pd": ("id", "swpd", "is"), "switch_out_pd": ("od", "swpd", "os"),
+    "clamp": ("nb", "pdc", "vss"), "line_off": ("cg", "pd", "vss"),
     "mixer_p": ("mid", "outp", "mid"), "mixer_n": ("mid", "outn", "mid"),
 }
+
+# the same for every sg13_lv pMOS, bulk on vdd
+STRESS_PMOS = {"line_on": ("cg", "pd", "vdd")}
 
 # power windows
 POWER_WINDOW_S = 100e-9
@@ -334,17 +341,15 @@ def stress_figures(mode, time, nodes, frequency, start, stop):
 
 
 def device_extremes(node):
-    # Take peak magnitudes over every device, and the lowest junction against the bulk.
-    oxide, channel, junctions = [], [], set()
-    for drain, gate, source in STRESS_DEVICES.values():
-        oxide += [peak(node[gate] - node[source]), peak(node[gate] - node[drain])]
-        channel.append(peak(node[drain] - node[source]))
-        junctions.update((drain, source))
-    return {
-        "junction_low_v": float(min((node[name] - node["vss"]).min() for name in sorted(junctions))),
-        "oxide_peak_v": max(oxide),
-        "vds_peak_v": max(channel),
-    }
+    # Take peak magnitudes over every device, and the lowest junction against its bulk,
+    # negative where it is forward biased.
+    oxide, channel, junctions = [], [], []
+    for devices, bulk, sign in ((STRESS_DEVICES, "vss", 1), (STRESS_PMOS, "vdd", -1)):
+        for drain, gate, source in devices.values():
+            oxide += [peak(node[gate] - node[source]), peak(node[gate] - node[drain])]
+            channel.append(peak(node[drain] - node[source]))
+            junctions += [float((sign * (node[name] - node[bulk])).min()) for name in (drain, source)]
+    return {"junction_low_v": min(junctions), "oxide_peak_v": max(oxide), "vds_peak_v": max(channel)}
 
 
 def peak(values):
@@ -607,6 +612,10 @@ def sp_figures(folder):
                 k, mu = mixedmode.common_mode_stability(four.s)
                 cases.append((case_name(mode, name, vdd_h, vss_h), name, ports.f, k, mu))
 
+    # input match with pd high, printed only
+    off = sp_two_port(load_ports(folder, "sp7_off_band", BAND_HZ))
+    mixedmode.write_wrdata(Path(folder) / "s11_off.txt", off.f, off.s)
+
     # worst over frequency, mode and case
     lowest = min(cases, key=lambda case: worst([case[3]], min))
     label, _, frequency, k, _ = lowest
@@ -619,6 +628,7 @@ def sp_figures(folder):
         "k_cm_min": worst([case[3] for case in cases], min),
         "mu_cm_min": worst([case[4] for case in cases], min),
         "k_cm_min_ghz": at / 1e9,
+        "s11_off_max_db": highest_in_band([(off.f, db(off.s[:, 0, 0]))], *BAND_HZ),
     }
     for name in INPUT_CASES:
         figures[f"k_cm_input_{name}"] = worst([case[3] for case in cases if case[1] == name], min)

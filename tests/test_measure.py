@@ -103,7 +103,8 @@ def stress_case(folder):
 
 # Stress case: ground bounce on vss, and each node's level over vss and share of
 # the tone in either gain mode. High gain is worst at the mixer gates and the
-# cascodes, low gain at the closed output switch's drain and at M1.
+# cascodes, with the oxide's peak across the cascode line's pMOS, low gain at
+# the closed output switch's drain and at M1.
 VSS = 0.05
 STRESS_WAVES = {
     "vdd": (1.2, None, 0), "mid": (0.6, None, 0), "nb": (0.5, None, 0),
@@ -111,6 +112,7 @@ STRESS_WAVES = {
     "sp": (0.0, "source", 1), "sn": (0.0, "source", -1), "dp": (0.45, "drain", 1), "dn": (0.45, "drain", -1),
     "id": (0.0, "switch_in", 1), "is": (0.0, "switch_in", -1),
     "od": (0.0, "switch_drain", 1), "os": (0.0, "switch_source", -1),
+    "pd": (0.0, None, 0), "cg": (1.1, None, 0), "pdc": (0.0, None, 0), "swpd": (0.0, None, 0),
 }
 STRESS_AMPLITUDE = {
     "hg": {"out": 0.5, "drain": 0.1, "gate": 0.2, "source": 0.05, "switch_in": 0.3,
@@ -121,7 +123,7 @@ STRESS_AMPLITUDE = {
 STRESS_SWITCH_GATE = {"hg": 0.0, "lg": 1.2}
 STRESS_EXPECTED = {
     "hg": {"out_peak_v": 1.7, "m2_vds_peak_v": 1.15, "mixer_vgs_peak_v": 1.1, "switch_low_v": -0.3,
-           "junction_low_v": -0.3, "oxide_peak_v": 1.1, "vds_peak_v": 1.15},
+           "junction_low_v": -0.3, "oxide_peak_v": 1.2, "vds_peak_v": 1.15},
     "lg": {"out_peak_v": 1.5, "m2_vds_peak_v": 0.75, "mixer_vgs_peak_v": 0.9, "switch_low_v": -0.35,
            "junction_low_v": -0.45, "oxide_peak_v": 1.55, "vds_peak_v": 1.2},
 }
@@ -161,6 +163,7 @@ def power_case(folder, tau=50e-9):
 # synthetic sp run: a random active network whose seven nodes are the bench's ports
 # (rfin, gp, gn, outp, outn, supply wire, ground wire), one network a gain mode
 SP_SEEDS = {"hg": 21, "lg": 22}
+SP_OFF_SEED = 23
 SP_WIDE = 0.1e9 * 10 ** (np.arange(105) / 40)
 SP_BAND = np.linspace(2.40e9, 2.50e9, 11)
 
@@ -174,6 +177,10 @@ def sp_case(folder):
         for name, frequency in (("wide", SP_WIDE), ("band", SP_BAND)):
             s = synthetic.ports_s(np.linalg.inv(sp_network(frequency, mode)), [50] * 7)
             mixedmode.write_wrdata(folder / f"sp7_{mode}_{name}.txt", frequency, s)
+
+    # the band with pd high
+    off = synthetic.nodal_admittance(SP_BAND, 7, SP_OFF_SEED)
+    mixedmode.write_wrdata(folder / "sp7_off_band.txt", SP_BAND, synthetic.ports_s(np.linalg.inv(off), [50] * 7))
 
 
 def nodal_two_port(frequency, admittance):
@@ -232,6 +239,8 @@ def expected_sp_figures():
         "k_cm_min": min(np.min(k) for k, mu in cases.values()),
         "mu_cm_min": min(np.min(mu) for k, mu in cases.values()),
         "k_cm_min_ghz": SP_WIDE[np.argmin(lowest[0])] / 1e9,
+        "s11_off_max_db": np.max(20 * np.log10(np.abs(nodal_two_port(
+            SP_BAND, synthetic.nodal_admittance(SP_BAND, 7, SP_OFF_SEED))[:, 0, 0]))),
     }
     for name in SP_INPUTS:
         expected[f"k_cm_input_{name}"] = min(np.min(k) for key, (k, mu) in cases.items() if key[1] == name)
@@ -731,7 +740,9 @@ def test_ibias_figures(tmp_path):
     assert figures["doubled_supply_after_ma"] == pytest.approx(8.0, rel=1e-3)
     assert figures["doubled_nb_during_v"] == pytest.approx(1.0, rel=1e-3)
     assert figures["doubled_recovery_ns"] == pytest.approx(10 + 50 * math.log(0.5 / 0.005), abs=2)
-    assert figures["absent_vds_peak_v"] == pytest.approx(1.2 - 0.45, abs=1e-6)
+
+    # the widest channel is the cascode line's nMOS, off across the line
+    assert figures["absent_vds_peak_v"] == pytest.approx(1.1, abs=1e-6)
 
 
 def test_gain_toggle_figures(tmp_path):
