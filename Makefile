@@ -62,13 +62,15 @@ crossings: passives extract
 	signoff sim crossings/lunba_crossings.toml $(BENCHES) --corner ss_metal_low,ff_metal_high,ff_rc_slow --samples 0 --out build/crossings/passives || status=1; \
 	signoff sim signoff/lunba_core.toml core --corner ff_cold --samples 0 --at temp=85 --at vdd=1.08 --out build/crossings/core_ff_hot_low || status=1; \
 	signoff sim signoff/lunba_core.toml core --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/core_ss_cold_high || status=1; \
+	signoff sim $(CONFIG) off --corner ff_cold --samples 0 --at temp=85 --at vdd=1.32 --out build/crossings/off_ff_hot_high || status=1; \
 	exit $$status
 
-# reference current cut and doubled, and gain_lo toggled under a tone, outside CI
+# reference current cut and doubled, and gain_lo and pd toggled under a tone, outside CI
 checks: passives extract
 	@status=0; \
 	signoff sim longruns/lunba_checks.toml ibias_steps --corner ss_cold,ff_cold --samples 0 --out build/checks/ibias || status=1; \
 	signoff sim longruns/lunba_checks.toml gain_toggle --corner ff_cold --samples 0 --out build/checks/gain_toggle || status=1; \
+	signoff sim longruns/lunba_checks.toml pd_toggle --corner tt --samples 0 --out build/checks/pd_toggle || status=1; \
 	exit $$status
 
 # draw the core with the kit's PCells

@@ -69,6 +69,12 @@ STRESS_DEVICES = {
 # the same for every sg13_lv pMOS, bulk on vdd
 STRESS_PMOS = {"line_on": ("cg", "pd", "vdd")}
 
+# pd edges: outputs 30 dB under their on amplitude, gain within 0.5 dB of its final value
+SHUTDOWN_DB = 30
+WAKEUP_DB = 0.5
+WAKEUP_HOLD_S = 200e-9
+SHUTDOWN_TAIL_S = 20e-9
+
 # power windows
 POWER_WINDOW_S = 100e-9
 BIAS_TOLERANCE = 0.01
@@ -445,6 +451,71 @@ def tran_stress_figures(folder):
     return figures
 
 
+def off_stress_figures(folder):
+    folder = Path(folder)
+    setup = read_setup(folder / "off_stress_setup.txt", ["tone_hz", "start_s", "stop_s"])
+    frequency, start, stop = (setup[key] for key in ("tone_hz", "start_s", "stop_s"))
+    time, nodes, _ = read_nodes(folder / "off_stress.txt")
+    check_complete(time, stop)
+
+    # device voltages once the input network has rung in
+    figures = {"off_in_dbm": available_dbm(time, nodes["src"], frequency, time[-1])}
+    figures.update(stress_figures("off", time, nodes, frequency, start, time[-1]))
+    figures["off_gate_swing_v"] = peak(fundamental_before(
+        time, nodes["gp"] - nodes["gn"], frequency, time[-1], int(round((time[-1] - start) * frequency))))
+    return figures
+
+
+def edge_run(folder, stem, vectors=()):
+    folder = Path(folder)
+    setup = read_setup(folder / f"{stem}_setup.txt", ["tone_hz", "edge_s", "stop_s"])
+    path = folder / f"{stem}.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    check_complete(time, setup["stop_s"])
+    columns = {name: column(table, name, path) for name in ("v(src)", "v(outp)", "v(outn)", *vectors)}
+    return setup, time, columns
+
+
+def shutdown_figures(folder):
+    setup, time, columns = edge_run(folder, "shutdown")
+    frequency, edge = setup["tone_hz"], setup["edge_s"]
+    differential = columns["v(outp)"] - columns["v(outn)"]
+
+    # on amplitude over the periods before the edge
+    on = abs(fundamental_before(time, differential, frequency, edge, GAIN_PERIODS))
+    threshold = on * 10 ** (-SHUTDOWN_DB / 20)
+
+    # last envelope window above the threshold
+    centres, amplitudes = envelope(time, differential, frequency, edge - MODE_LEAD_S, time[-1])
+    tail = centres >= time[-1] - SHUTDOWN_TAIL_S
+    if np.any(amplitudes[tail] > threshold):
+        raise MeasureError(f"the outputs are not {SHUTDOWN_DB} dB under their on amplitude by the run's end")
+    above = np.nonzero(amplitudes > threshold)[0]
+    last = centres[above[-1]] if len(above) else edge
+    return {
+        "shutdown_ns": 1e9 * max(last - edge, 0.0),
+        "shutdown_floor_db": db(amplitudes[tail].max() / on),
+    }
+
+
+def wakeup_figures(folder):
+    setup, time, columns = edge_run(folder, "wakeup", ["v(xfix.ibias)"])
+    frequency, edge = setup["tone_hz"], setup["edge_s"]
+    differential = columns["v(outp)"] - columns["v(outn)"]
+
+    # envelope after the edge, judged against its final value on the tighter side
+    centres, amplitudes = envelope(time, differential, frequency, edge, time[-1])
+    tolerance = 1 - 10 ** (-WAKEUP_DB / 20)
+    settle = settle_time(centres, amplitudes, edge, tolerance, WAKEUP_HOLD_S)
+    emf = abs(fundamental_before(time, columns["v(src)"], frequency, time[-1], GAIN_PERIODS))
+    return {
+        "wakeup_ns": 1e9 * settle,
+        "wakeup_gain_db": db(amplitudes[centres >= time[-1] - WAKEUP_HOLD_S].mean() / (emf / 2)),
+        "wakeup_nb_ns": 1e9 * settle_time(time, columns["v(xfix.ibias)"], edge, BIAS_TOLERANCE, WAKEUP_HOLD_S),
+    }
+
+
 def read_nodes(path, extra=(), source=True):
     # Read the stress nodes, the source too where the run has one, and any extra vectors.
     table = read_table(path)
@@ -500,6 +571,27 @@ def gain_toggle_figures(folder):
         centres, amplitudes = envelope(time, differential, frequency, edge - MODE_LEAD_S, end)
         figures[name] = 1e9 * settle_time(centres, amplitudes, edge, MODE_TOLERANCE, MODE_HOLD_S)
     figures["gain_return_db"] = figures["gain_again_db"] - figures["gain_high_db"]
+    figures.update(device_extremes(nodes))
+    return figures
+
+
+def pd_toggle_figures(folder):
+    folder = Path(folder)
+    keys = ["tone_hz", "off1_s", "on1_s", "off2_s", "on2_s", "stop_s"]
+    setup = read_setup(folder / "pd_toggle_setup.txt", keys)
+    frequency, off1, on1, off2, on2, stop = (setup[key] for key in keys)
+    time, nodes, _ = read_nodes(folder / "pd_toggle.txt")
+    check_complete(time, stop)
+    stop = time[-1]
+    source, differential = nodes["src"], nodes["outp"] - nodes["outn"]
+
+    # gain before the first edge and late in each return
+    figures = {}
+    for name, onset, end in (("gain_first_db", 0.0, off1), ("gain_second_db", on1, off2),
+                             ("gain_third_db", on2, stop)):
+        figures[name] = settled_gain(name, time, source, differential, frequency, onset, end)
+    figures["gain_return_db"] = max(abs(figures["gain_second_db"] - figures["gain_first_db"]),
+                                    abs(figures["gain_third_db"] - figures["gain_first_db"]))
     figures.update(device_extremes(nodes))
     return figures
 
@@ -657,8 +749,9 @@ def print_figures(figures):
 
 
 BENCHES = {"tran": tran_figures, "tran_wire": tran_wire_figures, "tran_stress": tran_stress_figures,
+           "off_stress": off_stress_figures, "shutdown": shutdown_figures, "wakeup": wakeup_figures,
            "sp": sp_figures, "power": power_figures, "ibias_steps": ibias_figures,
-           "gain_toggle": gain_toggle_figures, "balun": balun_figures}
+           "gain_toggle": gain_toggle_figures, "pd_toggle": pd_toggle_figures, "balun": balun_figures}
 
 
 def main(argv=None):

@@ -765,3 +765,99 @@ def test_gain_toggle_figures(tmp_path):
     assert figures["gain_low_db"] == pytest.approx(4.0, abs=0.01)
     assert figures["gain_return_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["to_low_settle_ns"] == pytest.approx(math.log((high_gain - low_gain) / (0.1 * low_gain)), abs=0.2)
+
+
+# power-down benches
+def edge_case(folder, stem, edge, stop, gain_of, extra=None):
+    time = jittered_time(stop, PERIOD / 40)
+    source = 20e-3 * np.sin(2 * np.pi * TONE * time)
+    gain = gain_of(time)
+    columns = {"time": time, "v(src)": source,
+               "v(outp)": 1.2 + gain * source / 4, "v(outn)": 1.2 - gain * source / 4}
+    columns.update(extra(time) if extra else {})
+    write_table(folder / f"{stem}.txt", columns)
+    write_setup(folder / f"{stem}_setup.txt", {"tone_hz": TONE, "edge_s": edge, "stop_s": stop})
+
+
+def test_shutdown_figures(tmp_path):
+    print("gain of 10 falling with a 2 ns time constant from the edge to 1e-5")
+    edge, stop, tau = 40 * PERIOD, 40 * PERIOD + 60e-9, 2e-9
+    edge_case(tmp_path, "shutdown", edge, stop,
+              lambda time: np.where(time < edge, 10.0, 1e-4 + 10.0 * np.exp(-np.clip(time - edge, 0, None) / tau)))
+    figures = measure.shutdown_figures(tmp_path)
+    print(figures)
+    # 30 dB down after tau ln(31.6), less the half period that each envelope window spans
+    assert figures["shutdown_ns"] == pytest.approx(1e9 * tau * math.log(10 ** 1.5), abs=0.3)
+    assert figures["shutdown_floor_db"] < -60
+
+
+def test_shutdown_refuses_a_run_that_ends_too_soon(tmp_path):
+    print("outputs still above the threshold at the run's end")
+    edge, stop = 40 * PERIOD, 40 * PERIOD + 10e-9
+    edge_case(tmp_path, "shutdown", edge, stop,
+              lambda time: np.where(time < edge, 10.0, 10.0 * np.exp(-np.clip(time - edge, 0, None) / 20e-9)))
+    with pytest.raises(MeasureError, match="not 30 dB under"):
+        measure.shutdown_figures(tmp_path)
+
+
+def test_wakeup_figures(tmp_path):
+    print("gain rising from zero to 10 with a 100 ns time constant, nb with 50 ns")
+    edge, stop, tau = 25 * PERIOD, 25 * PERIOD + 1.2e-6, 100e-9
+    rise = lambda time: 1 - np.exp(-np.clip(time - edge, 0, None) / tau)
+    edge_case(tmp_path, "wakeup", edge, stop, lambda time: 10.0 * rise(time),
+              lambda time: {"v(xfix.ibias)": 0.65 * (1 - np.exp(-np.clip(time - edge, 0, None) / 50e-9))})
+    figures = measure.wakeup_figures(tmp_path)
+    print(figures)
+    band = 1 - 10 ** (-0.5 / 20)
+    assert figures["wakeup_ns"] == pytest.approx(1e9 * tau * math.log(1 / band), abs=1.0)
+    assert figures["wakeup_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["wakeup_nb_ns"] == pytest.approx(50 * math.log(100), abs=1.0)
+
+
+def test_wakeup_refuses_an_unsettled_run(tmp_path):
+    print("gain still rising in the final window")
+    edge, stop = 25 * PERIOD, 25 * PERIOD + 0.5e-6
+    edge_case(tmp_path, "wakeup", edge, stop,
+              lambda time: 10.0 * (1 - np.exp(-np.clip(time - edge, 0, None) / 300e-9)),
+              lambda time: {"v(xfix.ibias)": np.full_like(time, 0.65)})
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.wakeup_figures(tmp_path)
+
+
+def test_off_stress_figures(tmp_path):
+    print("pd high, 0 dBm at the source, 0.4 V differential at the gates")
+    stop, start = 40 * PERIOD, 20 * PERIOD
+    time = jittered_time(stop, PERIOD / 40)
+    sine = np.sin(2 * np.pi * TONE * time)
+    columns = {"time": time} | static_nodes(time, skip=("gp", "gn"))
+    columns[measure.STRESS_NODES["src"]] = math.sqrt(0.4) * sine
+    columns[measure.STRESS_NODES["gp"]] = VSS + 0.2 * sine
+    columns[measure.STRESS_NODES["gn"]] = VSS - 0.2 * sine
+    write_table(tmp_path / "off_stress.txt", columns)
+    write_setup(tmp_path / "off_stress_setup.txt", {"tone_hz": TONE, "start_s": start, "stop_s": stop})
+    figures = measure.off_stress_figures(tmp_path)
+    print(figures)
+    assert figures["off_in_dbm"] == pytest.approx(0.0, abs=0.02)
+    assert figures["off_gate_swing_v"] == pytest.approx(0.4, abs=0.002)
+    # the cascode line's pMOS holds the widest oxide, pd against vdd
+    assert figures["off_oxide_peak_v"] == pytest.approx(1.2, abs=0.005)
+
+
+def test_pd_toggle_figures(tmp_path):
+    print("gain of 20 dB, off twice, back to 19.8 dB after the first edge and 20 dB after the second")
+    off1, on1 = 40 * PERIOD, 80 * PERIOD
+    off2, on2, stop = 200 * PERIOD, 240 * PERIOD, 360 * PERIOD
+    time = jittered_time(stop, PERIOD / 40)
+    source = 50e-3 * np.sin(2 * np.pi * TONE * time)
+    again = 10 ** (19.8 / 20)
+    gain = np.select([time < off1, time < on1, time < off2, time < on2], [10.0, 0.0, again, 0.0], 10.0)
+    columns = {"time": time, "v(src)": source} | static_nodes(time, skip=("outp", "outn"))
+    columns["v(outp)"] = 1.2 + gain * source / 4
+    columns["v(outn)"] = 1.2 - gain * source / 4
+    write_table(tmp_path / "pd_toggle.txt", columns)
+    write_setup(tmp_path / "pd_toggle_setup.txt", {"tone_hz": TONE, "off1_s": off1, "on1_s": on1,
+                                                   "off2_s": off2, "on2_s": on2, "stop_s": stop})
+    figures = measure.pd_toggle_figures(tmp_path)
+    print(figures)
+    assert figures["gain_first_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_return_db"] == pytest.approx(0.2, abs=0.01)
