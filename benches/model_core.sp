@@ -3,14 +3,15 @@
 * The gates are driven by an ideal source through large couplers, first
 * differentially and then in common, and biased from the centre tap through
 * ideal chokes. The outputs are held at vdd, so the output currents are the
-* core's own.
+* core's own. A last operating point with pd high gives the off supply
+* current and the clamped reference voltage.
 
-.param drive_deg=180
+.param drive_deg=180 pd_level=0
 
 * supply, reference and bias
 Vdd vdd 0 {vdd}
 Iref 0 ibias 100u
-Vpd pd_drive 0 0
+Vpd pd_drive 0 {pd_level*vdd}
 Rpd pd_drive pd 1k
 Xbias ibias nr ct tail cg pd vdd 0 lunba_bias
 Lchokep ct gp 1
@@ -52,6 +53,15 @@ alterparam drive_deg=0
 reset
 ac lin 3 2.44g 2.46g
 wrdata core_common.txt v(gp) v(gn) i(vop) i(von)
+
+* supply current and clamped reference with pd high
+alterparam pd_level=1
+reset
+op
+let idd_off = -i(vdd)
+let vclamp = v(ibias)
+echo "idd_off = $&idd_off" >> core_op.txt
+echo "vclamp = $&vclamp" >> core_op.txt
 .endc
 
 .end

@@ -3,9 +3,10 @@
 * The balun and match see the core as their load, so the core, its
 * degeneration and bias and the attenuator are placed as in lunba_lna, with
 * the outputs held at vdd. The noise of every block here is taken as a
-* differential output current into that short.
+* differential output current into that short. A last run with pd high gives
+* the off network's impedance.
 
-.param gain_lo_level=0
+.param gain_lo_level=0 pd_level=0
 
 * noiseless port, supply, reference and mode pin
 Vsrc src 0 dc 0 ac 1
@@ -18,7 +19,7 @@ Rmode mode gain_lo 1k
 * input network and its load, whose output currents give the imbalance
 Xbalun rfin 0 gp gn ct 0 lunba_balun
 Xmatch gp gn sp sn lunba_match
-Vpd pd_drive 0 0
+Vpd pd_drive 0 {pd_level*vdd}
 Rpd pd_drive pd 1k
 Xbias ibias nr ct tail cg pd vdd 0 lunba_bias
 Xcore gp gn sp sn outp outn ibias nr cg vdd 0 lunba_core
@@ -59,6 +60,13 @@ wrdata input_lg.txt v(rfin) v(gp) v(gn) i(vop) i(von)
 noise v(idiff) vsrc lin 3 2.44g 2.46g 1
 setplot noise3
 write input_noise_lg.raw
+
+* port voltage with pd high and gain_lo low
+alterparam gain_lo_level=0
+alterparam pd_level=1
+reset
+ac lin 3 2.44g 2.46g
+wrdata input_off.txt v(rfin) v(gp) v(gn)
 .endc
 
 .end

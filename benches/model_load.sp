@@ -4,14 +4,15 @@
 * arm, the mixer's gates and the wire loads, with the core biased and its
 * gates held at AC ground. A differential current of 1 A is injected, then
 * a common-mode current of 1 A split between the outputs. Only the noise of
-* the load inductor, the tank and the mixer is taken from here.
+* the load inductor, the tank and the mixer is taken from here. The last two
+* runs, with pd high and no noise, give the off load.
 
-.param gain_lo_level=0
+.param gain_lo_level=0 pd_level=0
 
 * supply, reference, bias and mode pin
 Vdd vdd 0 {vdd}
 Iref 0 ibias 100u
-Vpd pd_drive 0 0
+Vpd pd_drive 0 {pd_level*vdd}
 Rpd pd_drive pd 1k
 Xbias ibias nr ct tail cg pd vdd 0 lunba_bias
 Vmode mode 0 {gain_lo_level*vdd}
@@ -72,6 +73,21 @@ alter @icommon_p[acmag]=0.5
 alter @icommon_n[acmag]=0.5
 ac lin 3 2.44g 2.46g
 wrdata load_common_lg.txt v(outp) v(outn)
+
+* both drives again with pd high and gain_lo low
+alterparam gain_lo_level=0
+alterparam pd_level=1
+reset
+alter @itest[acmag]=1
+alter @icommon_p[acmag]=0
+alter @icommon_n[acmag]=0
+ac lin 3 2.44g 2.46g
+wrdata load_off.txt v(outp) v(outn)
+alter @itest[acmag]=0
+alter @icommon_p[acmag]=0.5
+alter @icommon_n[acmag]=0.5
+ac lin 3 2.44g 2.46g
+wrdata load_common_off.txt v(outp) v(outn)
 .endc
 
 .end

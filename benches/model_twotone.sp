@@ -28,7 +28,9 @@ Vdd vdd 0 {vdd}
 Iref 0 ibias 100u
 Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
-Nlna rfin outp outn ibias gain_lo vdd 0 lunba_model
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Nlna rfin outp outn ibias gain_lo pd vdd 0 lunba_model
 
 * Hold the tolerance tight and the step at 2 ps, because the products at the
 * lowest level lie some 80 dB under the tones. With a 10 ps step they came

@@ -596,21 +596,49 @@ The model bench (``lunba/modelbench.py``, bench model of ``signoff/lunba.toml``)
      - Parameters
    * - ``benches/model_input.sp``
      - balun, match, bias, core, degeneration and the attenuator's input arm, outputs held at vdd
-     - series R-L-C of the port impedance (value and slope at 2.45 GHz), port-to-gate voltage ratio, the gates' imbalance, and the network's noise referred to the source EMF
+     - series R-L-C of the port impedance (value and slope at 2.45 GHz), port-to-gate voltage ratio, the gates' imbalance, and the network's noise referred to the source EMF, then the series R-L-C of the port with pd high
    * - ``benches/model_core.sp``
      - core with match and degeneration, gates driven by an ideal source, differentially and in common
-     - differential and common-mode transconductance, whose matrix carries the core's imbalance, supply current, reference voltage, the core's noise as a differential output current
+     - differential and common-mode transconductance, whose matrix carries the core's imbalance, supply current, reference voltage, the core's noise as a differential output current, then the supply current and the clamped reference voltage with pd high
    * - ``benches/model_load.sp``
      - load inductor, tank, output arm, mixer gates and wire loads, with the core biased and its gates at AC ground
-     - parallel R-L-C of the differential load (value and slope at 2.45 GHz), the common-mode load as a series R-L with a capacitor across it, the load's noise current
+     - parallel R-L-C of the differential load (value and slope at 2.45 GHz), the common-mode load as a series R-L with a capacitor across it, the load's noise current, then both loads again with pd high
    * - ``benches/model_chain.sp``
      - whole front end in the bench fixture, AC and .noise
-     - the gain and output imbalance the model is compared with, and the noise figure printed beside the model's as a check
+     - the gain and output imbalance the model is compared with, the noise figure printed beside the model's as a check, and the gain and S11 with pd high
    * - ``benches/model_sweep.sp``
      - whole front end, one 2.45 GHz tone rising in four steps, in each mode
      - cubic term on the gate voltage, and a fifth-order fit that checks it
 
-The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load), noise figure and output imbalance are checked against the model's own AC and noise runs within 0.05 dB (and 0.1 deg), which catches a model that does not do what its parameters say.
+The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load), noise figure and output imbalance are checked against the model's own AC and noise runs within 0.05 dB (and 0.1 deg), which catches a model that does not do what its parameters say. The model's S11 with pd high is held to the off network's in the same way.
+
+Every pd-high run keeps gain_lo low. The off load differs from the low-gain load by more than the fit's accuracy (at tt rt is 81.3 ohm against 76.7 ohm, because the core's drains are off), so the off state has a tank and common-mode load of its own. The model bench prints the gain and S11 at 2.45 GHz with pd high, from ``signoff sim signoff/lunba.toml model --corner tt,ss_cold,ff_cold --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain (dB)
+     - Transistor gain (dB)
+     - Model S11 (dB)
+     - Transistor S11 (dB)
+   * - tt
+     - -168.8
+     - -54.5
+     - -7.72
+     - -8.41
+   * - ss_cold
+     - -151.6
+     - -55.9
+     - -6.83
+     - -7.38
+   * - ff_cold
+     - -185.0
+     - -51.8
+     - -7.35
+     - -8.07
+
+The model's gain with pd high is the residue of the logistic blend, which falls with vdd, not a modelled path. The transistors' S11 lies 0.55 to 0.72 dB under the model's because the chain runs in the bench fixture with 1 nH supply and ground wires. The chain with 1 pH wires gives -7.80 dB at tt, 0.07 dB from the model.
 
 Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off run of commit 2d67753, on the extracted core with one device a drawn cell): the transistors' and the model's high-gain voltage gain in dB at 2.45 GHz, intercepts in dBm per tone, the noise figures at 2.45 GHz and their largest difference from 2.40 to 2.50 GHz in dB, and the output phase imbalance of the chain and the model at 2.45 GHz in degrees.
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -61,7 +62,7 @@ COMPOSED_TOLERANCE_DEG = 0.1
 # the core with the outputs shorted, so each of their sources is taken there as
 # a differential output current. The load deck adds the load inductor, tank
 # and mixer, whose sources are taken there across the load.
-INPUT_BLOCKS = ("xbalun", "xmatch", "xatten", "rmode")
+INPUT_BLOCKS = ("xbalun", "xmatch", "xatten", "rmode", "rpd")
 CORE_BLOCKS = ("xcore", "xldeg", "xbias")
 LOAD_BLOCKS = ("xlload", "xtank", "xmixer")
 
@@ -104,8 +105,10 @@ def run_deck(name, deck, folder, outputs, header=None, netlist=None):
     path = folder / f"{name}.sp"
     path.write_text(prepare(deck, header, netlist))
     print(f"modelbench: running {name}", file=sys.stderr)
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", path.name, "-o", f"{name}.log"], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    print(f"modelbench: {name} took {time.monotonic() - start:.1f} s", file=sys.stderr)
     log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").exists() else ""
     errors = [line for line in log.splitlines()
               if re.search(r"\berror\b|timestep too small|aborted", line, re.IGNORECASE)]
@@ -334,6 +337,11 @@ def voltage_gain_db(outp, outn):
     return db(np.abs(outp - outn) / 0.5)
 
 
+def reflection_db(port):
+    """S11 (dB) from the port voltage behind 50 ohm and a 1 V EMF."""
+    return db(np.abs(2 * np.asarray(port) - 1))
+
+
 # the bench
 
 def noise_at(path, counted, skipped=()):
@@ -376,19 +384,33 @@ def core_parameters(folder):
         drives.append([complex(values[index]) for values in columns])
     matrix = transconductance_matrix(drives)
     amplitude, phase = imbalance(drives[0][2], drives[0][3])
-    operating = read_setup(folder / "core_op.txt", ["idd", "vbias"])
+    operating = read_setup(folder / "core_op.txt", ["idd", "vbias", "idd_off", "vclamp"])
+    if not operating["vclamp"] > 0 or operating["idd_off"] < 0:
+        raise MeasureError(f"with pd high the reference sits at {operating['vclamp']:.4g} V "
+                           f"and the supply draws {operating['idd_off']:.4g} A")
     return {"gm": float(abs(matrix[0, 0])), "matrix": matrix, "core_imbalance_db": amplitude,
             "core_imbalance_deg": phase, "gm_common": float(abs(matrix[1, 1])),
-            "idd": operating["idd"], "vbias": operating["vbias"]}
+            "idd": operating["idd"], "vbias": operating["vbias"],
+            "idd_off": operating["idd_off"], "vclamp": operating["vclamp"]}
 
 
-def load_parameters(folder, mode):
+def off_input(folder):
+    """Series R-L-C of the input with pd high, and its impedance at 2.45 GHz."""
+    path = folder / "input_off.txt"
+    frequency, (port,) = read_ac(path, ["v(rfin)"])
+    index = at_frequency(frequency, port)
+    impedance = SOURCE_OHMS * port / (1 - port)
+    rin, lin, cin = series_rlc(frequency, impedance)
+    return {"rin": rin, "lin": lin, "cin": cin, "zin": complex(impedance[index])}
+
+
+def load_impedances(folder, mode):
+    """Tank and common-mode load of one mode, or of the off state."""
     path = folder / f"load_{mode}.txt"
     frequency, (outp, outn) = read_ac(path, ["v(outp)", "v(outn)"])
     index = at_frequency(frequency, outp)
     rt, lt, ct = parallel_rlc(frequency, outp - outn)
     impedance = (outp - outn)[index]
-    power = noise_at(folder / f"load_noise_{mode}.raw", LOAD_BLOCKS, INPUT_BLOCKS + CORE_BLOCKS)
 
     # Half of the 1 A common-mode current enters each output, so the
     # outputs' mean voltage is the common-mode impedance.
@@ -398,9 +420,15 @@ def load_parameters(folder, mode):
         raise MeasureError("the load's two drives were swept at other frequencies")
     common = (common_p + common_n) / 2
     rcm, lcm, ccm = shunted_rl(frequency, common)
-    return {"rt": rt, "lt": lt, "ct": ct, "zt": impedance, "rcm": rcm, "lcm": lcm, "ccm": ccm,
-            "zcm": complex(common[index]),
-            "in_load": math.sqrt(power) / abs(impedance)}
+    return {"rt": rt, "lt": lt, "ct": ct, "zt": complex(impedance), "rcm": rcm, "lcm": lcm,
+            "ccm": ccm, "zcm": complex(common[index])}
+
+
+def load_parameters(folder, mode):
+    load = load_impedances(folder, mode)
+    power = noise_at(folder / f"load_noise_{mode}.raw", LOAD_BLOCKS, INPUT_BLOCKS + CORE_BLOCKS)
+    load["in_load"] = math.sqrt(power) / abs(load["zt"])
+    return load
 
 
 def sweep_fit(folder, mode):
@@ -486,16 +514,17 @@ def bench(folder, header, netlist):
 
     # block simulations
     run_deck("input", benches / "model_input.sp", folder,
-             ["input_hg.txt", "input_lg.txt", "input_noise_hg.raw", "input_noise_lg.raw"],
+             ["input_hg.txt", "input_lg.txt", "input_noise_hg.raw", "input_noise_lg.raw",
+              "input_off.txt"],
              header, netlist)
     run_deck("core", benches / "model_core.sp", folder,
              ["core.txt", "core_common.txt", "core_op.txt"], header, netlist)
     run_deck("load", benches / "model_load.sp", folder,
              ["load_hg.txt", "load_lg.txt", "load_common_hg.txt", "load_common_lg.txt",
-              "load_noise_hg.raw", "load_noise_lg.raw"],
+              "load_noise_hg.raw", "load_noise_lg.raw", "load_off.txt", "load_common_off.txt"],
              header, netlist)
     run_deck("chain", benches / "model_chain.sp", folder,
-             ["chain_hg.txt", "chain_lg.txt", "chain_noise.txt"], header, netlist)
+             ["chain_hg.txt", "chain_lg.txt", "chain_noise.txt", "chain_off.txt"], header, netlist)
     for mode in MODES:
         levels = [f".param gain_lo_level={1 if mode == 'lg' else 0}"]
         levels += [f".param emf{k + 1}={emf_of(dbm):.9g}" for k, dbm in enumerate(SWEEP_DBM[mode])]
@@ -513,6 +542,19 @@ def bench(folder, header, netlist):
     figures = {"gm_ms": 1e3 * core["gm"], "gm_common_ms": 1e3 * core["gm_common"],
                "core_imbalance_db": core["core_imbalance_db"],
                "core_imbalance_deg": core["core_imbalance_deg"], "idd_ma": 1e3 * core["idd"]}
+
+    # the off state
+    off = off_input(folder)
+    off_load = load_impedances(folder, "off")
+    parameters.update({
+        "rin_off": off["rin"], "lin_off": off["lin"], "cin_off": off["cin"],
+        "rt_off": off_load["rt"], "lt_off": off_load["lt"], "ct_off": off_load["ct"],
+        "rcm_off": off_load["rcm"], "lcm_off": off_load["lcm"], "ccm_off": off_load["ccm"],
+        "idd_off": core["idd_off"], "vclamp": core["vclamp"],
+    })
+    figures.update({"rin_off_ohm": off["rin"], "lin_off_nh": 1e9 * off["lin"],
+                    "cin_off_pf": 1e12 * off["cin"], "rt_off_ohm": off_load["rt"],
+                    "idd_off_na": 1e9 * core["idd_off"], "vclamp_mv": 1e3 * core["vclamp"]})
     inputs = {}
     for mode in MODES:
         block = input_parameters(folder, mode)
@@ -556,7 +598,8 @@ def bench(folder, header, netlist):
 
     # small signal of the model
     run_deck("model_small", benches / "model_small.sp", folder,
-             ["model_hg.txt", "model_lg.txt", "model_noise_hg.txt", "model_noise_lg.txt"])
+             ["model_hg.txt", "model_lg.txt", "model_noise_hg.txt", "model_noise_lg.txt",
+              "model_off.txt"])
     model_noise = {}
     for mode in MODES:
         chain_frequency, (outp, outn, chip_vss) = read_ac(
@@ -598,6 +641,23 @@ def bench(folder, header, netlist):
         if abs(nf_model[index] - figures[f"nf_composed_{mode}_db"]) > COMPOSED_TOLERANCE_DB:
             raise BenchError(f"the model's {mode} noise figure {nf_model[index]:.3f} dB differs from "
                              f"its blocks' {figures[f'nf_composed_{mode}_db']:.3f} dB")
+
+    # gain and match with pd high, the model's against the transistors'
+    chain_frequency, (chain_port, outp, outn) = read_ac(
+        folder / "chain_off.txt", ["v(rfin)", "v(outp)", "v(outn)"])
+    model_frequency, (model_port, model_p, model_n) = read_ac(
+        folder / "model_off.txt", ["v(rfin)", "v(outp)", "v(outn)"])
+    if not np.allclose(chain_frequency, model_frequency):
+        raise MeasureError("the model and the transistors were swept at other frequencies with pd high")
+    index = at_frequency(chain_frequency, chain_port)
+    figures["model_gain_off_db"] = float(voltage_gain_db(model_p[index], model_n[index]))
+    figures["chain_gain_off_db"] = float(voltage_gain_db(outp[index], outn[index]))
+    figures["model_s11_off_db"] = float(reflection_db(model_port[index]))
+    figures["chain_s11_off_db"] = float(reflection_db(chain_port[index]))
+    s11_off_composed = float(reflection_db(off["zin"] / (off["zin"] + SOURCE_OHMS)))
+    if abs(figures["model_s11_off_db"] - s11_off_composed) > COMPOSED_TOLERANCE_DB:
+        raise BenchError(f"the model's S11 with pd high {figures['model_s11_off_db']:.3f} dB differs "
+                         f"from its off network's {s11_off_composed:.3f} dB")
 
     # the chain's noise figure beside the model's, read by no row
     path = folder / "chain_noise.txt"

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
-    inout rfin, outp, outn, ibias, gain_lo, vdd, vss;
-    electrical rfin, outp, outn, ibias, gain_lo, vdd, vss;
+module lunba_lna(rfin, outp, outn, ibias, gain_lo, pd, vdd, vss);
+    inout rfin, outp, outn, ibias, gain_lo, pd, vdd, vss;
+    electrical rfin, outp, outn, ibias, gain_lo, pd, vdd, vss;
 
     // Inductor currents, the input capacitor's voltage and the input noise
     // are held on internal nodes at 1 V per A (gyrators) or 1 V per V.
@@ -24,6 +24,11 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
     parameter real lin_lg = 2e-9 from (0:inf);
     parameter real cin_hg = 1 / (4 * `M_PI * `M_PI * fref * fref * lin_hg) from (0:inf);
     parameter real cin_lg = 1 / (4 * `M_PI * `M_PI * fref * fref * lin_lg) from (0:inf);
+
+    // input with pd high: the core off and both attenuator arms closed
+    parameter real rin_off = 20 from (0:inf);
+    parameter real lin_off = 1e-9 from (0:inf);
+    parameter real cin_off = 2.5e-12 from (0:inf);
 
     // noise: the input network's in series with the source, the core's and
     // the load's as differential output currents
@@ -54,6 +59,9 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
     parameter real lt_lg = 1.5e-9 from (0:inf);
     parameter real ct_hg = 1 / (4 * `M_PI * `M_PI * fref * fref * lt_hg) from (0:inf);
     parameter real ct_lg = 1 / (4 * `M_PI * `M_PI * fref * fref * lt_lg) from (0:inf);
+    parameter real rt_off = 80 from (0:inf);
+    parameter real lt_off = 1.5e-9 from (0:inf);
+    parameter real ct_off = 1 / (4 * `M_PI * `M_PI * fref * fref * lt_off) from (0:inf);
 
     // common-mode load from the outputs' midpoint to vdd, a series R-L
     // with a capacitor across it
@@ -63,12 +71,17 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
     parameter real lcm_lg = 0.2e-9 from (0:inf);
     parameter real ccm_hg = 0.2e-12 from [0:inf);
     parameter real ccm_lg = 0.2e-12 from [0:inf);
+    parameter real rcm_off = 1 from (0:inf);
+    parameter real lcm_off = 0.2e-9 from (0:inf);
+    parameter real ccm_off = 0.2e-12 from [0:inf);
 
-    // supply and reference
+    // supply and reference, on and with pd high
     parameter real idd = 8.5e-3;
     parameter real vbias = 0.65 from (0:inf);
+    parameter real idd_off = 5e-9 from [0:inf);
+    parameter real vclamp = 6e-3 from (0:inf);
 
-    real s;
+    real s, off, g;
     real rin, lin, cin, ain, c3, imb_db, imb_deg, rt, lt, ct, rcm, lcm, ccm, en, in_core, in_load;
     real vcm, vx, vg, i, di, rho, phi, denominator, kx, ky, ic;
 
@@ -92,6 +105,21 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
         in_core = (1 - s) * in_core_hg + s * in_core_lg;
         in_load = (1 - s) * in_load_hg + s * in_load_lg;
 
+        // Blend in the off state over either mode, because pd closes both
+        // attenuator arms whatever gain_lo is.
+        off = 1 / (1 + exp(-(V(pd, vss) - vsel * V(vdd, vss)) / wsel));
+        rin = (1 - off) * rin + off * rin_off;
+        lin = (1 - off) * lin + off * lin_off;
+        cin = (1 - off) * cin + off * cin_off;
+        rt = (1 - off) * rt + off * rt_off;
+        lt = (1 - off) * lt + off * lt_off;
+        ct = (1 - off) * ct + off * ct_off;
+        rcm = (1 - off) * rcm + off * rcm_off;
+        lcm = (1 - off) * lcm + off * lcm_off;
+        ccm = (1 - off) * ccm + off * ccm_off;
+        g = (1 - off) * gm;
+        in_core = (1 - off) * in_core;
+
         // input noise voltage in series with rfin
         I(input_noise) <+ V(input_noise);
         I(input_noise) <+ white_noise(en * en, "input");
@@ -104,11 +132,11 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
 
         // core current, positive vg pulls outp down
         vg = ain * vx;
-        i = gm * (vg + c3 * vg * vg * vg);
+        i = g * (vg + c3 * vg * vg * vg);
         di = ddt(i) / (2 * `M_PI * fref);
 
         // Put the imbalance into the common mode, so that the differential
-        // current stays gm times the gate voltage. With r the ratio of the
+        // current stays g times the gate voltage. With r the ratio of the
         // outp current to the inverted outn current at fref, each side carries
         // i(r-1)/(r+1) more, split into an in-phase and a quadrature part. A
         // positive imb_deg makes the outp current lead the inverted outn one.
@@ -136,8 +164,8 @@ module lunba_lna(rfin, outp, outn, ibias, gain_lo, vdd, vss);
         I(outn, vdd) <+ (V(common_current) + ddt(ccm * vcm)) / 2;
         I(common_current) <+ vcm - rcm * V(common_current) - ddt(lcm * V(common_current));
 
-        // supply current and reference sink
-        I(vdd, vss) <+ idd;
-        I(ibias, vss) <+ 100e-6 * V(ibias, vss) / vbias;
+        // supply current and reference sink, the clamp with pd high
+        I(vdd, vss) <+ (1 - off) * idd + off * idd_off;
+        I(ibias, vss) <+ 100e-6 * V(ibias, vss) / ((1 - off) * vbias + off * vclamp);
     end
 endmodule

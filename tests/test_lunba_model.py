@@ -40,12 +40,23 @@ PARAMETERS = {
     "in_load_hg": 3e-12, "in_load_lg": 5e-12,
     "idd": 7.3e-3,
     "vbias": 0.71,
+    "rin_off": 22.0, "lin_off": 0.95e-9, "cin_off": 2.4e-12,
+    "rt_off": 81.0, "lt_off": 3.7e-9, "ct_off": 1.36e-12,
+    "rcm_off": 0.77, "lcm_off": 0.2e-9, "ccm_off": 0.34e-12,
+    "idd_off": 4e-9,
+    "vclamp": 6.2e-3,
 }
 MODES = {"hg": 0.0, "lg": VDD}
+PD = {"on": 0.0, "off": VDD}
 
 
 def per_mode(parameters, name, mode):
     return parameters[f"{name}_{mode}"]
+
+
+def off_weight(pd):
+    """Weight of the off state at a pd voltage, the model's own logistic."""
+    return 1 / (1 + math.exp(-(pd - 0.5 * VDD) / 0.03))
 
 
 def input_impedance(parameters, mode):
@@ -129,15 +140,17 @@ def echo(*names):
     return "\n".join(f'echo "{name} = $&{name}"' for name in names)
 
 
-def instance(mode, rfin="rfin", model="lna", suffix=""):
+def instance(mode, rfin="rfin", model="lna", suffix="", pd="on"):
     return (f"Vmode{suffix} gain_lo{suffix} 0 {MODES[mode]}\n"
+            f"Vpd{suffix} pd{suffix} 0 {PD[pd]}\n"
             f"Iref{suffix} 0 ibias{suffix} 100u\n"
-            f"N1{suffix} {rfin} outp{suffix} outn{suffix} ibias{suffix} gain_lo{suffix} vdd 0 {model}\n")
+            f"N1{suffix} {rfin} outp{suffix} outn{suffix} ibias{suffix} gain_lo{suffix} pd{suffix} "
+            f"vdd 0 {model}\n")
 
 
-def ac_circuit(parameters, mode):
+def ac_circuit(parameters, mode, pd="on"):
     return (f"Vsrc src 0 dc 0 ac 1\nRsrc src sense 50 noisy=0\nVsense sense rfin 0\n"
-            f"Vdd vdd 0 {VDD}\n{instance(mode)}{model_card(parameters)}"
+            f"Vdd vdd 0 {VDD}\n{instance(mode, pd=pd)}{model_card(parameters)}"
             f".ac lin 1 {FREF} {FREF}\n")
 
 
@@ -183,6 +196,40 @@ def test_ac_gain_and_input_impedance(library, tmp_path, mode):
     measured = complex(values["zin_re"], values["zin_im"])
     print(f"zin {measured:.3f} ohm, expected {zin:.3f} ohm")
     assert abs(measured - zin) / abs(zin) < 1e-3
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_power_down(library, tmp_path, mode):
+    print(f"ac at {FREF / 1e9} GHz with pd high, gain_lo {MODES[mode]} V")
+    circuit = ac_circuit(PARAMETERS, mode, pd="off") + "Itest outn outp dc 0 ac 0\n"
+
+    # the port first, then a 1 A test current across the outputs with the source off
+    control = ("run\nlet gain = mag(v(outp,outn))/0.5\n"
+               "let zin = v(rfin)/i(vsense)\nlet zin_re = real(zin)\nlet zin_im = imag(zin)\n"
+               + echo("gain", "zin_re", "zin_im")
+               + "\nalter @vsrc[acmag]=0\nalter @itest[acmag]=1\nrun\n"
+               "let ztank_re = real(v(outp,outn))\nlet ztank_im = imag(v(outp,outn))\n"
+               + echo("ztank_re", "ztank_im"))
+    values = run_deck(tmp_path, f"pd_{mode}", library, circuit, control,
+                      ["gain", "zin_re", "zin_im", "ztank_re", "ztank_im"])
+
+    # Only the logistic's residue of the transconductance is left.
+    zin = input_impedance(PARAMETERS, mode)
+    on_gain = (per_mode(PARAMETERS, "ain", mode) * PARAMETERS["gm"]
+               * abs(tank_impedance(PARAMETERS, mode) * 2 * zin / (zin + 50)))
+    print(f"gain {20 * math.log10(values['gain']):.1f} dB against {20 * math.log10(on_gain):.1f} dB "
+          f"with the core on")
+    assert values["gain"] < 1e-6 * on_gain
+
+    # the off network at the input and across the outputs
+    zin = input_impedance(PARAMETERS, "off")
+    measured = complex(values["zin_re"], values["zin_im"])
+    print(f"zin {measured:.3f} ohm, expected {zin:.3f} ohm")
+    assert abs(measured - zin) / abs(zin) < 1e-3
+    tank = complex(values["ztank_re"], values["ztank_im"])
+    expected = tank_impedance(PARAMETERS, "off")
+    print(f"tank {tank:.3f} ohm, expected {expected:.3f} ohm")
+    assert abs(tank - expected) / abs(expected) < 1e-3
 
 
 def test_modes_differ():
@@ -307,14 +354,24 @@ def test_compression_and_expansion(library, tmp_path):
         assert (ratio < 1) == (c3 < 0)
 
 
-def test_dc_operating_point(library, tmp_path):
-    print("operating point")
-    circuit = (f"Vsrc rfin 0 0\nVdd vdd 0 {VDD}\n{instance('hg')}{model_card(PARAMETERS)}")
+@pytest.mark.parametrize("pd", PD)
+def test_dc_operating_point(library, tmp_path, pd):
+    print(f"operating point, pd {PD[pd]} V")
+    circuit = (f"Vsrc rfin 0 0\nVdd vdd 0 {VDD}\n{instance('hg', pd=pd)}{model_card(PARAMETERS)}")
     control = ("op\nlet out_p = v(outp)\nlet out_n = v(outn)\nlet bias = v(ibias)\n"
                "let supply = -i(vdd)\n" + echo("out_p", "out_n", "bias", "supply"))
-    values = run_deck(tmp_path, "dc", library, circuit, control, ["out_p", "out_n", "bias", "supply"])
+    values = run_deck(tmp_path, f"dc_{pd}", library, circuit, control,
+                      ["out_p", "out_n", "bias", "supply"])
     print(values)
     assert abs(values["out_p"] - VDD) < 1e-9
     assert abs(values["out_n"] - VDD) < 1e-9
-    assert abs(values["bias"] / PARAMETERS["vbias"] - 1) < 1e-6
-    assert abs(values["supply"] / PARAMETERS["idd"] - 1) < 1e-6
+
+    # The reference sink and the supply follow pd through the same logistic.
+    off = off_weight(PD[pd])
+    bias = (1 - off) * PARAMETERS["vbias"] + off * PARAMETERS["vclamp"]
+    supply = (1 - off) * PARAMETERS["idd"] + off * PARAMETERS["idd_off"]
+    assert abs(values["bias"] / bias - 1) < 1e-6
+    assert abs(values["supply"] / supply - 1) < 1e-6
+    if pd == "off":
+        assert values["bias"] < 0.01
+        assert values["supply"] < 1e-6

@@ -1,6 +1,7 @@
 # Model bench tests
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +27,19 @@ def jittered_time(stop, step, seed=3):
 
 def write_table(path, columns):
     synthetic.write_table(path, columns, digits=10)
+
+
+def write_ac(path, columns):
+    """An ac table as wrdata writes it, each complex vector as two columns of its name."""
+    names = ["frequency"]
+    values = [FREQUENCIES]
+    for name, vector in columns.items():
+        names += [name, name]
+        values += [np.real(vector), np.imag(vector)]
+    rows = np.column_stack(values)
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 # block fits
@@ -247,6 +261,74 @@ def test_transconductance_matrix_needs_two_modes():
         modelbench.transconductance_matrix([(0.5, -0.5, 0.01, -0.01)])
 
 
+# the off state
+
+def test_off_input_recovers_the_off_network(tmp_path):
+    print("series R-L-C of the input with pd high, from the port voltage behind 50 ohm")
+    resistance, inductance, capacitance = 22.3, 0.99e-9, 2.41e-12
+    impedance = resistance + 1j * (OMEGA * inductance - 1 / (OMEGA * capacitance))
+    write_ac(tmp_path / "input_off.txt", {"v(rfin)": impedance / (impedance + 50),
+                                          "v(gp)": 0.2 * np.ones(3), "v(gn)": -0.2 * np.ones(3)})
+    off = modelbench.off_input(tmp_path)
+    assert (off["rin"], off["lin"], off["cin"]) == pytest.approx(
+        (resistance, inductance, capacitance), rel=1e-6)
+    assert off["zin"] == pytest.approx(impedance[1], rel=1e-9)
+
+    # no run with pd high
+    (tmp_path / "input_off.txt").unlink()
+    with pytest.raises(MeasureError):
+        modelbench.off_input(tmp_path)
+
+
+def test_off_load_recovers_the_tank_and_common_load(tmp_path):
+    print("tank and common-mode load with pd high, from the two test currents")
+    rt, lt, ct = 81.3, 3.72e-9, 1.356e-12
+    rcm, lcm, ccm = 0.77, 0.197e-9, 0.34e-12
+    tank = 1 / (1 / rt + 1j * (OMEGA * ct - 1 / (OMEGA * lt)))
+    common = 1 / (1j * OMEGA * ccm + 1 / (rcm + 1j * OMEGA * lcm))
+    write_ac(tmp_path / "load_off.txt", {"v(outp)": tank / 2, "v(outn)": -tank / 2})
+    write_ac(tmp_path / "load_common_off.txt", {"v(outp)": common, "v(outn)": common})
+    load = modelbench.load_impedances(tmp_path, "off")
+    assert (load["rt"], load["lt"], load["ct"]) == pytest.approx((rt, lt, ct), rel=1e-6)
+    assert (load["rcm"], load["lcm"], load["ccm"]) == pytest.approx((rcm, lcm, ccm), rel=1e-6)
+    assert load["zt"] == pytest.approx(tank[1], rel=1e-9)
+    assert "in_load" not in load
+
+
+def write_core(folder, operating):
+    drives = {"core": (0.5, -0.5), "core_common": (0.5, 0.5)}
+    for name, (gate_p, gate_n) in drives.items():
+        current_p, current_n = core_currents(gate_p, gate_n)
+        write_ac(folder / f"{name}.txt", {"v(gp)": gate_p * np.ones(3), "v(gn)": gate_n * np.ones(3),
+                                         "i(vop)": current_p * np.ones(3),
+                                         "i(von)": current_n * np.ones(3)})
+    (folder / "core_op.txt").write_text(operating)
+
+
+def test_core_operating_points_on_and_off(tmp_path):
+    print("supply current and reference voltage, on and with pd high")
+    write_core(tmp_path, "idd = 0.00873\nvbias = 0.648\nidd_off = 3.99E-09\nvclamp = 0.00624\n")
+    core = modelbench.core_parameters(tmp_path)
+    assert (core["idd"], core["vbias"]) == pytest.approx((8.73e-3, 0.648))
+    assert (core["idd_off"], core["vclamp"]) == pytest.approx((3.99e-9, 6.24e-3))
+
+    # a run without the pd-high point, a clamp that does not hold and a supply that sources
+    for operating in ("idd = 0.00873\nvbias = 0.648\n",
+                      "idd = 0.00873\nvbias = 0.648\nidd_off = 4e-09\nvclamp = -0.001\n",
+                      "idd = 0.00873\nvbias = 0.648\nidd_off = -2e-09\nvclamp = 0.006\n"):
+        (tmp_path / "core_op.txt").write_text(operating)
+        with pytest.raises(MeasureError):
+            modelbench.core_parameters(tmp_path)
+
+
+def test_reflection_of_known_loads():
+    print("S11 of 25 ohm and of 50 ohm + j50 behind 50 ohm")
+    assert modelbench.reflection_db(np.array(25 / 75)) == pytest.approx(20 * math.log10(1 / 3))
+    load = 50 + 50j
+    assert modelbench.reflection_db(load / (load + 50)) == pytest.approx(
+        20 * math.log10(abs(50j / (100 + 50j))))
+
+
 def test_voltage_gain_refers_to_the_incident_voltage():
     print("gain over half the EMF")
     assert modelbench.voltage_gain_db(np.array(5.0), np.array(-5.0)) == pytest.approx(20 * math.log10(20))
@@ -367,11 +449,24 @@ def test_corner_supply_from_the_header(tmp_path):
 
 def test_parameter_card(tmp_path):
     path = tmp_path / "parameters.spice"
-    modelbench.write_parameters(path, {"gm": 0.021, "rin_hg": 41.8}, 1.2)
+    modelbench.write_parameters(path, {"gm": 0.021, "rin_hg": 41.8, "rin_off": 22.3,
+                                       "idd_off": 3.99e-9}, 1.2)
     text = path.read_text()
     assert ".param vdd=1.2" in text
     assert ".model lunba_model lunba_lna" in text
     assert "+ gm=0.021" in text and "+ rin_hg=41.8" in text
+    assert "+ rin_off=22.3" in text and "+ idd_off=3.99e-09" in text
+
+
+def test_parameters_are_the_model_parameters():
+    print("every parameter the bench writes is declared in the model")
+    declared = set(re.findall(r"^\s*parameter\s+real\s+(\w+)", modelbench.SOURCE.read_text(),
+                              re.MULTILINE))
+    written = {"gm", "idd", "vbias", "fref", "idd_off", "vclamp"}
+    for mode in modelbench.MODES + ("off",):
+        written |= {f"{name}_{mode}" for name in ("rin", "lin", "cin", "rt", "lt", "ct",
+                                                  "rcm", "lcm", "ccm")}
+    assert written <= declared
 
 
 def test_command_fails_without_its_inputs(tmp_path):
