@@ -6,7 +6,7 @@ CONFIG := signoff/lunba.toml
 BENCHES := ac noise sp tran tran_wire tran_stress power model
 CORNER ?= tt
 
-.PHONY: all setup passives passives-png passives-check model results test signoff layout layout-png extract crossings checks datasheet iip3-transistors em clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup passives passives-png passives-check model results test signoff layout layout-png extract crossings checks datasheet iip3-transistors em pad-capacitance clean $(addprefix sim-,$(BENCHES))
 
 all: results
 
@@ -64,6 +64,15 @@ crossings: passives extract
 	signoff sim signoff/lunba_core.toml core --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/core_ss_cold_high || status=1; \
 	signoff sim $(CONFIG) off --corner ff_cold --samples 0 --at temp=85 --at vdd=1.32 --out build/crossings/off_ff_hot_high || status=1; \
 	exit $$status
+
+# pad and ESD capacitance at rfin, added across the balun's primary port in a
+# copy of the generated netlists, outside CI
+PAD_CAPS ?= 150f,300f,450f
+pad-capacitance: passives extract model
+	rm -rf build/pad && mkdir -p build/pad
+	cp -r build/passives build/pad/passives
+	sed -i '/^\.subckt lunba_balun /a Cpad prim ref {pad_cap}' build/pad/passives/lunba_balun.spice
+	signoff sim $(CONFIG) $(BENCHES) off off_stress shutdown wakeup --samples 0 -D passives=build/pad/passives --at pad_cap=$(PAD_CAPS) --out build/pad/run
 
 # reference current cut and doubled, and gain_lo and pd toggled under a tone, outside CI
 checks: passives extract

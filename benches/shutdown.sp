@@ -28,14 +28,14 @@ Rpd pd_drive pd 1k
 Vtone src 0 sin(0 {emf} {tone})
 Rsource src rfin 50
 
-.option method=gear reltol=1e-4
+* The envelope is judged against its own on value, so trapezoidal steps at the
+* default tolerance serve, at a fifth of the time.
+.option method=trap
 
 .control
 set num_threads=1
 save v(src) v(outp) v(outn)
 
-* 20 ps (T/20) is fine enough for the envelope, which is judged against its
-* own on value
 tran 20p $&stop_s 0 20p
 
 * hand the waveforms to lunba.measure

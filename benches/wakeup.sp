@@ -27,15 +27,15 @@ Rpd pd_drive pd 1k
 Vtone src 0 sin(0 {emf} {tone})
 Rsource src rfin 50
 
-* The envelope is judged against its own final value, so the default
-* tolerance serves, and it halves the run time.
-.option method=gear
+* The envelope is judged against its own final value, so trapezoidal steps at
+* the default tolerance serve, at a ninth of the time. Gear steps at that
+* tolerance damp the tank and read the gain 5 dB low.
+.option method=trap
 
 .control
 set num_threads=1
 save v(src) v(outp) v(outn) v(xfix.ibias)
 
-* 40 ps (T/10) is fine enough for an envelope judged against its own final value
 tran 40p $&stop_s 0 40p
 
 * hand the waveforms to lunba.measure

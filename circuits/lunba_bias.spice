@@ -29,9 +29,8 @@ XCcg cg vss cap_cmim w=40u l=40u
 
 * feed the gate bias to the balun centre tap
 * About 2 kohm. Its noise and the replica's reach only the common mode, which
-* the centre-tap capacitors short. Power-up is set by the 100 uA reference
-* charging the centre tap's 38 pF and the gates, about 50 pF in all, which
-* settles nb 0.6 to 0.9 us after a fast supply ramp.
+* the centre-tap capacitors short. Power-up and wake-up are set by the 100 uA
+* reference charging the centre tap's 9.6 pF and the gates.
 XRfeed nb ct vss rppd w=0.5u l=3.5u
 
 * degenerate the sources' common mode
@@ -47,39 +46,39 @@ XRtail tail vss vss rppd w=45u l=1u
 XRrep nr vss vss rppd w=0.5u l=1u
 
 * decouple the centre tap through damping resistors
-* 4 x 9.6 pF, each behind about 110 ohm, so about 27 ohm against 38 pF. The
-* gates' common mode must sit on the core's own vss below the band, or the
-* vss bond wire turns into negative common-mode resistance near 0.6 GHz.
-* The resistors damp the resonance of the half-secondaries with the gate
-* capacitance (3.8 GHz), which a bare capacitor left at K_cm 0.73 with rfin
-* open and 0.93 with 0.5 nH wires.
-XRct1 ct ct1 vss rppd w=3u l=1u
-XCct1 ct1 vss cap_cmim w=80u l=80u
-XRct2 ct ct2 vss rppd w=3u l=1u
-XCct2 ct2 vss cap_cmim w=80u l=80u
-XRct3 ct ct3 vss rppd w=3u l=1u
-XCct3 ct3 vss cap_cmim w=80u l=80u
-XRct4 ct ct4 vss rppd w=3u l=1u
-XCct4 ct4 vss cap_cmim w=80u l=80u
+* 2 x 4.8 pF, each behind about 55 ohm, so 27 ohm against 9.6 pF on the
+* core's own vss. The resistors hold K_cm, 1.018 at ff_cold with them cut
+* to a hundredth against 1.037. A quarter of the former 38 pF keeps K_cm and
+* cm_ring_open within 0.003 and 0.17 of it and halves the wake-up, because
+* the reference charges this node from pd falling.
+XRct1 ct ct1 vss rppd w=6u l=1u
+XCct1 ct1 vss cap_cmim w=80u l=40u
+XRct2 ct ct2 vss rppd w=6u l=1u
+XCct2 ct2 vss cap_cmim w=80u l=40u
 
 * decouple the supply
-* 3 x 9.6 pF direct, for a low-impedance return of the core's common-mode
-* current in the band.
-XCdd1 vdd vss cap_cmim w=80u l=80u
-XCdd2 vdd vss cap_cmim w=80u l=80u
-XCdd3 vdd vss cap_cmim w=80u l=80u
+* 6 x 4.8 pF direct, the in-band return of the core's common-mode current
+* through the load's centre tap. The phase imbalance needs them, 3.7 deg at
+* ss_hot with them, 8.9 with half and 42 without. No other row does.
+XCdd1 vdd vss cap_cmim w=80u l=40u
+XCdd2 vdd vss cap_cmim w=80u l=40u
+XCdd3 vdd vss cap_cmim w=80u l=40u
+XCdd4 vdd vss cap_cmim w=80u l=40u
+XCdd5 vdd vss cap_cmim w=80u l=40u
+XCdd6 vdd vss cap_cmim w=80u l=40u
 
 * damp the bond-wire resonance
-* 4 x 9.6 pF, each through about 55 ohm, so about 14 ohm against 38 pF. The
-* supply and ground wires resonate with the direct capacitors near 0.7 GHz,
-* and undamped that resonance left the common-mode K near 0.1.
-XCdamp1 vdd damp1 cap_cmim w=80u l=80u
-XRdamp1 damp1 vss vss rppd w=3u l=0.5u
-XCdamp2 vdd damp2 cap_cmim w=80u l=80u
-XRdamp2 damp2 vss vss rppd w=3u l=0.5u
-XCdamp3 vdd damp3 cap_cmim w=80u l=80u
-XRdamp3 damp3 vss vss rppd w=3u l=0.5u
-XCdamp4 vdd damp4 cap_cmim w=80u l=80u
-XRdamp4 damp4 vss vss rppd w=3u l=0.5u
+* 4 x 4.8 pF, each through about 155 ohm, so 39 ohm against 19 pF. The
+* supply and ground wires ring with the direct capacitors, and cm_ring_open
+* reaches 0.56 at ss_hot with the resistors cut to a hundredth and 0.32
+* with the networks removed, against 0.08 with these.
+XCdamp1 vdd damp1 cap_cmim w=80u l=40u
+XRdamp1 damp1 vss vss rppd w=2.12u l=1u
+XCdamp2 vdd damp2 cap_cmim w=80u l=40u
+XRdamp2 damp2 vss vss rppd w=2.12u l=1u
+XCdamp3 vdd damp3 cap_cmim w=80u l=40u
+XRdamp3 damp3 vss vss rppd w=2.12u l=1u
+XCdamp4 vdd damp4 cap_cmim w=80u l=40u
+XRdamp4 damp4 vss vss rppd w=2.12u l=1u
 
 .ends lunba_bias

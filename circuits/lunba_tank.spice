@@ -13,9 +13,10 @@ XRloadp outp mid vss rppd w=4u l=4u
 XRloadn mid outn vss rppd w=4u l=4u
 
 * load the output common mode
-* 9.6 pF from the resistors' midpoint, a virtual ground for the signal,
-* puts 140 ohm on the outputs' common mode. Without it K_cm fell to 0.09
-* near 20 GHz with rfin open.
-XCmid mid vss cap_cmim w=80u l=80u
+* 2.4 pF from the resistors' midpoint, a virtual ground for the signal,
+* puts 140 ohm on the outputs' common mode from the band up. Without it K_cm
+* falls to -0.75 near 15 GHz at ff_cold, while a quarter of the former
+* 9.6 pF leaves the lowest K_cm and its case where they were.
+XCmid mid vss cap_cmim w=40u l=40u
 
 .ends lunba_tank

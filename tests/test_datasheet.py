@@ -25,10 +25,25 @@ def balun(tmp_path_factory):
     return folder
 
 
+# made-up printed figures of the mode table, lowest at ss_cold and highest at ff_cold
+MODE_OFFSETS = {"tt": 0.0, "ss_hot": 0.1, "ss_cold": -0.2, "ff_cold": 0.3, "ss_hot_rc_fast": 0.2}
+
+
+def write_mode_figures(run):
+    for cells in datasheet.MODE_CELLS.values():
+        for _, bench, name, _ in cells:
+            for corner, offset in MODE_OFFSETS.items():
+                log = run / "spec" / bench / corner / "post.log"
+                log.parent.mkdir(parents=True, exist_ok=True)
+                with open(log, "a") as handle:
+                    handle.write(f"{name} = {10 + offset:g}\n")
+
+
 @pytest.fixture
 def run(tmp_path):
     target = tmp_path / "run"
     shutil.copytree(CASE, target)
+    write_mode_figures(target)
     return target
 
 
@@ -70,6 +85,24 @@ def test_generates_every_file(run, balun, tmp_path):
     for key in ("il_min_db_27c", "il_min_db_85c"):
         print(f"{key} {numbers[key]:.2f} dB in the balun table")
         assert f"{numbers[key]:.2f} dB" in balun_text
+
+
+def test_mode_table(run, balun, tmp_path):
+    print("every mode figure at tt, lowest at ss_cold and highest at ff_cold")
+    out = tmp_path / "doc"
+    assert generate(run, out, balun).returncode == 0
+    text = (out / "datasheet_modes.rst").read_text()
+    assert text.splitlines()[0] == FIRST_LINE
+    assert text.count("9.8 ") == text.count("10.3 ") == sum(len(cells) for cells in datasheet.MODE_CELLS.values())
+    assert "(ss_cold)" in text and "(ff_cold)" in text
+
+
+def test_mode_table_needs_every_figure(run, balun, tmp_path):
+    print("a wake-up run that printed no figure fails")
+    (run / "spec" / "wakeup" / "ss_hot" / "post.log").write_text("measuring wakeup\n")
+    result = generate(run, tmp_path / "doc", balun)
+    assert result.returncode != 0
+    assert "no printed figure wakeup_ns" in result.stderr
 
 
 @pytest.mark.parametrize("order", ["as written", "reversed"])

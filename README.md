@@ -1,6 +1,6 @@
 # Lunba
 
-Lunba is a 2.45 GHz differential low-noise amplifier with an on-chip transformer balun at its input, built as hard IP on IHP SG13G2 for the receiver of a WLAN radio. A single-ended 50 ohm input is turned differential by the balun, amplified by a cascode common-source pair with inductive source degeneration and a tuned load, and delivered to the gates of a passive mixer's switch quad. A switched shunt attenuator gives a low-gain mode of at least 12 dB less gain. Every active device is an sg13_lv device at 1.2 V.
+Lunba is a 2.45 GHz differential low-noise amplifier with an on-chip transformer balun at its input, built as hard IP on IHP SG13G2 for the receiver of a WLAN radio. A single-ended 50 ohm input is turned differential by the balun, amplified by a cascode common-source pair with inductive source degeneration and a tuned load, and delivered to the gates of a passive mixer's switch quad. A switched shunt attenuator gives a low-gain mode of at least 12 dB less gain, and the pin pd powers the LNA down between receive slots of a time-division duplex radio. Every active device is an sg13_lv device at 1.2 V.
 
 The balun and both inductors are emitted by the project's own passive generator (`lunba/passives/`) as lumped models and drawn by it, from the same geometry, as GDS. It computes inductance by a Greenhouse segment sum, models the proximity-effect loss with a resistive ladder, follows the top metals' temperature coefficient and sheet-resistance corner, splits the substrate and inter-winding capacitance by half-winding, models the patterned ground shield under each coil with its resistance to vss, and judges the balun in mixed mode. The core of input devices, cascodes and replica is drawn by a klayout.db script in common-centroid form and simulated from its extracted netlist.
 
@@ -9,10 +9,11 @@ The balun and both inductors are emitted by the project's own passive generator 
 rfin ──┬── primary ═╗ ╔═ secondary ──┬─ gp ── M1p ── M2p ──┬──── outp ──► mixer gates
        │            ║ ║  ct ─Rfeed─┐ ├─ gn ── M1n ── M2n ──┼──── outn ──► mixer gates
       vss           ╚═╝  (Rct+Cct) │ │  Cex   sp│   sn│    │ lunba_tank (Ct, Rload, Cmid)
-                                   nb  lunba_match │     │  gates of M2 at vdd
+                                   nb  lunba_match │     │  gates of M2 on the cascode line cg
                                        lunba_ldeg (centre tap ── Rtail ── vss)
 ibias ──► M3 (one finger of M1, diode-connected, source on Rrep) = nb
 gain_lo ──► lunba_attenuator: one shunt arm across gp/gn, one across outp/outn
+pd ──► clamp nb to vss, cg to vss (else vdd), both attenuator arms closed
 ```
 
 ## Results
@@ -109,7 +110,8 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | rfin | input | 50 ohm single-ended RF input |
 | outp, outn | output | differential output to the mixer's switch gates |
 | ibias | input | 100 uA reference current, sunk by a diode-connected replica; sits at 0.65 V at tt and 0.74 V at ss_cold |
-| gain_lo | input | high selects the low-gain mode; a weak pull-down selects high gain when it floats |
+| gain_lo | input | high selects the low-gain mode; a pull-down of about 8.6 Mohm selects high gain when it floats |
+| pd | input | high powers the LNA down; a pull-down of about 8.6 Mohm leaves it on when it floats |
 | vdd, vss | supply | 1.2 V supply and ground |
 
 ## Open items
