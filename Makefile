@@ -62,7 +62,6 @@ crossings: passives extract
 	signoff sim crossings/lunba_crossings.toml $(BENCHES) --corner ss_metal_low,ff_metal_high,ff_rc_slow --samples 0 --out build/crossings/passives || status=1; \
 	signoff sim signoff/lunba_core.toml core --corner ff_cold --samples 0 --at temp=85 --at vdd=1.08 --out build/crossings/core_ff_hot_low || status=1; \
 	signoff sim signoff/lunba_core.toml core --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/core_ss_cold_high || status=1; \
-	signoff sim $(CONFIG) off --corner ff_cold --samples 0 --at temp=85 --at vdd=1.32 --out build/crossings/off_ff_hot_high || status=1; \
 	exit $$status
 
 # pad and ESD capacitance at rfin, added across the balun's primary port in a

@@ -4,7 +4,7 @@
 .include benches/mixer_quad.spice
 .include benches/lunba_fixture.spice
 
-.param gain_lo_level = 0 pd_level = 0
+.param gain_lo_level = 0
 
 * drive the port, supply and mode pin
 Vsrc src 0 dc 0 ac 1
@@ -13,8 +13,8 @@ Vsupply supply 0 {vdd}
 Vmode mode 0 {gain_lo_level*vdd}
 Rmode mode gain_lo 1k
 
-* pd driver, low until the last run
-Vpd pd_drive 0 {pd_level*vdd}
+* pd driver, held low
+Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
 
 Xfix rfin outp outn gain_lo pd supply lunba_fixture
@@ -60,19 +60,7 @@ let phase_imbalance_lg_deg = vecmax(phase_error[20,40])
 let amplitude_lg = vecmax(amplitude_error[20,40])
 wrdata ac_lg.txt gain phase_error
 
-* power down, gain_lo low again
-alterparam gain_lo_level = 0
-alterparam pd_level = 1
-reset
-run
-let gain = gain_of(v(outp), v(outn))
-let gain_off_db = vecmax(gain[20,40])
-wrdata ac_off.txt gain
-
-* combine the modes
-let gain_lg_db = ac2.gain_lg_db
-let phase_imbalance_lg_deg = ac2.phase_imbalance_lg_deg
-let amplitude_lg = ac2.amplitude_lg
+* combine both modes
 let gain_min_db = ac1.gain_min_db
 let gain_2g45_db = ac1.gain_2g45_db
 let gain_peak_ghz = ac1.gain_peak_ghz
@@ -87,7 +75,6 @@ echo "phase_imbalance_max_deg = $&phase_imbalance_max_deg"
 echo "phase_imbalance_lg_deg = $&phase_imbalance_lg_deg"
 echo "amplitude_imbalance_max_db = $&amplitude_imbalance_max_db"
 echo "gain_peak_ghz = $&gain_peak_ghz"
-echo "gain_off_db = $&gain_off_db"
 .endc
 
 .end

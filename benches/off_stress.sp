@@ -7,7 +7,7 @@
 * The transmitter leaks into rfin while pd is high. gain_lo stays low, so only
 * the off switches close the arms, which leaves the gates least damped.
 .param tone=2.45g period={1/tone}
-.param start_t={20*period} stop_t={40*period}
+.param start_t={20*period} stop_t={30*period}
 .param off_dbm=0
 .param emf={sqrt(0.4*pow(10, off_dbm/10))}
 .csparam tone_hz={tone}

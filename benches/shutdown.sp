@@ -6,9 +6,11 @@
 
 * events on whole periods of the tone
 * The tank settles for 20 periods, the on amplitude is read over the next 20,
-* then pd rises and the run goes on for 250 ns.
+* then pd rises and the run goes on for 100 ns. A shut-down slower than about
+* 80 ns leaves the outputs above the threshold at the end, which the
+* measurement refuses, so the row fails rather than passes.
 .param tone=2.45g period={1/tone}
-.param edge_t={40*period} stop_t={edge_t+250n}
+.param edge_t={40*period} stop_t={edge_t+100n}
 .param emf={sqrt(0.4*pow(10, -40/10))}
 .csparam tone_hz={tone}
 .csparam edge_s={edge_t}

@@ -42,6 +42,11 @@ Vport4 outp_port 0 dc 0 ac 1 portnum 4 z0 50
 Cblock5 outn outn_port 1u
 Vport5 outn_port 0 dc 0 ac 1 portnum 5 z0 50
 
+* KLU solves the seven-port sweeps a sixth faster than the default solver,
+* with K_cm alike to six digits at tt. It breaks .noise, so only this deck
+* uses it.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1156,6 +1156,249 @@ The runs add up to 20.6 minutes, against the target of 60, and no ngspice run ta
 
 **R22, a truer model.** The model's noise now comes from the blocks' .noise runs, the core's imbalance enters through its differential and common-mode transconductance, the outputs carry a common-mode load of their own, and the cubic term is fitted over the two-tone test's own range. The figures are under "Behavioural model" above. At tt the model's intercept is +3.75 dBm against the transistors' +3.96 dBm, and at ss_hot +4.51 against +4.18 dBm. model_agreement holds at every corner (0.061 to 0.172 dB), and the planted fault still fails it at every corner (1.69 to 2.10 dB).
 
+Power-down mode
+---------------
+
+The pin pd (active high) switches the LNA off while the radio transmits, without any logic cell. Three groups of devices act on it, and every one is an sg13_lv device at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Block
+     - Size
+     - Action with pd high
+   * - XMclamp, gate from pd through 10 kohm (XRclamp)
+     - lunba_bias
+     - 10 um / 0.13 um
+     - sinks the whole 100 uA reference at 5 to 9 mV, so M1 and M3 carry no current
+   * - XMcgon (pMOS from vdd) and XMcgoff (nMOS to vss), gates on pd, with XCcg (2.4 pF) on the line
+     - lunba_bias
+     - 4 um and 2 um
+     - take the cascode line cg from vdd to vss, so M2 turns off too and the stack leaks through two devices (R25)
+   * - XMipd and XMopd, beside each arm's switch, gates from pd through 9.8 kohm
+     - lunba_attenuator
+     - 30 um / 0.13 um each, half the arm's switch
+     - close both arms whatever gain_lo is, so the gates and the tank are damped
+   * - XRpull on pd and on gain_lo
+     - lunba_bias, lunba_attenuator
+     - rhigh 0.5 um x 200 um, 15 bends (about 8.6 Mohm at 27 C)
+     - hold a floating pin low, drawing 0.10 to 0.16 uA each when driven high at the five corners (R26)
+
+The cascode line's own decoupling made the common mode better, not worse. Before, the cascodes' gates sat on vdd, which rides on the supply bond wire. With the line decoupled to the core's vss, the lowest K_cm over the crossed cases rose from 1.0041 to 1.032 at ss_cold and cm_ring_open fell from 0.244 to 0.050 (``signoff sim signoff/lunba.toml sp tran_wire --corner ff_cold,ss_cold --samples 0`` on commit 8487bd4 against the same run on 0bbb2d6 with the crossed measurement).
+
+Every bench ties pd low through 1 kohm from a source, as gain_lo is tied. The off rows come from their own benches (run of ``signoff run signoff/lunba.toml`` on commit 7ce3e37, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - tt
+     - Worst
+     - Limit
+   * - off_current: supply, pd and gain_lo pins driven high, reference excluded
+     - off (operating point)
+     - 0.24 uA
+     - 0.32 uA (ff_cold)
+     - 1 uA
+   * - off_current_hot: the same at ff, 85 C and 1.32 V
+     - off
+     - 0.71 uA
+     - 0.71 uA
+     - 1 uA
+   * - off_bias: nb with the reference on
+     - off
+     - 6.3 mV
+     - 8.7 mV (ss_hot_rc_fast)
+     - 50 mV
+   * - wakeup: pd falling to the gain within 0.5 dB of its final value, -40 dBm
+     - wakeup
+     - 317 ns
+     - 389 ns (ss_cold)
+     - 2000 ns
+   * - shutdown: pd rising to the outputs 30 dB under their on amplitude, -40 dBm
+     - shutdown
+     - 2.9 ns
+     - 4.3 ns (ss_hot)
+     - 200 ns
+   * - gain_off: highest gain from 2.40 to 2.50 GHz with pd high
+     - ac
+     - -54.0 dB
+     - -51.5 dB (ff_cold)
+     - -10 dB
+   * - off_gate_rating, off_drain_rating: peaks with pd high under 0 dBm
+     - off_stress
+     - 1.25 V, 1.24 V
+     - 1.36 V, 1.37 V (ff_cold)
+     - 1.65 V
+   * - off_junction_rating
+     - off_stress
+     - -0.071 V
+     - -0.078 V (ss_cold)
+     - -0.5 V
+
+Most of the off current is the two pull-downs. The supply itself draws 1.3 to 5.3 nA at the five corners and 0.25 uA at ff, 85 C and 1.32 V, where the pins draw 0.22 and 0.24 uA. The goal of 0.2 uA is met at ss_hot and ss_cold only. With pd high and 0 dBm at rfin the gates swing 0.39 V differential at tt, and S11 with pd high is -8.0 dB at tt (sp bench, printed only, s11_off_max_db). The shut-down is the attenuator's arms closing and the cascode line falling, a few nanoseconds. The wake-up is the reference charging nb and the centre tap, whose decoupling is now 9.6 pF (see below), so the 0.5 us goal is met at every corner.
+
+``make checks`` toggles pd twice under a -22 dBm tone at tt (``longruns/lunba_checks.toml``, bench pd_toggle): 102 ns off, then 1.22 us on, twice. On commit 7ce3e37 the gain was 20.649 dB before the first edge and 20.648 dB late in each return, so it came back within 0.001 dB. Over the whole run the largest oxide voltage was 1.558 V, the largest channel voltage 1.245 V and the lowest junction -0.359 V, all within the ratings. The run took about 16 minutes.
+
+The shut-down and wake-up benches use trapezoidal steps at the default tolerance, because each judges its envelope against its own on or final value. Trapezoidal steps warp the tank's resonance a little, so the wake-up bench reads the settled gain within 0.7 dB of the tran bench (20.74 against 20.68 dB at tt, 19.59 against 20.30 dB at ss_cold), which moves the wake-up time little because it is judged against its own final value.
+
+The planted fault ``tests/faults/clamp_gate_on_vss.patch`` leaves the clamp's gate on vss. Because pd also turns the cascodes off, only M2's own leakage then reaches the supply, 9.2 nA at tt against 4.0 nA as built, and off_current stays under 1 uA at the five corners. The row off_current_hot catches it (1.03 uA against 0.71 uA at ff, 85 C and 1.32 V), and off_bias catches it at every corner (nb 623 to 679 mV), so the configuration lists one fault for each.
+
+Damping and decoupling networks
+-------------------------------
+
+The networks of lunba_bias and the tank's Cmid were sized again for the rows they serve (R30), on the circuit with the cascode line. Each variant below ran ``signoff sim signoff/lunba.toml sp tran tran_wire power ac --samples 0`` on a copy of the circuits (``-D circuits=``). The figures are the worst of ff_cold, ss_cold and ss_hot: K_cm over the crossed cases, cm_ring, cm_ring_open, the power-up settling and the nominal phase imbalance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - K_cm
+     - cm_ring
+     - cm_ring_open
+     - bias_settle (ns)
+     - phase imbalance (deg)
+   * - as built (4 x 9.6 pF centre tap, 3 x 9.6 pF direct, 4 x 9.6 pF damped)
+     - 1.0322
+     - 0.013
+     - 0.065
+     - 851
+     - 3.65
+   * - direct supply capacitors removed
+     - 1.0772
+     - 0.030
+     - 0.152
+     - 851
+     - 41.6
+   * - direct supply capacitors halved
+     - 1.0311
+     - 0.015
+     - 0.060
+     - 851
+     - 8.89
+   * - supply damping networks removed
+     - 1.0318
+     - 0.266
+     - 0.322
+     - 851
+     - 3.00
+   * - supply damping resistors cut to a hundredth
+     - 1.0336
+     - 0.437
+     - 0.563
+     - 851
+     - 1.40
+   * - supply damping halved
+     - 1.0321
+     - 0.041
+     - 0.080
+     - 851
+     - 3.46
+   * - centre-tap resistors cut to a hundredth
+     - 1.0180
+     - 0.010
+     - 0.144
+     - 853
+     - 2.41
+   * - centre tap at a quarter, same resistance
+     - 1.0320
+     - 0.014
+     - 0.226
+     - 422
+     - 3.65
+   * - chosen, with Cmid at a quarter
+     - 1.0317
+     - 0.084
+     - 0.231
+     - 422
+     - 3.26
+
+The direct capacitors serve the phase imbalance through the load's centre tap and keep their 28.8 pF. The supply damping serves both ring rows and keeps half its capacitance. The centre tap's resistors hold K_cm, while its capacitance holds little, so a quarter of it remains and the wake-up and power-up halve. Cmid serves K_cm (without it K_cm falls to -0.75 near 15 GHz, from the study on the circuit before the cascode line), and a quarter of it changes no figure. Every capacitor is now a 4.8 pF (80 x 40 um) or 2.4 pF unit, under the kit's largest MIM cell of 8 pF. The MIM area of lunba_bias and the tank falls from 76,800 um2 to 41,600 um2.
+
+Pad and ESD capacitance at rfin
+-------------------------------
+
+PAD_RESULT
+
+Changes of the worst figures
+----------------------------
+
+The power-down devices, the cascode line, the resized networks and the crossed K_cm moved the worst figures of the sign-off run as below (run of commit 4cf2cab before, 7ce3e37 after, both on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - gain (dB)
+     - 15.633
+     - 15.778
+   * - function (dB)
+     - 16.461
+     - 16.591
+   * - noise_figure (dB)
+     - 4.5701
+     - 4.5963
+   * - s11 (dB)
+     - -11.55
+     - -11.578
+   * - phase_imbalance (deg)
+     - 3.6621
+     - 3.3513
+   * - compression (dB)
+     - 0.02612
+     - 0.025978
+   * - iip3 (dBm, model)
+     - 3.1926
+     - 3.1996
+   * - power (mW, tt)
+     - 10.582
+     - 10.582
+   * - stability
+     - 32.129
+     - 37.135
+   * - model_agreement (dB)
+     - 0.17164
+     - 0.18197
+   * - gain_step (dB)
+     - 13.477
+     - 13.601
+   * - stability_cm (now over the crossed cases)
+     - 1.0084
+     - 1.0317
+   * - stability_cm_mismatch
+     - 1.0083
+     - 1.0313
+   * - gain_wire (dB)
+     - 16.698
+     - 16.832
+   * - gate_rating (V)
+     - 1.4276
+     - 1.4469
+   * - drain_rating (V)
+     - 1.132
+     - 1.3252
+   * - junction_rating (V)
+     - -0.46955
+     - -0.45745
+   * - cm_ring
+     - 0.013628
+     - 0.083722
+   * - cm_ring_open
+     - 0.28355
+     - 0.23078
+   * - mode_settle (ns)
+     - 3.2031
+     - 3.3256
+   * - bias_settle (ns)
+     - 850.54
+     - 421.62
+
+The drain rating's new peak is the cascode line's nMOS, which holds the whole supply across its channel while the LNA is on (1.33 V at ff_cold).
+
 Design failures
 ---------------
 
@@ -1232,6 +1475,12 @@ Design failures
 **Capacitances matched by coordinates.** The inter-ring capacitance paired each piece with the piece one ring inward by scaling its coordinates, which found no partner once the crossover columns split the pieces. It now couples parallel runs over their common length.
 
 **Shield area.** The model took 80% of the footprint for the strips, the ratio of strip to pitch, while the drawn strips, stopped a slot short of the diagonals, cover 76% of the inductors' footprints and 78% of the balun's. The model now sums the drawn strips.
+
+**Pull-downs of 2 Mohm.** Two 2 Mohm pull-downs on pd and gain_lo, as first planned, draw 1.2 uA between them at 1.2 V with both pins high, past the 1 uA off-current row on their own, and rhigh falls to 60% of its value at 85 C with fast resistors. Each pull-down is about 8.6 Mohm at 27 C now.
+
+**Wake-up bench at the default tolerance.** The first wake-up bench ran gear steps of 40 ps at reltol 1e-4 and took 10 minutes at tt for 2 us. At the default tolerance gear steps damped the tank and read the settled gain 5 dB low. Trapezoidal steps of 40 ps at the default tolerance still read it up to 1.9 dB off the tran bench at the slow and fast corners, because they warp the tank's resonance by about 3%. The bench now takes trapezoidal steps of 25 ps over 0.7 us after the edge, about 80 s a corner, and reads the gain within 0.7 dB.
+
+**Clamp fault hidden by the cascode line.** The planned fault, the clamp's gate on vss, was to fail the off-current row at the five corners. With the cascodes off, the supply sees only M2's leakage, so it moved no value past 1 uA. The hottest crossing, where the leakage shows, is now a row of its own in CI.
 
 **A geometry that can't be drawn.** The architecture's first balun, 450 um with 10 um traces, needs a top crossover column 406 um wide in an innermost side of 224 um. ``build`` and ``draw`` refuse it, and ``describe`` squeezes the columns for its figures and says so.
 

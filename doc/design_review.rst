@@ -185,3 +185,48 @@ The landed design, with every row met on the extracted core at five corners, was
      - The model's noise source was sized to the chain's noise figure, so its noise agreement was zero by construction, only the input block's imbalance entered the model, and its intercept (-1.13 dBm at tt) lay 5.3 dB under the transistors' two-tone result, because the cubic was fitted where the fifth order dominates.
      - The noise is composed from the blocks' .noise runs (input, core, load), the core's differential and common-mode transconductance carry its imbalance, the outputs carry a common-mode load of their own, and the cubic is fitted from -40 to -15 dBm with a fifth-order check. The model's intercept is +3.75 dBm at tt and +4.51 dBm at ss_hot, against the transistors' +3.96 and +4.18 dBm.
      - model bench figures at every corner (chain NF printed beside the model's, composed noise and imbalance checks), ``tests/test_modelbench.py`` and ``tests/test_linearity.py``, and ``make iip3-transistors`` at tt and ss_hot.
+
+Review of the power-down plan and of the review repairs
+-------------------------------------------------------
+
+The plan of the power-down mode was reviewed before it was built (R25 and R26), and the landed repairs R18 to R22 were reviewed by reading the changed files, by short runs and by a CI run in a clean clone (R28 to R31). The figures after each fix come from the sign-off run of commit 7ce3e37 on the extracted core, or from the run named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R25
+     - medium
+     - With pd high the clamp turns only M1's gates off, while M2 with its gate at vdd lets M1's drain float near vdd, so M1 leaks about 5 to 10 uA at ff, 85 C and 1.32 V.
+     - The cascode gates move to a core port cg, driven by a pMOS from vdd and an nMOS to vss in lunba_bias and decoupled by 2.4 pF, so pd turns the cascodes off too. The drawn core gained the port (LVS of 11 ports). The supply now draws 1.3 to 5.3 nA with pd high at the five corners and 0.25 uA at ff, 85 C and 1.32 V. Every row ran again, and stability_cm rose to 1.0317.
+     - Rows off_current at every corner and off_current_hot at ff, 85 C and 1.32 V in CI (0.71 uA with the pins), ``signoff run signoff/lunba_core.toml``, and the whole sign-off run.
+   * - R26
+     - medium
+     - A 160 kohm pull-down on pd, as on gain_lo, draws 5 to 11 uA whenever the pin is driven high, which a row reading only the supply would miss.
+     - Both pins have an rhigh pull-down of about 8.6 Mohm at 27 C (0.5 um x 200 um, 15 bends). The planned 2 Mohm would draw 1.2 uA for the two pins at 1.2 V, past the row alone. The off-current rows count the supply and both pins driven high.
+     - Rows off_current (0.14 to 0.32 uA) and off_current_hot, which print each pin's current (0.10 to 0.24 uA).
+   * - R28
+     - medium
+     - The row stability_cm tried the input cases only behind 1 nH wires and the wire pairs only at 50 ohm, so it missed the lowest case, the input open behind 2 nH wires (1.0037 at ss_cold against 1.0077 reported).
+     - ``python3 -m lunba.measure sp`` crosses every input case (50 ohm, open, shorted, behind 1 nH, 300 ohm) with every wire pair, 40 terminations a mode, and writes the lowest case's name in the post log. Before the power-down mode the crossed K_cm was 1.0041 at ss_cold. It is 1.0317 now (low gain, input open, 2 nH wires, 4.73 GHz), and 1.0313 with mismatch.
+     - ``test_sp_worst_common_mode_case_is_a_crossed_one`` (a synthetic seven-port whose lowest K_cm needs a crossed case, below the old search's figure), ``test_sp_figures_match_nodal_algebra``, and rows stability_cm and stability_cm_mismatch.
+   * - R29
+     - low
+     - The model bench's longest run times three on a machine 2.5 times slower exceeded its time-out, and the configuration's comments gave stale run times.
+     - Every bench of every configuration states its time-out, the model bench's is 15 minutes, and the run-time table flags any bench whose longest run times 7.5 exceeds it. The comments name no run times now.
+     - ``python3 -m lunba.runtimes RUN --config CONFIG``, printed by ``.ci/run`` after each sign-off run, and ``tests/test_runtimes.py``.
+   * - R30
+     - low
+     - The damping networks' comments quoted K_cm figures that no longer held, and the eleven 80 um MIM capacitors of lunba_bias took about 70,000 um2.
+     - Each network was run with and without it, halved and quartered, and sized for the row it serves: the direct supply capacitors for the phase imbalance (41.6 deg without them), the supply damping for cm_ring and cm_ring_open (0.56 with its resistors at a hundredth), the centre tap's resistors for K_cm (1.018 without them). The centre tap keeps a quarter of its capacitance, the supply damping half, and Cmid a quarter. The MIM area of the bias and the tank falls from 76,800 to 41,600 um2, every unit under the kit's 8 pF cell.
+     - The table in the design notes ("Damping and decoupling networks"), and rows stability_cm, cm_ring, cm_ring_open and phase_imbalance in the sign-off run.
+   * - R31
+     - low
+     - Nothing stated how much pad and ESD capacitance may be added at rfin.
+     - The datasheet states the largest capacitance at rfin for which every row holds, with the figures at 150 and 300 fF.
+     - ``make pad-capacitance`` outside CI, recorded in the design notes ("Pad and ESD capacitance at rfin").

@@ -697,10 +697,11 @@ def sp_figures(folder):
         mixedmode.write_wrdata(Path(folder) / f"sp2_{mode}.txt", two_port.f, two_port.s)
         mixedmode.write_wrdata(Path(folder) / f"s11_{mode}.txt", two_port_band.f, two_port_band.s)
 
-        # common mode: every input case behind every wire pair
-        for name in INPUT_CASES:
-            for vdd_h, vss_h in WIRE_PAIRS_H:
-                four = sp_gates_outputs(ports, input_load(ports, name), vdd_h, vss_h)
+        # common mode: every input case behind every wire pair, the wires terminated once a pair
+        for vdd_h, vss_h in WIRE_PAIRS_H:
+            wired = mixedmode.terminate(ports, wire_loads(ports, vdd_h, vss_h))
+            for name in INPUT_CASES:
+                four = mixedmode.terminate(wired, {INPUT_PORT: input_load(ports, name)})
                 k, mu = mixedmode.common_mode_stability(four.s)
                 cases.append((case_name(mode, name, vdd_h, vss_h), name, ports.f, k, mu))
 

@@ -222,19 +222,22 @@ def test_garbled_twotone_fails(run, balun, tmp_path):
 def test_readme_table_is_rewritten_between_its_markers(tmp_path):
     print("README results table")
     readme = tmp_path / "README.md"
-    readme.write_text(f"# Title\n\n{datasheet.README_START}\nold\n{datasheet.README_END}\n\nAfter.\n")
+    readme.write_text(f"# Title\n\n{datasheet.README_START}\nstale\n{datasheet.README_END}\n\nModes.\n\n"
+                      f"{datasheet.README_MODES_START}\nstale modes\n{datasheet.README_MODES_END}\n\nAfter.\n")
     judged = [{"name": "gain", "about": "Voltage gain", "limit": "at least 14 dB", "tt": "20.1 dB",
                "worst": "15.9 dB", "where": "ss_hot", "status": "met", "source": "extracted core"}]
-    datasheet.write_readme(readme, judged)
+    modes = [["off", "Current (off.off_current_ua)", "0.24 uA", "0.2 uA (ss_hot)", "0.32 uA (ff_cold)"]]
+    datasheet.write_readme(readme, judged, modes)
     text = readme.read_text()
     assert text.startswith("# Title\n\n")
     assert text.endswith("\n\nAfter.\n")
-    assert "old" not in text
+    assert "stale" not in text and "\n\nModes.\n\n" in text
     assert "| Voltage gain (gain) | at least 14 dB | 20.1 dB | 15.9 dB | ss_hot | met | extracted core |" in text
+    assert "| off | Current (off.off_current_ua) | 0.24 uA | 0.2 uA (ss_hot) | 0.32 uA (ff_cold) |" in text
 
-    readme.write_text("# Title\n")
+    readme.write_text(f"# Title\n\n{datasheet.README_START}\nold\n{datasheet.README_END}\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.write_readme(readme, judged)
+        datasheet.write_readme(readme, judged, modes)
 
 
 @pytest.mark.parametrize("title, source", [
