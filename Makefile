@@ -65,13 +65,17 @@ crossings: passives extract
 	exit $$status
 
 # pad and ESD capacitance at rfin, added across the balun's primary port in a
-# copy of the generated netlists, outside CI
-PAD_CAPS ?= 150f,300f,450f
+# copy of the generated netlists for each value, outside CI
+PAD_CAPS ?= 150f 300f 450f
 pad-capacitance: passives extract model
-	rm -rf build/pad && mkdir -p build/pad
-	cp -r build/passives build/pad/passives
-	sed -i '/^\.subckt lunba_balun /a Cpad prim ref {pad_cap}' build/pad/passives/lunba_balun.spice
-	signoff sim $(CONFIG) $(BENCHES) off off_stress shutdown wakeup --samples 0 -D passives=build/pad/passives --at pad_cap=$(PAD_CAPS) --out build/pad/run
+	rm -rf build/pad
+	@status=0; \
+	for cap in $(PAD_CAPS); do \
+		mkdir -p build/pad/$$cap && cp -r build/passives build/pad/$$cap/passives && \
+		sed -i "/^\.subckt lunba_balun /a Cpad prim ref $$cap" build/pad/$$cap/passives/lunba_balun.spice && \
+		signoff sim $(CONFIG) $(BENCHES) off off_stress shutdown wakeup --samples 0 -D passives=build/pad/$$cap/passives --out build/pad/$$cap/run || status=1; \
+	done; \
+	exit $$status
 
 # reference current cut and doubled, and gain_lo and pd toggled under a tone, outside CI
 checks: passives extract

@@ -1320,7 +1320,43 @@ The direct capacitors serve the phase imbalance through the load's centre tap an
 Pad and ESD capacitance at rfin
 -------------------------------
 
-PAD_RESULT
+The pad and its ESD devices belong to the chip, so their capacitance is not in the IP. ``make pad-capacitance`` (outside CI) adds a capacitor across the balun's primary port, from rfin to vss, in a copy of the generated netlists for each value, and runs every bench at every corner on it without mismatch samples. On commit 42b64f1 the rows that move are these, worst over the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added at rfin
+     - S11 (dB)
+     - Noise figure (dB)
+     - Gain (dB)
+     - Every row
+   * - none (sign-off run)
+     - -11.58
+     - 4.60
+     - 15.78
+     - met
+   * - 150 fF
+     - -10.19
+     - 4.68
+     - 15.65
+     - met
+   * - 300 fF
+     - -8.93
+     - 4.79
+     - 15.49
+     - met
+   * - 400 fF
+     - -8.18
+     - 4.88
+     - 15.37
+     - met
+   * - 450 fF
+     - -7.83
+     - 4.92
+     - 15.30
+     - S11 missed at ss_hot_rc_fast
+
+S11 sets the bound, at ss_hot_rc_fast, so the integrator may add up to 400 fF at rfin. The rows with mismatch samples ran nominal only. At 400 fF the nominal gain step at ss_hot_rc_fast is 13.33 dB and the nominal phase imbalance at ss_hot 4.25 deg, against 12 dB and 6 deg.
 
 Changes of the worst figures
 ----------------------------
@@ -1479,6 +1515,8 @@ Design failures
 **Pull-downs of 2 Mohm.** Two 2 Mohm pull-downs on pd and gain_lo, as first planned, draw 1.2 uA between them at 1.2 V with both pins high, past the 1 uA off-current row on their own, and rhigh falls to 60% of its value at 85 C with fast resistors. Each pull-down is about 8.6 Mohm at 27 C now.
 
 **Wake-up bench at the default tolerance.** The first wake-up bench ran gear steps of 40 ps at reltol 1e-4 and took 10 minutes at tt for 2 us. At the default tolerance gear steps damped the tank and read the settled gain 5 dB low. Trapezoidal steps of 40 ps at the default tolerance still read it up to 1.9 dB off the tran bench at the slow and fast corners, because they warp the tank's resonance by about 3%. The bench now takes trapezoidal steps of 25 ps over 0.7 us after the edge, about 80 s a corner, and reads the gain within 0.7 dB.
+
+**Pad study through a parameter.** The first pad-capacitance run set the capacitor's value with ``signoff sim --at``, which refuses a parameter that the bench decks never use, and this one lives in the balun's netlist. ``make pad-capacitance`` now copies the netlists once for each value.
 
 **Clamp fault hidden by the cascode line.** The planned fault, the clamp's gate on vss, was to fail the off-current row at the five corners. With the cascodes off, the supply sees only M2's leakage, so it moved no value past 1 uA. The hottest crossing, where the leakage shows, is now a row of its own in CI.
 
