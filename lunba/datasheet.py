@@ -40,7 +40,7 @@ DPI = 100
 S11_VIEW_HZ = (1.0e9, 4.0e9)
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(\w+)(?: sample (\d+))?$")
+WHERE = re.compile(r"^(\w+)((?: \w+=[-+.\w]+)*)(?: sample (\d+))?$")
 TWOTONE_KEYS = ("iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "slope_fundamental", "slope_im3",
                 "offset_fundamental_db", "offset_im3_db")
 TWOTONE_HEADER = ["level_dbm", "fundamental_dbv", "im3_lower_dbv", "im3_upper_dbv"]
@@ -62,14 +62,19 @@ class Entry:
     corner: str
     sample: int | None
     value: float
+    conditions: str = ""
 
     @property
     def where(self):
-        return self.corner if self.sample is None else f"{self.corner}, sample {self.sample}"
+        place = f"{self.corner} {self.conditions}" if self.conditions else self.corner
+        return place if self.sample is None else f"{place}, sample {self.sample}"
 
     @property
     def folder(self):
-        return self.corner if self.sample is None else f"{self.corner}_sample_{self.sample}"
+        # signoff names a run at set conditions corner_temp_85_vdd_1.32
+        place = self.corner + "".join(f"_{name}_{value}" for name, value in
+                                      (condition.split("=") for condition in self.conditions.split()))
+        return place if self.sample is None else f"{place}_sample_{self.sample}"
 
 
 def progress(text):
@@ -163,8 +168,8 @@ def read_values(path, rows):
         if (name, where) in seen:
             raise DatasheetError(f"{path}:{number}: row {name} at {where} appears twice")
         seen.add((name, where))
-        sample = int(match.group(2)) if match.group(2) else None
-        values[name].append(Entry(match.group(1), sample, value))
+        sample = int(match.group(3)) if match.group(3) else None
+        values[name].append(Entry(match.group(1), sample, value, match.group(2).strip()))
     return values
 
 
@@ -308,7 +313,7 @@ def judge(row, entries, report_status, source):
     if not entries:
         result["status"] = "not measured"
     else:
-        typical = [entry for entry in entries if entry.corner == "tt"]
+        typical = [entry for entry in entries if entry.corner == "tt" and not entry.conditions]
         nominal = [entry for entry in typical if entry.sample is None]
         if nominal:
             result["tt"] = number(nominal[0].value) + unit

@@ -6,11 +6,13 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-from scipy.interpolate import CubicSpline
+# Hold BLAS to one thread, because the sign-off runs share the machine's cores.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from lunba import mixedmode
-from lunba.passives import lumped
+import numpy as np  # noqa: E402
+
+from lunba import mixedmode  # noqa: E402
+from lunba.passives import lumped  # noqa: E402
 
 SAMPLES_PER_PERIOD = 64
 
@@ -173,6 +175,9 @@ def read_setup(path, keys):
 
 
 def spline(time, values):
+    # Import SciPy's spline here, because it takes most of the start-up of the sp post step.
+    from scipy.interpolate import CubicSpline
+
     # Drop repeated time points, which ngspice leaves at breakpoints after rounding.
     time = np.asarray(time, dtype=float)
     keep = np.append(np.diff(time) > 0, True)
@@ -679,11 +684,40 @@ def sp_gates_outputs(ports, input_ohms, vdd_h, vss_h):
     return mixedmode.terminate(ports, loads)
 
 
+def common_mode_figures(wide):
+    """Lowest common-mode K and mu of every input case behind every wire pair, in either mode."""
+    cases = []
+    for mode, ports in wide.items():
+        # terminate the wires once a pair, then each input case
+        for vdd_h, vss_h in WIRE_PAIRS_H:
+            wired = mixedmode.terminate(ports, wire_loads(ports, vdd_h, vss_h))
+            for name in INPUT_CASES:
+                four = mixedmode.terminate(wired, {INPUT_PORT: input_load(ports, name)})
+                k, mu = mixedmode.common_mode_stability(four.s)
+                cases.append((case_name(mode, name, vdd_h, vss_h), name, ports.f, k, mu))
+
+    # worst over frequency, mode and case
+    label, _, frequency, k, _ = min(cases, key=lambda case: worst([case[3]], min))
+    at = frequency[int(np.argmin(k))]
+    print(f"lowest K_cm {np.min(k):.6g} at {at / 1e9:.4g} GHz: {label}", file=sys.stderr)
+    figures = {
+        "k_cm_min": worst([case[3] for case in cases], min),
+        "mu_cm_min": worst([case[4] for case in cases], min),
+        "k_cm_min_ghz": at / 1e9,
+    }
+    for name in INPUT_CASES:
+        figures[f"k_cm_input_{name}"] = worst([case[3] for case in cases if case[1] == name], min)
+    return figures
+
+
+def wide_sweeps(folder):
+    return {mode: load_ports(folder, f"sp7_{mode}_wide", WIDE_HZ, WIDE_STEP) for mode in MODE_NAMES}
+
+
 def sp_figures(folder):
     band, wide = [], []
-    cases = []
-    for mode in ("hg", "lg"):
-        ports = load_ports(folder, f"sp7_{mode}_wide", WIDE_HZ, WIDE_STEP)
+    sweeps = wide_sweeps(folder)
+    for mode, ports in sweeps.items():
         in_band = load_ports(folder, f"sp7_{mode}_band", BAND_HZ)
 
         # two-port over its own span, and S11 in the band
@@ -697,35 +731,22 @@ def sp_figures(folder):
         mixedmode.write_wrdata(Path(folder) / f"sp2_{mode}.txt", two_port.f, two_port.s)
         mixedmode.write_wrdata(Path(folder) / f"s11_{mode}.txt", two_port_band.f, two_port_band.s)
 
-        # common mode: every input case behind every wire pair, the wires terminated once a pair
-        for vdd_h, vss_h in WIRE_PAIRS_H:
-            wired = mixedmode.terminate(ports, wire_loads(ports, vdd_h, vss_h))
-            for name in INPUT_CASES:
-                four = mixedmode.terminate(wired, {INPUT_PORT: input_load(ports, name)})
-                k, mu = mixedmode.common_mode_stability(four.s)
-                cases.append((case_name(mode, name, vdd_h, vss_h), name, ports.f, k, mu))
-
     # input match with pd high, printed only
     off = sp_two_port(load_ports(folder, "sp7_off_band", BAND_HZ))
     mixedmode.write_wrdata(Path(folder) / "s11_off.txt", off.f, off.s)
 
-    # worst over frequency, mode and case
-    lowest = min(cases, key=lambda case: worst([case[3]], min))
-    label, _, frequency, k, _ = lowest
-    at = frequency[int(np.argmin(k))]
-    print(f"lowest K_cm {np.min(k):.6g} at {at / 1e9:.4g} GHz: {label}", file=sys.stderr)
     figures = {
         "s11_max_db": highest_in_band(band, *BAND_HZ),
         "k_min": worst([k for k, mu in wide], min),
         "mu_min": worst([mu for k, mu in wide], min),
-        "k_cm_min": worst([case[3] for case in cases], min),
-        "mu_cm_min": worst([case[4] for case in cases], min),
-        "k_cm_min_ghz": at / 1e9,
         "s11_off_max_db": highest_in_band([(off.f, db(off.s[:, 0, 0]))], *BAND_HZ),
     }
-    for name in INPUT_CASES:
-        figures[f"k_cm_input_{name}"] = worst([case[3] for case in cases if case[1] == name], min)
+    figures.update(common_mode_figures(sweeps))
     return figures
+
+
+def sp_cm_figures(folder):
+    return common_mode_figures(wide_sweeps(folder))
 
 
 def balun_figures(folder):
@@ -751,7 +772,7 @@ def print_figures(figures):
 
 BENCHES = {"tran": tran_figures, "tran_wire": tran_wire_figures, "tran_stress": tran_stress_figures,
            "off_stress": off_stress_figures, "shutdown": shutdown_figures, "wakeup": wakeup_figures,
-           "sp": sp_figures, "power": power_figures, "ibias_steps": ibias_figures,
+           "sp": sp_figures, "sp_cm": sp_cm_figures, "power": power_figures, "ibias_steps": ibias_figures,
            "gain_toggle": gain_toggle_figures, "pd_toggle": pd_toggle_figures, "balun": balun_figures}
 
 

@@ -87,6 +87,22 @@ def test_generates_every_file(run, balun, tmp_path):
         assert f"{numbers[key]:.2f} dB" in balun_text
 
 
+def test_row_at_set_conditions(run, balun, tmp_path):
+    print("a row run at ff_cold with temp and vdd set names them where it is worst")
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write("off_current_hot,ff_cold temp=85 vdd=1.32,0.71,uA,schematic\n")
+    folder = run / "spec" / "off" / "ff_cold_temp_85_vdd_1.32"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench off\n* lunba_core, extracted by the project\n")
+    out = tmp_path / "doc"
+    assert generate(run, out, balun).returncode == 0
+    row = read_results(out / "datasheet_results.rst")["off_current_hot"]
+    print(row)
+    assert row["Worst"] == "0.71 uA"
+    assert row["Where"] == "ff_cold temp=85 vdd=1.32"
+    assert row["tt"] == "not run at tt"
+
+
 def test_mode_table(run, balun, tmp_path):
     print("every mode figure at tt, lowest at ss_cold and highest at ff_cold")
     out = tmp_path / "doc"

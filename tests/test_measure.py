@@ -236,11 +236,11 @@ def expected_sp_figures():
         "s11_max_db": max(band),
         "k_min": min(np.min(k) for k, mu in wide),
         "mu_min": min(np.min(mu) for k, mu in wide),
+        "s11_off_max_db": np.max(20 * np.log10(np.abs(nodal_two_port(
+            SP_BAND, synthetic.nodal_admittance(SP_BAND, 7, SP_OFF_SEED))[:, 0, 0]))),
         "k_cm_min": min(np.min(k) for k, mu in cases.values()),
         "mu_cm_min": min(np.min(mu) for k, mu in cases.values()),
         "k_cm_min_ghz": SP_WIDE[np.argmin(lowest[0])] / 1e9,
-        "s11_off_max_db": np.max(20 * np.log10(np.abs(nodal_two_port(
-            SP_BAND, synthetic.nodal_admittance(SP_BAND, 7, SP_OFF_SEED))[:, 0, 0]))),
     }
     for name in SP_INPUTS:
         expected[f"k_cm_input_{name}"] = min(np.min(k) for key, (k, mu) in cases.items() if key[1] == name)
@@ -261,6 +261,17 @@ def test_sp_figures_match_nodal_algebra(tmp_path):
     # every input case gives a figure of its own
     inputs = [figures[f"k_cm_input_{name}"] for name in measure.INPUT_CASES]
     assert len({round(value, 6) for value in inputs}) == len(inputs)
+
+
+def test_sp_cm_gives_the_common_mode_figures_of_sp(tmp_path):
+    print("the mismatch bench's wide sweeps alone give the same common-mode figures")
+    sp_case(tmp_path)
+    figures = measure.sp_figures(tmp_path)
+    for mode in SP_SEEDS:
+        (tmp_path / f"sp7_{mode}_band.txt").unlink()
+    (tmp_path / "sp7_off_band.txt").unlink()
+    common = measure.sp_cm_figures(tmp_path)
+    assert common == {name: value for name, value in figures.items() if name.startswith(("k_cm", "mu_cm"))}
 
 
 def test_sp_worst_common_mode_case_is_a_crossed_one(tmp_path, capsys):
