@@ -1187,7 +1187,7 @@ The pin pd (active high) switches the LNA off while the radio transmits, without
 
 The cascode line's own decoupling made the common mode better, not worse. Before, the cascodes' gates sat on vdd, which rides on the supply bond wire. With the line decoupled to the core's vss, the lowest K_cm over the crossed cases rose from 1.0041 to 1.032 at ss_cold and cm_ring_open fell from 0.244 to 0.050 (``signoff sim signoff/lunba.toml sp tran_wire --corner ff_cold,ss_cold --samples 0`` on commit 8487bd4 against the same run on 0bbb2d6 with the crossed measurement).
 
-Every bench ties pd low through 1 kohm from a source, as gain_lo is tied. The off rows come from their own benches (run of ``signoff run signoff/lunba.toml`` on commit 7ce3e37, extracted core):
+Every bench ties pd low through 1 kohm from a source, as gain_lo is tied. The off rows come from their own benches (the sign-off run of CI on commit ce531d4, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -1214,8 +1214,8 @@ Every bench ties pd low through 1 kohm from a source, as gain_lo is tied. The of
      - 50 mV
    * - wakeup: pd falling to the gain within 0.5 dB of its final value, -40 dBm
      - wakeup
-     - 317 ns
-     - 389 ns (ss_cold)
+     - 302 ns
+     - 347 ns (ss_cold)
      - 2000 ns
    * - shutdown: pd rising to the outputs 30 dB under their on amplitude, -40 dBm
      - shutdown
@@ -1229,8 +1229,8 @@ Every bench ties pd low through 1 kohm from a source, as gain_lo is tied. The of
      - -10 dB
    * - off_gate_rating, off_drain_rating: peaks with pd high under 0 dBm
      - off_stress
-     - 1.25 V, 1.24 V
-     - 1.36 V, 1.37 V (ff_cold)
+     - 1.24 V, 1.23 V
+     - 1.36 V, 1.36 V (ff_cold)
      - 1.65 V
    * - off_junction_rating
      - off_stress

@@ -455,13 +455,14 @@ def write_readme(path, judged, modes):
 # Mode table: the printed figure of each cell, read from every corner's run
 # folder, with the row that judges it where there is one
 MODE_CELLS = {
-    "high gain": [("Supply current", "power", "power_mw", "mW"), ("Gain at 2.45 GHz", "ac", "gain_2g45_db", "dB"),
-                  ("Noise figure", "noise", "nf_max_db", "dB"), ("S11 in band", "sp", "s11_max_db", "dB"),
-                  ("Entry", "tran", "mode_settle_ns", "ns")],
-    "low gain": [("Gain at 2.45 GHz", "ac", "gain_lg_db", "dB"), ("Entry", "tran", "mode_settle_ns", "ns")],
+    "high gain": [("Supply power with the reference", "power", "power_mw", "mW"),
+                  ("Gain at 2.45 GHz", "ac", "gain_2g45_db", "dB"), ("Noise figure", "noise", "nf_max_db", "dB"),
+                  ("S11 in band, either gain mode", "sp", "s11_max_db", "dB")],
+    "low gain": [("Gain at 2.45 GHz", "ac", "gain_lg_db", "dB"),
+                 ("Entry from high gain", "tran", "mode_settle_ns", "ns")],
     "off": [("Current", "off", "off_current_ua", "uA"), ("Gain in band", "off", "gain_off_db", "dB"),
-            ("S11 in band", "sp", "s11_off_max_db", "dB"), ("Entry (shut-down)", "shutdown", "shutdown_ns", "ns"),
-            ("Exit (wake-up)", "wakeup", "wakeup_ns", "ns")],
+            ("S11 in band", "sp", "s11_off_max_db", "dB"), ("Shut-down", "shutdown", "shutdown_ns", "ns"),
+            ("Wake-up to high gain", "wakeup", "wakeup_ns", "ns")],
 }
 MODE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rc_fast")
 
