@@ -455,10 +455,11 @@ def write_readme(path, judged, modes):
 # Mode table: the printed figure of each cell, read from every corner's run
 # folder, with the row that judges it where there is one
 MODE_CELLS = {
-    "high gain": [("Supply power with the reference", "power", "power_mw", "mW"),
+    "high gain": [("Supply current", "power", "supply_ma", "mA"),
                   ("Gain at 2.45 GHz", "ac", "gain_2g45_db", "dB"), ("Noise figure", "noise", "nf_max_db", "dB"),
-                  ("S11 in band, either gain mode", "sp", "s11_max_db", "dB")],
-    "low gain": [("Gain at 2.45 GHz", "ac", "gain_lg_db", "dB"),
+                  ("S11 in band, either gain mode", "sp", "s11_max_db", "dB"),
+                  ("IIP3, model", "model", "iip3_dbm", "dBm")],
+    "low gain": [("Gain at 2.45 GHz", "ac", "gain_lg_db", "dB"), ("IIP3, model", "model", "iip3_lg_dbm", "dBm"),
                  ("Entry from high gain", "tran", "mode_settle_ns", "ns")],
     "off": [("Current", "off", "off_current_ua", "uA"), ("Gain in band", "off", "gain_off_db", "dB"),
             ("S11 in band", "sp", "s11_off_max_db", "dB"), ("Shut-down", "shutdown", "shutdown_ns", "ns"),
@@ -468,8 +469,8 @@ MODE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_rc_fast")
 
 
 def read_printed(folder, name):
-    """Return a figure that a run printed as 'name = number' in its deck or post log."""
-    for log in ("run.log", "post.log"):
+    """Return a figure that a run printed as 'name = number' in its deck, post or command log."""
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue

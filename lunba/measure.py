@@ -618,6 +618,7 @@ def power_figures(folder):
     settle = settle_time(time, bias, setup["ramp_s"], BIAS_TOLERANCE, POWER_WINDOW_S)
     return {
         "power_mw": 1e3 * setup["vdd_v"] * (idle + setup["reference_a"]),
+        "supply_ma": 1e3 * idle,
         "nb_v": mean_over(time, bias, stop - POWER_WINDOW_S, stop),
         "bias_settle_ns": 1e9 * settle,
     }

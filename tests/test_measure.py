@@ -643,6 +643,7 @@ def test_power_figures(tmp_path):
     figures = measure.power_figures(tmp_path)
     print(figures)
     assert figures["power_mw"] == pytest.approx(1.2 * 8.1, rel=1e-4)
+    assert figures["supply_ma"] == pytest.approx(8.0, rel=1e-4)
     assert figures["nb_v"] == pytest.approx(0.62, rel=1e-4)
     assert figures["bias_settle_ns"] == pytest.approx(50 * math.log(50), abs=1.0)
 
