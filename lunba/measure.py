@@ -99,7 +99,6 @@ FREQUENCY_TOLERANCE = 1e-9
 NOMINAL_WIRE_H = 1e-9
 WIRE_PAIRS_H = ((0.5e-9, 0.5e-9), (1e-9, 1e-9), (1.5e-9, 1.5e-9), (2e-9, 2e-9),
                 (2e-9, 1e-9), (1e-9, 2e-9), (2e-9, 0.5e-9), (0.5e-9, 2e-9))
-WIRE_CASES = len(WIRE_PAIRS_H)
 INPUT_CASES = ("r50", "open", "short", "wire", "r300")
 INPUT_OHMS = 50
 INPUT_WIRE_H = 1e-9
@@ -431,12 +430,18 @@ def tran_wire_figures(folder):
     return figures
 
 
-def tran_stress_figures(folder):
+def stress_run(folder, stem, keys):
+    """Read a run of the stress nodes and its setup, refusing one that stopped short."""
     folder = Path(folder)
-    setup = read_setup(folder / "tran_stress_setup.txt", ["tone_hz", "toggle_s", "stress_s", "stop_s"])
-    frequency, toggle, stress, stop = (setup[key] for key in ("tone_hz", "toggle_s", "stress_s", "stop_s"))
-    time, nodes, _ = read_nodes(folder / "tran_stress.txt")
-    check_complete(time, stop)
+    setup = read_setup(folder / f"{stem}_setup.txt", keys)
+    time, nodes, _ = read_nodes(folder / f"{stem}.txt")
+    check_complete(time, setup["stop_s"])
+    return setup, time, nodes
+
+
+def tran_stress_figures(folder):
+    setup, time, nodes = stress_run(folder, "tran_stress", ["tone_hz", "toggle_s", "stress_s", "stop_s"])
+    frequency, toggle, stress = (setup[key] for key in ("tone_hz", "toggle_s", "stress_s"))
     stop = time[-1]
     if not toggle < stress < stop:
         raise MeasureError("the low-gain level starts outside the run")
@@ -457,11 +462,8 @@ def tran_stress_figures(folder):
 
 
 def off_stress_figures(folder):
-    folder = Path(folder)
-    setup = read_setup(folder / "off_stress_setup.txt", ["tone_hz", "start_s", "stop_s"])
-    frequency, start, stop = (setup[key] for key in ("tone_hz", "start_s", "stop_s"))
-    time, nodes, _ = read_nodes(folder / "off_stress.txt")
-    check_complete(time, stop)
+    setup, time, nodes = stress_run(folder, "off_stress", ["tone_hz", "start_s", "stop_s"])
+    frequency, start = setup["tone_hz"], setup["start_s"]
 
     # device voltages once the input network has rung in
     figures = {"off_in_dbm": available_dbm(time, nodes["src"], frequency, time[-1])}
@@ -558,12 +560,8 @@ def ibias_figures(folder):
 
 
 def gain_toggle_figures(folder):
-    folder = Path(folder)
-    setup = read_setup(folder / "gain_toggle_setup.txt", ["tone_hz", "low_s", "high_s", "stop_s"])
-    frequency, low, high, stop = (setup[key] for key in ("tone_hz", "low_s", "high_s", "stop_s"))
-    path = folder / "gain_toggle.txt"
-    time, nodes, _ = read_nodes(path)
-    check_complete(time, stop)
+    setup, time, nodes = stress_run(folder, "gain_toggle", ["tone_hz", "low_s", "high_s", "stop_s"])
+    frequency, low, high = (setup[key] for key in ("tone_hz", "low_s", "high_s"))
     stop = time[-1]
     source, differential = nodes["src"], nodes["outp"] - nodes["outn"]
 
@@ -581,12 +579,9 @@ def gain_toggle_figures(folder):
 
 
 def pd_toggle_figures(folder):
-    folder = Path(folder)
-    keys = ["tone_hz", "off1_s", "on1_s", "off2_s", "on2_s", "stop_s"]
-    setup = read_setup(folder / "pd_toggle_setup.txt", keys)
-    frequency, off1, on1, off2, on2, stop = (setup[key] for key in keys)
-    time, nodes, _ = read_nodes(folder / "pd_toggle.txt")
-    check_complete(time, stop)
+    keys = ["tone_hz", "off1_s", "on1_s", "off2_s", "on2_s"]
+    setup, time, nodes = stress_run(folder, "pd_toggle", keys + ["stop_s"])
+    frequency, off1, on1, off2, on2 = (setup[key] for key in keys)
     stop = time[-1]
     source, differential = nodes["src"], nodes["outp"] - nodes["outn"]
 
@@ -678,11 +673,14 @@ def sp_two_port(ports):
     return mixedmode.float_pair(three, plus, minus)
 
 
-def sp_gates_outputs(ports, input_ohms, vdd_h, vss_h):
-    """Return the four-port at the gates and outputs for one input load and wire pair."""
-    loads = wire_loads(ports, vdd_h, vss_h)
-    loads[INPUT_PORT] = input_ohms
-    return mixedmode.terminate(ports, loads)
+def terminate_wires(ports, vdd_h, vss_h):
+    """Return the seven-port with its supply and ground wire ports in one wire pair."""
+    return mixedmode.terminate(ports, wire_loads(ports, vdd_h, vss_h))
+
+
+def sp_gates_outputs(wired, input_ohms):
+    """Return the four-port at the gates and outputs of a wired seven-port for one input load."""
+    return mixedmode.terminate(wired, {INPUT_PORT: input_ohms})
 
 
 def common_mode_figures(wide):
@@ -691,9 +689,9 @@ def common_mode_figures(wide):
     for mode, ports in wide.items():
         # terminate the wires once a pair, then each input case
         for vdd_h, vss_h in WIRE_PAIRS_H:
-            wired = mixedmode.terminate(ports, wire_loads(ports, vdd_h, vss_h))
+            wired = terminate_wires(ports, vdd_h, vss_h)
             for name in INPUT_CASES:
-                four = mixedmode.terminate(wired, {INPUT_PORT: input_load(ports, name)})
+                four = sp_gates_outputs(wired, input_load(ports, name))
                 k, mu = mixedmode.common_mode_stability(four.s)
                 cases.append((case_name(mode, name, vdd_h, vss_h), name, ports.f, k, mu))
 

@@ -350,13 +350,18 @@ def noise_at(path, counted, skipped=()):
     return float(block_noise(sources, counted, skipped)[at_frequency(frequency, frequency)])
 
 
+def port_network(frequency, port):
+    """Series R-L-C of the port behind 50 ohm, and its impedance at 2.45 GHz."""
+    impedance = SOURCE_OHMS * port / (1 - port)
+    rin, lin, cin = series_rlc(frequency, impedance)
+    return {"rin": rin, "lin": lin, "cin": cin, "zin": complex(impedance[at_frequency(frequency, port)])}
+
+
 def input_parameters(folder, mode):
     path = folder / f"input_{mode}.txt"
     frequency, (port, gate_p, gate_n, current_p, current_n) = read_ac(
         path, ["v(rfin)", "v(gp)", "v(gn)", "i(vop)", "i(von)"])
     index = at_frequency(frequency, port)
-    impedance = SOURCE_OHMS * port / (1 - port)
-    rin, lin, cin = series_rlc(frequency, impedance)
     gate = gate_p - gate_n
 
     # noise as differential output current, referred to the EMF of 1 V
@@ -364,13 +369,12 @@ def input_parameters(folder, mode):
     noise = folder / f"input_noise_{mode}.raw"
     input_power = noise_at(noise, INPUT_BLOCKS, CORE_BLOCKS)
     core_power = noise_at(noise, CORE_BLOCKS, INPUT_BLOCKS)
-    return {
-        "rin": rin, "lin": lin, "cin": cin,
+    return port_network(frequency, port) | {
         "ain": float(abs(gate[index] / port[index])),
         "gate_per_emf": float(abs(gate[index])),
         "gate_p": complex(gate_p[index]), "gate_n": complex(gate_n[index]),
         "direct_imbalance": imbalance(current_p[index], current_n[index]),
-        "zin": impedance[index], "transfer": transfer,
+        "transfer": transfer,
         "en": math.sqrt(input_power) / abs(transfer), "in_core": math.sqrt(core_power),
     }
 
@@ -396,12 +400,8 @@ def core_parameters(folder):
 
 def off_input(folder):
     """Series R-L-C of the input with pd high, and its impedance at 2.45 GHz."""
-    path = folder / "input_off.txt"
-    frequency, (port,) = read_ac(path, ["v(rfin)"])
-    index = at_frequency(frequency, port)
-    impedance = SOURCE_OHMS * port / (1 - port)
-    rin, lin, cin = series_rlc(frequency, impedance)
-    return {"rin": rin, "lin": lin, "cin": cin, "zin": complex(impedance[index])}
+    frequency, (port,) = read_ac(folder / "input_off.txt", ["v(rfin)"])
+    return port_network(frequency, port)
 
 
 def load_impedances(folder, mode):

@@ -293,7 +293,7 @@ def test_sp_unequal_wires_land_on_their_ports(tmp_path):
     print("2 nH supply and 0.5 nH ground wire on ports 6 and 7")
     sp_case(tmp_path)
     ports = measure.load_ports(tmp_path, "sp7_hg_wide", measure.WIDE_HZ, measure.WIDE_STEP)
-    four = measure.sp_gates_outputs(ports, measure.INPUT_OHMS, 2e-9, 0.5e-9)
+    four = measure.sp_gates_outputs(measure.terminate_wires(ports, 2e-9, 0.5e-9), measure.INPUT_OHMS)
     expected = nodal_four_port(SP_WIDE, sp_network(SP_WIDE, "hg"), 1 / 50, 2e-9, 0.5e-9)
     np.testing.assert_allclose(four.s, expected, rtol=1e-9, atol=1e-12)
     swapped = nodal_four_port(SP_WIDE, sp_network(SP_WIDE, "hg"), 1 / 50, 0.5e-9, 2e-9)
