@@ -477,7 +477,7 @@ In high gain the off attenuator switch's AC-coupled channel limits the input. -9
 Drawn core
 ----------
 
-``layout/lunba_core.py`` draws lunba_core with the kit's PCells, one at a time, and flattens the cell. The input devices form three rows. The upper row is an end dummy, A B B A A, a centre dummy, B B A A B and another end dummy (A is the p half, B the n half), the lower row is its mirror with the halves exchanged, and the middle row holds the replica M3 at the centre between two dummies. Neighbouring devices share their guard rings, dummies are tied to vss, and a ptap1 ring surrounds the core. M2p sits above the array and M2n below it, as mirror images. Each device is strapped with Metal3 to Metal4 trunks (1.2 um for gates, 2.6 um for the labelled sources and 2 um for the rest), and Metal5 jumpers join the upper and lower trunks. The n-side jumpers are the p-side ones turned by 180 degrees, so the paired nets have equal length and crossings, and their extracted capacitances agree within 0.2% (gp and gn 130.3 fF each, sp 183.3 and sn 183.1 fF, dp and dn 218.2 fF, outp 32.9 and outn 33.0 fF). M3's source leaves on a Metal3 wire along the axis to the port nr. The cascodes' gates leave on Metal4 straps to the cascode line cg, a 1.2 um Metal4 bar along the right edge that joins both halves and carries the port cg on the axis. It is kept apart from the Metal5 vdd bar beside it, which joins no device of the core now that lunba_bias drives cg for the power-down mode (R25). cg carries 22.5 fF of wiring, 15.4 fF of it to vss and 1.0 fF to vdd.
+``layout/lunba_core.py`` draws lunba_core with the kit's PCells, one at a time, and flattens the cell. The input devices form three rows. The upper row is an end dummy, A B B A A, a centre dummy, B B A A B and another end dummy (A is the p half, B the n half), the lower row is its mirror with the halves exchanged, and the middle row holds the replica M3 at the centre between two dummies. Neighbouring devices share their guard rings, dummies are tied to vss, and a ptap1 ring surrounds the core. M2p sits above the array and M2n below it, as mirror images. Each device is strapped with Metal3 to Metal4 trunks (1.2 um for gates, 2.6 um for the labelled sources and 2 um for the rest), and Metal5 jumpers join the upper and lower trunks. The n-side jumpers are the p-side ones turned by 180 degrees, so the paired nets have equal length and crossings, and their extracted capacitances agree within 0.2% (every capacitor of Magic's extraction at commit 7038ad9 that touches the net: gp and gn 128.75 fF each, sp 187.0 and sn 186.8 fF, dp 218.2 and dn 218.1 fF, outp 33.0 and outn 33.0 fF). M3's source leaves on a Metal3 wire along the axis to the port nr. The cascodes' gates leave on Metal4 straps to the cascode line cg, a 1.2 um Metal4 bar along the right edge that joins both halves and carries the port cg on the axis. It is kept apart from the Metal5 vdd bar beside it, which joins no device of the core now that lunba_bias drives cg for the power-down mode (R25). cg carries 22.5 fF of wiring in the same extraction, 15.4 fF of it to vss and 1.0 fF to vdd.
 
 ``signoff run signoff/lunba_core.toml`` passes with zero DRC errors, an LVS match of 23 devices and 11 ports, and 672.7 fF of extracted wiring. The core measures 98.06 x 45.60 um (4471.5 um2). Magic extracts each drawn input cell as five 5 um fingers and each cascode as 20, and the 32 dummy fingers, with every terminal on vss, are dropped by LVS. ``make extract`` merges the fingers back into one device per drawn cell (R20), and every bench simulates that netlist.
 
@@ -581,7 +581,7 @@ The crossings of ``crossings/lunba_crossings.toml`` are ss_metal_low (ss devices
      - -0.494
      - 12.35
 
-Each figure holds its row's limit at every crossing, on the extracted core with one device a drawn cell (``make crossings`` on commit c062657), except the supply power, which the specification states at tt alone, and the model's high-gain intercept. Since R18 the tran and tran_wire benches hold at ff_rc_slow too. The model bench withholds its high-gain intercept at two crossings, ff_rc_slow and ff at 85 C and 1.08 V, because the fifth-order term of the single-tone compression is not under the third-order term there, and that case is listed in ``signoff/pending``. Its model_agreement (0.027 and 0.188 dB) and low-gain intercept (10.75 and 10.95 dBm) hold at both. The lowest junction voltage comes within 3 mV of the 0.5 V rating at ss, -40 C and 1.32 V, and within 7 mV at ff_rc_slow, against 24 mV at the locked corners. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
+Each figure holds its row's limit at every crossing, on the extracted core with one device a drawn cell (``make crossings`` on commit c062657), except the supply power, which the specification states at tt alone, and the model's high-gain intercept. Since R18 the tran and tran_wire benches hold at ff_rc_slow too. The model bench withholds its high-gain intercept at two crossings, ff_rc_slow and ff at 85 C and 1.08 V, because the fifth-order term of the single-tone compression is not under the third-order term there, and that case is listed in ``signoff/pending``. Its model_agreement (0.027 and 0.188 dB) and low-gain intercept (10.75 and 10.95 dBm) hold at both. With the power-down devices and the resized networks (model, tran and tran_wire at both crossings on commit a4f5539) it still withholds it there, model_agreement is 0.027 and 0.191 dB, the low-gain intercept 10.89 and 11.05 dBm, and ff_rc_slow gives 22.641 dB of transient gain and 22.777 dB through the wire. The lowest junction voltage comes within 3 mV of the 0.5 V rating at ss, -40 C and 1.32 V, and within 7 mV at ff_rc_slow, against 24 mV at the locked corners. The supply power exceeds 12 mW at the fast crossings (12.29 to 12.35 mW) as it does at ff_cold (12.43 mW), while the specification states it at the typical corner alone. The core's own bench gives half_ratio 44.5 at ff, 85 C and 1.08 V, and 42.9 at ss, -40 C and 1.32 V.
 
 Behavioural model
 -----------------
@@ -612,7 +612,7 @@ The model bench (``lunba/modelbench.py``, bench model of ``signoff/lunba.toml``)
 
 The block decks wire the blocks as the architecture gives them, with the top level's estimated wire loads, so the model stands for the design as intended, while the chain deck simulates ``lunba_lna`` as it is written. The composed gain (port match times gate ratio times transconductance times load), noise figure and output imbalance are checked against the model's own AC and noise runs within 0.05 dB (and 0.1 deg), which catches a model that does not do what its parameters say. The model's S11 with pd high is held to the off network's in the same way.
 
-Every pd-high run keeps gain_lo low. The off load differs from the low-gain load by more than the fit's accuracy (at tt rt is 81.3 ohm against 76.7 ohm, because the core's drains are off), so the off state has a tank and common-mode load of its own. The model bench prints the gain and S11 at 2.45 GHz with pd high, from ``signoff sim signoff/lunba.toml model --corner tt,ss_cold,ff_cold --samples 0``:
+Every pd-high run keeps gain_lo low. The off load differs from the low-gain load by more than the fit's accuracy (at tt rt is 81.3 ohm against 76.7 ohm, because the core's drains are off), so the off state has a tank and common-mode load of its own. The model bench prints the gain and S11 at 2.45 GHz with pd high (the CI sign-off run of commit 7038ad9, model and extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -626,19 +626,19 @@ Every pd-high run keeps gain_lo low. The off load differs from the low-gain load
      - -168.8
      - -54.5
      - -7.72
-     - -8.41
+     - -8.39
    * - ss_cold
      - -151.6
-     - -55.9
+     - -55.8
      - -6.83
-     - -7.38
+     - -7.36
    * - ff_cold
      - -185.0
      - -51.8
      - -7.35
-     - -8.07
+     - -8.04
 
-The model's gain with pd high is the residue of the logistic blend, which falls with vdd, not a modelled path. The transistors' S11 lies 0.55 to 0.72 dB under the model's because the chain runs in the bench fixture with 1 nH supply and ground wires. The chain with 1 pH wires gives -7.80 dB at tt, 0.07 dB from the model.
+The model's gain with pd high is the residue of the logistic blend, which falls with vdd, not a modelled path. The transistors' S11 lies 0.53 to 0.69 dB under the model's because the chain runs in the bench fixture with 1 nH supply and ground wires. With 1 pH wires the chain gave -7.80 dB at tt, 0.07 dB from the model (a run on commit ab60549, before the networks were resized).
 
 Figures of the model bench in ``signoff run signoff/lunba.toml`` (the sign-off run of commit 2d67753, on the extracted core with one device a drawn cell): the transistors' and the model's high-gain voltage gain in dB at 2.45 GHz, intercepts in dBm per tone, the noise figures at 2.45 GHz and their largest difference from 2.40 to 2.50 GHz in dB, and the output phase imbalance of the chain and the model at 2.45 GHz in degrees.
 
