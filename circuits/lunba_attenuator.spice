@@ -12,6 +12,7 @@ XRpull gain_lo vss vss rhigh w=0.5u l=200u b=15
 XRgate gain_lo sw vss rppd w=0.5u l=19u
 
 * feed the off switches' gates from pd
+* 9.8 kohm, as the mode switches' feed.
 XRgatepd pd swpd vss rppd w=0.5u l=19u
 
 * shunt the gates, 3.8 dB at tt with S11 still below -12 dB
