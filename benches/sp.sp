@@ -8,11 +8,6 @@
 
 .include benches/sp_ports.spice
 
-* KLU solves the seven-port sweeps a sixth faster than the default solver,
-* with K_cm alike to six digits at tt. It breaks .noise, so only the sp
-* decks use it.
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -1518,6 +1518,8 @@ Design failures
 
 **Pad study through a parameter.** The first pad-capacitance run set the capacitor's value with ``signoff sim --at``, which refuses a parameter that the bench decks never use, and this one lives in the balun's netlist. ``make pad-capacitance`` now copies the netlists once for each value.
 
+**KLU in the sp decks.** KLU solved the nominal seven-port sweeps at tt a sixth faster than the default solver, with K_cm alike to six digits, so the sp decks took it. On the mismatch samples its operating point hits a singular matrix at the input devices' noise node and goes through gmin stepping, 5.3 s against 0.9 s for both modes, so an sp_cm run took 10.5 to 11.8 s against 7.6 to 9.4 s with the default solver, and the summed sign-off runs reached 62.6 minutes in one CI run. The decks use the default solver again.
+
 **Clamp fault hidden by the cascode line.** The planned fault, the clamp's gate on vss, was to fail the off-current row at the five corners. With the cascodes off, the supply sees only M2's leakage, so it moved no value past 1 uA. The hottest crossing, where the leakage shows, is now a row of its own in CI.
 
 **A geometry that can't be drawn.** The architecture's first balun, 450 um with 10 um traces, needs a top crossover column 406 um wide in an innermost side of 224 um. ``build`` and ``draw`` refuse it, and ``describe`` squeezes the columns for its figures and says so.

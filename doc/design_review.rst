@@ -218,7 +218,7 @@ The plan of the power-down mode was reviewed before it was built (R25 and R26), 
    * - R29
      - low
      - The model bench's longest run times three on a machine 2.5 times slower exceeded its time-out, and the configuration's comments gave stale run times.
-     - Every bench of every configuration states its time-out, the model bench's is 15 minutes, and the run-time table flags any bench whose longest run times 7.5 exceeds it. The comments name no run times now. To keep the summed runs within CI's hour with the power-down benches, the mismatch samples of K_cm run a deck of the wide sweeps alone (sp_cm), the seven-port sweeps use KLU, and the sp post step terminates each wire pair once and imports SciPy's spline only where it is used.
+     - Every bench of every configuration states its time-out, the model bench's is 15 minutes, and the run-time table flags any bench whose longest run times 7.5 exceeds it. The comments name no run times now. To keep the summed runs within CI's hour with the power-down benches, the mismatch samples of K_cm run a deck of the wide sweeps alone (sp_cm), and the sp post step terminates each wire pair once and imports SciPy's spline only where it is used.
      - ``python3 -m lunba.runtimes RUN --config CONFIG``, printed by ``.ci/run`` after each sign-off run, and ``tests/test_runtimes.py``.
    * - R30
      - low
