@@ -5,7 +5,11 @@
 * tune the load to 2.49 GHz at tt
 * 1.18 pF. The capacitor corners move the peak by about 5 %, so tt sits high
 * in the band and ss lands near 2.38 GHz.
-XCt outp outn cap_cmim w=28.1u l=28.1u
+* Drawn as two 19.85 um halves turned against each other, which together hold
+* the 1.18 pF of one 28.1 um capacitor, so each output carries one top plate
+* and one bottom plate with its substrate capacitance.
+XCta outp outn cap_cmim w=19.85u l=19.85u
+XCtb outn outp cap_cmim w=19.85u l=19.85u
 
 * set the load resistance
 * 2 x 280 ohm in series, bodies on the substrate
