@@ -89,6 +89,7 @@ checks: passives extract
 layout:
 	$(PYTHON_EXE) layout/lunba_core.py build/layout/lunba_core.gds
 	$(PYTHON_EXE) layout/lunba_tank.py build/layout/lunba_tank.gds
+	$(PYTHON_EXE) layout/lunba_match.py build/layout/lunba_match.gds
 
 # simulate one device per drawn cell: merge Magic's fingers into the drawn cells
 # An empty merged gives Magic's own netlist, which the merge reads.
