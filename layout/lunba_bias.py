@@ -58,6 +58,7 @@ CLAMP_RESISTOR_X = 226.5         # 0.5 x 19 um, upright above the clamp
 FEED_RESISTOR_X = 250.0          # 0.5 x 3.5 um, upright
 NB_LINE_X = (230.46, 230.86)
 CG_LINE_X = (238.8, 240.0)
+PD_DROP_X = (239.0, 239.3)       # Metal1 from the driver gates up to the pd bus
 PD_BUS_Y = (210.4, 211.0)
 NB_BUS_Y = (193.0, 193.4)
 VDD_STRIP_Y = (182.0, 190.0)     # TopMetal1 from the supply sheet to the pMOS
@@ -259,6 +260,7 @@ def draw_tail(canvas, layout, tail, replica):
 
     # tail side: Metal2 and Metal3 plates, then the pin strip
     strap_contact(canvas, tail_top, "up", TAIL_PAD_TOP, "Metal3", tail_top.top + 0.2)
+    canvas.box("Metal3", tail_top.left, tail_top.bottom, tail_top.right, TAIL_PAD_TOP)
     canvas.box("Metal3", TAIL_PIN_X[0], tail_top.bottom, TAIL_PIN_X[1], HEIGHT)
 
     # replica side: up to nr on Metal3
@@ -347,8 +349,8 @@ def draw_switches(canvas, layout, cells):
     head = off_y + 2.0 + 0.25
     canvas.box("Metal1", off_gate - 0.13, head, off_gate + 0.13, on_y + 4.51)
     canvas.box("Metal1", off_gate - 0.13, on_y + 4.25, on_gate + 0.13, on_y + 4.51)
-    canvas.box("Metal1", 239.0, on_y + 4.25, 239.3, PD_BUS_Y[1])
-    canvas.vias("Via1", 239.0, PD_BUS_Y[0], 239.3, PD_BUS_Y[1], margin=0.055)
+    canvas.box("Metal1", PD_DROP_X[0], on_y + 4.25, PD_DROP_X[1], PD_BUS_Y[1])
+    canvas.vias("Via1", PD_DROP_X[0], PD_BUS_Y[0], PD_DROP_X[1], PD_BUS_Y[1], margin=0.055)
 
     # clamp drain up to nb
     lift_strip(canvas, clamp_x + 0.66, clamp_y, 5.0)
@@ -473,7 +475,7 @@ def build(path):
     options.gds2_write_timestamps = False
     layout.write(path, options)
     box = top_cell.dbbox()
-    print("lunba_bias: wrote %s, %.2f x %.2f um at (%.2f, %.2f)" % (path, box.width(), box.height(), box.left, box.bottom))
+    print("lunba_bias: wrote %s, %.2f x %.2f um" % (path, box.width(), box.height()))
 
 
 def render(gds, png):

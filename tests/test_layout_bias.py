@@ -22,8 +22,10 @@ WIDE_UM = 0.3
 VIA_MA = 0.4
 
 # Both halves' current through the tail at ff_cold, 9.418 mA from the power
-# bench (tests/test_layout.py), less the 0.1 mA reference.
+# bench (tests/test_layout.py), less the 0.1 mA reference. The replica carries
+# the reference, and so does the clamp on nb while pd is high.
 TAIL_MA = 9.4
+REFERENCE_MA = 0.1
 
 # nets of every poly resistor's contacts and the tail path's geometry, run in KLayout's Python
 PROBE = r"""
@@ -110,7 +112,10 @@ def cross_sections(probe):
     (low, high), (start, end) = probe["band"], probe["run"]
     centre, reach = (low + high) / 2, 40.0
     along_x = probe["axis"] == "x"
-    area = box(start, centre - reach, end, centre + reach) if along_x else box(centre - reach, start, centre + reach, end)
+    if along_x:
+        area = box(start, centre - reach, end, centre + reach)
+    else:
+        area = box(centre - reach, start, centre + reach, end)
     metal = metal & area
     marks = {start, end}
     for polygon in metal.each():
@@ -159,21 +164,44 @@ def layout_tables():
 def requests(tables):
     tail_x = (tables["TAIL_BODY"][0], tables["TAIL_BODY"][0] + 45.0)
     body_y = (tables["TAIL_BODY"][1], tables["TAIL_BODY"][1] + 1.0)
+    pin_x = tables["TAIL_PIN_X"]
+    plate_y = [body_y[1] + 0.13, tables["TAIL_PAD_TOP"]]
     spine_right = tables["COLUMN_X"][1] + tables["BIG_PLATE"][0]
     height = tables["HEIGHT"]
+
+    # The plate spreads the tail's current along the resistor's width, so each
+    # side of the pin strip carries its share.
     widths = [
-        {"name": "tail strip to the pin", "layer": [30, 0], "axis": "y", "band": list(tables["TAIL_PIN_X"]),
-         "run": [tables["TAIL_PAD_TOP"], height]},
+        {"name": "tail strip to the pin", "layer": [30, 0], "axis": "y", "band": list(pin_x),
+         "run": [tables["TAIL_PAD_TOP"], height], "current_ma": TAIL_MA},
+        {"name": "tail plate left of the strip", "layer": [30, 0], "axis": "x", "band": plate_y,
+         "run": [tail_x[0] + 0.1, pin_x[0]], "current_ma": TAIL_MA * (pin_x[0] - tail_x[0]) / 45.0},
+        {"name": "tail plate right of the strip", "layer": [30, 0], "axis": "x", "band": plate_y,
+         "run": [pin_x[1], tail_x[1] - 0.1], "current_ma": TAIL_MA * (tail_x[1] - pin_x[1]) / 45.0},
         {"name": "vss strap to the spine", "layer": [67, 0], "axis": "x", "band": list(tables["VSS_STRAP_Y"]),
-         "run": [spine_right, tail_x[0]]},
+         "run": [spine_right, tail_x[0]], "current_ma": TAIL_MA},
+        {"name": "nr line", "layer": [30, 0], "axis": "y", "band": list(tables["NR_LINE_X"]),
+         "run": [body_y[1] + 1.2, height], "current_ma": REFERENCE_MA},
+        {"name": "nb line", "layer": [30, 0], "axis": "y", "band": list(tables["NB_LINE_X"]),
+         "run": [tables["CLAMP_XY"][1], height], "current_ma": REFERENCE_MA},
     ]
+
+    # vias of the tail path, and the replica's own
     pad = [tail_x[0], tables["VSS_PAD_BOTTOM"], tail_x[1], tables["VSS_STRAP_Y"][1]]
+    nr_x = tables["NR_LINE_X"]
     vias = [
-        {"name": "Via1 on the tail contact", "layer": [19, 0], "box": [tail_x[0], body_y[1], tail_x[1], body_y[1] + 0.5]},
-        {"name": "Via2 under the tail plate", "layer": [29, 0], "box": [tail_x[0], body_y[1], tail_x[1], tables["TAIL_PAD_TOP"]]},
-        {"name": "Via1 on the vss contact", "layer": [19, 0], "box": [tail_x[0], body_y[0] - 0.5, tail_x[1], body_y[0]]},
+        {"name": "Via1 on the tail contact", "layer": [19, 0],
+         "box": [tail_x[0], body_y[1], tail_x[1], body_y[1] + 0.5]},
+        {"name": "Via2 under the tail plate", "layer": [29, 0],
+         "box": [tail_x[0], body_y[1], tail_x[1], plate_y[1]]},
+        {"name": "Via1 on the vss contact", "layer": [19, 0],
+         "box": [tail_x[0], body_y[0] - 0.5, tail_x[1], body_y[0]]},
     ] + [{"name": "%s on the vss pad" % name, "layer": [number, 0], "box": pad}
          for name, number in (("Via2", 29), ("Via3", 49), ("Via4", 66))]
+    for item in vias:
+        item["current_ma"] = TAIL_MA
+    vias += [{"name": "%s on the replica contact" % name, "layer": [number, 0], "current_ma": REFERENCE_MA,
+              "box": [nr_x[0], body_y[1], nr_x[1], body_y[1] + 1.2]} for name, number in (("Via1", 19), ("Via2", 29))]
     return {"widths": widths, "vias": vias}
 
 
@@ -224,22 +252,22 @@ def test_replica_beside_tail(measured):
     assert ratio == pytest.approx(90.0, abs=1e-3)
 
 
-def test_tail_path_within_current_density(measured):
+def test_dc_paths_within_current_density(measured):
     tables, result = measured
     misses = []
-    print("%-28s %9s %10s %10s" % ("item", "width um", "current mA", "limit mA"))
+    print("%-30s %9s %10s %10s" % ("item", "width um", "current mA", "limit mA"))
     for item in result["widths"]:
         assert item["sections"], item["name"]
         where, width = min(item["sections"], key=lambda section: section[1])
         limit = width * DENSITY_MA_PER_UM
-        print("%-28s %9.3f %10.3f %10.3f" % (item["name"], width, TAIL_MA, limit))
-        if width <= WIDE_UM or limit < TAIL_MA:
-            misses.append("%s: %.3f um at %.2f carries %.1f mA" % (item["name"], width, where, TAIL_MA))
+        print("%-30s %9.3f %10.3f %10.3f" % (item["name"], width, item["current_ma"], limit))
+        if width <= WIDE_UM or limit < item["current_ma"]:
+            misses.append("%s: %.3f um at %.2f carries %.1f mA" % (item["name"], width, where, item["current_ma"]))
     for item in result["vias"]:
         limit = item["count"] * VIA_MA
-        print("%-28s %5d vias %10.3f %10.3f" % (item["name"], item["count"], TAIL_MA, limit))
-        if limit < TAIL_MA:
-            misses.append("%s: %d vias for %.1f mA" % (item["name"], item["count"], TAIL_MA))
+        print("%-30s %4d vias %10.3f %10.3f" % (item["name"], item["count"], item["current_ma"], limit))
+        if limit < item["current_ma"]:
+            misses.append("%s: %d vias for %.1f mA" % (item["name"], item["count"], item["current_ma"]))
     assert not misses, "\n".join(misses)
 
 
