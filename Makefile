@@ -88,6 +88,7 @@ checks: passives extract
 # draw the core with the kit's PCells
 layout:
 	$(PYTHON_EXE) layout/lunba_core.py build/layout/lunba_core.gds
+	$(PYTHON_EXE) layout/lunba_attenuator.py build/layout/lunba_attenuator.gds
 
 # simulate one device per drawn cell: merge Magic's fingers into the drawn cells
 # An empty merged gives Magic's own netlist, which the merge reads.
