@@ -88,6 +88,7 @@ checks: passives extract
 # draw the core with the kit's PCells
 layout:
 	$(PYTHON_EXE) layout/lunba_core.py build/layout/lunba_core.gds
+	$(PYTHON_EXE) layout/lunba_attenuator.py build/layout/lunba_attenuator.gds
 	$(PYTHON_EXE) layout/lunba_tank.py build/layout/lunba_tank.gds
 	$(PYTHON_EXE) layout/lunba_match.py build/layout/lunba_match.gds
 	$(PYTHON_EXE) layout/lunba_bias.py build/layout/lunba_bias.gds
