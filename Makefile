@@ -46,12 +46,10 @@ sim-%: passives extract model
 test: passives layout
 	$(PYTHON) -m pytest -v tests
 
-# full sign-off at every corner, with mismatch and planted faults
+# full sign-off at every corner, with mismatch and planted faults, of every configuration
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: passives extract model
-	signoff run $(CONFIG)
-	signoff run signoff/lunba_core.toml
-	signoff run signoff/lunba_passives.toml
-	@cat signoff/pending
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; cat signoff/pending; exit $$status
 
 # every bench once at the corner crossings, outside CI
 # Every run goes ahead when one misses a row, and the target fails at the end.
@@ -66,7 +64,7 @@ crossings: passives extract
 
 # pad and ESD capacitance at rfin, added across the balun's primary port in a
 # copy of the generated netlists for each value, outside CI
-PAD_CAPS ?= 150f 300f 450f
+PAD_CAPS ?= 150f 300f 400f
 pad-capacitance: passives extract model
 	rm -rf build/pad
 	@status=0; \
@@ -85,13 +83,16 @@ checks: passives extract
 	signoff sim longruns/lunba_checks.toml pd_toggle --corner tt --samples 0 --out build/checks/pd_toggle || status=1; \
 	exit $$status
 
-# draw the core with the kit's PCells
-layout:
+# draw the core and the blocks with the kit's PCells, and assemble the LNA
+# with the generated passives, its routes and its LEF abstract
+layout: passives
 	$(PYTHON_EXE) layout/lunba_core.py build/layout/lunba_core.gds
 	$(PYTHON_EXE) layout/lunba_attenuator.py build/layout/lunba_attenuator.gds
 	$(PYTHON_EXE) layout/lunba_tank.py build/layout/lunba_tank.gds
 	$(PYTHON_EXE) layout/lunba_match.py build/layout/lunba_match.gds
 	$(PYTHON_EXE) layout/lunba_bias.py build/layout/lunba_bias.gds
+	$(PYTHON_EXE) layout/lunba_lna.py build/layout/lunba_lna.gds
+	cat circuits/lunba_lna.spice circuits/lunba_lna_routes.spice $(addprefix circuits/lunba_,$(addsuffix .spice,match core tank bias attenuator)) $(addprefix build/passives/lunba_,$(addsuffix .spice,balun ldeg lload)) > build/layout/lunba_lna_schematic.spice
 
 # simulate one device per drawn cell: merge Magic's fingers into the drawn cells
 # An empty merged gives Magic's own netlist, which the merge reads.
@@ -99,9 +100,10 @@ extract: setup layout
 	signoff extract signoff/lunba_core.toml lunba_core -D merged= --to build/extracted/magic --out build/extracted/magic_log
 	$(PYTHON) -m lunba.extracted build/extracted/magic/lunba_core.spice build/layout/lunba_core.cells.json build/extracted/lunba_core_cells.spice
 
-# picture of the drawn core for the documents
+# pictures of the drawn core and the assembled LNA for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/lunba_core.py --png build/layout/lunba_core.gds doc/lunba_core_layout.png
+	$(PYTHON_EXE) layout/lunba_lna.py --png build/layout/lunba_lna.gds doc/lunba_lna_layout.png
 
 # two tones on the transistors at tt, outside CI
 iip3-transistors: passives extract
@@ -115,7 +117,7 @@ em: passives
 
 # plots and tables of the datasheet from the last sign-off run
 datasheet: passives
-	$(PYTHON) -m lunba.datasheet --run build/signoff/lunba --out doc --readme README.md
+	$(PYTHON) -m lunba.datasheet --run build/signoff/lunba --out doc --readme README.md --floorplan build/signoff
 
 clean:
 	rm -rf build

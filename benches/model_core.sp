@@ -27,8 +27,11 @@ Ccouplen driven gn 1
 Xmatch gp gn sp sn lunba_match
 Xcore gp gn sp sn outp outn ibias nr cg vdd 0 lunba_core
 Xldeg sp sn tail 0 lunba_ldeg
-Cw_sp sp 0 10f
-Cw_sn sn 0 10f
+
+* wires between the blocks, with the pad's wire and the mode pin's on their own
+Xroutes pad gp gn sp sn outp outn ibias mode_pin pd nr ct tail cg vdd 0 lunba_lna_routes
+Rpad pad 0 1g noisy=0
+Rmode_pin mode_pin 0 1g noisy=0
 Vop vdd outp 0
 Von vdd outn 0
 

@@ -32,12 +32,8 @@ Von vdd outn 0
 Hhalf_p half_p 0 Vop 0.5
 Hdiff idiff half_p Von -0.5
 
-* wire loads as estimated in lunba_lna
-Cw_rfin rfin 0 50f
-Cw_gp gp 0 15f
-Cw_gn gn 0 15f
-Cw_sp sp 0 10f
-Cw_sn sn 0 10f
+* wires between the blocks, as extracted from the assembly
+Xroutes rfin gp gn sp sn outp outn ibias gain_lo pd nr ct tail cg vdd 0 lunba_lna_routes
 
 .option method=gear reltol=1e-4
 

@@ -29,8 +29,10 @@ Xlload outp outn vdd 0 lunba_lload
 Xtank outp outn 0 lunba_tank
 Xatten ct ct outp outn gain_lo pd 0 lunba_attenuator
 Xmixer outp outn 0 mixer_quad
-Cw_outp outp 0 20f
-Cw_outn outn 0 20f
+
+* wires between the blocks, with the pad's wire on its own
+Xroutes pad ct ct sp sn outp outn ibias gain_lo pd nr ct tail cg vdd 0 lunba_lna_routes
+Rpad pad 0 1g noisy=0
 
 * differential test current into outp, out of outn
 Itest outn outp dc 0 ac 1

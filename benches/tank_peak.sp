@@ -3,12 +3,13 @@
 .include circuits/lunba_tank.spice
 
 * fixed load: the load coil and the rest of the output node
-* 3.06 nH is lunba_lload's differential inductance. 146 fF is what the other
-* blocks on outp and outn add across them at 2.45 GHz and tt: the load deck of
-* the model bench without the tank, less the susceptance of 3.06 nH.
+* 3.06 nH is lunba_lload's differential inductance. 224 fF is what the other
+* blocks and the drawn wires on outp and outn add across them at 2.45 GHz and
+* tt: the load deck of the model bench without the tank, on the extracted
+* blocks and routes, less the susceptance of 3.06 nH.
 Xtank outp outn 0 lunba_tank
 Lload outp outn 3.06n
-Crest outp outn 146f
+Crest outp outn 224f
 
 * hold the DC level of the floating outputs
 Rhold_p outp 0 1g

@@ -16,15 +16,7 @@ Xlload outp outn vdd vss lunba_lload
 Xtank outp outn vss lunba_tank
 Xatten gp gn outp outn gain_lo pd vss lunba_attenuator
 
-* add estimated wire loads
-* About 0.1 fF per um of route, for 500 um from rfin to the primary,
-* 150 um to each gate, 100 um to each source and 200 um to each output.
-Cw_rfin rfin vss 50f
-Cw_gp gp vss 15f
-Cw_gn gn vss 15f
-Cw_sp sp vss 10f
-Cw_sn sn vss 10f
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
+* wire the blocks together
+Xroutes rfin gp gn sp sn outp outn ibias gain_lo pd nr ct tail cg vdd vss lunba_lna_routes
 
 .ends lunba_lna

@@ -2,14 +2,15 @@
 
 .subckt lunba_tank outp outn vss
 
-* tune the load to 2.49 GHz at tt
-* 1.18 pF. The capacitor corners move the peak by about 5 %, so tt sits high
-* in the band and ss lands near 2.38 GHz.
-* Drawn as two 19.85 um halves turned against each other, which together hold
-* the 1.18 pF of one 28.1 um capacitor, so each output carries one top plate
-* and one bottom plate with its substrate capacitance.
-XCta outp outn cap_cmim w=19.85u l=19.85u
-XCtb outn outp cap_cmim w=19.85u l=19.85u
+* tune the load near 2.47 GHz at tt
+* 1.11 pF. The capacitor corners move the peak by about 5 %, so tt sits high
+* in the band and ss lands near 2.37 GHz. The drawn output wires add about
+* 76 fF a side, so this is 0.08 pF under the 1.19 pF that tuned the load with
+* the estimated wires.
+* Drawn as two 19.2 um halves turned against each other, so each output
+* carries one top plate and one bottom plate with its substrate capacitance.
+XCta outp outn cap_cmim w=19.2u l=19.2u
+XCtb outn outp cap_cmim w=19.2u l=19.2u
 
 * set the load resistance
 * 2 x 280 ohm in series, bodies on the substrate

@@ -827,6 +827,8 @@ The model's intercept now lies within 0.4 dB of the transistors' at both corners
 
 The intercepts move too, because the cubic term comes from the sweep of the faulty front end. The figures in parentheses are those of the same run without the fault. The low-gain intercept rises by up to 8.3 dB (ff_cold), which the levels placed under the fitted intercept follow. At tt and ff_cold the faulty front end's fifth-order term outweighs its third (fifth_share near -9), so its high-gain intercept is withheld there while model_agreement still fails.
 
+Since the blocks were drawn, the fault is judged in CI by row power at tt, which it misses with 20.18 mW against 12 mW, because the pair draws about twice its current. Its five model runs took 4.9 minutes of CI's hour of summed sign-off runs, and the hour no longer holds them. In the sign-off run before that change, on the extracted blocks and routes, model_agreement still caught it at every corner, with 1.74 to 2.17 dB against 0.5 dB.
+
 Runs of the first cut
 ---------------------
 
@@ -1358,6 +1360,105 @@ The pad and its ESD devices belong to the chip, so their capacitance is not in t
 
 S11 sets the bound, at ss_hot_rc_fast, so the integrator may add up to 400 fF at rfin. The rows with mismatch samples ran nominal only. At 400 fF the nominal gain step at ss_hot_rc_fast is 13.33 dB and the nominal phase imbalance at ss_hot 4.25 deg, against 12 dB and 6 deg.
 
+Drawn blocks and assembly
+-------------------------
+
+Every block of the front end is now drawn with the kit's PCells by a short klayout.db script in ``layout/``, run by ``make layout``, and signed off by a configuration of its own that includes the locked block limits: zero DRC errors, an LVS match, a capacitance-only extraction and one row on the block alone at every corner. Each is mirror symmetric about its differential axis, which ``tests/test_layout_NAME.py`` holds from the GDS.
+
+**Attenuator** (``signoff/lunba_attenuator.toml``, 206.0 x 106.0 um). Both arms are their own mirror images about the axis. Every switch is a chain of 15 um single-finger segments whose shared gate lies on the axis, with drains above and sources below, because a multi-finger switch can't be its own mirror with drain and source exchanged. The schematic says the same (XMi and XMo ``w=15u ng=1 m=4``, XMipd and XMopd ``m=2``), and the pull-down on gain_lo is two rhigh halves in series, one on each side of the axis, under the couplers. Each drain and source feeds a 2.4 um Metal2 bus, which joins its rppd, and a via stack carries the rppd up to the Metal5 plate of its 45 um coupler, whose TopMetal1 plate runs straight out to the pin. swpd runs along the axis on Metal4 and sw as a mirrored Metal3 pair, so that neither crosses the other's via stacks. A ptap1 ring and a ptap1 strip under each bus tie the substrate (LU.b). The configuration extracts resistance as well ("rc"), so its row, the input arm's resistance from gp to gn at 2.45 GHz with the switches on, includes the wiring: 114.8 ohm at tt and 123.9 ohm at ss_hot against a window of 95 to 125 ohm, which the rppd corners and a 5 to 15 ohm switch set (run of commit 047d3d3). Magic adds 2 to 3.5 ohm at each rppd head and via stack, so both ends of Rip and Rop carry twice the vias. The single-finger switches carry more diffusion than the schematic's ng = 12 devices, so the off arm is more capacitive: 79.6 - j849 ohm at tt against 130.1 - j1463 ohm, about 32 fF more across the gates in high gain, which the retuning below takes in.
+
+**Bias** (``signoff/lunba_bias.toml``, 275.7 x 214.0 um). Every capacitor is one cap_cmim unit on a regular Metal5 grid of 81.2 x 41.2 um plates. The six direct and four damped supply units form a two-column array whose TopMetal1 top plates make one vdd sheet, and the right-hand column's plates are merged into a vss spine that also carries the two centre-tap units and the cascode-line unit. Each damping resistor sits in the gap beside its own unit. The tail resistor lies under the top edge with its replica 1.5 um from its end, in the same row, with the same 1 um length and current entering both from above, and both share one vss pad, so the tail's return drop lifts both alike. Both contacts carry about two Via1 per um of width, so contact and via resistance also scale 90 to 1. The row, the replica's resistance over the tail's, reads 88.30 to 88.42 over the corners against a window of 60 to 120, within which the core's half-current row stays between 34.0 and 52.8 at every corner on the schematic core (run of commit 6e2fad2). With resistance extracted as well (a scratch run outside the configuration) the ratio is 88.9 to 89.1, and Magic adds about 0.65 ohm of wiring to the tail path, 9% more common-mode degeneration than the 7.3 ohm resistor, which the capacitance-only sign-off leaves out.
+
+**Tank** (``signoff/lunba_tank.toml``, 95.5 x 41.2 um). The tuning capacitor is two MIM halves side by side, turned against each other, so that each output carries one top plate and one bottom plate. A single capacitor put its whole bottom-plate substrate capacitance on outn (12.7 fF against 6.9 fF on outp), and the halves give 15.9 and 16.1 fF. The two 4 x 4 um load resistors stand as mirror images on either side of the axis, their inner contacts meet on a Metal1 strap across it, and mid rises there to the top plate of Cmid. A ptap strip beside the pair ties the substrate to Cmid's bottom plate, which carries the vss pin. The row is the peak of the differential impedance with the load coil's 3.06 nH and 224 fF across the outputs, which is what the extracted blocks and routes on outp and outn add at 2.45 GHz and tt (the model bench's load deck without the tank, less the susceptance of 3.06 nH). It reads 2.379 to 2.583 GHz against 2.29 to 2.63 GHz, the band scaled by the MIM corners. The planted layout fault ``tank_load_shorted`` extends the mid strap across one load resistor's body, and LVS catches it. The row can't: with the resistor shorted the peak moves by 0.5 MHz and only its height halves.
+
+**Match** (``signoff/lunba_match.toml``, 26.2 x 54.4 um). XCexp lies above the axis and XCexn is its exact mirror below, with 2 um between their bottom plates. Each top plate is the gate side and is led out on TopMetal1 over its bottom plate's edge to the gate pin, and each bottom plate carries the source pin on Metal5 at the same edge. The PCell insets its top plate by an amount that depends on the side (0.4 um at 26 um, 0.53 um at 25 um), so the script reads the inset from the PCell before it draws the gate lead. The row, each side's capacitance at 2.45 GHz, reads 0.849 (ff_cold) to 1.037 pF against 0.847 to 1.087 pF, the kit model's 0.9415 pF at tt scaled by the MIM corners with 5% more above for the fringe and wiring.
+
+**Assembly.** ``layout/lunba_lna.py`` places the blocks and the generated passives in line along the IP's differential axis: the balun turned so that its leads face the core, the degeneration coil, the match, the core, the attenuator, the tank and the load coil, with the bias below the core and the supply buses along the bottom. Each coil's leads face the core, so its p lead lands above the axis. The routes are a cell of their own, lunba_lna_routes, whose schematic holds ports and no device, so that signoff extracts it like a block and every bench of ``signoff/lunba.toml`` simulates its capacitance. Each differential wire is drawn once and mirrored. The gate wires rise beside the balun's leads, pass over the degeneration coil 16 um clear of it and drop beside the core, with branches to the match and the attenuator under the output wires. The source wires run straight from the coil's leads over the match to the core's source trunks. The output wires rise from the cascodes' drains and run over the attenuator and tank, which they tap, to the load coil's leads, and on past it to the right edge. rfin leaves the primary's bus on TopMetal1, crosses under the gp wire and rises on TopMetal2 to the top edge, and the primary's ref takes the mirror path to the vss bus, so gp and gn each cross one pad lead. The DC wires (ibias, nr, tail, cg, pd, gain_lo, ct) run on lower metals and cross under the n-side wires, which adds 0.4 to 2.2 fF between them. vdd and vss run as buses stacked on TopMetal1 and TopMetal2 along the bottom, 16 um wide, and every DC wire is at least as wide as 2 mA/um asks for at ff_cold (``tests/test_assembly.py``). A ptap strip under the core's vss tie holds the substrate under the wires at vss, so the extraction has no untied substrate. The IP measures 1817 x 752 um (1.366 mm2), of which the balun alone is 0.395 mm2.
+
+signoff can't run LVS on the assembly, because each coil's netlist holds inductors and Magic extracts a drawn coil as one piece of metal, and so can't extract it either (``signoff/pending``). ``layout/lunba_lna_nets.py`` stands in. It takes each block as a box whose labelled pins are its terminals (a pin's whole polygon, or only its pin box where one polygon holds two ports, as a coil's winding does), traces the routes cell through its vias, and requires every net of ``circuits/lunba_lna.spice`` in one piece, no two nets joined, and no wire on a block's metal away from its pins. It found two shorts that DRC passed (design failures below). The LEF abstract, written by the same script, gives the size, each pin on its layer and every used metal obstructed over the whole cell except the pins, and passes signoff's lef check.
+
+**Retuning for the drawn wires.** With every block and route extracted, the gate wires hold 80 fF each to vss and the output wires 76 fF, against the estimated 15 and 20 fF, and the attenuator's drawn off arm adds about 32 fF across the gates. The gain peak fell from 2.485 to 2.40 GHz at tt and to 2.30 GHz at ss_hot, where the gain at the band edge fell to 14.25 dB against 14 and the noise figure rose to 4.89 dB against 5 (``signoff sim signoff/lunba.toml ac noise sp`` on the extracted blocks and routes). Narrower gate and output wires (3 um) and gate branches taken from the drop instead of over the output wires took off 18 fF a side. A sweep of the match's side (26, 25, 24.5, 24 and 23.5 um) against the tank's halves (19.85, 19.4, 19.2 and 19.0 um) at ss_hot, ss_cold, tt, ff_cold and ss_hot_rc_fast gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cex side, Ct half (um)
+     - Gain, worst (dB)
+     - Noise figure, worst (dB)
+     - S11, worst (dB)
+   * - 26, 19.85
+     - 14.25 (ss_hot)
+     - 4.89
+     - -11.03
+   * - 25, 19.85
+     - 14.52 (ss_hot)
+     - 4.72
+     - not run
+   * - 25, 19.4
+     - 15.58 (ss_hot)
+     - 4.72
+     - not run
+   * - 24.5, 19.4
+     - 15.71 (ss_hot)
+     - 4.64
+     - not run
+   * - 24, 19.2
+     - 16.24 (ss_hot_rc_fast)
+     - 4.57
+     - -9.94
+   * - 24, 19.0
+     - 15.93 (ss_hot_rc_fast)
+     - 4.57
+     - not run
+   * - 23.5, 19.2
+     - 16.34 (ss_hot_rc_fast)
+     - 4.49
+     - -9.61
+
+A smaller Cex lowers the noise figure and raises S11 at ff_cold, which leaves less room for the pad's capacitance at rfin. The same benches with 200 and 300 fF across the balun's primary (as ``make pad-capacitance`` adds it) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cex side, Ct half (um), pad
+     - Gain, worst (dB)
+     - Noise figure, worst (dB)
+     - S11, worst (dB)
+   * - 24, 19.2, 200 fF
+     - 16.03
+     - 4.70
+     - -8.41
+   * - 24, 19.2, 300 fF
+     - 15.90
+     - 4.79
+     - -7.72 (missed)
+   * - 25, 19.2, none
+     - 16.02
+     - 4.72
+     - -10.59
+   * - 25, 19.2, 200 fF
+     - 15.83
+     - 4.85
+     - -8.87
+   * - 25, 19.2, 300 fF
+     - 15.71
+     - 4.93
+     - -8.12
+   * - 26, 19.2, none
+     - 15.75
+     - 4.89
+     - -11.02
+   * - 26, 19.2, 300 fF
+     - 15.48
+     - 5.08 (missed)
+     - -8.49
+
+The match is now 25 um square (0.94 pF a side at tt in the kit's model) and each tank half 19.2 um (1.11 pF in all). That puts the gain peak back near 2.46 GHz at tt, keeps the noise figure 0.28 dB under its limit and S11 2.6 dB under its own, and holds both with up to 300 fF of pad capacitance at rfin, against 400 fF on the estimated wires (the section above). 24 um would gain 0.15 dB of noise figure and hold only 200 fF.
+
+**Pad capacitance on the drawn front end.** ``make pad-capacitance`` with 150, 300 and 400 fF at rfin on the extracted blocks and routes, after the retuning, gave the worst gain, noise figure and S11 over the five corners as 15.88 dB, 4.82 dB and -9.27 dB with 150 fF, 15.71 dB, 4.93 dB and -8.12 dB with 300 fF, and 15.57 dB, 5.01 dB and -7.44 dB with 400 fF, where the noise figure (ss_hot) and S11 (ff_cold) miss. Every other row held at all three values. The integrator may add up to 300 fF at rfin, against 400 fF on the estimated wires.
+
+**Model intercept on the drawn front end.** The model bench now withholds its high-gain intercept at tt and ff_cold, where the fifth-order term of the single-tone compression reaches 1.01 and 1.70 times the third at -15 dBm (0.122 and 0.129 dB of compression there, against 0.116 and 0.094 dB on the estimated wires). At ss_hot, ss_cold and ss_hot_rc_fast it gives 4.58, 3.13 and 5.22 dBm. ``make iip3-transistors`` at tt gives +4.4, +4.8, +5.1 and +1.7 dBm from the levels of -35, -30, -25 and -20 dBm each alone, and its IM3 slope of 3.32 over them shows the same fifth order, so the run stops on its slope check. The row stands in ``signoff/pending`` until the model carries a fifth-order term.
+
 Changes of the worst figures
 ----------------------------
 
@@ -1441,6 +1542,20 @@ Design failures
 **Segmented balun too small.** A segmented 450 um balun gave Lp 2.35 nH and Ls 4.06 nH. Splitting each trace into two segments widens the winding and shrinks the inner turns. The fix is an outer side of 590 um with 8 um segments, which brings Ls back to 8 nH with k 0.90 and a lower loss than an unsegmented 470 um balun (0.70 dB against 0.88 dB at 85 C).
 
 **Passivity check of the insertion loss.** The first minimum-insertion-loss code accepted an active reciprocal network, because it tested K alone. It now requires the largest singular value of S to be at most 1.
+
+**Tank capacitor on one side.** A single tuning capacitor put its bottom plate's 12.7 fF to the substrate on outn against 6.9 fF on outp. It is now two halves turned against each other. The first split drawing left one half's bottom-plate tab off the outn bus, which LVS reported ("port outn lacks 1 cap_cmim bottom plate"), and its outp and outn risers drew TopVia1 arrays over each other's (TV1.a and TV1.b).
+
+**Attenuator row over its window.** The drawn input arm first read 125.35 and then 126.6 ohm at ss_hot against 125, because Magic adds 2 to 3.5 ohm at each rppd head and via stack, and the extraction takes off only 1.1 ohm an end. Twice the vias at both ends of Rip and Rop brought tt from 117.5 to 114.8 ohm. Its hold resistors were first tied to vss only through the substrate, which LVS refuses, and stood too close to Rop.
+
+**Match's gate plate over its source pin.** The match's TopMetal1 gate plate reaches the cell's top edge over the source pin, so the first source feed, a via stack from Metal5 straight up to the source wire on TopMetal2, joined gp to sp on TopMetal1. DRC passed it. The trace of the assembly's nets found it, and the feed now lands beside the plate on a Metal5 tongue.
+
+**vdd strap across a gate feed.** The core's vdd strap ran on TopMetal1 across the attenuator's gate feed, also on TopMetal1, after the output wires were lowered. The trace of the nets found gp and gn joined to vdd. The strap now runs on Metal5 under the feeds.
+
+**Stacked pins of the attenuator.** gain_lo, pd and vss leave the attenuator's right edge on Metal3, Metal5 and Metal4 at one point. The first vss drop to the bus stacked Metal4 to TopMetal2 across pd's Metal5 wire, which the trace found as a pd to vss short. The stack now stands clear of the pd wire.
+
+**Gain peak below the band after the assembly.** The drawn wires put 80 fF on each gate and 76 fF on each output, four to five times the estimates, and the gain at ss_hot fell to 14.25 dB at the band edge with a noise figure of 4.89 dB. The match and the tank's capacitor were made smaller ("Drawn blocks and assembly").
+
+**Faults of drawn blocks patched into the netlist alone.** With the blocks drawn, a fault patched into a block's schematic alone no longer reaches the simulation, which runs on the drawing's extraction, and signoff reported tank_cap_decimal and both clamp faults as not caught. Each is now patched into the drawing script and the netlist alike, as LVS would pass it, and the drawings are built again (``build = "make extract"``). The tank's slip became a dropped digit (9.2 um for 19.2 um), because a decimal slip (1.92 um) draws a capacitor that breaks TopMetal1's width and space rules.
 
 **Attenuator couplers too small.** With 0.6 pF couplers (108 ohm at 2.45 GHz) the gain step was 4.3 dB. The couplers are now 3 pF and the arm resistors smaller.
 
@@ -1528,3 +1643,7 @@ Known warnings
 --------------
 
 The kit's rppd model warns that several resistors' terminals sit above its vmax against their bodies, because the bodies are on vss and the terminals are near 0.6 V or at vdd. The warning has no effect on the results.
+
+Importing the kit's PCell library writes and removes ``/tmp/bondpad_code_pre.py``, so two drawing scripts started at once on the same machine can stop with FileNotFoundError. ``make layout`` runs the scripts one after the other.
+
+The core's drawing script prints "Box.destroy: already destroyed!" eight times from KLayout's Python binding. The drawing is complete and its GDS the same on every run.

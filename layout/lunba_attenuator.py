@@ -5,7 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from lunba_core import KIT, LAYERS, Canvas  # noqa: E402
+from lunba_core import LAYERS, Canvas  # noqa: E402
+from lunba_parts import flatten, main, write  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
@@ -339,48 +340,15 @@ def build(path):
     print("lunba_attenuator: drawing the gate feeds")
     draw_feeds(top, layout)
 
-    # flatten, and drop the kit cells' own labels and pins
-    # Magic reads the PCells' texts as net names.
-    top_cell.flatten(-1, True)
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        shapes = top_cell.shapes(index)
-        if info.datatype == 2 or (info.layer, info.datatype) == (63, 0):
-            shapes.clear()
-        else:
-            for text in [shape for shape in shapes.each() if shape.is_text()]:
-                shapes.erase(text)
-    layout.cleanup()
+    flatten(layout, top_cell)
 
     print("lunba_attenuator: labelling ports")
     for net, name, (x1, y1, x2, y2) in PINS:
         top.pin(name, net, x1, y1, x2, y2)
 
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    # Leave the time stamps out, so that the same script draws the same bytes.
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(path, options)
-    box = top_cell.dbbox()
-    print("lunba_attenuator: wrote %s, %.2f x %.2f um" % (path, box.width(), box.height()))
+    write(layout, top_cell, path)
 
-
-def render(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 540)
-    print("lunba_attenuator: wrote %s" % png)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "--png":
-        render(sys.argv[2], sys.argv[3])
-    elif len(sys.argv) == 2:
-        build(sys.argv[1])
-    else:
-        sys.exit("usage: lunba_attenuator.py OUT.gds | --png IN.gds OUT.png")
+    main(build, (900, 540))

@@ -7,7 +7,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
 
-from lunba_core import KIT, LAYERS, Canvas, snap  # noqa: E402
+from lunba_core import LAYERS, Canvas, snap  # noqa: E402
+from lunba_parts import flatten, main, write  # noqa: E402
 
 # layers above Metal5 and the resistor and well layers
 TOP_LAYERS = dict(LAYERS, **{
@@ -453,47 +454,15 @@ def build(path):
     draw_pull(canvas, layout, kit["pull"])
     draw_ring(canvas, layout)
 
-    # flatten, and drop the kit cells' own labels and pins
-    # Magic reads the PCells' texts as net names.
-    top_cell.flatten(-1, True)
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        shapes = top_cell.shapes(index)
-        if info.datatype == 2 or (info.layer, info.datatype) == (63, 0):
-            shapes.clear()
-        else:
-            for text in [shape for shape in shapes.each() if shape.is_text()]:
-                shapes.erase(text)
-    layout.cleanup()
+    flatten(layout, top_cell)
 
     print("lunba_bias: labelling ports")
     for name, (layer, box) in PINS.items():
         canvas.pin(layer, name, *box)
 
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(path, options)
-    box = top_cell.dbbox()
-    print("lunba_bias: wrote %s, %.2f x %.2f um" % (path, box.width(), box.height()))
+    write(layout, top_cell, path)
 
-
-def render(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 700)
-    print("lunba_bias: wrote %s" % png)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "--png":
-        render(sys.argv[2], sys.argv[3])
-    elif len(sys.argv) == 2:
-        build(sys.argv[1])
-    else:
-        sys.exit("usage: lunba_bias.py OUT.gds | --png IN.gds OUT.png")
+    main(build, (900, 700))

@@ -8,18 +8,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lunba_parts import device, flatten, main, new_layout, place, write  # noqa: E402
 
 # PCell and its parameters
-EXTENSION_CAP = ("cmim", {"w": "26u", "l": "26u"})
+SIDE = 25.0
+EXTENSION_CAP = ("cmim", {"w": "%gu" % SIDE, "l": "%gu" % SIDE})
 
 # placement in um, the axis at y = 0
 # XCexp sits above the axis and XCexn is its mirror image below. Each top
 # plate is the gate side and each bottom plate the source side.
 ENCLOSURE = 0.6           # Metal5 around a MIM (MIM.c)
-SIDE = 26.0
-PLATE = 0.4               # top plate inside the MIM
 GAP = 1.0                 # axis to each bottom plate
 EDGE = GAP + SIDE + 2 * ENCLOSURE
 SOURCE_PIN_X = (1.0, 9.0)
-GATE_PIN_X = (15.0, 26.2)
+GATE_PIN_LEFT = 15.0
 
 
 def build(path):
@@ -27,6 +26,10 @@ def build(path):
 
     print("lunba_match: drawing devices")
     cap = device(layout, *EXTENSION_CAP)
+
+    # The PCell insets its top plate by an amount that depends on the side.
+    plate = cap.dbbox_per_layer(canvas.layer("TopMetal1")).left
+    gate_pin_x = (GATE_PIN_LEFT, SIDE + ENCLOSURE - plate)
     place(canvas, cap, ENCLOSURE, GAP + ENCLOSURE)
     place(canvas, cap, ENCLOSURE, -GAP - ENCLOSURE, mirror=True)
     flatten(layout, cell)
@@ -34,13 +37,13 @@ def build(path):
     print("lunba_match: routing")
 
     # lead each top plate out over its bottom plate's edge
-    plate_edge = EDGE - ENCLOSURE - PLATE
-    canvas.box("TopMetal1", GATE_PIN_X[0], plate_edge - 0.5, GATE_PIN_X[1], EDGE)
-    canvas.box("TopMetal1", GATE_PIN_X[0], -EDGE, GATE_PIN_X[1], -plate_edge + 0.5)
+    plate_edge = EDGE - ENCLOSURE - plate
+    canvas.box("TopMetal1", gate_pin_x[0], plate_edge - 0.5, gate_pin_x[1], EDGE)
+    canvas.box("TopMetal1", gate_pin_x[0], -EDGE, gate_pin_x[1], -plate_edge + 0.5)
 
     print("lunba_match: labelling ports")
-    canvas.pin("TopMetal1", "gp", GATE_PIN_X[0], EDGE - 1.0, GATE_PIN_X[1], EDGE)
-    canvas.pin("TopMetal1", "gn", GATE_PIN_X[0], -EDGE, GATE_PIN_X[1], -EDGE + 1.0)
+    canvas.pin("TopMetal1", "gp", gate_pin_x[0], EDGE - 1.0, gate_pin_x[1], EDGE)
+    canvas.pin("TopMetal1", "gn", gate_pin_x[0], -EDGE, gate_pin_x[1], -EDGE + 1.0)
     canvas.pin("Metal5", "sp", SOURCE_PIN_X[0], EDGE - 1.0, SOURCE_PIN_X[1], EDGE)
     canvas.pin("Metal5", "sn", SOURCE_PIN_X[0], -EDGE, SOURCE_PIN_X[1], -EDGE + 1.0)
 

@@ -98,9 +98,9 @@ def render(gds, png, size=(900, 500)):
     print("wrote %s" % png)
 
 
-def main(build):
+def main(build, size=(900, 500)):
     if len(sys.argv) == 4 and sys.argv[1] == "--png":
-        render(sys.argv[2], sys.argv[3])
+        render(sys.argv[2], sys.argv[3], size)
     elif len(sys.argv) == 2:
         build(sys.argv[1])
     else:

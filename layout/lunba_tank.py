@@ -8,7 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lunba_parts import device, flatten, lift, main, new_layout, place, top_vias, write  # noqa: E402
 
 # PCells and their parameters
-TUNING_CAP = ("cmim", {"w": "19.85u", "l": "19.85u"})
+CT_SIDE = 19.2
+TUNING_CAP = ("cmim", {"w": "%gu" % CT_SIDE, "l": "%gu" % CT_SIDE})
 MID_CAP = ("cmim", {"w": "40u", "l": "40u"})
 LOAD = ("rppd", {"w": "4u", "l": "4u"})
 TIE = ("ptap1", {"w": "1u", "l": "10u"})
@@ -19,8 +20,7 @@ TIE = ("ptap1", {"w": "1u", "l": "10u"})
 # substrate tie follow, then Cmid. Every device is centred on the axis.
 ENCLOSURE = 0.6           # Metal5 around a MIM (MIM.c)
 CTA_X = 0.6               # left edges of the MIMs
-CTB_X = 23.65
-CT_SIDE = 19.85
+CTB_X = CTA_X + CT_SIDE + 3.2
 CT_PLATE = 0.475          # top plate inside the MIM
 MID_X = 54.9
 MID_SIDE = 40.0

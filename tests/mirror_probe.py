@@ -94,3 +94,13 @@ def mirror_box(box):
 def on_edge(box, bbox, edge):
     index = {"left": 0, "bottom": 1, "right": 2, "top": 3}[edge]
     return abs(box[index] - bbox[index]) < 1e-6
+
+
+def schematic_size(block, instance):
+    """Width and length in um of one device of a block's schematic."""
+    for line in (ROOT / "circuits" / f"{block}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == instance:
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            return float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u"))
+    raise AssertionError(f"{block} has no {instance}")

@@ -1,5 +1,6 @@
 # Datasheet generator tests
 
+import json
 import shutil
 import subprocess
 import sys
@@ -256,14 +257,71 @@ def test_readme_table_is_rewritten_between_its_markers(tmp_path):
         datasheet.write_readme(readme, judged, modes)
 
 
-@pytest.mark.parametrize("title, source", [
-    ("* lunba_core, extracted by Magic", "extracted core"),
-    ("* lunba_core, extracted by the project", "extracted core"),
-    ("* lunba_core", "schematic core")])
-def test_core_source(tmp_path, title, source):
-    print(f"cells file headed {title!r} names the {source}")
+@pytest.mark.parametrize("titles, source", [
+    (["* lunba_core, extracted by Magic"], "extracted core"),
+    (["* lunba_core, extracted by the project"], "extracted core"),
+    (["* lunba_core"], "schematic core"),
+    (["* lunba_core, extracted by the project", "* lunba_tank"], "extracted core; schematic tank"),
+    ([f"* {cell}, extracted by Magic" for cell in datasheet.DRAWN], "extracted blocks and routes")])
+def test_netlist_source(tmp_path, titles, source):
+    print(f"cells file headed {titles!r} names the {source}")
     folder = tmp_path / "ac" / "tt"
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(f"* The cells of bench ac\n{title}\n.subckt lunba_core gp gn\n.ends\n")
+    (folder / "cells.spice").write_text("* The cells of bench ac\n" + "\n".join(titles) + "\n.ends\n")
     entry = type("Entry", (), {"folder": "tt"})()
-    assert datasheet.core_source(tmp_path, "ac", [entry]) == source
+    assert datasheet.netlist_source(tmp_path, "ac", [entry]) == source
+
+
+LEF = """MACRO lunba_lna
+  SIZE 100.000 BY 50.000 ;
+  PIN rfin
+    PORT
+      LAYER TopMetal2 ;
+        RECT 40.000 49.000 48.000 50.000 ;
+    END
+  END rfin
+  PIN vss
+    PORT
+      LAYER TopMetal2 ;
+        RECT 99.000 2.000 100.000 18.000 ;
+    END
+  END vss
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.000 100.000 50.000 ;
+  END
+END lunba_lna
+"""
+
+
+def test_floorplan_pins_from_the_lef(tmp_path):
+    print("each pin of a LEF is placed on its edge, with its centre and width along it")
+    path = tmp_path / "lunba_lna.lef"
+    path.write_text(LEF)
+    size, pins = datasheet.read_lef(path)
+    assert size == (100.0, 50.0)
+    rows = datasheet.pin_rows(size, pins)
+    assert rows == [["rfin", "TopMetal2", "top", "x = 44.00", "8.00"],
+                    ["vss", "TopMetal2", "right", "y = 10.00", "16.00"]]
+
+
+def test_floorplan_pin_off_the_edge_fails(tmp_path):
+    path = tmp_path / "lunba_lna.lef"
+    path.write_text(LEF.replace("RECT 40.000 49.000 48.000 50.000", "RECT 40.000 40.000 48.000 41.000"))
+    size, pins = datasheet.read_lef(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pin_rows(size, pins)
+
+
+def test_floorplan_areas_from_the_runs(tmp_path):
+    print("each cell's area comes from the lvs figures of its run, the IP's first")
+    for number, name in enumerate(datasheet.AREA_RUNS):
+        folder = tmp_path / name
+        folder.mkdir()
+        cell = "lunba_balun" if name == "lunba_passives" else name
+        report = {"checks": {"lvs": {"figures": {f"{cell}.area_um2": {"value": 1000.0 * (10 - number)}}}}}
+        (folder / "report.json").write_text(json.dumps(report))
+    areas = datasheet.read_areas(tmp_path)
+    rows = datasheet.area_rows(areas)
+    assert rows[0] == ["lunba_lna", "10,000", "100.0 %"]
+    assert rows[1] == ["lunba_core", "9,000", "90.0 %"]

@@ -2,7 +2,7 @@
 
 import pytest
 
-from mirror_probe import ROOT, measure, mirror_box, on_edge
+from mirror_probe import ROOT, measure, mirror_box, on_edge, schematic_size
 
 GDS = ROOT / "build" / "layout" / "lunba_match.gds"
 
@@ -15,7 +15,8 @@ def match():
 def test_cex_pair_is_mirrored(match):
     lower, upper = sorted(match["layers"]["MIM"]["polygons"], key=lambda box: box[1])
     print("Cex MIMs: %s and %s" % (upper[:4], lower[:4]))
-    assert upper[2] - upper[0] == pytest.approx(26.0) and upper[3] - upper[1] == pytest.approx(26.0)
+    width, length = schematic_size("lunba_match", "XCexp")
+    assert upper[2] - upper[0] == pytest.approx(width) and upper[3] - upper[1] == pytest.approx(length)
     assert upper[:4] == pytest.approx(mirror_box(lower[:4]), abs=1e-3)
     assert upper[1] > 0 > lower[3]
 

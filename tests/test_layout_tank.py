@@ -2,7 +2,7 @@
 
 import pytest
 
-from mirror_probe import ROOT, measure, mirror_box, on_edge
+from mirror_probe import ROOT, measure, mirror_box, on_edge, schematic_size
 
 GDS = ROOT / "build" / "layout" / "lunba_tank.gds"
 
@@ -64,7 +64,8 @@ def test_capacitors_sit_on_the_axis(tank):
     mims = sorted(tank["layers"]["MIM"]["polygons"], key=lambda box: (box[2] - box[0], box[0]))
     sizes = [(round(box[2] - box[0], 3), round(box[3] - box[1], 3)) for box in mims]
     print("MIM sizes: %s" % sizes)
-    assert sizes == [(19.85, 19.85), (19.85, 19.85), (40.0, 40.0)]
+    tuning, mid = schematic_size("lunba_tank", "XCta"), schematic_size("lunba_tank", "XCmid")
+    assert sizes == [tuning, tuning, mid]
     for box in mims:
         assert box[1] == pytest.approx(-box[3], abs=1e-3)
 
