@@ -83,15 +83,20 @@ checks: passives extract
 	signoff sim longruns/lunba_checks.toml pd_toggle --corner tt --samples 0 --out build/checks/pd_toggle || status=1; \
 	exit $$status
 
+# The kit's PCell library writes and removes its own files in the temporary
+# folder as it loads, so every drawing gets a folder of its own, for the
+# drawings that signoff's fault runs make side by side.
+DRAW = TMPDIR=$$(mktemp -d) $(PYTHON_EXE)
+
 # draw the core and the blocks with the kit's PCells, and assemble the LNA
 # with the generated passives, its routes and its LEF abstract
 layout: passives
-	$(PYTHON_EXE) layout/lunba_core.py build/layout/lunba_core.gds
-	$(PYTHON_EXE) layout/lunba_attenuator.py build/layout/lunba_attenuator.gds
-	$(PYTHON_EXE) layout/lunba_tank.py build/layout/lunba_tank.gds
-	$(PYTHON_EXE) layout/lunba_match.py build/layout/lunba_match.gds
-	$(PYTHON_EXE) layout/lunba_bias.py build/layout/lunba_bias.gds
-	$(PYTHON_EXE) layout/lunba_lna.py build/layout/lunba_lna.gds
+	$(DRAW) layout/lunba_core.py build/layout/lunba_core.gds
+	$(DRAW) layout/lunba_attenuator.py build/layout/lunba_attenuator.gds
+	$(DRAW) layout/lunba_tank.py build/layout/lunba_tank.gds
+	$(DRAW) layout/lunba_match.py build/layout/lunba_match.gds
+	$(DRAW) layout/lunba_bias.py build/layout/lunba_bias.gds
+	$(DRAW) layout/lunba_lna.py build/layout/lunba_lna.gds
 	cat circuits/lunba_lna.spice circuits/lunba_lna_routes.spice $(addprefix circuits/lunba_,$(addsuffix .spice,match core tank bias attenuator)) $(addprefix build/passives/lunba_,$(addsuffix .spice,balun ldeg lload)) > build/layout/lunba_lna_schematic.spice
 
 # simulate one device per drawn cell: merge Magic's fingers into the drawn cells

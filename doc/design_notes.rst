@@ -1557,6 +1557,8 @@ Design failures
 
 **Faults of drawn blocks patched into the netlist alone.** With the blocks drawn, a fault patched into a block's schematic alone no longer reaches the simulation, which runs on the drawing's extraction, and signoff reported tank_cap_decimal and both clamp faults as not caught. Each is now patched into the drawing script and the netlist alike, as LVS would pass it, and the drawings are built again (``build = "make extract"``). The tank's slip became a dropped digit (9.2 um for 19.2 um), because a decimal slip (1.92 um) draws a capacitor that breaks TopMetal1's width and space rules.
 
+**Drawings racing in the temporary folder.** In the first CI run of the assembly, three fault runs drew the blocks side by side, and one stopped because the kit's PCell library removed a file another had written in /tmp. Every drawing in ``make layout`` now gets a temporary folder of its own.
+
 **Attenuator couplers too small.** With 0.6 pF couplers (108 ohm at 2.45 GHz) the gain step was 4.3 dB. The couplers are now 3 pF and the arm resistors smaller.
 
 **Input match with the real balun.** S11 was -4 to -7 dB once the generated balun replaced the first stand-in, because the secondary shows its leakage inductance, not its self inductance. The fix is a DC block in place of the series capacitor, no shunt capacitor, and Cex of 1.0 pF. This costs some noise against the plan.
@@ -1644,6 +1646,6 @@ Known warnings
 
 The kit's rppd model warns that several resistors' terminals sit above its vmax against their bodies, because the bodies are on vss and the terminals are near 0.6 V or at vdd. The warning has no effect on the results.
 
-Importing the kit's PCell library writes and removes ``/tmp/bondpad_code_pre.py``, so two drawing scripts started at once on the same machine can stop with FileNotFoundError. ``make layout`` runs the scripts one after the other.
+Importing the kit's PCell library writes and removes files such as ``bondpad_code_pre.py`` in the temporary folder, so two drawing scripts started at once with the same folder can stop with FileNotFoundError. ``make layout`` gives each drawing a folder of its own.
 
 The core's drawing script prints "Box.destroy: already destroyed!" eight times from KLayout's Python binding. The drawing is complete and its GDS the same on every run.
