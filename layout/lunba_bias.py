@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 
 from lunba_core import LAYERS, Canvas, snap  # noqa: E402
-from lunba_parts import flatten, main, write  # noqa: E402
+from lunba_parts import cut_array, flatten, main, write  # noqa: E402
 
 # layers above Metal5 and the resistor and well layers
 TOP_LAYERS = dict(LAYERS, **{
@@ -103,23 +103,11 @@ class Drawing(Canvas):
         number, default = TOP_LAYERS[name]
         return self.layout.layer(number, default if datatype is None else datatype)
 
-    def cuts(self, name, x1, y1, x2, y2, size, space, margin):
-        # fill a rectangle with square cuts of one size
-        x1, y1, x2, y2 = x1 + margin, y1 + margin, x2 - margin, y2 - margin
-        columns = max(1, int((x2 - x1 - size) // (size + space) + 1e-9) + 1)
-        rows = max(1, int((y2 - y1 - size) // (size + space) + 1e-9) + 1)
-        left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
-        bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x, y = left + i * (size + space), bottom + j * (size + space)
-                self.box(name, x, y, x + size, y + size)
-
     def stack(self, bottom, top, x1, y1, x2, y2):
         # join metal layers bottom..top through one rectangle
         for name in VIA_ORDER[VIA_ORDER.index(bottom):VIA_ORDER.index(top) + 1]:
             if name == "TopVia1":
-                self.cuts(name, x1, y1, x2, y2, 0.42, 0.42, 0.1)
+                cut_array(self, name, x1, y1, x2, y2, 0.42, 0.42, 0.1)
             elif name.startswith("Via"):
                 self.vias(name, x1, y1, x2, y2)
             else:
@@ -242,7 +230,7 @@ def draw_centre_tap(canvas, layout, resistor):
 
         # lift the plate side to a TopMetal1 tab over the top plate
         land = strap_contact(canvas, plate_side, "left", CT_ISLAND_X[0], "Metal5", CT_ISLAND_X[1])
-        canvas.cuts("TopVia1", land[0], land[1], land[2], land[3], 0.42, 0.42, 0.1)
+        cut_array(canvas, "TopVia1", land[0], land[1], land[2], land[3], 0.42, 0.42, 0.1)
         canvas.box("TopMetal1", right + BIG_PLATE[0] - 1.6, land[1] - 0.4, land[2] + 0.42, land[3] + 0.4)
 
         # take the line side to the ct line on Metal4
@@ -387,7 +375,7 @@ def draw_cascode_tab(canvas):
     plate_top = y + SMALL_PLATE[1]
     island = (236.5, plate_top + 0.8, 241.5, plate_top + 3.1)
     canvas.box("TopMetal1", island[0] - 0.5, plate_top - 1.8, island[2] + 0.5, island[3] + 0.5)
-    canvas.cuts("TopVia1", *island, 0.42, 0.42, 0.1)
+    cut_array(canvas, "TopVia1", *island, 0.42, 0.42, 0.1)
     canvas.stack("Metal4", "Metal5", *island)
     canvas.box("Metal4", CG_LINE_X[0], island[1], CG_LINE_X[1], HEIGHT)
 

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 
 from lunba_core import LAYERS, Canvas, snap  # noqa: E402
-from lunba_parts import main, write  # noqa: E402
+from lunba_parts import cut_array, main, write  # noqa: E402
 
 LAYERS.update({"TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)})
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -61,18 +61,6 @@ class Routes(Canvas):
         self.cell.shapes(self.layout.layer(number, 25)).insert(text)
         self.nets.setdefault(net, []).append(name)
 
-    def top_vias(self, name, x1, y1, x2, y2):
-        size, space, enclosure = TOP_VIAS[name]
-        x1, y1, x2, y2 = x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure
-        columns = max(1, int((x2 - x1 - size) // (size + space)) + 1)
-        rows = max(1, int((y2 - y1 - size) // (size + space)) + 1)
-        left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
-        bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x, y = left + i * (size + space), bottom + j * (size + space)
-                self.box(name, x, y, x + size, y + size)
-
     def via_stack(self, bottom, top, x1, y1, x2, y2):
         # join the metals bottom..top through one rectangle
         lower, upper = METALS.index(bottom), METALS.index(top)
@@ -81,7 +69,7 @@ class Routes(Canvas):
         for index in range(lower, upper):
             via = VIAS[index]
             if via in TOP_VIAS:
-                self.top_vias(via, x1, y1, x2, y2)
+                cut_array(self, via, x1, y1, x2, y2, *TOP_VIAS[via])
             else:
                 self.vias(via, x1, y1, x2, y2)
 

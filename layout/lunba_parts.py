@@ -38,19 +38,22 @@ def place(canvas, pcell, x, y, mirror=False):
     canvas.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
 
-def top_vias(canvas, x1, y1, x2, y2):
-    # fill a TopMetal1 rectangle with TopVia1, inside its enclosure
-    x1, y1, x2, y2 = x1 + TOP_VIA_MARGIN, y1 + TOP_VIA_MARGIN, x2 - TOP_VIA_MARGIN, y2 - TOP_VIA_MARGIN
-    pitch = TOP_VIA + TOP_VIA_SPACE
-    columns = max(1, int((x2 - x1 - TOP_VIA) // pitch) + 1)
-    rows = max(1, int((y2 - y1 - TOP_VIA) // pitch) + 1)
-    left = snap((x1 + x2 - columns * TOP_VIA - (columns - 1) * TOP_VIA_SPACE) / 2)
-    bottom = snap((y1 + y2 - rows * TOP_VIA - (rows - 1) * TOP_VIA_SPACE) / 2)
+def cut_array(canvas, name, x1, y1, x2, y2, size, space, margin):
+    # fill a rectangle with square cuts of one size, centred, inside a margin
+    x1, y1, x2, y2 = x1 + margin, y1 + margin, x2 - margin, y2 - margin
+    columns = max(1, int((x2 - x1 - size) // (size + space) + 1e-9) + 1)
+    rows = max(1, int((y2 - y1 - size) // (size + space) + 1e-9) + 1)
+    left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
     for i in range(columns):
         for j in range(rows):
-            x = left + i * pitch
-            y = bottom + j * pitch
-            canvas.box("TopVia1", x, y, x + TOP_VIA, y + TOP_VIA)
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            canvas.box(name, x, y, x + size, y + size)
+
+
+def top_vias(canvas, x1, y1, x2, y2):
+    # fill a TopMetal1 rectangle with TopVia1, inside its enclosure
+    cut_array(canvas, "TopVia1", x1, y1, x2, y2, TOP_VIA, TOP_VIA_SPACE, TOP_VIA_MARGIN)
 
 
 def lift(canvas, x1, y1, x2, y2, top="Metal5"):
