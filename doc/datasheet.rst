@@ -98,7 +98,7 @@ The gain falls by at most a few hundredths of a dB at -22 dBm (row compression, 
 
 .. figure:: datasheet_twotone.png
 
-   Two-tone test of the behavioural model at tt in both modes: fundamental and third-order products against the input level per tone, with the fitted lines of slope 1 and 3 and their intercept. From the model bench of the same run.
+   Two-tone test of the behavioural model at tt in both modes: fundamental and third-order products against the input level per tone, with the fitted lines of slope 1 and 3 and their intercept. A mode whose intercept the bench withholds at tt shows the bench's reason in its panel instead. From the model bench of the same run.
 
 Low-gain mode
 -------------

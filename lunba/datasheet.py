@@ -8,6 +8,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -501,15 +502,41 @@ def read_printed(folder, name):
     raise DatasheetError(f"{folder}: no printed figure {name}")
 
 
+# the model bench's intercepts, which it may withhold in a mode, by figure name
+WITHHELD_MODES = {"iip3_dbm": "hg", "iip3_lg_dbm": "lg"}
+
+
+def withheld(folder, name):
+    """True where the model bench printed that it withheld this intercept at this corner."""
+    if name not in WITHHELD_MODES:
+        return False
+    log = folder / "command.log"
+    if not log.is_file():
+        return False
+    line = f"modelbench: no intercept in {WITHHELD_MODES[name]}, because "
+    return any(text.strip().startswith(line) for text in log.read_text(errors="replace").splitlines())
+
+
 def mode_rows(spec):
     rows = []
     for mode, cells in MODE_CELLS.items():
         for label, bench, name, unit in cells:
-            values = {corner: read_printed(spec / bench / corner, name) for corner in MODE_CORNERS}
-            low = min(values, key=values.get)
-            high = max(values, key=values.get)
-            rows.append([mode, f"{label} ({bench}.{name})", f"{number(values['tt'])} {unit}",
-                         f"{number(values[low])} {unit} ({low})", f"{number(values[high])} {unit} ({high})"])
+            values = {}
+            for corner in MODE_CORNERS:
+                folder = spec / bench / corner
+                values[corner] = None if withheld(folder, name) else read_printed(folder, name)
+            given = {corner: value for corner, value in values.items() if value is not None}
+            if not given:
+                raise DatasheetError(f"{spec / bench}: {name} is withheld at every corner")
+            low = min(given, key=given.get)
+            high = max(given, key=given.get)
+            missing = [corner for corner in MODE_CORNERS if values[corner] is None]
+            typical = "withheld" if values["tt"] is None else f"{number(values['tt'])} {unit}"
+            cell = f"{label} ({bench}.{name})"
+            if missing:
+                cell += f", withheld at {', '.join(missing)}"
+            rows.append([mode, cell, typical,
+                         f"{number(given[low])} {unit} ({low})", f"{number(given[high])} {unit} ({high})"])
     return rows
 
 
@@ -731,9 +758,32 @@ def plot_phase_spread(path, run, source, samples, limit):
     finish(figure, path, "Phase imbalance with mismatch", f"ac bench on the {source}", run)
 
 
+def read_twotone_or_withheld(folder, mode):
+    """The two-tone file of one mode, or (None, reason) where the model bench printed
+    that it withheld that mode's intercept; neither is an error."""
+    path = Path(folder) / f"twotone_{mode}.csv"
+    if path.is_file():
+        return read_twotone(path)
+    log = Path(folder) / "command.log"
+    if log.is_file():
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(rf"modelbench: no intercept in {mode}, because (.+)", line.strip())
+            if match:
+                return None, match.group(1)
+    return read_twotone(path)
+
+
 def plot_twotone(path, run, twotone):
     figure, panels = new_figure(columns=2)
     for axes, (mode, (figures, table)) in zip(panels, twotone.items()):
+        if figures is None:
+            # the bench withheld this mode's intercept; say why in the panel
+            axes.set_title(MODES[mode], fontsize=8)
+            axes.text(0.5, 0.5, "No intercept at tt:\n" + textwrap.fill(table, 40), ha="center", va="center",
+                      fontsize=7, transform=axes.transAxes)
+            axes.set_xticks([])
+            axes.set_yticks([])
+            continue
         level = table["level_dbm"]
         crossing = figures["crossing_dbm"]
         line = np.linspace(level[0], max(level[-1], crossing) + 2, 50)
@@ -831,7 +881,7 @@ def generate(run, out, config, passives):
     if not samples:
         raise DatasheetError(f"{spec / 'values.csv'}: no mismatch samples of phase_imbalance")
 
-    twotone = {mode: read_twotone(spec / "model" / "tt" / f"twotone_{mode}.csv") for mode in MODES}
+    twotone = {mode: read_twotone_or_withheld(spec / "model" / "tt", mode) for mode in MODES}
 
     # Read the balun's Touchstone files
     balun = {}

@@ -228,6 +228,31 @@ def test_garbled_values_line_fails(run, balun, tmp_path, old, new):
     assert not out.exists() or not any(out.iterdir())
 
 
+def test_withheld_intercept_is_shown(run, balun, tmp_path):
+    # the model bench printed why it withheld the high-gain intercept
+    (run / "spec" / "model" / "tt" / "twotone_hg.csv").unlink()
+    (run / "spec" / "model" / "tt" / "command.log").write_text(
+        "modelbench: no intercept in hg, because the fifth order is 1.01 of the third at the top level in hg\n")
+    post = run / "spec" / "model" / "tt" / "post.log"
+    post.write_text("".join(line for line in post.read_text().splitlines(keepends=True)
+                            if not line.startswith("iip3_dbm =")))
+    result = generate(run, tmp_path / "doc", balun)
+    assert result.returncode == 0
+    assert (tmp_path / "doc" / "datasheet_twotone.png").is_file()
+    modes = (tmp_path / "doc" / "datasheet_modes.rst").read_text()
+    assert "(model.iip3_dbm), withheld at tt" in modes
+
+
+def test_withheld_other_mode_still_fails(run, balun, tmp_path):
+    # a reason given for one mode does not excuse the other mode's missing file
+    (run / "spec" / "model" / "tt" / "twotone_lg.csv").unlink()
+    (run / "spec" / "model" / "tt" / "command.log").write_text(
+        "modelbench: no intercept in hg, because the fifth order is 1.01 of the third at the top level in hg\n")
+    result = generate(run, tmp_path / "doc", balun)
+    assert result.returncode == 1
+    assert "twotone_lg.csv" in result.stderr
+
+
 def test_garbled_twotone_fails(run, balun, tmp_path):
     path = run / "spec" / "model" / "tt" / "twotone_hg.csv"
     path.write_text(path.read_text().replace("# offset_im3_db = 36.5000", "# offset_im3_db = 30.5000"))
