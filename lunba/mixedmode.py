@@ -228,6 +228,25 @@ def il_min_db(network, tolerance=1e-6):
     return -10 * np.log10(gain)
 
 
+def il_connected_db(network, tolerance=1e-6):
+    """Return the loss (dB) from the pair (2, 3) into port 1 terminated in its reference impedance.
+
+    The loss is the inverse of the operating power gain, the power into port
+    1's load over the power that the pair takes in, with the common mode in
+    its reference impedance. A lossless element across the pair, such as a
+    tuning capacitor, takes no power and does not change it.
+    """
+    s = _s_array(network, 3)
+    largest = float(np.max(np.linalg.svd(s, compute_uv=False)))
+    if largest > 1 + tolerance:
+        raise ValueError(f"largest singular value of S is {largest:.6g}, the network is not passive")
+    two_port = mixed_mode(s, ((2, 3),))["balun"]
+    s12 = two_port[:, 0, 1]
+    s22 = two_port[:, 1, 1]
+    gain = np.abs(s12) ** 2 / (1 - np.abs(s22) ** 2)
+    return -10 * np.log10(gain)
+
+
 def _sweep(frequency, s):
     """Frequencies and S matrices as arrays, one matrix a frequency."""
     frequency = np.asarray(frequency, dtype=float)

@@ -170,6 +170,85 @@ def test_il_min_rejects_gain():
         mixedmode.il_min_db(s)
 
 
+def tight_transformer_three_port(l1, l2, resistance, frequency=2.45e9, z0=50.0):
+    # Port 1 on a winding of l1, ports 2 and 3 on the ends of a centre-tapped winding
+    # of l2 with k = 1, and resistance / 2 in series with each end
+    omega = 2 * math.pi * frequency
+    m = math.sqrt(l1 * l2)
+    z = np.array([[1j * omega * l1, 1j * omega * m / 2, -1j * omega * m / 2],
+                  [1j * omega * m / 2, resistance / 2 + 1j * omega * l2 / 4, -1j * omega * l2 / 4],
+                  [-1j * omega * m / 2, -1j * omega * l2 / 4, resistance / 2 + 1j * omega * l2 / 4]])
+    eye = np.eye(3)
+    return ((z - z0 * eye) @ np.linalg.inv(z + z0 * eye))[np.newaxis]
+
+
+@pytest.mark.parametrize("l1, l2, resistance", [(2e-9, 4e-9, 5.0), (1e-6, 2.2e-6, 8.0), (3e-9, 1.5e-9, 1.0)])
+def test_il_connected_matches_closed_form(l1, l2, resistance):
+    # The pair sees its resistance in series with 50 ohm, reflected by l2 / l1, across the
+    # winding's own reactance, and only the reflected load's share of the power arrives
+    s = tight_transformer_three_port(l1, l2, resistance)
+    reflected = 50.0 * l2 / l1
+    reactance = 2 * math.pi * 2.45e9 * l2
+    load = reflected * reactance**2 / (reflected**2 + reactance**2)
+    expected = 10 * math.log10(1 + resistance / load)
+    result = mixedmode.il_connected_db(s)[0]
+    print(f"l1 {l1 * 1e9:g} nH, l2 {l2 * 1e9:g} nH, {resistance:g} ohm: {result:.5f} dB, "
+          f"closed form {expected:.5f} dB")
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+def test_il_connected_of_ideal_transformer():
+    # With l1 and l2 far above 50 ohm, only the turns ratio and the resistor remain
+    s = tight_transformer_three_port(1e-3, 2.2e-3, 10.0)
+    expected = 10 * math.log10(1 + 10.0 / (50.0 * 2.2))
+    result = mixedmode.il_connected_db(s)[0]
+    print(f"ideal 1:sqrt(2.2) with 10 ohm: {result:.6f} dB, closed form {expected:.6f} dB")
+    assert result == pytest.approx(expected, rel=1e-6)
+
+
+def lossy_three_port(seed, z0=50.0):
+    # Reciprocal and passive: symmetric admittance with a positive definite real part
+    rng = np.random.default_rng(seed)
+    a = rng.normal(size=(3, 3)) * 0.01
+    b = rng.normal(size=(3, 3)) * 0.02
+    y = a @ a.T + 1e-4 * np.eye(3) + 1j * (b + b.T) / 2
+    eye = np.eye(3)
+    return ((eye - z0 * y) @ np.linalg.inv(eye + z0 * y))[np.newaxis]
+
+
+def across_pair(s, capacitance, frequency=2.45e9, z0=50.0):
+    # Add a capacitor between ports 2 and 3 through the admittance matrix
+    eye = np.eye(3)
+    y = (eye - s[0]) @ np.linalg.inv(eye + s[0]) / z0
+    y = y + 2j * math.pi * frequency * capacitance * np.array([[0, 0, 0], [0, 1, -1], [0, -1, 1]])
+    return ((eye - z0 * y) @ np.linalg.inv(eye + z0 * y))[np.newaxis]
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4, 5, 6])
+def test_il_connected_not_below_il_min(seed):
+    s = lossy_three_port(seed)
+    connected = mixedmode.il_connected_db(s)[0]
+    minimum = mixedmode.il_min_db(s)[0]
+    print(f"seed {seed}: as connected {connected:.4f} dB, minimum {minimum:.4f} dB")
+    assert connected >= minimum - 1e-9
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_il_connected_ignores_lossless_tuning(seed):
+    s = lossy_three_port(seed)
+    plain = mixedmode.il_connected_db(s)[0]
+    for capacitance in (0.2e-12, 1.4e-12, 5e-12):
+        tuned = mixedmode.il_connected_db(across_pair(s, capacitance))[0]
+        print(f"seed {seed}: {plain:.6f} dB, with {capacitance * 1e12:g} pF across the pair {tuned:.6f} dB")
+        assert tuned == pytest.approx(plain, abs=1e-9)
+
+
+def test_il_connected_rejects_gain():
+    s = balun_three_port(2.0, -2.0)
+    with pytest.raises(ValueError, match="not passive"):
+        mixedmode.il_connected_db(s)
+
+
 def test_load_good_file():
     network = mixedmode.load(CASES / "good.s2p")
     print("good.s2p", network.f, network.s[:, 1, 0])
