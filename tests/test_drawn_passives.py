@@ -26,7 +26,7 @@ def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("drawn")
     passives.draw_all(folder)
     result = {}
-    for name in passives.GEOMETRIES:
+    for name in passives.DRAWN:
         layout = db.Layout()
         layout.read(str(folder / f"{name}.gds"))
         result[name] = (layout, passives.load_geometry(ROOT / "passives" / f"{name}.toml"))
@@ -57,7 +57,7 @@ def length(start, end):
     return abs(end[0] - start[0]) + abs(end[1] - start[1])
 
 
-@pytest.mark.parametrize("name", passives.GEOMETRIES)
+@pytest.mark.parametrize("name", passives.DRAWN)
 def test_drawn_length_matches_segment_sum(drawn, name):
     layout, passive = drawn[name]
     drawn_um = defaultdict(float)
@@ -69,7 +69,7 @@ def test_drawn_length_matches_segment_sum(drawn, name):
         assert drawn_um[winding] == pytest.approx(model_um, rel=0.01)
 
 
-@pytest.mark.parametrize("name", passives.GEOMETRIES)
+@pytest.mark.parametrize("name", passives.DRAWN)
 def test_crossovers_match_model(drawn, name):
     layout, passive = drawn[name]
     top = layout.top_cell()
@@ -106,7 +106,7 @@ def merged_lines(segments):
     return result
 
 
-@pytest.mark.parametrize("name", passives.GEOMETRIES)
+@pytest.mark.parametrize("name", passives.DRAWN)
 def test_balanced_halves_are_mirror_images(drawn, name):
     # Compare centre lines only, since one half passes under the other at a crossover
     layout, _ = drawn[name]
@@ -124,7 +124,7 @@ def test_balanced_halves_are_mirror_images(drawn, name):
     assert lines[1] and lines[1] == lines[2]
 
 
-@pytest.mark.parametrize("name", passives.GEOMETRIES)
+@pytest.mark.parametrize("name", passives.DRAWN)
 def test_shield_has_no_closed_loop(drawn, name):
     layout, passive = drawn[name]
     shield = db.Region(layout.top_cell().begin_shapes_rec(layer(layout, "Metal1"))).merged()
@@ -141,7 +141,7 @@ def test_shield_has_no_closed_loop(drawn, name):
     assert drawn_um2 == pytest.approx(model_um2, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", passives.GEOMETRIES)
+@pytest.mark.parametrize("name", passives.DRAWN)
 def test_port_labels_sit_on_their_nets(drawn, name):
     layout, _ = drawn[name]
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))

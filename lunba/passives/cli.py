@@ -12,11 +12,29 @@ from lunba import mixedmode
 from lunba.passives import geometry, lumped, process
 
 ROOT = Path(__file__).resolve().parents[2]
-GEOMETRIES = ("lunba_balun", "lunba_ldeg", "lunba_lload")
+
+# lunba_obalun is emitted but not drawn yet, because its drawing comes with the driver's layout
+DRAWN = ("lunba_balun", "lunba_ldeg", "lunba_lload")
+GEOMETRIES = DRAWN + ("lunba_obalun",)
 PORTS = {
     "balun": "prim ref sp sn ct sub",
     "inductor": "a b ct sub",
 }
+
+# Subcircuits that name their ports after the driver's nets, each port with its node
+PORT_MAPS = {
+    "lunba_obalun": (("dp", "sp"), ("dn", "sn"), ("ct", "ct"), ("rfout", "prim"), ("vss", "ref"), ("sub", "sub")),
+}
+
+# Output baluns, whose primary on the drains is the centre-tapped s winding. The
+# figure is the driver's supply current through the centre tap at full output
+# (mA), two devices that each conduct a half sine of 60 mA peak.
+OUTPUT_BALUNS = {"lunba_obalun": 2 * 60 / math.pi}
+
+# Via arrays between two layers
+CUTS = {("TopMetal1", "TopMetal2"): ("TopVia2", geometry.TOPVIA2),
+        ("Metal5", "TopMetal1"): ("TopVia1", geometry.TOPVIA1)}
+
 HOT = {"metal_rsh": 1.32, "temperature": 85.0}
 
 # Nodes tied to ground for the one-port Q; the other winding floats
@@ -125,6 +143,103 @@ def figures(passive):
     return result
 
 
+def tuning(s):
+    """Capacitance (F) across the pair (2, 3) that makes its input real, and that resistance (ohm).
+
+    The pair's input is taken with port 1 in its reference impedance.
+    """
+    sdd = mixedmode.mixed_mode(s, ((2, 3),))["balun"][:, 1, 1]
+    admittance = (1 - sdd) / (1 + sdd) / 100.0
+    return -admittance.imag / (2 * math.pi * lumped.FREQUENCY), 1 / admittance.real
+
+
+def _path_ohm(layout, conductor):
+    ohm = conductor.vias * lumped.via_ohm(layout)
+    for piece in conductor.pieces:
+        ohm += process.metal(piece.layer).sheet_ohm * piece.length / piece.width
+    return ohm
+
+
+def winding_current(layout, winding):
+    """Largest DC current (mA) of a winding within the current-density rule, and what sets it.
+
+    Each half's current divides among its segment paths by their conductance.
+    """
+    limits = []
+    for half in (1, 2):
+        conductors = layout.group(winding, half)
+        conductance = [1 / _path_ohm(layout, conductor) for conductor in conductors]
+        for conductor, g in zip(conductors, conductance):
+            share = g / sum(conductance)
+            for layer in sorted({piece.layer for piece in conductor.pieces}):
+                width = min(piece.width for piece in conductor.pieces if piece.layer == layer)
+                limits.append((process.DENSITY_MA_PER_UM[layer] * width / share, f"{width:g} um of {layer}"))
+            if conductor.vias:
+                count = geometry.via_count(layout.width, geometry.landing(layout.width))
+                limits.append((process.VIA_MA["TopVia2"] * count / share, f"arrays of {count} TopVia2"))
+    return min(limits)
+
+
+def tap_current(layout):
+    """Largest DC current (mA) of the centre-tap lead and its vias within the rule, and what sets it."""
+    limits = [(process.DENSITY_MA_PER_UM[lead.layer] * lead.width, f"{lead.width:g} um of {lead.layer}")
+              for lead in layout.leads if lead.node == "ct"]
+    for via in layout.vias:
+        if via.node == "ct":
+            name, rule = CUTS[(via.lower, via.upper)]
+            count = geometry.via_count(via.side, rule=rule)
+            limits.append((process.VIA_MA[name] * count, f"an array of {count} {name}"))
+    if not limits:
+        raise ValueError("the layout has no centre-tap lead")
+    return min(limits)
+
+
+def output_figures(passive):
+    """Figures of an output balun with its pair (sp, sn) driven and 50 ohm on prim."""
+    result = {}
+    for label, setting in (("27c", {}), ("85c", HOT)):
+        s = passive.s_parameters([lumped.FREQUENCY], GROUNDED, **setting)
+        amplitude, phase = mixedmode.imbalance(s)
+        capacitance, resistance = tuning(s)
+        result[f"il_connected_db_{label}"] = float(mixedmode.il_connected_db(s)[0])
+        result[f"amplitude_db_{label}"] = float(amplitude[0])
+        result[f"phase_deg_{label}"] = float(phase[0])
+        result[f"tune_pf_{label}"] = float(capacitance[0]) * 1e12
+        result[f"tune_ohm_{label}"] = float(resistance[0])
+    for winding in ("s", "p"):
+        result[f"dc_ma_{winding}"], result[f"dc_by_{winding}"] = winding_current(passive.layout, winding)
+    result["dc_ma_ct"], result["dc_by_ct"] = tap_current(passive.layout)
+    return result
+
+
+def _output_lines(passive, node):
+    """Header lines of an output balun: loss as connected, tuning, imbalance and DC current."""
+    numbers = output_figures(passive)
+    if numbers["tune_pf_27c"] <= 0:
+        raise ValueError(f"{passive.name}: the primary is capacitive at 2.45 GHz, so no capacitor tunes it")
+    supply = OUTPUT_BALUNS[passive.name]
+    carries = "carries" if numbers["dc_ma_ct"] >= supply else "does not carry"
+    order = ", ".join(f"port {k} {node(name)}" for k, name in enumerate(passive.ports, start=1))
+    grounded = ", ".join(node(name) for name in GROUNDED)
+    return [
+        f"* loss as connected at 2.45 GHz, 50 ohm on {node('prim')} and the primary fed from a source "
+        f"matched to it: {numbers['il_connected_db_27c']:.2f} dB at 27 C, "
+        f"{numbers['il_connected_db_85c']:.2f} dB at 85 C with metal_rsh 1.32",
+        f"* {numbers['tune_pf_27c']:.3f} pF across {node('sp')}-{node('sn')} tunes the primary alone to "
+        f"{numbers['tune_ohm_27c']:.0f} ohm differential at 27 C, and leaves the loss as connected unchanged",
+        f"* imbalance of {node('sp')} against {node('sn')} at 2.45 GHz: "
+        f"{numbers['amplitude_db_27c']:.2f} dB and {numbers['phase_deg_27c']:.2f} deg at 27 C, "
+        f"{numbers['amplitude_db_85c']:.2f} dB and {numbers['phase_deg_85c']:.2f} deg at 85 C with metal_rsh 1.32",
+        f"* DC current within the current-density rule (SG13G2 Process Specification Rev. 1.2, section 2.15, "
+        f"{process.DENSITY_REFERENCE_C:g} C): primary {numbers['dc_ma_s']:.0f} mA, set by {numbers['dc_by_s']}, "
+        f"secondary {numbers['dc_ma_p']:.0f} mA, set by {numbers['dc_by_p']}",
+        f"* the centre-tap lead takes {numbers['dc_ma_ct']:.0f} mA within the rule, set by {numbers['dc_by_ct']}, "
+        f"so it {carries} the driver's supply current at full output (about {supply:.0f} mA)",
+        f"* {passive.name}.s3p at 27 C and {passive.name}_85c.s3p at 85 C with metal_rsh 1.32: {order}, "
+        f"50 ohm, with {grounded} grounded",
+    ]
+
+
 def _under_lines(passive):
     """Header lines that describe the path under the windings."""
     under = passive.under
@@ -173,6 +288,11 @@ def netlist(passive, source):
     turns = ":".join(str(layout.turns[w]) for w in ("p", "s")) if kind == "balun" \
         else str(layout.turns["l"])
     numbers = figures(passive)
+    ports = dict((node, port) for port, node in PORT_MAPS.get(passive.name, ()))
+
+    def node(name):
+        return ports.get(name, name)
+
     lines = [
         f"* {passive.name}: generated by `python3 -m lunba.passives build` from {source}, do not edit",
         f"* {layout.style}, square, outer {layout.outer:g} um, width {layout.width:g} um, "
@@ -180,16 +300,24 @@ def netlist(passive, source):
         f"{layout.metal.name} with {layout.crossing.name} crossings",
     ]
     if kind == "balun":
-        lines.append(f"* Lp {numbers['lp_nh']:.3f} nH, Ls {numbers['ls_nh']:.3f} nH, "
+        # Name the windings by their role, where the primary is the s winding
+        primary, secondary = ("s", "p") if passive.name in OUTPUT_BALUNS else ("p", "s")
+        if passive.name in OUTPUT_BALUNS:
+            lines.append(f"* primary {node('sp')} to {node('sn')} with centre tap {node('ct')} on the "
+                         f"generator's s winding, secondary {node('prim')} to {node('ref')} on its p winding")
+        lines.append(f"* Lp {numbers[f'l{primary}_nh']:.3f} nH, Ls {numbers[f'l{secondary}_nh']:.3f} nH, "
                      f"M {numbers['m_nh']:.3f} nH, k {numbers['k']:.3f}")
         lines.append(f"* Q at 2.45 GHz, each winding alone with the other open, Im Z / Re Z: "
-                     f"primary {numbers['q_p_port_2g45']:.1f}, secondary {numbers['q_s_port_2g45']:.1f} "
-                     f"at 27 C, {numbers['q_p_port_2g45_85c']:.1f} and {numbers['q_s_port_2g45_85c']:.1f} "
-                     f"at 85 C with metal_rsh 1.32")
-        lines.append(f"* Q of the series branches alone at 2.45 GHz: primary {numbers['q_p_2g45']:.1f}, "
-                     f"secondary {numbers['q_s_2g45']:.1f} (27 C, metal_rsh 1)")
+                     f"primary {numbers[f'q_{primary}_port_2g45']:.1f}, "
+                     f"secondary {numbers[f'q_{secondary}_port_2g45']:.1f} "
+                     f"at 27 C, {numbers[f'q_{primary}_port_2g45_85c']:.1f} and "
+                     f"{numbers[f'q_{secondary}_port_2g45_85c']:.1f} at 85 C with metal_rsh 1.32")
+        lines.append(f"* Q of the series branches alone at 2.45 GHz: primary {numbers[f'q_{primary}_2g45']:.1f}, "
+                     f"secondary {numbers[f'q_{secondary}_2g45']:.1f} (27 C, metal_rsh 1)")
         lines.append(f"* minimum insertion loss at 2.45 GHz: {numbers['il_min_db_27c']:.2f} dB at 27 C, "
                      f"{numbers['il_min_db_85c']:.2f} dB at 85 C with metal_rsh 1.32")
+        if passive.name in OUTPUT_BALUNS:
+            lines += _output_lines(passive, node)
     else:
         lines.append(f"* L {numbers['l_nh']:.3f} nH differential, k between halves {numbers['k_halves']:.3f}")
         lines.append(f"* Q at 2.45 GHz, a to b with ct open, Im Z / Re Z: {numbers['q_port_2g45']:.1f} at 27 C, "
@@ -202,22 +330,23 @@ def netlist(passive, source):
     for k, branch in enumerate(passive.branches):
         lines.append(f"* {branch.name:<6} {passive.inductance[k, k] * 1e9:7.3f}   {branch.rdc:8.3f}   "
                      f"{branch.rf:8.3f}   {branch.f0 / 1e9:7.2f}")
-    lines.append(f".subckt {passive.name} {PORTS[kind]}")
+    names = " ".join(port for port, _ in PORT_MAPS[passive.name]) if passive.name in PORT_MAPS else PORTS[kind]
+    lines.append(f".subckt {passive.name} {names}")
 
     # Half-windings
     top = layout.metal
     crossing = layout.crossing
     for k, branch in enumerate(passive.branches):
         n = branch.name
-        lines.append(f"L{n} {branch.start} {n}_1 {_number(passive.inductance[k, k])}")
+        lines.append(f"L{n} {node(branch.start)} {n}_1 {_number(passive.inductance[k, k])}")
         if branch.rdc_crossing > 0:
             lines.append(f"Rdc{n} {n}_1 {n}_2 {{{_number(branch.rdc_top)}*metal_rsh}} tc1={top.tc1:g}")
             lines.append(f"Rx{n} {n}_2 {n}_3 {{{_number(branch.rdc_crossing)}*metal_rsh}} "
                          f"tc1={crossing.tc1:g}")
         else:
             lines.append(f"Rdc{n} {n}_1 {n}_3 {{{_number(branch.rdc_top)}*metal_rsh}} tc1={top.tc1:g}")
-        lines.append(f"Rf{n} {n}_3 {branch.end} {{{_number(branch.rf)}*metal_rsh}} tc1={top.tc1:g}")
-        lines.append(f"Lf{n} {n}_3 {branch.end} {_number(branch.lf)}")
+        lines.append(f"Rf{n} {n}_3 {node(branch.end)} {{{_number(branch.rf)}*metal_rsh}} tc1={top.tc1:g}")
+        lines.append(f"Lf{n} {n}_3 {node(branch.end)} {_number(branch.lf)}")
 
     # Couplings
     count = len(passive.branches)
@@ -232,20 +361,21 @@ def netlist(passive, source):
     under = passive.under
     for number, (a, b, value) in enumerate(passive.capacitors, start=1):
         if under is None or "sub" not in (a, b):
-            lines.append(f"C{number} {a} {b} {{{_number(value)}*cap_cpara}}")
+            lines.append(f"C{number} {node(a)} {node(b)} {{{_number(value)}*cap_cpara}}")
             continue
-        node = a if b == "sub" else b
+        top_node = node(a if b == "sub" else b)
+        sub = node("sub")
         shield, strip, silicon, bulk = under.share(value)
         below = f"si{number}"
         if under.kind == "shield":
             below = f"sh{number}"
-            lines.append(f"C{number} {node} {below} {{{_number(value)}*cap_cpara}}")
-            lines.append(f"Rsh{number} {below} sub {_number(shield)} tc1={under.shield_tc1:g}")
+            lines.append(f"C{number} {top_node} {below} {{{_number(value)}*cap_cpara}}")
+            lines.append(f"Rsh{number} {below} {sub} {_number(shield)} tc1={under.shield_tc1:g}")
             lines.append(f"Csh{number} {below} si{number} {{{_number(strip)}*cap_cpara}}")
         else:
-            lines.append(f"C{number} {node} {below} {{{_number(value)}*cap_cpara}}")
-        lines.append(f"Rsi{number} si{number} sub {_number(silicon)}")
-        lines.append(f"Csi{number} si{number} sub {{{_number(bulk)}*cap_cpara}}")
+            lines.append(f"C{number} {top_node} {below} {{{_number(value)}*cap_cpara}}")
+        lines.append(f"Rsi{number} si{number} {sub} {_number(silicon)}")
+        lines.append(f"Csi{number} si{number} {sub} {{{_number(bulk)}*cap_cpara}}")
     lines.append(f".ends {passive.name}")
     return "\n".join(lines) + "\n"
 
@@ -287,7 +417,7 @@ def draw_all(out, geometry_folder=None, png_folder=None):
 
     folder = Path(geometry_folder) if geometry_folder else ROOT / "passives"
     written = []
-    for name in GEOMETRIES:
+    for name in DRAWN:
         passive = load_geometry(folder / f"{name}.toml")
         target = Path(out) / f"{name}.gds"
         draw.draw(passive, target)
@@ -312,6 +442,8 @@ def main(argv=None):
     describe.add_argument("--segments", type=int, default=1)
     describe.add_argument("--substrate", choices=lumped.SUBSTRATES, default="shield",
                           help="what the windings are drawn over")
+    describe.add_argument("--output-balun", action="store_true",
+                          help="also print the figures of an output balun, whose primary is the s winding")
     emit = commands.add_parser("build", help="emit the subcircuits from passives/*.toml")
     emit.add_argument("--out", default=str(ROOT / "build" / "passives"))
     emit.add_argument("--geometry", default=None, help="folder of the geometry files")
@@ -329,8 +461,13 @@ def main(argv=None):
             if passive.layout.compressed:
                 print("note: the crossover columns are squeezed to fit, so this geometry can't be drawn "
                       "as it is and its figures are approximate", file=sys.stderr)
-            for key, value in figures(passive).items():
-                print(f"{key} = {value:.4f}")
+            numbers = figures(passive)
+            if arguments.output_balun:
+                if "s" not in passive.layout.turns:
+                    raise ValueError("an output balun needs turns P:S")
+                numbers.update(output_figures(passive))
+            for key, value in numbers.items():
+                print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
         elif arguments.command == "draw":
             draw_all(arguments.out, arguments.geometry, arguments.png)
         else:

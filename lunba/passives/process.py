@@ -45,6 +45,12 @@ EPSILON_R = 4.1
 # TopVia2 resistance per via (section 2.14)
 TOPVIA2_OHM = 1.1
 
+# Largest DC current for 11 years at 105 C (section 2.15), in mA per um of
+# width for lines wider than 0.3 um and in mA per via
+DENSITY_REFERENCE_C = 105.0
+DENSITY_MA_PER_UM = {"Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
+VIA_MA = {"TopVia1": 1.4, "TopVia2": 10.0}
+
 
 def metal(name):
     try:
