@@ -356,6 +356,8 @@ echo "z = $&zr $&zi"
     ("lunba_balun", "X1 prim 0 sp sn ct 0 lunba_balun", "sp", "sn", ("ref", "sub")),
     ("lunba_ldeg", "X1 a b ct 0 lunba_ldeg", "a", "b", ("sub",)),
     ("lunba_lload", "X1 a b ct 0 lunba_lload", "a", "b", ("sub",)),
+    ("lunba_obalun", "X1 dp dn ct rfout 0 0 lunba_obalun", "dp", "dn", ("ref", "sub")),
+    ("lunba_obalun", "X1 dp dn ct rfout 0 0 lunba_obalun", "rfout", "0", ("ref", "sub")),
 ])
 def test_emitted_port_impedance_matches_model(emitted, tmp_path, name, instance, plus, minus, grounded):
     # The Q in the header comes from this impedance, with the shield in the path
@@ -364,8 +366,11 @@ def test_emitted_port_impedance_matches_model(emitted, tmp_path, name, instance,
     assert match, output
     spice = complex(float(match.group(1)), float(match.group(2)))
     passive = passives.load_geometry(ROOT / "passives" / f"{name}.toml")
-    python = passive.impedance(plus, "ref" if minus == "0" else minus, grounded, 2.45e9,
-                               metal_rsh=1.32, temperature=85.0)
+
+    # Take the model's node behind each named port
+    nodes = dict(passives.PORT_MAPS.get(name, ()))
+    python = passive.impedance(nodes.get(plus, plus), "ref" if minus == "0" else nodes.get(minus, minus),
+                               grounded, 2.45e9, metal_rsh=1.32, temperature=85.0)
     print(f"{name} {plus}-{minus}: ngspice {spice:.4f}, python {python:.4f} ohm, "
           f"Q {spice.imag / spice.real:.3f} and {python.imag / python.real:.3f}")
     assert spice.real == pytest.approx(python.real, rel=1e-3)
