@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The Lunba plan was reviewed before design work by reading it against the specification and its locked limits, again in a second review of the plan, and the landed first cut was reviewed in its turn. Each finding below names its failing case, the fix taken, and the test or run that covers it. Figures come from the schematic runs listed in the design notes; no limit was eased.
+The Lunba plan was reviewed before design work by reading it against the specification and its locked limits, again in a second review of the plan, and the landed first cut was reviewed in its turn. Each finding below names its failing case, the fix taken, and the test or run that covers it. Figures come from schematic runs, which the commit log records with the design notes of the time; no limit was eased.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - high
      - The noise budget at ss_hot used the typical gm, so the recomputed noise figure ran past the budget.
      - Larger balun, split input devices, and a per-contribution noise budget at tt and ss_hot.
-     - noise bench at ss_hot, with its largest contributions recorded once in the design notes.
+     - noise bench at ss_hot, with its largest contributions recorded once in the Lunba LNA design notes ("Noise contributions").
    * - R5
      - medium
      - MIM tuning capacitance moves 10% at the cap corners and shifts the tank centre out of the band.
@@ -73,7 +73,7 @@ A second reading of the plan found three cases. Each was checked by the shortest
    * - S1
      - high
      - The low-gain step and common-mode stability had no limit. A top level that never drives the attenuator's switches, a common-mode K below 1 or a growing common-mode ring would all pass.
-     - Project rows for the gain step (at least 12 dB), common-mode K (at least 1), the common-mode ring ratio, gain-switch settling and bias settling, at every corner. The first common-mode K was 0.06, and the decoupling was redesigned (see the design notes).
+     - Project rows for the gain step (at least 12 dB), common-mode K (at least 1), the common-mode ring ratio, gain-switch settling and bias settling, at every corner. The first common-mode K was 0.06, and the decoupling was redesigned (Lunba LNA design notes, "Damping and decoupling networks").
      - rows gain_step, stability_cm, cm_ring, mode_settle and bias_settle in ``signoff/lunba.toml``.
    * - S2
      - high
@@ -89,7 +89,7 @@ A second reading of the plan found three cases. Each was checked by the shortest
 Review of the first cut
 -----------------------
 
-The landed first cut was reviewed by reading its netlists and benches and by short runs of its schematic. Every row held at its stated corners, and the findings below are cases that the benches did not see. The figures after each fix come from the runs named in the design notes, on the extracted core.
+The landed first cut was reviewed by reading its netlists and benches and by short runs of its schematic. Every row held at its stated corners, and the findings below are cases that the benches did not see. The figures after each fix come from runs on the extracted core, named in the Lunba LNA design notes where the figure still describes the design and in the commit log otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The landed first cut was reviewed by reading its netlists and benches and by sho
      - high
      - The balun's substrate capacitors went straight to vss, so its Q and the noise figure rested on metal loss alone. With 300 ohm in series with each, the noise figure at ss_hot rose from 4.37 to 4.70 dB.
      - Every passive is drawn over a Metal1 patterned ground shield, which the generator now models as the oxide capacitance to the shield, the shield's resistance to vss (2.2 ohm for the balun, with Metal1's tc1) and the shield's capacitance into the silicon below. The bare substrate is modelled too, for comparison. The balun's minimum insertion loss rose from 0.46 to 0.52 dB at 27 C and from 0.70 to 0.77 dB at 85 C. The noise figure at ss_hot is 4.31 dB on the extracted core, 0.69 dB inside the limit, so the circuit needed no change for it.
-     - ``tests/test_passives.py``: no resistance gives the old model, the shunt branch against its closed form, the loss against doubled resistance and resistivity, and the emitted netlist in ngspice against the model. Noise bench at ss_hot.
+     - ``tests/test_passives.py``: no resistance gives the old model, the shunt branch against its closed form, the loss against doubled resistance and resistivity, and the emitted netlist in ngspice against the model. Noise bench at ss_hot. ``signoff sim ... noise`` on a copy of the first cut with only the passives changed: 2.90 to 2.95 dB at tt and 4.37 to 4.44 dB at ss_hot with the shield, 4.28 dB at ss_hot over the bare substrate.
    * - R10
      - medium
      - Common-mode stability held only for 1 nH supply and ground wires. At ff_cold K_cm was 0.90 to 0.99 with 0.5, 1.5 and 2 nH, and with unequal wires.
@@ -134,7 +134,7 @@ The landed first cut was reviewed by reading its netlists and benches and by sho
      - low
      - rfin's only element was a pad-facing 9.6 pF MIM capacitor, an ESD hazard.
      - Cin is removed. The primary takes rfin directly, so the pad has a DC path of about 3 ohm to vss through the winding and must see no DC from outside. S11 improved by 1 to 2 dB and the noise figure by 0.1 dB.
-     - sp and noise benches.
+     - sp and noise benches. ``signoff sim`` on the schematic core with and without Cin: S11 at tt -11.22 and -12.29 dB, noise figure at ss_hot 4.35 and 4.25 dB.
    * - R16
      - medium
      - Found while drawing the core. The extracted core's gate resistance is lower than the schematic's rfmode=1 instances give, so a common-mode resonance of the sources near 19 GHz returned with the input open (K_cm 0.85 at ff_cold).
@@ -149,7 +149,7 @@ The landed first cut was reviewed by reading its netlists and benches and by sho
 Review of the drawn core and the model
 --------------------------------------
 
-The landed design, with every row met on the extracted core at five corners, was reviewed by reading its netlists, layout script and model, by short runs of the extracted core at single corners, and by a CI run in a clean clone. The figures after each fix come from the runs named in the design notes.
+The landed design, with every row met on the extracted core at five corners, was reviewed by reading its netlists, layout script and model, by short runs of the extracted core at single corners, and by a CI run in a clean clone. The figures after each fix come from the runs named in the Lunba LNA design notes, or in the commit log where a later run has superseded them.
 
 .. list-table::
    :header-rows: 1
@@ -174,12 +174,12 @@ The landed design, with every row met on the extracted core at five corners, was
      - medium
      - The extracted core held 173 devices against the schematic's 23, because Magic splits every drawn rfnmos cell into five ng = 1 fingers, each with the kit's per-instance gate resistance. It flattered the noise figure by about 0.1 dB and slowed every run.
      - ``make extract`` merges Magic's fingers into one device per drawn cell (w 25 um, ng 5, rfmode=1) and refuses a netlist whose fingers do not add up to the drawn cells. Both configurations simulate that netlist through their ``extracted`` key.
-     - ``tests/test_extracted.py``, signoff's own match of the netlist against the schematic, and the schematic-against-extracted table of the design notes (noise at tt and ss_hot, gain at ss_hot, S11 and K_cm at ff_cold).
+     - ``tests/test_extracted.py``, signoff's own match of the netlist against the schematic, and the table of the Lunba LNA design notes ("Schematic against extracted core": noise at tt and ss_hot, gain at ss_hot, S11 and K_cm at ff_cold).
    * - R21
      - high
      - CI failed on a busy 8-core machine after 41.6 minutes, when the tran bench at ff_cold passed its 6-minute time-out. The benches' runs added up to 157 minutes, so a 2-core machine would have passed CI's limit.
      - One device per drawn cell (R20), the sp cases terminated in Python from one seven-port sweep a gain mode, the ac sweep in 5 MHz steps, and a shorter model bench. Every row, corner, case and mismatch sample stays, and K_cm is now sampled at every corner.
-     - ``.ci/run`` prints each step's time and, after each sign-off run, every bench's runs, longest run and summed time (``python3 -m lunba.runtimes``).
+     - ``.ci/run`` prints each step's time and, after each sign-off run, every bench's runs, longest run and summed time (``python3 -m lunba.runtimes``). The sign-off run of commit ad91325 before the repair, and that of commit 2d67753 after it (``python3 -m lunba.runtimes build/signoff/lunba``: 20.6 minutes of summed runs, 3 minutes 23 s on 8 cores), and ``.ci/run`` in a clean clone of commit 147d5ab (4 minutes 18 s on 8 cores).
    * - R22
      - low
      - The model's noise source was sized to the chain's noise figure, so its noise agreement was zero by construction, only the input block's imbalance entered the model, and its intercept (-1.13 dBm at tt) lay 5.3 dB under the transistors' two-tone result, because the cubic was fitted where the fifth order dominates.
@@ -189,7 +189,7 @@ The landed design, with every row met on the extracted core at five corners, was
 Review of the power-down plan and of the review repairs
 -------------------------------------------------------
 
-The plan of the power-down mode was reviewed before it was built (R25 and R26), and the landed repairs R18 to R22 were reviewed by reading the changed files, by short runs and by a CI run in a clean clone (R28 to R31). The figures after each fix come from the sign-off run of commit 7ce3e37 on the extracted core, or from the run named in the design notes.
+The plan of the power-down mode was reviewed before it was built (R25 and R26), and the landed repairs R18 to R22 were reviewed by reading the changed files, by short runs and by a CI run in a clean clone (R28 to R31). The figures after each fix come from the sign-off run of commit 7ce3e37 on the extracted core, or from the run named in the Lunba LNA design notes.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ The plan of the power-down mode was reviewed before it was built (R25 and R26), 
      - medium
      - With pd high the clamp turns only M1's gates off, while M2 with its gate at vdd lets M1's drain float near vdd, so M1 leaks about 5 to 10 uA at ff, 85 C and 1.32 V.
      - The cascode gates move to a core port cg, driven by a pMOS from vdd and an nMOS to vss in lunba_bias and decoupled by 2.4 pF, so pd turns the cascodes off too. The drawn core gained the port (LVS of 11 ports). The supply now draws 1.3 to 5.3 nA with pd high at the five corners and 0.25 uA at ff, 85 C and 1.32 V. Every row ran again, and stability_cm rose to 1.0317.
-     - Rows off_current at every corner and off_current_hot at ff, 85 C and 1.32 V in CI (0.71 uA with the pins), ``signoff run signoff/lunba_core.toml``, and the whole sign-off run.
+     - Rows off_current at every corner and off_current_hot at ff, 85 C and 1.32 V in CI (0.71 uA with the pins), ``signoff run signoff/lunba_core.toml``, and the whole sign-off run, compared row by row between the sign-off runs of commit 4cf2cab and commit 7ce3e37 on the extracted core.
    * - R26
      - medium
      - A 160 kohm pull-down on pd, as on gain_lo, draws 5 to 11 uA whenever the pin is driven high, which a row reading only the supply would miss.
@@ -224,9 +224,9 @@ The plan of the power-down mode was reviewed before it was built (R25 and R26), 
      - low
      - The damping networks' comments quoted K_cm figures that no longer held, and the eleven 80 um MIM capacitors of lunba_bias took about 70,000 um2.
      - Each network was run with and without it, halved and quartered, and sized for the row it serves: the direct supply capacitors for the phase imbalance (41.6 deg without them), the supply damping for cm_ring and cm_ring_open (0.56 with its resistors at a hundredth), the centre tap's resistors for K_cm (1.018 without them). The centre tap keeps a quarter of its capacitance, the supply damping half, and Cmid a quarter. The MIM area of the bias and the tank falls from 76,800 to 41,600 um2, every unit under the kit's 8 pF cell.
-     - The table in the design notes ("Damping and decoupling networks"), and rows stability_cm, cm_ring, cm_ring_open and phase_imbalance in the sign-off run.
+     - The table in the Lunba LNA design notes ("Damping and decoupling networks"), and rows stability_cm, cm_ring, cm_ring_open and phase_imbalance in the sign-off run.
    * - R31
      - low
      - Nothing stated how much pad and ESD capacitance may be added at rfin.
      - The datasheet states the largest capacitance at rfin for which every row holds, with the figures at 150 and 300 fF.
-     - ``make pad-capacitance`` outside CI, recorded in the design notes ("Pad and ESD capacitance at rfin").
+     - ``make pad-capacitance`` outside CI, on commit 42b64f1 with the estimated wires (up to 400 fF, S11 setting the bound at ss_hot_rc_fast) and on the extracted blocks and routes after the retuning for the drawn wires (up to 300 fF), recorded in the Lunba LNA design notes ("Pad and ESD capacitance").

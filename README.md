@@ -115,7 +115,7 @@ The pad rfin has a DC path of about 3 ohm to vss through the balun's primary, so
 
 The balun comes from `passives/lunba_balun.toml` (interleaved, 590 um, turns 2:3, two segments of 8 um, 2 um spacing) and is drawn over a Metal1 patterned ground shield. With its drawn crossovers and vias, the generator gives Lp 4.26 nH, Ls 8.02 nH, k 0.888, and a Q at 2.45 GHz of 10.8 (primary) and 10.9 (secondary) with the other winding open, shield and inter-winding capacitance included. Its minimum insertion loss is 0.56 dB at 27 C and 0.84 dB at 85 C with the sheet resistance at 1.32 times nominal. lunba_ldeg is 1.75 nH differential with a Q of 14.9, and lunba_lload 3.06 nH with a Q of 16.2 (27 C, figures of the netlists' headers at commit 254475d). The generator also writes the balun's three-port Touchstone files, `build/passives/lunba_balun.s3p` at 27 C and `lunba_balun_85c.s3p` at 85 C, from which the datasheet gives its mixed-mode insertion loss and imbalance.
 
-`make passives` draws each passive into `build/passives/NAME.gds`: TopMetal2 windings, TopMetal1 underpasses with TopVia2 arrays in mirror-symmetric crossover columns, port leads, the centre taps and the shield with its single tie to sub, every port labelled on metal. The kit's KLayout DRC deck finds zero errors on each (`signoff run signoff/lunba_passives.toml`). signoff can't run LVS or simulate a coil from its drawing, so those items are open with a 'tool:' reason, the drawing tests hold the GDS to the geometry the netlists are computed from, and `make passives-check` runs each passive's own row at every corner on its netlist. The design notes ("Drawn passives") give the crossover scheme, what the drawing added to the model, and the rows that moved.
+`make passives` draws each passive into `build/passives/NAME.gds`: TopMetal2 windings, TopMetal1 underpasses with TopVia2 arrays in mirror-symmetric crossover columns, port leads, the centre taps and the shield with its single tie to sub, every port labelled on metal. The kit's KLayout DRC deck finds zero errors on each (`signoff run signoff/lunba_passives.toml`). signoff can't run LVS or simulate a coil from its drawing, so those items are open with a 'tool:' reason, the drawing tests hold the GDS to the geometry the netlists are computed from, and `make passives-check` runs each passive's own row at every corner on its netlist. The Lunba LNA design notes ("Drawn passives") give the crossover scheme, what the drawing added to the model, and the rows that moved.
 
 | | |
 |---|---|
@@ -149,7 +149,7 @@ These two commands do all the set-up on a fresh machine (they install the Python
 | `crossings/` | the configuration of the corner crossings, kept outside `signoff/` so that CI does not run it |
 | `longruns/` | the configurations of the two-tone run on the transistors and of the reference and gain-toggle checks, also outside CI |
 | `tests/` | generator and measurement tests, their input files, and the planted faults |
-| `doc/` | the datasheet with its generated plots and tables, design notes, the design review and the pictures of the drawn core, passives and assembly |
+| `doc/` | the datasheet with its generated plots and tables, the LNA's design notes, the design review and the pictures of the drawn core, passives and assembly |
 
 ## Ports
 
