@@ -745,7 +745,7 @@ The planted fault ``tests/faults/clamp_gate_on_vss.patch`` leaves the clamp's ga
 Damping and decoupling networks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The networks of lunba_bias and the tank's Cmid serve common-mode stability, which the sp bench judges (R10, R11, R28). It simulates one seven-port a gain mode from 0.1 to 40 GHz, with ports at rfin, the gates, the outputs and in place of the supply and ground bond wires, and ``lunba.measure`` terminates that result with scikit-rf into every case: the input at 50 ohm, open, shorted, behind 1 nH and at 300 ohm, each crossed with eight pairs of supply and ground wires (0.5, 1, 1.5 and 2 nH equal, and 2/1, 1/2, 2/0.5 and 0.5/2 nH unequal), 40 terminations a mode. Each wire port carries a 1 mF DC block, and the fixture's wires are 1 H during the sweep, which carries the DC and is open at every swept frequency. Against a bench that swept each case on its own at tt and ff_cold, the gating K_cm agrees within 1e-6 and every other figure within 0.13%, the rest coming from that bench's 1 pH, 1 mohm and 1 Gohm links, which the ideal terminations leave out. The bench prints the lowest K_cm and mu_cm and names the lowest case. The gate and output ports stay on the bench ground, because referring them to the chip's vss gave K_cm above 2.3 even for the first cut and would hide the finding. In the sign-off run of commit 7ce3e37 (extracted core) the lowest K_cm is 1.0317, and 1.0313 with 30 mismatch samples at every corner.
+The networks of lunba_bias and the tank's Cmid serve common-mode stability, which the sp bench judges (R10, R11, R28). It simulates one seven-port a gain mode from 0.1 to 40 GHz, with ports at rfin, the gates, the outputs and in place of the supply and ground bond wires, and ``lunba.measure`` terminates that result with scikit-rf into every case: the input at 50 ohm, open, shorted, behind 1 nH and at 300 ohm, each crossed with eight pairs of supply and ground wires (0.5, 1, 1.5 and 2 nH equal, and 2/1, 1/2, 2/0.5 and 0.5/2 nH unequal), 40 terminations a mode. Each wire port carries a 1 mF DC block, and the fixture's wires are 1 H during the sweep, which carries the DC and is open at every swept frequency. Against a bench that swept each case on its own at tt and ff_cold, the gating K_cm agrees within 1e-6 and every other figure within 0.13%, the rest coming from that bench's 1 pH, 1 mohm and 1 Gohm links, which the ideal terminations leave out. The bench prints the lowest K_cm and mu_cm and names the lowest case. The gate and output ports stay on the bench ground, because referring them to the chip's vss gave K_cm above 2.3 even for the first cut and would hide the finding. In the sign-off run of commit 7ce3e37 (extracted core) the lowest K_cm is 1.0317, and 1.0313 with 30 mismatch samples at every corner. The nominal sweep takes 40 points a decade. The mismatch samples (bench sp_cm) take 20, because taking every other point of the 150 samples of the clean-clone CI run of commit 3f4b318 moved no sample's lowest K_cm by more than 2.1e-4 (0.02%), the lowest over all of them not at all (1.0322), and mu_cm by at most 4.9e-5, with every minimum between 4.47 and 4.73 GHz. A run then takes 3.6 s instead of 8.5 s (ff_cold sample 1, one thread), which saves about 12 of CI's summed sign-off minutes.
 
 The damping of the centre tap and Cmid come from the study below, at ff_cold, high gain, on the schematic core, in which each change adds to the one above (R10, R11). The last change is not taken, because the direct supply capacitors hold the phase imbalance (see the sizing table below).
 

@@ -93,6 +93,11 @@ BAND_HZ = (2.40e9, 2.50e9)
 TWO_PORT_HZ = (0.1e9, 10e9)
 WIDE_HZ = (0.1e9, 40e9)
 WIDE_STEP = 10 ** (1 / 40)
+
+# The mismatch samples sweep at half the density: over the 150 samples of one
+# CI run, taking every other point moved no sample's lowest K_cm by more than
+# 0.02%, and the minimum lies between 4.4 and 4.8 GHz.
+CM_STEP = 10 ** (1 / 20)
 FREQUENCY_TOLERANCE = 1e-9
 
 # common-mode cases: supply and ground wire pairs (H), then the input port
@@ -709,8 +714,8 @@ def common_mode_figures(wide):
     return figures
 
 
-def wide_sweeps(folder):
-    return {mode: load_ports(folder, f"sp7_{mode}_wide", WIDE_HZ, WIDE_STEP) for mode in MODE_NAMES}
+def wide_sweeps(folder, step=WIDE_STEP):
+    return {mode: load_ports(folder, f"sp7_{mode}_wide", WIDE_HZ, step) for mode in MODE_NAMES}
 
 
 def sp_figures(folder):
@@ -745,7 +750,7 @@ def sp_figures(folder):
 
 
 def sp_cm_figures(folder):
-    return common_mode_figures(wide_sweeps(folder))
+    return common_mode_figures(wide_sweeps(folder, CM_STEP))
 
 
 def balun_figures(folder):
