@@ -94,7 +94,7 @@ In high gain (gain_lo low) the amplifier draws about 8.7 mA from the supply. Its
 Linearity
 ---------
 
-The gain falls by at most a few hundredths of a dB at -22 dBm (row compression, transistor transient). The two-tone intercept is taken on the behavioural model, because a two-tone transient of the transistors over a whole 5 MHz beat takes far longer than CI allows. The model's cubic term is a least-squares fit to a single-tone sweep of the transistors from -40 to -15 dBm in high gain (-35 to -5 dBm in low gain). That range ends where two tones of -20 dBm peak, the top level of the two-tone check on the transistors, and a fifth-order fit of the same sweep must show the third order dominant there, or the intercept is withheld. At tt and ss_hot the model's intercept lies within 0.4 dB of a two-tone run of the transistors (Lunba LNA design notes, "Against the transistors").
+The gain falls by at most a few hundredths of a dB at -22 dBm (row compression, transistor transient). The two-tone intercept is taken on the behavioural model, because a two-tone transient of the transistors over a whole 5 MHz beat takes far longer than CI allows. The model's cubic term is a least-squares fit to a single-tone sweep of the transistors from -40 to -15 dBm in high gain (-35 to -5 dBm in low gain). That range ends where two tones of -20 dBm peak, the top level of the two-tone check on the transistors, and a fifth-order fit of the same sweep must show the third order dominant there, or the intercept is withheld. On the drawn front end the bench withholds the high-gain intercept at tt and ff_cold, where the fifth order outweighs the third, and that row stands in the pending list. The two-tone run of the transistors at tt (``make iip3-transistors``, outside CI) gives +4.4 to +5.1 dBm from its levels of -35 to -25 dBm (Lunba LNA design notes, "Against the transistors").
 
 .. figure:: datasheet_twotone.png
 

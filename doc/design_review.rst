@@ -23,7 +23,7 @@ First review
    * - R2
      - high
      - One wide rfmode=1 input device puts 40 ohm of gate resistance in series with Cgs and costs about 0.9 dB of noise figure.
-     - Each input device is eight repeated rfmode=1 instances.
+     - Each input device is repeated rfmode=1 instances (eight in the first cut, ten since the core was drawn).
      - noise bench at tt and ss_hot.
    * - R3
      - high

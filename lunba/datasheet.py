@@ -422,10 +422,10 @@ def write_results(path, run, identity, judged):
         "",
         "Worst is the highest value over every corner and mismatch sample for a row with an upper "
         "limit, and the lowest for a row with only a lower limit. A row with both limits takes its "
-        "lowest value only when that value fails the lower limit. The source names the netlist of "
-        "lunba_core that the row's bench ran on, read from the run's cells files, and the other "
-        "blocks are simulated from their schematics. A row whose source is model is measured on "
-        "the behavioural model.",
+        "lowest value only when that value fails the lower limit. The source names the netlists of "
+        "the drawn blocks that the row's bench ran on, read from the run's cells files, and "
+        "extracted blocks and routes means every drawn block and the routes between them from "
+        "their extraction. A row whose source is model is measured on the behavioural model.",
         "",
         *list_table(header, rows),
         "",
