@@ -16,9 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 NETS = {
     "lunba_ldeg": [{"a", "b", "ct"}, {"sub"}],
     "lunba_lload": [{"a", "b", "ct"}, {"sub"}],
+    "lunba_lgate": [{"a", "b", "ct"}, {"sub"}],
     "lunba_balun": [{"prim", "ref"}, {"sp", "sn", "ct"}, {"sub"}],
 }
-BALANCED = {"lunba_ldeg": "l", "lunba_lload": "l", "lunba_balun": "s"}
+BALANCED = {"lunba_ldeg": "l", "lunba_lload": "l", "lunba_lgate": "l", "lunba_balun": "s"}
 
 
 @pytest.fixture(scope="module")
