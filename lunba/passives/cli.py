@@ -14,7 +14,7 @@ from lunba.passives import geometry, lumped, process
 ROOT = Path(__file__).resolve().parents[2]
 
 # lunba_obalun is emitted but not drawn yet, because its drawing comes with the driver's layout
-DRAWN = ("lunba_balun", "lunba_ldeg", "lunba_lload")
+DRAWN = ("lunba_balun", "lunba_ldeg", "lunba_lload", "lunba_lgate")
 GEOMETRIES = DRAWN + ("lunba_obalun",)
 PORTS = {
     "balun": "prim ref sp sn ct sub",
