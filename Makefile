@@ -123,6 +123,7 @@ em: passives
 # plots and tables of the datasheet from the last sign-off run
 datasheet: passives
 	$(PYTHON) -m lunba.datasheet --run build/signoff/lunba --out doc --readme README.md --floorplan build/signoff
+	$(PYTHON) -m lunba.driver_datasheet --run build/signoff/lunba_driver --out doc --readme README.md
 
 clean:
 	rm -rf build

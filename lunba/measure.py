@@ -624,19 +624,18 @@ def power_figures(folder):
     }
 
 
-def load_ports(folder, stem, span, step=1.0):
-    """Read a sweep of every sp port as a Network, refusing one that does not span low to high.
+def read_sweep(path, ports, span, step=1.0):
+    """Read a sweep of every sp port, refusing one that does not span low to high.
 
     A sweep may stop up to one ratio step short of the span's top, as a
     logarithmic sweep does.
     """
-    path = Path(folder) / f"{stem}.txt"
     try:
         frequency, s = mixedmode.read_wrdata(path)
     except ValueError as error:
         raise MeasureError(str(error)) from None
-    if s.shape[1] != SP_PORTS:
-        raise MeasureError(f"{path}: {s.shape[1]} ports, expected {SP_PORTS}")
+    if s.shape[1] != ports:
+        raise MeasureError(f"{path}: {s.shape[1]} ports, expected {ports}")
 
     # Check both ends of the sweep, because a file cut at a line end still reads
     # and wrdata after a failed analysis writes the sweep before it.
@@ -647,7 +646,12 @@ def load_ports(folder, stem, span, step=1.0):
     if not (starts and stops):
         raise MeasureError(f"{path}: sweep from {first:.4g} to {last:.4g} Hz, "
                            f"expected {low:.4g} to {high:.4g} Hz")
-    return mixedmode.network(frequency, s)
+    return frequency, s
+
+
+def load_ports(folder, stem, span, step=1.0):
+    """Read a sweep of every port of the seven-port fixture as a Network."""
+    return mixedmode.network(*read_sweep(Path(folder) / f"{stem}.txt", SP_PORTS, span, step))
 
 
 def wire_loads(ports, vdd_h, vss_h):
@@ -753,15 +757,16 @@ def sp_cm_figures(folder):
     return common_mode_figures(wide_sweeps(folder, CM_STEP))
 
 
-def balun_figures(folder):
-    """Minimum insertion loss and imbalance of the balun's three-port at 2.45 GHz."""
-    frequency, s = mixedmode.read_wrdata(Path(folder) / "balun_s.txt")
+def balun_figures(folder, name="balun_s.txt"):
+    """Minimum insertion loss and imbalance of a balun's three-port at 2.45 GHz, with the
+    three-port itself."""
+    frequency, s = mixedmode.read_wrdata(Path(folder) / name)
     index = np.flatnonzero(np.isclose(frequency, BALUN_HZ, rtol=0, atol=1.0))
     if len(index) != 1:
         raise ValueError(f"the balun sweep has no point at {BALUN_HZ / 1e9:g} GHz")
     amplitude, phase = mixedmode.imbalance(s[index])
     return {"il_min_db": float(mixedmode.il_min_db(s[index])[0]),
-            "amplitude_imbalance_db": float(amplitude[0]), "phase_imbalance_deg": float(phase[0])}
+            "amplitude_imbalance_db": float(amplitude[0]), "phase_imbalance_deg": float(phase[0])}, s[index]
 
 
 def print_figures(figures):
@@ -777,7 +782,8 @@ def print_figures(figures):
 BENCHES = {"tran": tran_figures, "tran_wire": tran_wire_figures, "tran_stress": tran_stress_figures,
            "off_stress": off_stress_figures, "shutdown": shutdown_figures, "wakeup": wakeup_figures,
            "sp": sp_figures, "sp_cm": sp_cm_figures, "power": power_figures, "ibias_steps": ibias_figures,
-           "gain_toggle": gain_toggle_figures, "pd_toggle": pd_toggle_figures, "balun": balun_figures}
+           "gain_toggle": gain_toggle_figures, "pd_toggle": pd_toggle_figures,
+           "balun": lambda folder: balun_figures(folder)[0]}
 
 
 def main(argv=None):

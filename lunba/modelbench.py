@@ -698,6 +698,27 @@ def bench(folder, header, netlist):
     return figures
 
 
+def run_batch(runs, jobs, stem, output):
+    """Run the deck stem.sp in each folder, jobs at a time with ngspice on one thread each,
+    and refuse a run that failed, printed an error or wrote no output."""
+    for first in range(0, len(runs), jobs):
+        group = runs[first:first + jobs]
+        processes = []
+        for run in group:
+            (Path(run) / output).unlink(missing_ok=True)
+            print(f"running {Path(run).name}", file=sys.stderr)
+            processes.append(subprocess.Popen(["ngspice", "-b", f"{stem}.sp", "-o", f"{stem}.log"], cwd=run,
+                                              stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT))
+        for run, process in zip(group, processes):
+            code = process.wait()
+            log = Path(run) / f"{stem}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            errors = [line for line in text.splitlines()
+                      if re.search(r"\berror\b|timestep too small|aborted", line, re.IGNORECASE)]
+            if code != 0 or errors or not (Path(run) / output).is_file():
+                raise BenchError(f"{Path(run).name}: ngspice failed, see {log}: " + "; ".join(errors[:3]))
+
+
 def transistors(folder, header, netlist, jobs):
     """Two tones on the transistor front end at each level, a few runs at a time."""
     folder = Path(folder)
@@ -710,19 +731,9 @@ def transistors(folder, header, netlist, jobs):
             f".param gain_lo_level=0\n.param emf={emf_of(dbm):.9g}\n")
         runs.append(run)
 
-    # run the levels in groups of jobs, each ngspice on one thread
-    for first in range(0, len(runs), jobs):
-        group = runs[first:first + jobs]
-        processes = []
-        for run in group:
-            (run / "twotone.sp").write_text(prepare(deck, header, netlist))
-            print(f"modelbench: running {run.name}", file=sys.stderr)
-            processes.append(subprocess.Popen(
-                ["ngspice", "-b", "twotone.sp", "-o", "twotone.log"], cwd=run,
-                stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT))
-        for run, process in zip(group, processes):
-            if process.wait() != 0 or not (run / "twotone.txt").is_file():
-                raise BenchError(f"{run.name}: ngspice failed, see {run / 'twotone.log'}")
+    for run in runs:
+        (run / "twotone.sp").write_text(prepare(deck, header, netlist))
+    run_batch(runs, jobs, "twotone", "twotone.txt")
 
     # gather the levels as one sweep
     for level, run in enumerate(runs):
