@@ -17,9 +17,10 @@ NETS = {
     "lunba_ldeg": [{"a", "b", "ct"}, {"sub"}],
     "lunba_lload": [{"a", "b", "ct"}, {"sub"}],
     "lunba_lgate": [{"a", "b", "ct"}, {"sub"}],
+    "lunba_ltrap": [{"a", "b", "ct"}, {"sub"}],
     "lunba_balun": [{"prim", "ref"}, {"sp", "sn", "ct"}, {"sub"}],
 }
-BALANCED = {"lunba_ldeg": "l", "lunba_lload": "l", "lunba_lgate": "l", "lunba_balun": "s"}
+BALANCED = {"lunba_ldeg": "l", "lunba_lload": "l", "lunba_lgate": "l", "lunba_ltrap": "l", "lunba_balun": "s"}
 
 
 @pytest.fixture(scope="module")

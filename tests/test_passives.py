@@ -357,6 +357,7 @@ echo "z = $&zr $&zi"
     ("lunba_ldeg", "X1 a b ct 0 lunba_ldeg", "a", "b", ("sub",)),
     ("lunba_lload", "X1 a b ct 0 lunba_lload", "a", "b", ("sub",)),
     ("lunba_lgate", "X1 a b ct 0 lunba_lgate", "a", "b", ("sub",)),
+    ("lunba_ltrap", "X1 a b ct 0 lunba_ltrap", "a", "b", ("sub",)),
 ])
 def test_emitted_port_impedance_matches_model(emitted, tmp_path, name, instance, plus, minus, grounded):
     # The Q in the header comes from this impedance, with the shield in the path

@@ -12,7 +12,7 @@ from lunba import mixedmode
 from lunba.passives import geometry, lumped, process
 
 ROOT = Path(__file__).resolve().parents[2]
-GEOMETRIES = ("lunba_balun", "lunba_ldeg", "lunba_lload", "lunba_lgate")
+GEOMETRIES = ("lunba_balun", "lunba_ldeg", "lunba_lload", "lunba_lgate", "lunba_ltrap")
 PORTS = {
     "balun": "prim ref sp sn ct sub",
     "inductor": "a b ct sub",
