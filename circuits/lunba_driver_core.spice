@@ -31,20 +31,24 @@ XM2p dp g2p sp vss sg13_lv_nmos w=480u l=0.13u ng=80
 XM2n dn g2n sn vss sg13_lv_nmos w=480u l=0.13u ng=80
 
 * let each cascode gate follow its drain
-* 0.49 pF over 1.54 pF plus Cgs moves the gate by about a fifth of the drain
-* swing, so the drain peak is shared between M2 and M1 and no sg13_lv oxide or
-* channel sees more than 1.65 V at ff_cold. The divider also lowers the
-* drains' output resistance, which holds S22 with a lighter damping resistor.
-XC1p dp g2p cap_cmim w=18u l=18u
+* 0.26 pF over 1.54 pF and Cgs moves the gate by about an eighth of the
+* drain swing, which shares the drain's peak between M2's channel and M1's
+* gate oxide. With the gate held at vdd, M2's Vds reached 2.2 V into a 3:1
+* load at ff_cold. A larger share (0.49 pF) lifts M1's drain and puts 1.74 V
+* across M1's gate and drain instead. The divider also lowers the drains'
+* output resistance, which holds S22 with a lighter damping resistor.
+XC1p dp g2p cap_cmim w=13u l=13u
 XC2p g2p vss cap_cmim w=32u l=32u
-XC1n dn g2n cap_cmim w=18u l=18u
+XC1n dn g2n cap_cmim w=13u l=13u
 XC2n g2n vss cap_cmim w=32u l=32u
 
 * bias the cascode gates from the cascode line
-* 9.8 kohm, far above the divider's 40 ohm at 2.45 GHz, so the line only sets
-* the DC level, vdd while on and vss in power-down.
-XRg2p cg g2p vss rppd w=0.5u l=19u
-XRg2n cg g2n vss rppd w=0.5u l=19u
+* 2.0 kohm, far above the divider's 40 ohm at 2.45 GHz, so the line only sets
+* the DC level, vdd while on and vss in power-down. With 9.8 kohm the gates'
+* mean drifted for 40 periods after a step in drive, and the output took 34
+* periods to settle within 0.05 dB at ff_cold against 23 with 2 kohm.
+XRg2p cg g2p vss rppd w=0.5u l=3.6u
+XRg2n cg g2n vss rppd w=0.5u l=3.6u
 
 * mirror the reference into the pair
 * One 6 um finger of M1 against 40 a side, so 100 uA sets 4.0 mA a side,

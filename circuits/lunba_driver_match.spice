@@ -3,13 +3,13 @@
 .subckt lunba_driver_match inp inn gp gn nbt vss
 
 * lift the port to the gates' level
-* 0.53 pF across the port with 2 x 12.9 nH in series (each lunba_lgate at
+* 0.56 pF across the port with 2 x 12.9 nH in series (each lunba_lgate at
 * 2.45 GHz) steps 100 ohm differential up to about 1.2 kohm at each gate.
 * The series coils carry the reactance, so the capacitors' corners move the
 * match less than a series coupling capacitor would. A coupling capacitor
 * with one coil across the gates gave the same gain and S11 of -6.5 dB with
 * the capacitors 10 % low.
-XCport inp inn cap_cmim w=18.7u l=18.7u
+XCport inp inn cap_cmim w=19.2u l=19.2u
 
 * block the mixer's DC
 * 2.8 pF a side, 23 ohm at 2.45 GHz, small against the coils' 200 ohm.
