@@ -3,9 +3,9 @@
 .subckt lunba_driver_core gp gn dp dn nbt cg vdd vss
 
 * split each input device into eight 30 um instances
-* 240 um a side in 6 um fingers, 4.2 mA a side idle at tt, and each peaks
-* near 60 mA at compression. Every rfmode=1 instance carries 40 ohm of gate
-* resistance, so eight of them leave 5 ohm a side.
+* 240 um a side in 6 um fingers, 4.2 mA a side idle at tt, 33 mA from the
+* supply at the 1 dB compression point. Every rfmode=1 instance carries
+* 40 ohm of gate resistance, so eight of them leave 5 ohm a side.
 XM1p1 sp gp vss vss sg13_lv_nmos w=30u l=0.13u ng=5 rfmode=1
 XM1p2 sp gp vss vss sg13_lv_nmos w=30u l=0.13u ng=5 rfmode=1
 XM1p3 sp gp vss vss sg13_lv_nmos w=30u l=0.13u ng=5 rfmode=1
@@ -25,8 +25,9 @@ XM1n7 sn gn vss vss sg13_lv_nmos w=30u l=0.13u ng=5 rfmode=1
 XM1n8 sn gn vss vss sg13_lv_nmos w=30u l=0.13u ng=5 rfmode=1
 
 * stack the cascodes
-* 480 um, so the 60 mA peak needs no more Vgs than leaves M1 out of the
-* triode region while the cascode gate dips with the drain.
+* 480 um, twice M1, keeps the cascodes' Vgs small at the current peak,
+* where their gates dip with the drains. A 1000 um sg13_hv cascode left M1
+* 0.23 V of Vds at idle at ss_hot and compressed at +5.6 dBm at ff_cold.
 XM2p dp g2p sp vss sg13_lv_nmos w=480u l=0.13u ng=80
 XM2n dn g2n sn vss sg13_lv_nmos w=480u l=0.13u ng=80
 
@@ -45,8 +46,8 @@ XC2n g2n vss cap_cmim w=32u l=32u
 * bias the cascode gates from the cascode line
 * 2.0 kohm, far above the divider's 40 ohm at 2.45 GHz, so the line only sets
 * the DC level, vdd while on and vss in power-down. With 9.8 kohm the gates'
-* mean drifted for 40 periods after a step in drive, and the output took 34
-* periods to settle within 0.05 dB at ff_cold against 23 with 2 kohm.
+* mean drifted for about 40 periods after the drive came on, which slowed
+* the output's settling at ff_cold by some 10 periods.
 XRg2p cg g2p vss rppd w=0.5u l=3.6u
 XRg2n cg g2n vss rppd w=0.5u l=3.6u
 
