@@ -230,3 +230,34 @@ The plan of the power-down mode was reviewed before it was built (R25 and R26), 
      - Nothing stated how much pad and ESD capacitance may be added at rfin.
      - The datasheet states the largest capacitance at rfin for which every row holds, with the figures at 150 and 300 fF.
      - ``make pad-capacitance`` outside CI, on commit 42b64f1 with the estimated wires (up to 400 fF, S11 setting the bound at ss_hot_rc_fast) and on the extracted blocks and routes after the retuning for the drawn wires (up to 300 fF), recorded in the Lunba LNA design notes ("Pad and ESD capacitance").
+
+Review of the driver plan
+-------------------------
+
+The plan of the transmit driver was reviewed before it was built (R23, R24 and R27). R25 and R26 apply to its pd pin as to the LNA's. The figures after each fix come from the first cut's run of ``signoff run signoff/lunba_driver.toml`` on the schematic, named in the Lunba driver design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R23
+     - high
+     - An sg13_lv cascode with its gate at vdd carries about vdd + Vth - Vknee when the drain peaks near 2 vdd, past the 1.65 V rating at ff_cold.
+     - An sg13_lv cascode whose gate follows its drain through a capacitive divider (0.26 pF over 1.54 pF), biased from the cascode line through 2.0 kohm. A 1000 um sg13_hv cascode left M1 0.23 V of Vds at idle at ss_hot and compressed at +5.6 dBm at ff_cold. With the gate held at vdd M2's Vds reached 2.2 V into a 3:1 load at ff_cold. The divider holds 1.27 V into 50 ohm 3 dB past compression at ff_cold, but 1.77 V into a 3:1 load there, which stays open.
+     - Rows rating (every corner) and rating_mismatch (ff_cold) of the driver_power bench.
+   * - R24
+     - medium
+     - With only a tuning capacitor across the drains S22 stays near -3 dB, and the damping that fixes it takes power and raises the devices' peak current.
+     - Rdamp of 295 ohm differential in lunba_driver_tank, with the cascode gates' dividers lowering the drains' output resistance, M1 240 um a side, and the balun's loss taken as connected. The drawable output balun's tuned primary is 148 ohm against the planned 110 ohm.
+     - Rows s22 (-10.70 to -13.77 dB over the corners), function and balun_loss of the driver's sign-off run.
+   * - R27
+     - medium
+     - The driver's power sweep at the LNA's recorded rates past compression would take about 48 minutes a corner in one run.
+     - Each level runs as its own ngspice process, two at a time, settling 12 periods and read over 5, and a count-bounded search brackets 1 and 3 dB of compression with at most seven levels and three extra, plus the compression point and 3 dB past it, and the four 3:1 phases at ff_cold. The whole configuration runs in about 90 s on 8 cores.
+     - ``python3 -m lunba.runtimes build/signoff/lunba_driver``, printed by ``.ci/run``, and ``tests/test_driver.py``.
+

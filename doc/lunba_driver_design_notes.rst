@@ -107,3 +107,86 @@ The fixture feeds vdd through the LNA's 1 nH and 0.2 ohm supply wire and ties vs
      - op1db_dbm, pae_pct, h2_dbc, h3_dbc and rating_v at every corner, psat_dbm printed, and the mismatch figures at ff_cold
 
 Each large-signal level starts from the operating point, settles for 12 periods (the loaded Q is about 2) and is read over the last 5 periods by Fourier over whole periods, which must agree with the 5 before within 0.05 dB. The power bench first runs -25 dBm for the small-signal gain, then four levels 3 dB apart around the plan's compression point, and adds at most three more, one at a time, until the levels bracket 1 and 3 dB of compression. The compression point is interpolated between its bracketing levels and run again exactly, with a level 3 dB above it for the ratings into 50 ohm and, at ff_cold, into the four 3:1 loads. The power-added efficiency takes the available input power and the supply power with the reference. The level runs two at a time, so a corner takes 7 to 11 runs of about 20 s each.
+
+Blocks and sizes
+----------------
+
+Each input device is eight rfmode=1 instances of 30 um (240 um a side), so the gate resistance is 5 ohm a side. The replica is one 6 um finger, so the 100 uA reference sets 4.2 mA a side at tt and the idle current is 8.39 mA. The cascodes are sg13_lv devices of 480 um whose gates follow their drains through a divider of 0.26 pF over 1.54 pF, biased from the cascode line cg through 2.0 kohm (R23). The match steps the 100 ohm port up to about 1 kohm at each gate with 0.51 pF across the port and a generated 12.5 nH coil (lunba_lgate) in series with each gate, behind 2.8 pF DC blocks, and 1.76 kohm from nbt biases each gate. The tank tunes the 6 nH primary with the cascodes' drains and a third-harmonic trap (2 x 0.47 pF in series with the generated 2.0 nH coil lunba_ltrap, resonant at 7.35 GHz), and damps the drains with 2 x 148 ohm (R24). lunba_driver_bias holds the pd clamp on nbt, the cascode line's pMOS and nMOS, a pull-down on pd and the supply decoupling with its damping, as in the LNA.
+
+First-cut figures
+-----------------
+
+From ``signoff run signoff/lunba_driver.toml`` on commit a6f4e6b (schematic, every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - Worst
+     - Limit
+   * - function (small-signal power gain)
+     - 14.38 dB
+     - 11.88 dB at ss_hot_rc_fast
+     - at least 12 dB
+   * - op1db
+     - 7.88 dBm
+     - 4.53 dBm at ss_hot_rc_fast
+     - at least 6 dBm
+   * - pae at compression
+     - 21.1 %
+     - tt only
+     - at least 15 %
+   * - idle current
+     - 8.39 mA
+     - tt only
+     - at most 10 mA
+   * - s11
+     - -14.57 dB
+     - -9.83 dB at ff_cold
+     - at most -10 dB
+   * - s22
+     - -12.72 dB
+     - -10.70 dB at ss_hot_rc_fast
+     - at most -10 dB
+   * - balun loss as connected
+     - 0.79 dB
+     - 1.19 dB at ss_hot_rc_fast
+     - at most 1.2 dB
+   * - second / third harmonic at compression
+     - -32.4 / -47.1 dBc
+     - -29.95 dBc at ss_hot / -30.5 dBc at ff_cold
+     - at most -30 / -25 dBc
+   * - K / mu, 0.1 to 10 GHz
+     - 1.73 / 1.11
+     - 1.39 / 1.05 at ff_cold
+     - above 1
+   * - rating, 3 dB past compression into 50 ohm
+     - 1.09 V
+     - 1.27 V at ff_cold
+     - at most 1.65 V
+   * - rating into 3:1 at four phases
+     - ff_cold only
+     - 1.77 V
+     - at most 1.65 V
+   * - settling into 3:1 at four phases
+     - ff_cold only
+     - 0.023 dB
+     - at most 0.05 dB
+   * - current with pd high
+     - 0.12 uA
+     - 0.17 uA at ss_hot_rc_fast
+     - at most 1 uA
+
+The rows missed at a corner stand in ``signoff/pending`` with their figures. The gain and compression at the slow corners fall short because the drawable balun's primary is 148 ohm, and the mismatch rating because the divider shares the drain's peak only at the matched load. A planted fault (the damping resistor a decade too long) takes S22 to -4.3 dB and K to 0.69 at tt, and the configuration lists it.
+
+Design failures
+---------------
+
+**Plan's balun not drawable.** Two segments of 12 um need columns wider than a 450 um coil allows, and every drawable two-segment coil missed the amplitude imbalance, so the balun has one segment.
+
+**Cascode gate bias too slow.** With 9.8 kohm from the cascode line, the gates' mean drifted for about 40 periods after the drive came on and slowed the output's settling at ff_cold by some 10 periods, so the resistors are 2.0 kohm.
+
+**Third harmonic at compression.** Clipping at the drains set -24 dBc at tt, which neither the balun nor a shunt capacitor at rfout filters, so the tank carries a trap at the third harmonic (-47 dBc at tt).
+
+**Source power off by 6 dB.** The power bench first took half the differential EMF as each half's amplitude, which put the transient gain 6 dB under the sp bench's. The test of the source against its available power now holds it.
