@@ -229,7 +229,7 @@ The plan of the power-down mode was reviewed before it was built (R25 and R26), 
      - low
      - Nothing stated how much pad and ESD capacitance may be added at rfin.
      - The datasheet states the largest capacitance at rfin for which every row holds, with the figures at 150 and 300 fF.
-     - ``make pad-capacitance`` outside CI, on commit 42b64f1 with the estimated wires (up to 400 fF, S11 setting the bound at ss_hot_rc_fast) and on the extracted blocks and routes after the retuning for the drawn wires (up to 300 fF), recorded in the Lunba LNA design notes ("Pad and ESD capacitance").
+     - ``make pad-capacitance`` outside CI, on commit 42b64f1 with the estimated wires (up to 400 fF, S11 setting the bound at ss_hot_rc_fast) and on the extracted blocks and routes after the retuning for the drawn wires (up to 300 fF behind the fixture's 1 nH ground wire), recorded in the Lunba LNA design notes ("Pad and ESD capacitance").
 
 Review of the driver plan
 -------------------------
@@ -261,3 +261,21 @@ The plan of the transmit driver was reviewed before it was built (R23, R24 and R
      - Each level runs as its own ngspice process, two at a time, settling 12 periods and read over 5, and a count-bounded search brackets 1 and 3 dB of compression with at most seven levels and three extra, plus the compression point and 3 dB past it, and the four 3:1 phases at ff_cold. The whole configuration runs in about 90 s on 8 cores.
      - ``python3 -m lunba.runtimes build/signoff/lunba_driver``, printed by ``.ci/run``, and ``tests/test_driver.py``.
 
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R32
+     - medium
+     - The datasheet omitted the bench's bond wires and overstated pad capacitance, wake-up, pin levels and the field-solver margin.
+     - Each statement names the condition it holds under.
+     - Reruns on commit cf38e84 in the Lunba LNA design notes.

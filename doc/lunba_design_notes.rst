@@ -3,7 +3,7 @@ Lunba LNA design notes
 
 The Lunba LNA takes a single-ended 50 ohm input at rfin, turns it differential in an on-chip transformer balun and amplifies it in a cascode common-source pair with inductive source degeneration and a tuned load, which drives the gates of a passive mixer's switch quad at 2.45 GHz. A shunt attenuator gives the low-gain mode, and the pin pd powers the LNA down. These notes give the design as it now stands, topic by topic, with the run behind each figure.
 
-The history of the design is kept elsewhere. Each repair, with the case that called for it and the run that covers it, is an item of the design review (Design review findings, R1 to R31), and the commit log keeps the order of the work with the figures of each step. A figure that a later run has superseded is not repeated here.
+The history of the design is kept elsewhere. Each repair, with the case that called for it and the run that covers it, is an item of the design review (Design review findings, R1 to R32), and the commit log keeps the order of the work with the figures of each step. A figure that a later run has superseded is not repeated here.
 
 Each figure names its run as far as these notes know it: the command or make target, the commit, and whether it comes from the behavioural model, the schematic or the extracted layout. A figure quoted from ``signoff sim`` was printed by ``signoff sim signoff/lunba.toml BENCH --corner CORNER --samples 0``, and one marked schematic by the same command with ``--schematic``. A sign-off run leaves its values in ``build/signoff/lunba/spec/values.csv``. Up to commit ccc0169 the benches of ``signoff/lunba.toml`` simulated lunba_core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. From that commit on they simulate the extracted blocks and routes with the generated netlists of the balun and both coils. Where a figure names its bench or configuration but no commit, ``git log --follow -S`` on this file gives the commit that recorded it.
 
@@ -378,7 +378,7 @@ Bold figures exceed the bounds at 2.45 GHz (5% in L, 10% in Q). Their causes, as
 * **Q of both inductors.** The model's series resistance at 2.45 GHz is 1.15 times its DC value in both coils, from its proximity ladder. A 2D filament solution of each coil's cross-section, every turn in series, gives 1.32 for lunba_ldeg and 1.355 for lunba_lload, and the solver's finer mesh 1.42 and 1.64 (2.268 against 1.842 ohm, and 4.306 against 3.021 ohm). The ladder therefore underrates the proximity loss of these coils, which explains 0.32 of lunba_ldeg's 0.43 ohm and 0.75 of lunba_lload's 1.29 ohm. The solver's self-resonance also lies lower, with about 1.4 and 1.6 times the model's effective capacitance, which adds about 0.03 and 0.28 ohm. About 0.07 ohm (3%) and 0.26 ohm (7%) are not explained. The shield is not the cause: lunba_ldeg over the bare substrate shows the same gap.
 * **L of lunba_ldeg.** 5.2% over the solver, 0.2% past the bound. The model's leads run to the pins 20 um past the outer edge while the solver's ports sit 5 um past it (about 0.7%), and current crowding lowers L by 1.8% at 2.45 GHz in the 2D section, which the model's inductance sum leaves out. The rest is not found. The mesh (0.1%) and the shield (0.4%) are not the cause.
 
-The generator is not corrected yet, so the figures of ``signoff/lunba.toml`` still use the ladder. A correction must replace the ladder's proximity term by one that holds for a coil's whole cross-section, checked against the 2D solution, and then every row must run again. The balun was not solved: its prim and ref pads and its sp and sn buses join two leads each, which em.py's single-element ports can't terminate. These items are listed in ``signoff/pending``.
+The generator is not corrected yet, so the figures of ``signoff/lunba.toml`` still use the ladder. To see what the solver's loss does to the specification's rows, the series resistors of each inductor's netlist (Rdc, Rx and Rf) were scaled by 1.36 for lunba_ldeg and 1.53 for lunba_lload, which brings the netlist's Q at 2.45 GHz and 27 C from 14.6 to 11.2 and from 15.7 to 10.6 (a to b with b and sub grounded, a ratio of 1.30 and 1.48 against the solver's 1.30 and 1.48). ``signoff sim signoff/lunba.toml ac noise --corner ss_hot --samples 0 -D passives=COPY`` on commit cf38e84 then gives a lowest gain in band of 14.28 dB and a highest noise figure of 4.96 dB behind the fixture's wires, and 14.09 dB and 5.08 dB with both wires tied directly (decks run again as in "Supply and ground wires"), against the specification's 14 dB and 5.0 dB. With the solver's Q in both inductors the ss_hot corner falls to the gain and noise-figure limits and fails one of them, so both rows are met on the generator's netlists only. The balun keeps the generator's loss in these runs. A correction must replace the ladder's proximity term by one that holds for a coil's whole cross-section, checked against the 2D solution, and then every row must run again. The balun was not solved: its prim and ref pads and its sp and sn buses join two leads each, which em.py's single-element ports can't terminate. These items are listed in ``signoff/pending``.
 
 Core and layout
 ---------------
@@ -568,7 +568,7 @@ A smaller Cex lowers the noise figure and raises S11 at ff_cold, which leaves le
      - 5.08 (missed)
      - -8.49
 
-The match is 25 um square (0.94 pF a side at tt in the kit's model) and each tank half 19.2 um (1.11 pF in all). That puts the gain peak back near 2.46 GHz at tt, keeps the noise figure 0.28 dB under its limit and S11 2.6 dB under its own, and holds both with up to 300 fF of pad capacitance at rfin. 24 um would gain 0.15 dB of noise figure and hold only 200 fF.
+The match is 25 um square (0.94 pF a side at tt in the kit's model) and each tank half 19.2 um (1.11 pF in all). That puts the gain peak back near 2.46 GHz at tt, keeps the noise figure 0.28 dB under its limit and S11 2.6 dB under its own, and holds both with up to 300 fF of pad capacitance at rfin behind the fixture's 1 nH ground wire. 24 um would gain 0.15 dB of noise figure and hold only 200 fF.
 
 Pad and ESD capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -599,7 +599,7 @@ The pad and its ESD devices belong to the chip, so their capacitance is not in t
      - -7.44, missed (ff_cold)
      - met
 
-The noise figure and S11 set the bound, so the integrator may add up to 300 fF at rfin (R31).
+The noise figure and S11 set the bound at 300 fF, but only behind the fixture's 1 nH ground wire ("Supply and ground wires"). The same runs with both wires tied directly, made as in that section on commit cf38e84, give the highest S11 in band in high gain with 150 fF as -7.95 dB at tt, -7.64 dB at ff_cold and -8.43 dB at ss_hot (sp bench terminated again), and the noise figure at ss_hot with 300 fF as 5.09 dB (noise deck run again, 4.93 dB behind the wires). With vss tied directly to the source's ground, S11 therefore fails the -8 dB limit already with 150 fF at tt and ff_cold, and the noise figure fails 5 dB with 300 fF at ss_hot (R31, R32).
 
 Modes
 -----
@@ -738,7 +738,11 @@ Every bench ties pd low through 1 kohm from a source, as gain_lo is tied. The of
 
 Most of the off current is the two pull-downs. The supply itself draws 1.3 to 5.3 nA at the five corners and 0.25 uA at ff, 85 C and 1.32 V, where the pins draw 0.22 and 0.24 uA. The goal of 0.2 uA is met at ss_hot and ss_cold only. With pd high and 0 dBm at rfin the gates swing 0.39 V differential at tt, and S11 with pd high is -8.0 dB at tt (sp bench, printed only, s11_off_max_db). The shut-down is the attenuator's arms closing and the cascode line falling, a few nanoseconds. The wake-up is the reference charging nb and the centre tap, whose decoupling is now 9.6 pF (see below), so the 0.5 us goal is met at every corner.
 
-The shut-down and wake-up benches use trapezoidal steps at the default tolerance, because each judges its envelope against its own on or final value. Trapezoidal steps warp the tank's resonance a little, so the wake-up bench reads the settled gain within 0.7 dB of the tran bench (20.74 against 20.68 dB at tt, 19.59 against 20.30 dB at ss_cold), which moves the wake-up time little because it is judged against its own final value.
+The shut-down and wake-up benches use trapezoidal steps at the default tolerance, because each judges its envelope against its own on or final value. Trapezoidal steps warp the tank's resonance a little, so the wake-up bench reads the settled gain within 0.7 dB of the tran bench (20.74 against 20.68 dB at tt, 19.59 against 20.30 dB at ss_cold).
+
+The wake-up bench judges its envelope against the mean gain 0.5 to 0.7 us after pd falls, while the gain still rises as the reference charges nb and the centre tap, so its figure reads short. The deck that ``signoff sim signoff/lunba.toml wakeup --corner ss_cold --samples 0`` wrote on commit cf38e84, run again with ngspice to 1.5 us after the edge, shows it. The mean of 0.5 to 0.7 us lies 0.17 dB under the mean of 1.3 to 1.5 us, which has settled (the means of 1.3 to 1.4 us and 1.4 to 1.5 us differ by 0.001 dB). Against the first the wake-up reads 348 ns, as the sign-off run gives, and against the second 395 ns. At 0.35 us the gain is still 0.66 dB short of its settled value. The project row wakeup (2000 ns) holds either way.
+
+Driving pd and gain_lo to a high level below vdd leaves the cascode line's pMOS XMcgon partly on. The deck of ``signoff sim signoff/lunba.toml off --corner ff_cold --at temp=85 --at vdd=1.32 --samples 0`` on commit cf38e84, run again with both pins driven to 1.08 V, draws 2.95 uA with pd high (2.61 uA of it from the supply), against 0.71 uA with the pins at vdd and the 1 uA of the row off_current_hot.
 
 The planted fault ``tests/faults/clamp_gate_on_vss.patch`` leaves the clamp's gate on vss. Because pd also turns the cascodes off, only M2's own leakage then reaches the supply, 9.2 nA at tt against 4.0 nA as built, and off_current stays under 1 uA at the five corners. The row off_current_hot catches it (1.03 uA against 0.71 uA at ff, 85 C and 1.32 V), and off_bias catches it at every corner (nb 623 to 679 mV), so the configuration lists one fault for each.
 
@@ -1078,6 +1082,44 @@ Corners
 
 The loaded tank rings with Q up to about 9 (8.8 with ff devices at -40 C and 1.32 V, wcs resistors and capacitors and metal_rsh 0.68), so its ring falls by a factor of exp(pi/Q) a period, and a window that opens 10 periods after a level change still holds 3% of it. The gain windows of the tran and tran_wire benches therefore open 20 periods after each level change, the time for a Q 9 ring to fall to 1e-3, and ``lunba.measure`` refuses windows that open earlier (``SETTLE_PERIODS``, R18). Each level of the tran bench lasts 40 periods and the tran_wire tone 40 periods, and the settling check reads 0.05 dB between the last two 10-period windows. The test ``test_gain_windows_after_a_q9_onset`` switches a tone on into a 2.375 GHz resonator of Q 9 and reads it with windows that open 10 and 20 periods after the onset. The first move by 0.062 dB and are refused, and the second read the steady gain within 0.001 dB.
 
+Supply and ground wires
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench reaches the die's vdd and vss through the fixture's wires, 1 nH and 0.2 ohm each, and gives the die 1 pF to the board (``benches/lunba_fixture.spice``). The sp bench takes S11 with a floating 100 ohm port across the outputs beside the mixer load. The ground wire lies in the return path of the single-ended input, in series with the balun's primary, so it lowers S11. The output balance rests on vdd and vss reaching the board through like impedances.
+
+The runs below, on commit cf38e84 with the extracted blocks and routes, show what the wires are worth. For S11 the seven-port of ``signoff sim signoff/lunba.toml sp --corner tt,ff_cold --samples 0`` was terminated again with both wire ports shorted and the outputs left to the mixer alone. For the phase imbalance the deck that ``signoff sim signoff/lunba.toml ac --corner ss_hot --samples 8`` wrote for sample 7 was run again with ngspice after the fixture's wires were changed as the table gives (1 pH stands for a direct tie). The 0.2 ohm resistors and the 1 pF stay in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply and ground
+     - Figure
+     - Corner
+     - Fixture
+     - Changed
+   * - both tied directly, the mixer the only load
+     - highest S11 in band, high gain
+     - tt / ff_cold
+     - -11.01 / -10.59 dB
+     - -9.05 / -8.68 dB
+   * - vdd tied directly, vss on 0.5 / 1 / 2 nH
+     - low-gain phase imbalance, sample 7
+     - ss_hot
+     - 3.10 deg
+     - 6.48 / 5.36 / 4.94 deg
+   * - vdd on 0.5 nH, vss on 2 nH
+     - the same
+     - ss_hot
+     - 3.10 deg
+     - 4.38 deg
+   * - vdd from a supply referred to the chip's vss, vss on 0.5 / 2 nH
+     - the same
+     - ss_hot
+     - 3.10 deg
+     - 0.77 / 0.76 deg
+
+S11 keeps the specification's -8 dB with both wires tied directly, but the tables' figures hold only behind the ground wire. With vdd tied to the board and only vss on a short wire, the phase imbalance fails its 6 deg, so the datasheet asks for a vdd wire like the ground's or a supply referred to the chip's vss.
+
 Crossings
 ~~~~~~~~~
 
@@ -1179,7 +1221,7 @@ These make targets take too long for CI or need packages of their own, so they r
      - on the drawn front end the run stops on its slope check ("Against the transistors")
    * - ``make pad-capacitance``
      - every bench at every corner with 150, 300 and 400 fF at rfin, into ``build/pad/``
-     - every row holds up to 300 fF ("Pad and ESD capacitance")
+     - every row holds up to 300 fF behind the fixture's 1 nH ground wire ("Pad and ESD capacitance")
    * - ``make em``
      - the drawn inductors in the Palace field solver, with the packages of ``requirements-em.txt``
      - the generator's Q of both inductors and L of lunba_ldeg exceed their bounds ("Field-solver check of the passives")
