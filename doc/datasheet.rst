@@ -66,7 +66,7 @@ Operating conditions
    * - Largest input within the device ratings
      - -10 dBm in high gain, +9 dBm in low gain
 
-Every figure is simulated with vdd and vss each reached through 1 nH and 0.2 ohm of bond wire, and S11 with a 100 ohm port across the outputs beside the mixer load. The ground wire lies in the input's return path and lowers S11, so a chip with a lower-inductance ground sees a higher S11 than the tables give. Feed vdd through a wire like the ground's, or from a supply referred to the chip's vss. With vdd tied to the board and only vss on a wire, the low-gain phase imbalance fails 6 deg at ss_hot (Lunba LNA design notes, "Supply and ground wires").
+Every figure is simulated with vdd and vss each reached through 1 nH and 0.2 ohm of bond wire, and S11 with a 100 ohm port across the outputs beside the mixer load. The ground wire lies in the input's return path and lowers S11, so a chip with a lower-inductance ground sees a higher S11 than the tables give. Feed vdd through a wire like the ground's, or from a supply referred to the chip's vss. With vdd tied to the board and only vss on a short wire (0.5 nH), the low-gain phase imbalance fails 6 deg at ss_hot (Lunba LNA design notes, "Supply and ground wires").
 
 The device ratings are 1.65 V across any gate oxide or channel (SG13G2 Process Specification Rev. 1.2, section 2.1) and no junction forward-biased beyond 0.5 V. The project rows gate_rating, drain_rating and junction_rating hold them at the largest stated input in both modes and at every corner.
 

@@ -1118,7 +1118,7 @@ The runs below, on commit cf38e84 with the extracted blocks and routes, show wha
      - 3.10 deg
      - 0.77 / 0.76 deg
 
-S11 keeps the specification's -8 dB with both wires tied directly, but the tables' figures hold only behind the ground wire. With vdd tied to the board and only vss on a short wire, the phase imbalance fails its 6 deg, so the datasheet asks for a vdd wire like the ground's or a supply referred to the chip's vss.
+S11 keeps the specification's -8 dB with both wires tied directly, but the tables' figures hold only behind the ground wire. With vdd tied to the board and only vss on a 0.5 nH wire, the phase imbalance fails its 6 deg, so the datasheet asks for a vdd wire like the ground's or a supply referred to the chip's vss.
 
 Crossings
 ~~~~~~~~~
