@@ -138,7 +138,7 @@ These are the figures of the drawn geometry ("Drawn passives") at commit 254475d
 Drawn passives
 ~~~~~~~~~~~~~~
 
-``python3 -m lunba.passives draw`` (run by ``make passives``) writes the GDS of the balun and both inductors into ``build/passives/`` from the same geometry object that the Greenhouse sum, the resistances and the capacitances read. The windings are TopMetal2 paths, each tagged with its conductor (GDS property 1, for example ``s2.0`` for the secondary's second half, segment 0), the underpasses are TopMetal1 with TopVia2 arrays, and the Metal1 patterned ground shield lies under the whole footprint. ``make passives-png`` renders the pictures ``doc/lunba_balun_layout.png``, ``doc/lunba_ldeg_layout.png`` and ``doc/lunba_lload_layout.png``.
+``python3 -m lunba.passives draw`` (run by ``make passives``) writes the GDS of the balun and both inductors into ``build/passives/`` from the same geometry object that the Greenhouse sum, the resistances and the capacitances read. The windings are TopMetal2 paths, each tagged with its conductor (GDS property 1, for example ``s2.0`` for the secondary's second half, segment 0), the underpasses are TopMetal1 with TopVia2 arrays, and the Metal1 patterned ground shield lies under the whole footprint. Each coil lies under the kit's inductor marker (IND, GDS layer 27), drawn over the shield's square and over each lead out to its end, as the SG13G2 Layout Rules ask of a custom inductor (section "Inductors"). No fill is generated inside the marker, so the drawn coil is the one that the generator and the field solver describe. The marker carries no IND pins or labels, because the kit's LVS is not run on the coils. ``make passives-png`` renders the pictures ``doc/lunba_balun_layout.png``, ``doc/lunba_ldeg_layout.png`` and ``doc/lunba_lload_layout.png``.
 
 Every half-ring meets the next one on the top or bottom midline, and the conductors that change ring there pass a crossover column. Each column is a set of rounds of adjacent swaps, chosen so that the rounds read the same from either end, so the column is its own mirror image. At a swap the conductor moving inward jogs on TopMetal2 and the one moving outward passes under it on TopMetal1 for one pitch either side, with a TopVia2 array at both ends. Before the column's middle round the inward conductor stays on top, and after it the inward conductor passes under, so both halves of a balanced winding carry the same TopMetal1 and vias. Each via landing runs one width along the winding's own track (4 x 8 TopVia2 in the balun, 6 x 12 in lunba_ldeg, 5 x 10 in lunba_lload). The balun has 16 swaps on the top midline and 10 on the bottom one, lunba_lload one on each and lunba_ldeg one at the top.
 
@@ -183,6 +183,8 @@ The drawing needed more than the lumped model had. Each item was added to the mo
      - left out and stated: each carries no differential current or joins segments at a port, 14 to 45 mohm, the balun's Metal5 centre-tap lead 1.1 ohm
 
 The drawing tests (``tests/test_drawn_passives.py``) read the GDS back: the drawn centre-line length of each winding equals the model's segment sum (within 1%, in fact to the printed digit), the merged TopMetal1 underpasses number exactly the model's crossovers, the two halves of each balanced winding are mirror images on their centre lines, the shield is one piece of Metal1 with no hole whose area is the model's, and a klayout netlist extraction puts every port label on its own winding's net with no other net. A known-answer test holds lunba_lload's crossing resistance to the sum of 3 pitches of TopMetal1 and two arrays of 50 vias, written out in the test.
+
+The windings keep 2 um between TopMetal2 lines 8 to 12 um wide over runs of several hundred um. The layout rule TM2.bR asks for 5 um beside a TopMetal2 line wider than 5 um over a parallel run of more than 50 um, and is not checked inside IND regions (SG13G2 Layout Rules, "TopMetal2", note 1), so it holds for the coils only under their marker. ``lunba/wide_metal.py`` applies the rule to a GDS, gaps inside one polygon included, because the kit's KLayout deck that signoff runs reports none of these gaps even on a coil drawn without the marker. ``tests/test_drawn_passives.py`` finds no such gap outside the marker on any drawn passive, and 64, 6 and 12 gaps on the balun, lunba_ldeg and lunba_lload with the marker removed. It also holds every winding, lead and via inside the marker and every port pin within 10 um of its edge. ``tests/test_wide_metal.py`` holds the rule's three limits on drawn cases with known answers.
 
 ``signoff run signoff/lunba_passives.toml`` finds zero DRC errors on all three in the kit's KLayout deck. It can't do more for a coil. Magic extracts a coil as one piece of metal, so LVS finds its ports shorted, and the generator's netlist holds inductors, which neither LVS nor the extracted view may contain. Three configurations were tried on lunba_ldeg: the generator's netlist as schematic and extracted view ("the schematic holds ideal elements" in LVS, "cannot read the value in 'C1 a b {...*cap_cpara}'" in the extraction), the same netlist with plain values and ``scale=`` ("Ll1 is no kit device, resistor or capacitor"), and a netlist whose one instance calls the coil's model from ``spice.include`` ("the schematic of lunba_ldeg has no .subckt lunba_ldeg_coil"). With layout keys in ``signoff/lunba.toml`` every bench refused the passives' netlists the same way. Those items, the three rows and the passives' layout keys in ``signoff/lunba.toml`` are listed in ``signoff/pending`` with reasons that start with "tool:". ``make passives-check``, run by CI, simulates each passive's row on its generated netlist at every corner through ``signoff sim --schematic`` (run of commit 254475d):
 
@@ -487,7 +489,7 @@ Assembly
 
 ``layout/lunba_lna.py`` places the blocks and the generated passives in line along the IP's differential axis: the balun turned so that its leads face the core, the degeneration coil, the match, the core, the attenuator, the tank and the load coil, with the bias below the core and the supply buses along the bottom. Each coil's leads face the core, so its p lead lands above the axis. The routes are a cell of their own, lunba_lna_routes, whose schematic holds ports and no device, so that signoff extracts it like a block and every bench of ``signoff/lunba.toml`` simulates its capacitance. Each differential wire is drawn once and mirrored. The gate wires rise beside the balun's leads, pass over the degeneration coil 16 um clear of it and drop beside the core, with branches to the match and the attenuator under the output wires. The source wires run straight from the coil's leads over the match to the core's source trunks. The output wires rise from the cascodes' drains and run over the attenuator and tank, which they tap, to the load coil's leads, and on past it to the right edge. rfin leaves the primary's bus on TopMetal1, crosses under the gp wire and rises on TopMetal2 to the top edge, and the primary's ref takes the mirror path to the vss bus, so gp and gn each cross one pad lead. The DC wires (ibias, nr, tail, cg, pd, gain_lo, ct) run on lower metals and cross under the n-side wires, which adds 0.4 to 2.2 fF between them. vdd and vss run as buses stacked on TopMetal1 and TopMetal2 along the bottom, 16 um wide, and every DC wire is at least as wide as 2 mA/um asks for at ff_cold (``tests/test_assembly.py``). A ptap strip under the core's vss tie holds the substrate under the wires at vss, so the extraction has no untied substrate. The IP measures 1817 x 752 um (1.366 mm2), of which the balun alone is 0.395 mm2.
 
-signoff can't run LVS on the assembly, because each coil's netlist holds inductors and Magic extracts a drawn coil as one piece of metal, and so can't extract it either (``signoff/pending``). ``layout/lunba_lna_nets.py`` stands in. It takes each block as a box whose labelled pins are its terminals (a pin's whole polygon, or only its pin box where one polygon holds two ports, as a coil's winding does), traces the routes cell through its vias, and requires every net of ``circuits/lunba_lna.spice`` in one piece, no two nets joined, and no wire on a block's metal away from its pins. It found two shorts that DRC passed (design failures below). The LEF abstract, written by the same script, gives the size, each pin on its layer and every used metal obstructed over the whole cell except the pins, and passes signoff's lef check.
+signoff can't run LVS on the assembly, because each coil's netlist holds inductors and Magic extracts a drawn coil as one piece of metal, and so can't extract it either (``signoff/pending``). ``layout/lunba_lna_nets.py`` stands in. It takes each block as a box whose labelled pins are its terminals (a pin's whole polygon, or only its pin box where one polygon holds two ports, as a coil's winding does), traces the routes cell through its vias, and requires every net of ``circuits/lunba_lna.spice`` in one piece, no two nets joined, and no wire on a block's metal away from its pins. It found two shorts that DRC passed (design failures below). The LEF abstract, written by the same script, gives the size, each pin on its layer and every used metal obstructed over the whole cell except the pins, and passes signoff's lef check. ``tests/test_assembly.py`` also finds no TopMetal2 gap under 5 um beside a line wider than 5 um over a run of more than 50 um outside the coils' markers, and no wire of another cell more than 10 um inside a marker, where the routes land on the coils' leads.
 
 Retuning for the drawn wires
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -6,7 +6,10 @@ import os
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
+
+from lunba.wide_metal import close_pairs_in
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "layout" / "lunba_lna.gds"
@@ -22,6 +25,12 @@ CURRENT_MA = {"sp": 4.66, "sn": 4.66, "outp": 4.66, "outn": 4.66, "tail": 9.42}
 DENSITY_MA_PER_UM = 2.0
 
 PAIRS = [("gp", "gn"), ("sp", "sn"), ("outp", "outn")]
+
+COILS = ("lunba_balun", "lunba_ldeg", "lunba_lload")
+INDUCTOR = (27, 0)
+
+# Depth to which a route may land on a coil's lead inside its marker
+LANDING_UM = 10.0
 
 # traced nets, run in KLayout's Python
 PROBE = r"""
@@ -91,3 +100,33 @@ def test_dc_wires_are_wide_enough(report, net):
 @pytest.mark.parametrize("pair", ["/".join(pair) for pair in PAIRS])
 def test_pairs_are_mirror_images(report, pair):
     assert report["asymmetric"].get(pair, []) == []
+
+
+def test_wide_lines_keep_their_space():
+    found = close_pairs_in(GDS)
+    print(f"{len(found)} gaps under 5 um beside a wide TopMetal2 line outside the coils' markers")
+    assert found == []
+
+
+def test_coil_markers_hold_no_route():
+    # every other cell's metal stays out of the markers, but for its landings on the leads
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.top_cell()
+    marker = db.Region(top.begin_shapes_rec(layout.layer(*INDUCTOR))).merged()
+    assert marker.count() == len(COILS)
+    deep = marker.sized(-round(LANDING_UM / layout.dbu))
+    found = []
+    for instance in top.each_inst():
+        if instance.cell.name in COILS:
+            continue
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if (info.layer, info.datatype) == INDUCTOR or info.datatype != 0:
+                continue
+            metal = db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.cplx_trans)
+            inside = metal & deep
+            if not inside.is_empty():
+                found.append((instance.cell.name, info.layer, str(inside.bbox().to_dtype(layout.dbu))))
+    print("metal deep in a marker:", found)
+    assert found == []

@@ -9,6 +9,7 @@ import pytest
 
 from lunba.passives import cli as passives
 from lunba.passives import draw, geometry, lumped, process
+from lunba.wide_metal import close_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,6 +22,9 @@ NETS = {
     "lunba_balun": [{"prim", "ref"}, {"sp", "sn", "ct"}, {"sub"}],
 }
 BALANCED = {"lunba_ldeg": "l", "lunba_lload": "l", "lunba_lgate": "l", "lunba_ltrap": "l", "lunba_balun": "s"}
+
+# Depth of a port pin inside the inductor marker, at most
+LANDING_UM = 10.0
 
 
 @pytest.fixture(scope="module")
@@ -168,6 +172,41 @@ def test_port_labels_sit_on_their_nets(drawn, name):
     print(f"{name}: nets {sorted(nets)}")
     assert sorted(map(sorted, found)) == sorted(map(sorted, NETS[name]))
     assert sum(1 for _ in circuit.each_net()) == len(NETS[name])
+
+
+@pytest.mark.parametrize("name", passives.DRAWN)
+def test_marker_encloses_the_coil(drawn, name):
+    layout, _ = drawn[name]
+    top = layout.top_cell()
+    marker = db.Region(top.begin_shapes_rec(layout.layer(draw.INDUCTOR, 0))).merged()
+    assert marker.count() == 1
+    for metal in ("TopMetal2", "TopMetal1", "Metal5", "TopVia1", "TopVia2"):
+        outside = db.Region(top.begin_shapes_rec(layer(layout, metal))) - marker
+        assert outside.is_empty(), f"{metal} out of the marker at {outside.bbox()}"
+
+    # each port of a winding lies within LANDING_UM of the marker's edge, where
+    # the balun's primary pins sit under the end of the secondary's bus
+    reach = round(LANDING_UM / layout.dbu)
+    for metal in ("TopMetal2", "TopMetal1", "Metal5"):
+        for pin in db.Region(top.shapes(layer(layout, metal, draw.PIN))).each():
+            assert (db.Region(pin) - marker).is_empty()
+            assert not (db.Region(pin).sized(reach) - marker).is_empty(), f"{metal} pin {pin} is deep in the marker"
+
+
+@pytest.mark.parametrize("name", passives.DRAWN)
+def test_wide_windings_keep_their_space(drawn, name):
+    layout, _ = drawn[name]
+    found = close_pairs(layout)
+    print(f"{name}: {len(found)} gaps under 5 um beside a wide line outside the marker")
+    assert found == []
+
+    # the same windings without the marker have such gaps, which the marker exempts
+    copy = db.Layout()
+    copy.assign(layout)
+    copy.clear_layer(copy.layer(draw.INDUCTOR, 0))
+    unmarked = close_pairs(copy)
+    print(f"{name}: {len(unmarked)} such gaps without the marker")
+    assert unmarked
 
 
 def test_crossing_resistance_is_the_hand_sum():

@@ -12,6 +12,10 @@ LAYERS = {
     "Metal1": 8, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }
 PIN, TEXT = 2, 25
+
+# The kit's marker of a custom inductor (IND drawing)
+INDUCTOR = 27
+
 VIA_BETWEEN = {("TopMetal1", "TopMetal2"): ("TopVia2", geometry.TOPVIA2),
                ("Metal5", "TopMetal1"): ("TopVia1", geometry.TOPVIA1)}
 
@@ -135,6 +139,22 @@ def draw_shield(canvas, outer, strips=True):
     canvas.pin("Metal1", "sub", (0.0, -outside - tab / 2), ring)
 
 
+def mark_inductor(canvas, half):
+    """Custom-inductor marker over the coil's square and each lead out to its end."""
+    layout = canvas.layout
+    side = round(half / layout.dbu)
+    core = db.Region(db.Box(-side, -side, side, side))
+    marker = core.dup()
+
+    # Cover each lead out to its end
+    for name in ("TopMetal2", "TopMetal1", "Metal5"):
+        leads = db.Region(canvas.cell.begin_shapes_rec(canvas.layer(name))) - core
+        for lead in leads.merged().each():
+            marker.insert(lead.bbox())
+    for outline in marker.merged().each():
+        canvas.cell.shapes(layout.layer(INDUCTOR, 0)).insert(db.Polygon(list(outline.each_point_hull())))
+
+
 def draw(passive, path):
     """Write the GDS of a generated passive from its geometry."""
     layout = passive.layout
@@ -146,6 +166,7 @@ def draw(passive, path):
     under = passive.under
     if under is not None:
         draw_shield(canvas, layout.outer, strips=under.kind == "shield")
+    mark_inductor(canvas, layout.outer / 2 + (lumped.SHIELD_RING_UM if under is not None else 0.0))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False

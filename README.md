@@ -74,7 +74,7 @@ Each drawn block has a sign-off configuration of its own, which checks DRC, LVS,
 | `signoff/lunba_tank.toml` | tuning capacitor, load resistors, Cmid | resonance with 3.06 nH and 224 fF across the outputs | 2.29 to 2.63 GHz |
 | `signoff/lunba_match.toml` | both Cex | capacitance of each side at 2.45 GHz | 0.767 to 0.984 pF |
 
-`layout/lunba_lna.py` assembles the IP along its differential axis: the balun, the degeneration coil, the match, the core, the attenuator, the tank and the load coil in line, the bias below the core and the supply buses along the bottom edge. Every differential pair runs as mirror-image wires, and no active device lies under a coil. The routes are a cell of their own, `lunba_lna_routes`, which `signoff/lunba.toml` extracts for capacitance like the blocks, so every row above is simulated from the extracted blocks and routes with the passives' generated netlists. The assembly, `signoff/lunba_lna.toml`, has zero DRC errors and its LEF abstract passes signoff's check, while its LVS and extraction stand open with a 'tool:' reason, because signoff can't extract a coil. `tests/test_assembly.py` stands in: it traces every wire from the blocks' pins to the IP's pins and finds each net of `circuits/lunba_lna.spice` whole and apart from every other, holds the DC wires to 2 mA/um at ff_cold and each pair to its mirror image.
+`layout/lunba_lna.py` assembles the IP along its differential axis: the balun, the degeneration coil, the match, the core, the attenuator, the tank and the load coil in line, the bias below the core and the supply buses along the bottom edge. Every differential pair runs as mirror-image wires, and no active device lies under a coil. The routes are a cell of their own, `lunba_lna_routes`, which `signoff/lunba.toml` extracts for capacitance like the blocks, so every row above is simulated from the extracted blocks and routes with the passives' generated netlists. The assembly, `signoff/lunba_lna.toml`, has zero DRC errors and its LEF abstract passes signoff's check, while its LVS and extraction stand open with a 'tool:' reason, because signoff can't extract a coil. `tests/test_assembly.py` stands in: it traces every wire from the blocks' pins to the IP's pins and finds each net of `circuits/lunba_lna.spice` whole and apart from every other, holds the DC wires to 2 mA/um at ff_cold and each pair to its mirror image, and finds no TopMetal2 line wider than 5 um within 5 um of other TopMetal2 over more than 50 um outside the coils' markers.
 
 ![Assembled LNA](doc/lunba_lna_layout.png)
 
@@ -139,7 +139,7 @@ The pad rfin has a DC path of about 3 ohm to vss through the balun's primary, so
 
 The balun comes from `passives/lunba_balun.toml` (interleaved, 590 um, turns 2:3, two segments of 8 um, 2 um spacing) and is drawn over a Metal1 patterned ground shield. With its drawn crossovers and vias, the generator gives Lp 4.26 nH, Ls 8.02 nH, k 0.888, and a Q at 2.45 GHz of 10.8 (primary) and 10.9 (secondary) with the other winding open, shield and inter-winding capacitance included. Its minimum insertion loss is 0.56 dB at 27 C and 0.84 dB at 85 C with the sheet resistance at 1.32 times nominal. lunba_ldeg is 1.75 nH differential with a Q of 14.9, and lunba_lload 3.06 nH with a Q of 16.2 (27 C, figures of the netlists' headers at commit 254475d). The generator also writes the balun's three-port Touchstone files, `build/passives/lunba_balun.s3p` at 27 C and `lunba_balun_85c.s3p` at 85 C, from which the datasheet gives its mixed-mode insertion loss and imbalance.
 
-`make passives` draws each passive into `build/passives/NAME.gds`: TopMetal2 windings, TopMetal1 underpasses with TopVia2 arrays in mirror-symmetric crossover columns, port leads, the centre taps and the shield with its single tie to sub, every port labelled on metal. The kit's KLayout DRC deck finds zero errors on each (`signoff run signoff/lunba_passives.toml`). signoff can't run LVS or simulate a coil from its drawing, so those items are open with a 'tool:' reason, the drawing tests hold the GDS to the geometry the netlists are computed from, and `make passives-check` runs each passive's own row at every corner on its netlist. The Lunba LNA design notes ("Drawn passives") give the crossover scheme, what the drawing added to the model, and the rows that moved.
+`make passives` draws each passive into `build/passives/NAME.gds`: TopMetal2 windings, TopMetal1 underpasses with TopVia2 arrays in mirror-symmetric crossover columns, port leads, the centre taps and the shield with its single tie to sub, every port labelled on metal, and the kit's inductor marker (IND) over each coil and its leads. The kit's KLayout DRC deck finds zero errors on each (`signoff run signoff/lunba_passives.toml`). The kit's rule TM2.bR, 5 um beside a TopMetal2 line wider than 5 um over a run of more than 50 um, is not checked inside the marker, where the windings keep 2 um beside lines 8 to 12 um wide. The kit's deck does not report such gaps between the turns of a coil, so `tests/test_drawn_passives.py` and `tests/test_assembly.py` hold the rule on the GDS outside the markers. signoff can't run LVS or simulate a coil from its drawing, so those items are open with a 'tool:' reason, the drawing tests hold the GDS to the geometry the netlists are computed from, and `make passives-check` runs each passive's own row at every corner on its netlist. The Lunba LNA design notes ("Drawn passives") give the crossover scheme, what the drawing added to the model, and the rows that moved.
 
 | | |
 |---|---|
