@@ -2,8 +2,10 @@
 
 import klayout.db as db
 
-TOPMETAL2 = (134, 0)
-INDUCTOR = (27, 0)
+from lunba.passives import draw
+
+TOPMETAL2 = (draw.LAYERS["TopMetal2"], 0)
+INDUCTOR = (draw.INDUCTOR, 0)
 
 # SG13G2 Layout Rules, TopMetal2, TM2.bR: lines wider than 5.0 um keep 5.0 um
 # from other TopMetal2 over a parallel run of more than 50.0 um, except inside

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lunba.wide_metal import close_pairs_in
+from lunba.wide_metal import INDUCTOR, close_pairs
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "layout" / "lunba_lna.gds"
@@ -27,7 +27,6 @@ DENSITY_MA_PER_UM = 2.0
 PAIRS = [("gp", "gn"), ("sp", "sn"), ("outp", "outn")]
 
 COILS = ("lunba_balun", "lunba_ldeg", "lunba_lload")
-INDUCTOR = (27, 0)
 
 # Depth to which a route may land on a coil's lead inside its marker
 LANDING_UM = 10.0
@@ -102,16 +101,24 @@ def test_pairs_are_mirror_images(report, pair):
     assert report["asymmetric"].get(pair, []) == []
 
 
-def test_wide_lines_keep_their_space():
-    found = close_pairs_in(GDS)
+@pytest.fixture(scope="module")
+def assembly():
+    if not GDS.is_file():
+        pytest.fail(f"{GDS} is missing: run make layout")
+    layout = db.Layout()
+    layout.read(str(GDS))
+    return layout
+
+
+def test_wide_lines_keep_their_space(assembly):
+    found = close_pairs(assembly)
     print(f"{len(found)} gaps under 5 um beside a wide TopMetal2 line outside the coils' markers")
     assert found == []
 
 
-def test_coil_markers_hold_no_route():
+def test_coil_markers_hold_no_route(assembly):
     # every other cell's metal stays out of the markers, but for its landings on the leads
-    layout = db.Layout()
-    layout.read(str(GDS))
+    layout = assembly
     top = layout.top_cell()
     marker = db.Region(top.begin_shapes_rec(layout.layer(*INDUCTOR))).merged()
     assert marker.count() == len(COILS)
